@@ -94,12 +94,8 @@ pub fn supply_pins(layout: &mut Layout, wells: bool) -> Vec<Pin> {
     }];
     if wells {
         // the substrate label sits in the lower pull-down area, the n-well label on the band
-        let substrate = Rect::new(
-            FIRST_CONTACT_X,
-            RAIL_MET1_HALF + Nm(100),
-            width - FIRST_CONTACT_X,
-            NSDM_TOP - Nm(100),
-        );
+        let inset = FIRST_CONTACT_X.min(width / 4);
+        let substrate = Rect::new(inset, RAIL_MET1_HALF + Nm(100), width - inset, NSDM_TOP - Nm(100));
         let substrate_top = substrate.mirror_y(MIDDLE);
         let well = Rect::new(
             -NWELL_PAST_SIDE,

@@ -1,11 +1,13 @@
 //! Leaf cell generators of the Envat library and their driver.
 
 pub mod array;
+pub mod fill;
 pub mod frame;
 pub mod library;
 pub mod repeater;
 pub mod tap;
 pub mod template;
+pub mod tie;
 pub mod wire;
 
 use layout::Layout;
@@ -25,5 +27,7 @@ pub fn build(file: &str, plan: &CellPlan) -> Result<(Layout, RouteStats), CellEr
             .map(|built| (built.layout, built.route))
             .map_err(fail),
         CellPlan::Tap { name } => tap::build(name).map_err(fail),
+        CellPlan::Tie { name, devices } => tie::build(name, devices).map_err(fail),
+        CellPlan::Fill { name, sites } => fill::build(name, *sites).map_err(fail),
     }
 }

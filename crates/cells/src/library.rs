@@ -43,16 +43,30 @@ pub struct Finger {
     pub pullup_widths: Vec<Nm>,
 }
 
+/// The two devices of a tie cell: the pull-down holds LO and the pull-up holds HI.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct TiePlan {
+    pub pulldown: Device,
+    pub pullup: Device,
+    pub pulldown_width: Nm,
+    pub pullup_width: Nm,
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum CellPlan {
     Repeater { name: String, fingers: Vec<Finger> },
     Tap { name: String },
+    Tie { name: String, devices: TiePlan },
+    Fill { name: String, sites: i64 },
 }
 
 impl CellPlan {
     pub fn name(&self) -> &str {
         match self {
-            CellPlan::Repeater { name, .. } | CellPlan::Tap { name } => name,
+            CellPlan::Repeater { name, .. }
+            | CellPlan::Tap { name }
+            | CellPlan::Tie { name, .. }
+            | CellPlan::Fill { name, .. } => name,
         }
     }
 }
@@ -78,6 +92,10 @@ struct CellForm {
     kind: String,
     #[serde(default)]
     fingers: Vec<FingerForm>,
+    flavour: Option<String>,
+    pulldown: Option<f64>,
+    pullup: Option<f64>,
+    sites: Option<i64>,
 }
 
 #[derive(Deserialize)]
@@ -168,17 +186,61 @@ fn width(um: f64) -> Result<Nm, String> {
     Ok(nm)
 }
 
+/// Refuses the keys that belong to other kinds of cell.
+fn only_keys(cell: &CellForm, allowed: &[&str]) -> Result<(), String> {
+    let given = [
+        ("fingers", !cell.fingers.is_empty()),
+        ("flavour", cell.flavour.is_some()),
+        ("pulldown", cell.pulldown.is_some()),
+        ("pullup", cell.pullup.is_some()),
+        ("sites", cell.sites.is_some()),
+    ];
+    match given.iter().find(|(key, set)| *set && !allowed.contains(key)) {
+        Some((key, _)) => Err(format!("a {} has no {key}", cell.kind)),
+        None => Ok(()),
+    }
+}
+
 fn plan(cell: &CellForm, flavours: &BTreeMap<String, (Device, Device)>) -> Result<CellPlan, String> {
     match cell.kind.as_str() {
         "tap" => {
-            if !cell.fingers.is_empty() {
-                return Err("a tap has no fingers".into());
-            }
+            only_keys(cell, &[])?;
             Ok(CellPlan::Tap {
                 name: cell.name.clone(),
             })
         }
+        "fill" => {
+            only_keys(cell, &["sites"])?;
+            let sites = cell.sites.ok_or("a fill needs sites")?;
+            if sites < 1 {
+                return Err(format!("a fill of {sites} sites"));
+            }
+            Ok(CellPlan::Fill {
+                name: cell.name.clone(),
+                sites,
+            })
+        }
+        "tie" => {
+            only_keys(cell, &["flavour", "pulldown", "pullup"])?;
+            let flavour = cell.flavour.as_ref().ok_or("a tie needs a flavour")?;
+            let &(pulldown, pullup) = flavours
+                .get(flavour)
+                .ok_or_else(|| format!("unknown flavour {flavour}"))?;
+            let (Some(down), Some(up)) = (cell.pulldown, cell.pullup) else {
+                return Err("a tie needs a pulldown and a pullup width".into());
+            };
+            Ok(CellPlan::Tie {
+                name: cell.name.clone(),
+                devices: TiePlan {
+                    pulldown,
+                    pullup,
+                    pulldown_width: width(down)?,
+                    pullup_width: width(up)?,
+                },
+            })
+        }
         "repeater" => {
+            only_keys(cell, &["fingers"])?;
             if cell.fingers.is_empty() {
                 return Err("a repeater needs fingers".into());
             }
@@ -287,6 +349,70 @@ fingers = [{ flavour = "hvt", half = "upper", pulldown = [0.502], pullup = [0.9]
         );
         let lib = Library::parse("cells.toml", &text).unwrap();
         assert!(lib.cells[0].clone().unwrap_err().cause.contains("0.005"));
+    }
+
+    #[test]
+    fn reads_a_tie_and_fills() {
+        let text = with_cells(
+            r#"
+[[cell]]
+name = "tie"
+kind = "tie"
+flavour = "hvt"
+pulldown = 0.42
+pullup = 0.5
+
+[[cell]]
+name = "fill_2"
+kind = "fill"
+sites = 2
+"#,
+        );
+        let lib = Library::parse("cells.toml", &text).unwrap();
+        match &lib.cells[0] {
+            Ok(CellPlan::Tie { devices, .. }) => {
+                assert_eq!(devices.pulldown, Device::Nfet01v8);
+                assert_eq!(devices.pullup, Device::Pfet01v8Hvt);
+                assert_eq!((devices.pulldown_width, devices.pullup_width), (Nm(420), Nm(500)));
+            }
+            other => panic!("{other:?}"),
+        }
+        assert_eq!(
+            lib.cells[1],
+            Ok(CellPlan::Fill {
+                name: "fill_2".into(),
+                sites: 2
+            })
+        );
+    }
+
+    #[test]
+    fn keys_of_another_kind_are_refused() {
+        let text = with_cells(
+            r#"
+[[cell]]
+name = "fill_1"
+kind = "fill"
+sites = 1
+pullup = 0.5
+
+[[cell]]
+name = "fill_0"
+kind = "fill"
+sites = 0
+
+[[cell]]
+name = "tie"
+kind = "tie"
+flavour = "hvt"
+pulldown = 0.42
+"#,
+        );
+        let lib = Library::parse("cells.toml", &text).unwrap();
+        let causes: Vec<String> = lib.cells.iter().map(|c| c.clone().unwrap_err().cause).collect();
+        assert_eq!(causes[0], "a fill has no pullup");
+        assert_eq!(causes[1], "a fill of 0 sites");
+        assert_eq!(causes[2], "a tie needs a pulldown and a pullup width");
     }
 
     #[test]

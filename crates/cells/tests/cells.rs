@@ -66,3 +66,39 @@ fn lvtn_stays_inside_the_outer_edges() {
         assert!(lvtn.rect.x0.0 >= 380 && lvtn.rect.x1.0 <= outline.x1.0 - 380, "{}", lvtn.rect);
     }
 }
+
+fn library_cell(name: &str) -> Layout {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../library/cells.toml");
+    let library = Library::load(&path).unwrap();
+    let plan = library.cells.iter().flatten().find(|p| p.name() == name).unwrap();
+    cells::build(&library.file, plan).unwrap().0
+}
+
+#[test]
+fn tie_gates_take_the_other_output() {
+    let layout = library_cell("envat_tie");
+    let mut nets: Vec<&str> = layout
+        .shapes_on(Layer::Poly)
+        .map(|s| s.net.as_deref().unwrap_or("-"))
+        .collect();
+    nets.sort();
+    nets.dedup();
+    assert_eq!(nets, ["HI", "LO"]);
+    let pins: Vec<&str> = layout.pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(pins, ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]);
+    assert_eq!(layout.width.0, 3 * 460);
+}
+
+#[test]
+fn fills_hold_no_device() {
+    for (name, sites) in [("envat_fill_1", 1), ("envat_fill_2", 2), ("envat_fill_4", 4)] {
+        let layout = library_cell(name);
+        assert_eq!(layout.width.0, sites * 460, "{name}");
+        for layer in [Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon] {
+            assert_eq!(layout.shapes_on(layer).count(), 0, "{name} {layer:?}");
+        }
+        for layer in [Layer::Nwell, Layer::Nsdm, Layer::Psdm] {
+            assert!(layout.shapes_on(layer).all(|s| s.rect.x0.0 <= 0 && s.rect.x1 >= layout.width), "{name} {layer:?}");
+        }
+    }
+}

@@ -45,7 +45,7 @@ fn written_lef_reads_back() {
         cells.push(path);
     }
     cells.sort();
-    assert_eq!(cells.len(), 4, "{cells:?}");
+    assert_eq!(cells.len(), 8, "{cells:?}");
 
     let script = root().join("crates/layout/tests/cases/read_lef.tcl");
     for cell in &cells {

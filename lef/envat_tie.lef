@@ -1,0 +1,104 @@
+VERSION 5.8 ; 
+BUSBITCHARS "[]" ; 
+DIVIDERCHAR "/" ; 
+MACRO envat_tie
+    CLASS CORE  ;
+    FOREIGN envat_tie  ;
+    ORIGIN 0 0 ;
+    SIZE 1.38 BY 5.44 ;
+    SYMMETRY X Y ;
+    SITE envat_dbl ;
+    PIN HI 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.835 3.535 1.005 3.955 ; 
+                RECT 0.525 1.075 0.855 1.245 ; 
+                RECT 0.605 1.105 0.775 2.125 ; 
+                RECT 0.605 1.955 0.775 2.125 ; 
+                RECT 0.835 3.315 1.005 3.485 ; 
+                RECT 0.835 3.315 1.005 3.655 ; 
+            LAYER met1 ;
+                RECT 0.53 1.88 0.85 2.2 ; 
+                RECT 0.53 3.24 0.85 3.56 ; 
+                RECT 0.545 1.895 0.835 2.185 ; 
+                RECT 0.62 3.33 0.99 3.47 ; 
+                RECT 0.775 3.255 1.065 3.545 ; 
+            LAYER met2 ;
+                RECT 0.53 1.88 0.85 2.2 ; 
+                RECT 0.53 3.24 0.85 3.56 ; 
+                RECT 0.62 1.97 0.76 3.47 ; 
+        END 
+    END HI 
+    PIN LO 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.835 0.465 1.005 0.885 ; 
+                RECT 0.525 4.195 0.855 4.365 ; 
+                RECT 0.605 4.165 0.775 4.335 ; 
+                RECT 0.835 0.595 1.005 0.765 ; 
+            LAYER met1 ;
+                RECT 0.545 4.105 0.835 4.395 ; 
+                RECT 0.62 4.18 1.22 4.32 ; 
+                RECT 0.775 0.535 1.065 0.825 ; 
+                RECT 0.85 0.61 1.22 0.75 ; 
+                RECT 0.99 0.52 1.31 0.84 ; 
+                RECT 0.99 4.09 1.31 4.41 ; 
+            LAYER met2 ;
+                RECT 0.99 0.52 1.31 0.84 ; 
+                RECT 0.99 4.09 1.31 4.41 ; 
+                RECT 1.08 0.61 1.22 4.32 ; 
+        END 
+    END LO 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 1.38 0.24 ; 
+                RECT 0 5.2 1.38 5.68 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0.345 0.34 1.035 0.915 ; 
+                RECT 0.345 4.525 1.035 5.1 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT -0.19 1.305 1.57 4.135 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 1.38 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 1.38 0.085 ; 
+            RECT 0 2.635 1.38 2.805 ; 
+            RECT 0 5.355 1.38 5.525 ; 
+            RECT 0.375 0.465 0.545 0.885 ; 
+            RECT 0.375 3.535 0.545 3.955 ; 
+            RECT 0.375 -0.085 0.545 0.595 ; 
+            RECT 0.375 2.635 0.545 3.655 ; 
+    END 
+END envat_tie 
+END LIBRARY 
+

@@ -1,0 +1,18 @@
+`timescale 1ns / 1ps
+`celldefine
+module envat_fill_2 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+endmodule
+`endcelldefine

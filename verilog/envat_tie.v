@@ -1,0 +1,26 @@
+`timescale 1ns / 1ps
+`celldefine
+module envat_tie (
+    HI,
+    LO
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    output HI;
+    output LO;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine

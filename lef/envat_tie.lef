@@ -37,20 +37,6 @@ MACRO envat_tie
         PORT 
             LAYER li1 ;
                 RECT 0.835 0.465 1.005 0.885 ; 
-                RECT 0.525 4.195 0.855 4.365 ; 
-                RECT 0.605 4.165 0.775 4.335 ; 
-                RECT 0.835 0.595 1.005 0.765 ; 
-            LAYER met1 ;
-                RECT 0.545 4.105 0.835 4.395 ; 
-                RECT 0.62 4.18 1.22 4.32 ; 
-                RECT 0.775 0.535 1.065 0.825 ; 
-                RECT 0.85 0.61 1.22 0.75 ; 
-                RECT 0.99 0.52 1.31 0.84 ; 
-                RECT 0.99 4.09 1.31 4.41 ; 
-            LAYER met2 ;
-                RECT 0.99 0.52 1.31 0.84 ; 
-                RECT 0.99 4.09 1.31 4.41 ; 
-                RECT 1.08 0.61 1.22 4.32 ; 
         END 
     END LO 
     PIN VGND 
@@ -95,9 +81,15 @@ MACRO envat_tie
             RECT 0 2.635 1.38 2.805 ; 
             RECT 0 5.355 1.38 5.525 ; 
             RECT 0.375 0.465 0.545 0.885 ; 
+            RECT 0.375 4.555 0.545 4.975 ; 
+            RECT 0.835 4.555 1.005 4.975 ; 
             RECT 0.375 3.535 0.545 3.955 ; 
+            RECT 0.525 4.195 0.855 4.365 ; 
             RECT 0.375 -0.085 0.545 0.595 ; 
+            RECT 0.375 4.845 0.545 5.525 ; 
             RECT 0.375 2.635 0.545 3.655 ; 
+            RECT 0.605 4.165 1.005 4.335 ; 
+            RECT 0.835 4.165 1.005 4.675 ; 
     END 
 END envat_tie 
 END LIBRARY 

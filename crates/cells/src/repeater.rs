@@ -95,7 +95,7 @@ fn strip(device: Device, y0: Nm, y1: Nm, gates: usize, supply: &str, bar_edge: N
     }
 }
 
-fn mirror_strip(mut strip: Strip) -> Strip {
+pub(crate) fn mirror_strip(mut strip: Strip) -> Strip {
     let (y0, y1) = (upper(strip.y1), upper(strip.y0));
     strip.y0 = y0;
     strip.y1 = y1;

@@ -75,7 +75,7 @@ fn library_cell(name: &str) -> Layout {
 }
 
 #[test]
-fn tie_gates_take_the_other_output() {
+fn tie_gates_sit_on_no_rail() {
     let layout = library_cell("envat_tie");
     let mut nets: Vec<&str> = layout
         .shapes_on(Layer::Poly)
@@ -83,7 +83,7 @@ fn tie_gates_take_the_other_output() {
         .collect();
     nets.sort();
     nets.dedup();
-    assert_eq!(nets, ["HI", "LO"]);
+    assert_eq!(nets, ["DIODE", "HI"]);
     let pins: Vec<&str> = layout.pins.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(pins, ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]);
     assert_eq!(layout.width.0, 3 * 460);

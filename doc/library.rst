@@ -68,6 +68,38 @@ pfet_01v8_hvt gates and keeps 0.38 um from every lvtn, because lvtn and hvtp mus
 Ports follow the kit: A, Y, VGND, VNB, VPB, VPWR, in this order in the schematic and the LEF. A and Y
 are li1 pins with room for an mcon. envat_tap has the ports VGND and VPWR, as the kit's tap.
 
+Row cells
+---------
+
+envat_tap ties the substrate under each outer rail and the n-well band to VGND and VPWR. The cells
+are tapless, so a double row needs a tap within the kit's tap distance of every point.
+
+envat_tie (3 sites) drives HI and LO, in the port order HI, LO, VGND, VNB, VPB, VPWR. No gate sits on a
+rail. A diode-connected nfet_01v8 in the upper half row holds the gate of a pfet_01v8_hvt that drives
+HI, and an nfet_01v8 in the lower half row, whose gate is HI, drives LO. The diode gives the cell one
+stable state. Two devices whose gates took each other's output would have a second one, with both
+devices off and both outputs wrong, which a leaky load can hold. Every device is 0.42 um wide.
+
+envat_fill_1, envat_fill_2 and envat_fill_4 fill gaps of 1, 2 and 4 sites. They carry the rails, the
+n-well band and the nsdm and psdm bands of the template, and no device. Their ports are VGND, VNB, VPB
+and VPWR.
+
+``library/cells.toml`` gives the tie its flavour and its two widths, and each fill its sites:
+
+.. code-block:: toml
+
+   [[cell]]
+   name = "envat_tie"
+   kind = "tie"
+   flavour = "hvt"
+   pulldown = 0.42
+   pullup = 0.42
+
+   [[cell]]
+   name = "envat_fill_2"
+   kind = "fill"
+   sites = 2
+
 Generator
 ---------
 

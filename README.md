@@ -21,6 +21,8 @@ round trip.
 | rep_hvt_x8 | ten nfet_01v8 gates of 0.50 um | thirty pfet_01v8_hvt gates of 0.79 um | 17 | 42.54 |
 | rep_lvt_x8 | ten nfet_01v8_lvt gates of 0.50 um | twenty pfet_01v8_lvt gates of 0.72 um, L 0.35 um | 17 | 42.54 |
 | envat_tap | | well and substrate ties | 1 | 2.50 |
+| envat_tie | nfet_01v8 for LO, a diode nfet_01v8 | pfet_01v8_hvt for HI | 3 | 7.51 |
+| envat_fill_1, _2, _4 | | rails and wells only | 1, 2, 4 | 2.50, 5.00, 10.01 |
 
 Areas are the figures CELL.area_um2 of `signoff run signoff/envat.toml`. The pull-up widths come from the
 first sizing (report *Pull-up sizing*), and the half-row budget of every flavour is in the report

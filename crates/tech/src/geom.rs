@@ -5,6 +5,9 @@ use std::ops::{Add, AddAssign, Div, Mul, Neg, Sub, SubAssign};
 #[derive(Copy, Clone, Debug, Default, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Nm(pub i64);
 
+/// The kit's manufacturing grid.
+pub const MFG_GRID: Nm = Nm(5);
+
 impl Nm {
     pub const ZERO: Nm = Nm(0);
 
@@ -22,9 +25,9 @@ impl Nm {
         Nm(self.0.abs())
     }
 
-    /// True when the value lies on the kit's 5 nm manufacturing grid.
+    /// True when the value lies on the kit's manufacturing grid.
     pub fn on_mfg_grid(self) -> bool {
-        self.0 % 5 == 0
+        self.0 % MFG_GRID.0 == 0
     }
 }
 

@@ -9,6 +9,6 @@ pub mod rule;
 pub mod stack;
 
 pub use device::Device;
-pub use geom::{Nm, Point, Rect};
+pub use geom::{Nm, Point, Rect, MFG_GRID};
 pub use grid::{Track, TrackGrid, GRID};
 pub use layer::Layer;

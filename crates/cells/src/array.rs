@@ -10,7 +10,7 @@ use tech::{Layer, Nm, Rect};
 
 use crate::frame;
 use crate::library::CellError;
-use crate::template::{HEIGHT, RAIL_MET1_HALF};
+use crate::template::{HEIGHT, RAIL_MET1_HALF, SITE_WIDTH};
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -48,7 +48,7 @@ impl ArrayPlan {
             .into_iter()
             .map(|row| {
                 let x = Nm::from_um(row.x);
-                if x.0 % 460 != 0 || x < Nm::ZERO {
+                if x.0 % SITE_WIDTH.0 != 0 || x < Nm::ZERO {
                     return Err(fail(format!("row x {} is not a whole number of sites", row.x)));
                 }
                 Ok((x, row.cells))

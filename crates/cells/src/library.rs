@@ -181,7 +181,7 @@ fn parse_device(name: &str) -> Result<Device, String> {
 fn width(um: f64) -> Result<Nm, String> {
     let nm = Nm::from_um(um);
     if (nm.um() - um).abs() > 1e-9 || !nm.on_mfg_grid() || nm <= Nm::ZERO {
-        return Err(format!("width {um} is not a positive multiple of 0.005 um"));
+        return Err(format!("width {um} is not a positive multiple of {} um", tech::MFG_GRID));
     }
     Ok(nm)
 }

@@ -48,7 +48,8 @@ fn half_plan(fingers: &[&Finger], half: Half) -> Result<Option<HalfPlan>, String
     for (device, width) in [(plan.pulldown, plan.pulldown_width), (plan.pullup, plan.pullup_width)] {
         if width < rule::MODEL_MIN_W {
             return Err(format!(
-                "{device} gate of {width} um is under the models' least of 0.420 um"
+                "{device} gate of {width} um is under the models' least of {} um",
+                rule::MODEL_MIN_W
             ));
         }
     }
@@ -220,7 +221,10 @@ pub fn build(name: &str, fingers: &[Finger]) -> Result<Built, String> {
         }
     }
     if lowest_vt_edge < Nm::ZERO {
-        return Err("a low-Vt gate lies closer than 0.56 um to the left side".into());
+        return Err(format!(
+            "a low-Vt gate lies closer than {} um to the left side",
+            LVT_GATE_TO_SIDE
+        ));
     }
 
     let sites = (extent.0 + SITE_WIDTH.0 - 1) / SITE_WIDTH.0;
@@ -246,15 +250,15 @@ pub fn build(name: &str, fingers: &[Finger]) -> Result<Built, String> {
         hvtp.push(Rect::new(Nm::ZERO, HVTP_BOTTOM, width, upper(HVTP_BOTTOM)));
     } else {
         for gates in hvt_gates {
-            let lower = gates.inflate(rule::HVTP_ENCLOSURE);
+            let lower = gates.inflate(rule::HVTP_3);
             hvtp.push(lower);
             hvtp.push(lower.mirror_y(MIDDLE));
         }
     }
     let hvtp = symbolic::merge_close(hvtp, rule::HVTP_2);
     for h in &hvtp {
-        if let Some(l) = lvtn.iter().find(|l| l.distance(h) < rule::LVTN_2) {
-            return Err(format!("hvtp {h} comes within lvtn.9 (0.38 um) of lvtn {l}"));
+        if let Some(l) = lvtn.iter().find(|l| l.distance(h) < rule::LVTN_9) {
+            return Err(format!("hvtp {h} comes within lvtn.9 ({} um) of lvtn {l}", rule::LVTN_9));
         }
     }
     for rect in lvtn {

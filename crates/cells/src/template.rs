@@ -50,7 +50,7 @@ pub fn pulldown_floor(device: Device) -> Nm {
 /// Bottom edge of the pull-up strip over a pull-down of `pulldown`.
 pub fn pullup_floor(pulldown: Device, pullup: Device) -> Nm {
     if pulldown.is_low_vt() && pullup == Device::Pfet01v8Hvt {
-        PULLDOWN_TOP + rule::LVTN_9
+        PULLDOWN_TOP + rule::LVT_GATE_TO_HVT_GATE
     } else {
         PULLUP_BOTTOM
     }
@@ -78,7 +78,7 @@ mod tests {
         let licon_lo = POLY_CONTACT_Y - rule::LICON_1 / 2;
         let licon_hi = POLY_CONTACT_Y + rule::LICON_1 / 2;
         assert!(licon_lo - PULLDOWN_TOP >= rule::LICON_14);
-        assert!(PULLUP_BOTTOM - licon_hi >= rule::LICON_9);
+        assert!(PULLUP_BOTTOM - licon_hi >= rule::POLY_LICON_TO_PDIFF);
         assert!(POLY_BAR_BOTTOM - PULLDOWN_TOP >= rule::POLY_4);
         assert!(PULLUP_BOTTOM - POLY_BAR_TOP >= rule::POLY_4);
         assert!(licon_lo - POLY_BAR_BOTTOM >= rule::LICON_8A);
@@ -90,7 +90,7 @@ mod tests {
     fn facing_pullups_keep_their_rules() {
         let same = (MIDDLE - PULLUP_TOP_SAME - rule::POLY_8) * 2;
         assert!(same >= rule::POLY_2);
-        assert!((MIDDLE - PULLUP_TOP_FACING_OTHER) * 2 >= rule::LVTN_9);
+        assert!((MIDDLE - PULLUP_TOP_FACING_OTHER) * 2 >= rule::LVT_GATE_TO_HVT_GATE);
     }
 
     #[test]

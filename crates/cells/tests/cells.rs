@@ -2,7 +2,7 @@ use std::path::Path;
 
 use cells::{CellPlan, Library};
 use layout::Layout;
-use tech::{rule, Layer, Rect};
+use tech::{Layer, Rect};
 
 fn build(case: &str) -> Layout {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases").join(case);
@@ -29,24 +29,23 @@ fn finger_of_two_pulldown_gates() {
     assert_eq!(gates_over(&layout, lower_pullup), 8);
 }
 
+// Figures from the kit's rules for nfet_01v8_lvt gates of 0.50 um (0.385 to 0.885 um) under
+// pfet_01v8_hvt gates of 0.67 um: lvtn ends lvtn.4b (0.18) above the pull-down, hvtp keeps lvtn.9
+// (0.38) from it, and the pull-up starts hvtp.3 (0.18) inside the hvtp, at 0.885 + 0.74 = 1.625 um.
+// hvtp ends 0.18 above the pull-up at 2.475 um. The upper half mirrors this about y = 2.72 um, and
+// the two hvtp pieces stay apart, 0.49 um being more than hvtp.2.
 #[test]
-fn hvtp_keeps_lvtn_9_from_lvtn_in_svtup() {
+fn svtup_implants_lie_on_the_kit_rules() {
     let layout = build("svtup.toml");
-    let lvtn: Vec<Rect> = layout.shapes_on(Layer::Lvtn).map(|s| s.rect).collect();
-    let hvtp: Vec<Rect> = layout.shapes_on(Layer::Hvtp).map(|s| s.rect).collect();
-    assert!(!lvtn.is_empty() && !hvtp.is_empty());
-    for h in &hvtp {
-        for l in &lvtn {
-            assert!(h.distance(l) >= rule::LVTN_2, "hvtp {h} and lvtn {l}");
-        }
-    }
-    // the pull-up starts lvtn.9 above the low-Vt pull-down
-    let pullup = layout
-        .shapes_on(Layer::Diff)
-        .map(|s| s.rect)
-        .find(|r| r.y0.0 > 1000 && r.y1.0 < 2720)
-        .unwrap();
-    assert_eq!(pullup.y0.0, 885 + rule::LVTN_9.0);
+    let rects = |layer| {
+        let mut all: Vec<(i64, i64)> = layout.shapes_on(layer).map(|s| (s.rect.y0.0, s.rect.y1.0)).collect();
+        all.sort();
+        all
+    };
+    assert_eq!(rects(Layer::Lvtn), [(190, 1065), (4375, 5250)]);
+    assert_eq!(rects(Layer::Hvtp), [(1445, 2475), (2965, 3995)]);
+    let pullups: Vec<(i64, i64)> = rects(Layer::Diff).into_iter().filter(|r| r.0 > 1000 && r.1 < 4440).collect();
+    assert_eq!(pullups, [(1625, 2295), (3145, 3815)]);
 }
 
 #[test]

@@ -68,7 +68,7 @@ fn plan_that_does_not_fit_the_template_leaves_no_view() {
     assert!(!views(&out).iter().any(|v| v.starts_with("rep_wide_x8")));
 }
 
-// the second review's case 1: an x16 finger's pull-down does not fit one gate
+// an x16 finger's pull-down of 0.84 um in one gate
 #[test]
 fn x16_pulldown_in_one_gate_does_not_fit() {
     let out = scratch("x16");
@@ -93,7 +93,7 @@ fn failed_cell_leaves_the_others_built() {
     assert!(!built.iter().any(|v| v.starts_with("rep_wide_x2")));
 }
 
-// a cell that fails now loses the views of an earlier build too
+// views of an earlier build go with the failed cell
 #[test]
 fn failed_cell_drops_its_old_views() {
     let out = scratch("stale");

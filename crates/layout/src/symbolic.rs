@@ -3,7 +3,7 @@
 
 use std::fmt;
 
-use tech::{rule, Device, Layer, Nm, Point, Rect};
+use tech::{rule, Device, Layer, Nm, Point, Rect, MFG_GRID};
 
 use crate::{Layout, Shape};
 
@@ -87,7 +87,7 @@ pub fn contact_count(h: Nm, enclosure: Nm) -> i64 {
 fn licon_column(x: Nm, y0: Nm, y1: Nm, count: i64) -> Vec<Rect> {
     let span = LICON_PITCH * count - rule::LICON_2;
     let start = (y0 + y1 - span) / 2;
-    let start = Nm(start.0 - start.0.rem_euclid(5));
+    let start = Nm(start.0 - start.0.rem_euclid(MFG_GRID.0));
     (0..count)
         .map(|k| {
             let lo = start + LICON_PITCH * k;
@@ -177,7 +177,10 @@ fn render_strip(strip: &Strip, layout: &mut Layout) -> Result<(), String> {
         ));
     }
     if height < rule::MODEL_MIN_W {
-        return Err(format!("{device} gate width {height} is under the models' least 0.420"));
+        return Err(format!(
+            "{device} gate width {height} is under the models' least {}",
+            rule::MODEL_MIN_W
+        ));
     }
     let count = contact_count(height, rule::LICON_5A);
     if count == 0 {

@@ -12,7 +12,6 @@ FLAVOURS = ("lvt", "hvt", "svtup", "svtdn")
 MEASURES = ("tplh", "tphl", "tr_in", "tf_in")
 SENTINEL = "sizing sweep complete"
 MAIN_WN = 0.50
-STRIPS = (1.00, 0.865, 0.855)
 MIN_GATE = 0.42
 GRID = 0.005
 SESSIONS = 2
@@ -20,6 +19,8 @@ SESSIONS = 2
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent.parent
 RUNS = ROOT / "build" / "sizing"
+ENVAT = ROOT / "target" / "release" / "envat"
+DEVICE = re.compile(r"sky130_fd_pr__([np]fet_01v8\w*)")
 
 # hand check, with Idsat and gate capacitance per um of width at tt
 VDD = 1.8
@@ -39,6 +40,49 @@ MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 class SizingError(Exception):
     pass
+
+
+def devices(flavour):
+    found = DEVICE.findall((BENCH / f"{flavour}.sp").read_text())
+    nfets = {name for name in found if name.startswith("n")}
+    pfets = {name for name in found if name.startswith("p")}
+    if len(nfets) != 1 or len(pfets) != 1:
+        raise SizingError(f"{flavour}.sp: expected one nfet and one pfet model, found {sorted(found)}")
+    return nfets.pop(), pfets.pop()
+
+
+def parse_template(text):
+    """Pull-up strip heights from `envat template`, by pull-down and pull-up device."""
+    strips = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 5 or fields[0] != "pullup":
+            raise SizingError(f"envat template: unreadable line: {line}")
+        try:
+            strips[fields[1], fields[2]] = (float(fields[3]), float(fields[4]))
+        except ValueError:
+            raise SizingError(f"envat template: unreadable line: {line}") from None
+    if not strips:
+        raise SizingError("envat template printed no strip")
+    return strips
+
+
+def template():
+    if not ENVAT.exists():
+        raise SizingError(f"{ENVAT} is not built; run make cells first")
+    result = subprocess.run([str(ENVAT), "template"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SizingError(f"envat template exited with {result.returncode}: {result.stderr.strip()}")
+    return parse_template(result.stdout)
+
+
+def strips_of(flavour, strips):
+    pair = devices(flavour)
+    if pair not in strips:
+        raise SizingError(f"envat template has no strip for {pair[0]} under {pair[1]}")
+    return strips[pair]
 
 
 def simulate(flavour):
@@ -130,10 +174,10 @@ def fastest(sweep):
     return {"wp": wp, "mean": a * wp ** 2 + b * wp + c}
 
 
-def gates(wp):
+def gates(wp, strips):
     drawn = round(wp / GRID) * GRID
     counts = []
-    for strip in STRIPS:
+    for strip in strips:
         count = math.ceil(drawn / strip - 1e-9)
         counts.append(count if drawn / count >= MIN_GATE else None)
     return counts
@@ -165,6 +209,11 @@ def main():
     if "PDK_ROOT" not in os.environ:
         print("error: PDK_ROOT is not set, and the decks read the kit's models through it", file=sys.stderr)
         return 1
+    try:
+        strips = {flavour: strips_of(flavour, template()) for flavour in FLAVOURS}
+    except SizingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
     results = {}
     elapsed = {}
@@ -192,8 +241,8 @@ def main():
     for wn in widths:
         print(f"\nWn {wn:.2f} um per finger, Wp swept {lowest:.2f} to {highest:.2f} um\n")
         print("| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | "
-              + " | ".join(f"gates at {strip:.3f}" for strip in STRIPS) + " |")
-        print("|---|---|---|---|---|---|---|" + "---|" * len(STRIPS))
+              "strip (um) | gates | strip facing another flavour (um) | gates |")
+        print("|---|---|---|---|---|---|---|---|---|---|---|")
         for flavour in FLAVOURS:
             sweep = sorted((point for point in results[flavour] if point["wn"] == wn), key=lambda point: point["wp"])
             sweeps[flavour, wn] = sweep
@@ -206,7 +255,8 @@ def main():
                 row += [f"{least['wp']:.2f}", f"{least['mean'] * 1e12:.1f}"]
             else:
                 row += [f"{least} sweep", "-"]
-            row += ["-" if count is None else str(count) for count in gates(equal["wp"])]
+            for strip, count in zip(strips[flavour], gates(equal["wp"], strips[flavour])):
+                row += [f"{strip:.3f}", "-" if count is None else str(count)]
             print("| " + " | ".join(row) + " |")
             if flavour == "hvt" and wn == MAIN_WN:
                 check = equal

@@ -1,6 +1,3 @@
-//! Flat arrays of leaf cells in double rows, for DRC cases that signoff judges as blocks. Row 0 is
-//! upright and every odd row is flipped, so neighbouring rows share a VGND rail as placed rows do.
-
 use std::collections::BTreeMap;
 use std::path::Path;
 

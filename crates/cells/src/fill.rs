@@ -1,5 +1,3 @@
-//! Fillers: the rails, the n-well band and the select bands of the template, and nothing else.
-
 use layout::{Layout, MacroClass};
 
 use crate::frame;

@@ -1,5 +1,3 @@
-//! Template shapes shared by every cell: rails, n-well band, select implants and labels.
-
 use layout::{Direction, Label, Layout, Pin, PinUse};
 use tech::{rule, Layer, Nm, Point, Rect};
 

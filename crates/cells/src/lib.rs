@@ -1,5 +1,3 @@
-//! Leaf cell generators of the Envat library and their driver.
-
 pub mod array;
 pub mod fill;
 pub mod frame;

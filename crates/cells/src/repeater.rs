@@ -1,6 +1,3 @@
-//! Inverting repeaters: every finger's pull-down gates in the strip by its outer VGND rail, its
-//! pull-up gates in the strip by VPWR, all gates joined by one poly bar per half row.
-
 use layout::symbolic::{self, DiffContact, Gate, PolyBar, PolyContact, Strip, Symbolic};
 use layout::{Direction, Layout, MacroClass};
 use tech::{rule, Device, Layer, Nm, Point, Rect, GRID};
@@ -60,7 +57,7 @@ fn half_plan(fingers: &[&Finger], half: Half) -> Result<Option<HalfPlan>, String
             plan.pulldown, plan.pulldown_width, room
         ));
     }
-    let room = PULLUP_TOP_SAME - pullup_floor(plan.pulldown, plan.pullup);
+    let room = pullup_room(plan.pulldown, plan.pullup, false);
     if plan.pullup_width > room {
         return Err(format!(
             "finger plan does not fit the template: a {} pull-up gate of {} um exceeds its {} um strip; split the finger's pull-up into more gates",

@@ -1,6 +1,3 @@
-//! envat_tap: a substrate tie under each outer VGND rail and an n-well tie in each half of the
-//! n-well band, one site wide.
-
 use layout::symbolic::{self, Symbolic, Tap};
 use layout::{Layout, MacroClass};
 use tech::{Layer, Nm, Rect};

@@ -1,6 +1,3 @@
-//! The double-height template. Figures are for the lower half row; the upper half mirrors them
-//! about the VPWR centre.
-
 use tech::{rule, Device, Nm};
 
 pub const SITE: &str = "envat_dbl";
@@ -23,6 +20,7 @@ pub const LVTN_EDGE_INSET: Nm = Nm(190);
 /// lvtn keeps this far inside the cell sides.
 pub const LVTN_SIDE_INSET: Nm = Nm(380);
 
+// lower half row; the upper half mirrors these about MIDDLE
 pub const PULLDOWN_TOP: Nm = Nm(885);
 pub const POLY_BAR_BOTTOM: Nm = Nm(995);
 pub const POLY_BAR_TOP: Nm = Nm(1325);
@@ -56,6 +54,13 @@ pub fn pullup_floor(pulldown: Device, pullup: Device) -> Nm {
     }
 }
 
+/// Height of the pull-up strip over a pull-down of `pulldown`, whose top faces a pull-up of the same
+/// flavour across VPWR or, where `facing_other`, one of another flavour.
+pub fn pullup_room(pulldown: Device, pullup: Device, facing_other: bool) -> Nm {
+    let top = if facing_other { PULLUP_TOP_FACING_OTHER } else { PULLUP_TOP_SAME };
+    top - pullup_floor(pulldown, pullup)
+}
+
 /// Mirrors a lower-half y into the upper half.
 pub fn upper(y: Nm) -> Nm {
     HEIGHT - y
@@ -71,6 +76,8 @@ mod tests {
         assert_eq!(pulldown_floor(Device::Nfet01v8), Nm(235));
         assert_eq!(pullup_floor(Device::Nfet01v8Lvt, Device::Pfet01v8Hvt), Nm(1625));
         assert_eq!(pullup_floor(Device::Nfet01v8, Device::Pfet01v8Lvt), Nm(1485));
+        assert_eq!(pullup_room(Device::Nfet01v8Lvt, Device::Pfet01v8Hvt, false), Nm(860));
+        assert_eq!(pullup_room(Device::Nfet01v8, Device::Pfet01v8Hvt, true), Nm(865));
     }
 
     #[test]

@@ -1,7 +1,3 @@
-//! envat_tie: a diode-connected nfet in the upper half row holds the gate of the pull-up that
-//! drives HI, and the pull-down in the lower half row drives LO with its gate on HI, so no gate
-//! sits on a rail and the cell has one stable state.
-
 use layout::symbolic::{self, DiffContact, Gate, PolyBar, PolyContact, Strip, Symbolic};
 use layout::{Direction, Layout, MacroClass};
 use tech::{rule, Device, Layer, Nm, Point, Rect};
@@ -73,6 +69,7 @@ pub fn build(name: &str, plan: &TiePlan) -> Result<(Layout, RouteStats), String>
         layout.add(Layer::Hvtp, Rect::new(Nm::ZERO, HVTP_BOTTOM, width, upper(HVTP_BOTTOM)), None);
     }
 
+    // the diode holds the pull-up's gate low
     let low = device_strip(plan.pulldown, plan.pulldown_width, "LO", "HI")?;
     let diode = mirror_strip(device_strip(plan.pulldown, plan.pulldown_width, "DIODE", "DIODE")?);
     let high = mirror_strip(device_strip(plan.pullup, plan.pullup_width, "HI", "DIODE")?);

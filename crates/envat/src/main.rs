@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use cells::Library;
 use layout::{gds, lef};
 
-const USAGE: &str = "usage: envat cells [--library FILE] [--out DIR] [CELL ...]\n       envat array FILE [--library FILE] [--out DIR]";
+const USAGE: &str = "usage: envat cells [--library FILE] [--out DIR] [CELL ...]\n       envat array FILE [--library FILE] [--out DIR]\n       envat template";
 
 struct Options {
     library: PathBuf,
@@ -171,9 +171,23 @@ fn array(options: &Options) -> ExitCode {
     }
 }
 
+/// The pull-up strip of every pair of devices, for the sizing bench.
+fn template() -> ExitCode {
+    use tech::Device;
+    println!("# pulldown pullup strip_um facing_other_um");
+    for pulldown in Device::ALL.into_iter().filter(|d| !d.is_pmos()) {
+        for pullup in Device::ALL.into_iter().filter(|d| d.is_pmos()) {
+            let room = |facing| cells::template::pullup_room(pulldown, pullup, facing).um();
+            println!("pullup {pulldown} {pullup} {:.3} {:.3}", room(false), room(true));
+        }
+    }
+    ExitCode::SUCCESS
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match args.first().map(String::as_str) {
+        Some("template") if args.len() == 1 => template(),
         Some(command @ ("cells" | "array")) => match parse(&args[1..]) {
             Ok(options) if command == "cells" => cells(&options),
             Ok(options) => array(&options),

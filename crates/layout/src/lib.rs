@@ -1,6 +1,3 @@
-//! The layout of a cell as rectangles, and the writers of its views. Cells are rendered to this
-//! form once; GDS, LEF and .mag are all written from it, so the views cannot disagree.
-
 pub mod gds;
 pub mod lef;
 pub mod symbolic;

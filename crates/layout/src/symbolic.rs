@@ -1,11 +1,8 @@
-//! The symbolic form of a leaf cell: diffusion strips with their gates and contacts, poly bars,
-//! poly contacts and taps, placed by the cell generators, and rendered to rectangles here.
-
 use std::fmt;
 
 use tech::{rule, Device, Layer, Nm, Point, Rect, MFG_GRID};
 
-use crate::{Layout, Shape};
+use crate::Layout;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct DiffContact {
@@ -254,14 +251,6 @@ pub fn merge_close(mut rects: Vec<Rect>, space: Nm) -> Vec<Rect> {
             return rects;
         }
     }
-}
-
-/// Metal shapes of a layout that belong to `net`, for the router and for pin ports.
-pub fn net_shapes<'a>(layout: &'a Layout, net: &'a str) -> impl Iterator<Item = &'a Shape> {
-    layout
-        .shapes
-        .iter()
-        .filter(move |s| s.net.as_deref() == Some(net))
 }
 
 #[cfg(test)]

@@ -117,7 +117,7 @@ impl Layer {
         }
     }
 
-    /// Routing layers, bottom up, with the cut that joins each to the one above.
+    /// True for the routing metals li1, met1 and met2.
     pub fn is_metal(self) -> bool {
         matches!(self, Layer::Li1 | Layer::Met1 | Layer::Met2)
     }

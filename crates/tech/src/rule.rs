@@ -1,7 +1,3 @@
-//! Values of the SKY130 design rules, named after the kit's rule numbers and holding the values of
-//! the kit's rule tables. Gaps that Magic's deck composes from several rules are built from them
-//! below under their own names. Widths and spacings are nm, areas nm squared.
-
 use crate::geom::Nm;
 
 // diffusion and tap
@@ -64,6 +60,7 @@ pub const LI_1: Nm = Nm(170);
 pub const LI_3: Nm = Nm(170);
 /// li1 enclosure of licon on two opposite sides
 pub const LI_5: Nm = Nm(80);
+/// least area, nm squared
 pub const LI_6: i64 = 56_100;
 
 // mcon and met1

@@ -1,5 +1,3 @@
-//! The routing stack that cells are wired on: li1, met1 and met2, and the cuts between them.
-
 use crate::geom::Nm;
 use crate::layer::Layer;
 use crate::rule;
@@ -58,7 +56,8 @@ pub const METALS: [MetalRule; 3] = [
 ];
 
 // Pads are square, with the larger of the two enclosures on every side, so a pad is legal
-// whichever way its wire leaves it and meets the least area of its layer on its own.
+// whichever way its wire leaves it. Every pad but the li1 under an mcon meets its layer's least
+// area alone, and the router grows that one to li.6.
 pub const CUTS: [CutRule; 2] = [
     CutRule {
         cut: Layer::Mcon,
@@ -89,13 +88,18 @@ mod tests {
     use super::*;
 
     #[test]
-    fn pads_meet_least_area() {
+    fn pads_meet_least_area_but_li1_under_mcon() {
+        let mut short = Vec::new();
         for cut in CUTS {
-            let above = metal(cut.above).unwrap();
-            assert!(cut.pad_above.0 * cut.pad_above.0 >= above.min_area, "{}", cut.cut);
-            assert!(cut.pad_above >= above.width);
-            assert!(cut.pad_below >= metal(cut.below).unwrap().width);
+            for (layer, pad) in [(cut.below, cut.pad_below), (cut.above, cut.pad_above)] {
+                let rule = metal(layer).unwrap();
+                assert!(pad >= rule.width, "{layer} pad of {}", cut.cut);
+                if pad.0 * pad.0 < rule.min_area {
+                    short.push((cut.cut, layer));
+                }
+            }
         }
+        assert_eq!(short, [(Layer::Mcon, Layer::Li1)]);
     }
 
     #[test]

@@ -1,9 +1,9 @@
 use tech::stack::Direction;
-use tech::{Nm, Rect};
+use tech::{Nm, Rect, MFG_GRID};
 
 use crate::geometry::{
     connected, covered, facing, fill_between, necks, outline, patch, round_up, too_close,
-    union_area, Edge, MFG,
+    union_area, Edge,
 };
 use crate::lattice::Item;
 use crate::model::{Model, On};
@@ -298,7 +298,7 @@ impl Metal<'_, '_> {
                 } else {
                     missing
                 };
-                let mut stride = round_up(share).max(MFG);
+                let mut stride = round_up(share).max(MFG_GRID.0);
                 loop {
                     let (l, h) = if at_low {
                         (low + stride, high)
@@ -309,7 +309,7 @@ impl Metal<'_, '_> {
                         (low, high) = (l, h);
                         break;
                     }
-                    if stride <= MFG {
+                    if stride <= MFG_GRID.0 {
                         if at_low {
                             low_open = false;
                         } else {
@@ -317,7 +317,7 @@ impl Metal<'_, '_> {
                         }
                         break;
                     }
-                    stride = (stride / 2 / MFG).max(1) * MFG;
+                    stride = (stride / 2 / MFG_GRID.0).max(1) * MFG_GRID.0;
                 }
             }
         }

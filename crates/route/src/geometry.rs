@@ -1,7 +1,4 @@
-use tech::{Nm, Rect};
-
-// manufacturing grid, nm
-pub(crate) const MFG: i64 = 5;
+use tech::{Nm, Rect, MFG_GRID};
 
 fn squared(v: i64) -> i128 {
     (v as i128) * (v as i128)
@@ -20,7 +17,8 @@ pub(crate) fn connected(a: &Rect, b: &Rect) -> bool {
 }
 
 pub(crate) fn round_up(v: i64) -> i64 {
-    (v.max(0) + MFG - 1) / MFG * MFG
+    let grid = MFG_GRID.0;
+    (v.max(0) + grid - 1) / grid * grid
 }
 
 /// Rounded up, so that two abutting cells keep the whole space between them.

@@ -128,11 +128,7 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String
         cuts: &CUTS,
         obstacles,
         nets: specs,
-        costs: Costs {
-            wrong_way: 3,
-            bend: 400,
-            via: 1500,
-        },
+        costs: Costs::default(),
         search: Search::AStar,
         passes: PASSES,
     };

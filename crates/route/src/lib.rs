@@ -49,6 +49,17 @@ pub struct Costs {
     pub via: u32,
 }
 
+/// The costs the library's cells are routed with.
+impl Default for Costs {
+    fn default() -> Costs {
+        Costs {
+            wrong_way: 3,
+            bend: 400,
+            via: 1500,
+        }
+    }
+}
+
 /// The single-net search: a Lee wave, or the same wave ordered by a distance bound (A*).
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub enum Search {

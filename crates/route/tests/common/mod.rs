@@ -14,14 +14,6 @@ pub fn grid(nx: usize, ny: usize) -> Grid {
     }
 }
 
-pub fn costs() -> Costs {
-    Costs {
-        wrong_way: 3,
-        bend: 400,
-        via: 1500,
-    }
-}
-
 /// A li1 square of wire width on a node.
 pub fn pad(grid: &Grid, i: usize, j: usize) -> Rect {
     Rect::centred(grid.point(i, j), Nm(170), Nm(170))
@@ -66,7 +58,7 @@ pub fn problem<'a>(
         cuts,
         obstacles,
         nets,
-        costs: costs(),
+        costs: Costs::default(),
         search: Search::AStar,
         passes: 4,
     }

@@ -50,20 +50,6 @@ fn is_routing(layer: Layer) -> bool {
     matches!(layer, Layer::Li1 | Layer::Mcon | Layer::Met1 | Layer::Via | Layer::Met2)
 }
 
-/// Two shapes of one net are joined if they touch on one metal, or one is a cut overlapping the
-/// other on the metal below or above it.
-fn joined(a: (Layer, Rect), b: (Layer, Rect)) -> bool {
-    if a.0 == b.0 {
-        return a.1.touches(&b.1) && a.1.intersection(&b.1).is_some_and(|r| r.width() > Nm::ZERO || r.height() > Nm::ZERO);
-    }
-    let cut_joins = |cut: (Layer, Rect), metal: (Layer, Rect)| {
-        CUTS.iter()
-            .any(|c| c.cut == cut.0 && (c.below == metal.0 || c.above == metal.0))
-            && cut.1.overlaps(&metal.1)
-    };
-    cut_joins(a, b) || cut_joins(b, a)
-}
-
 pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String> {
     let owner = |net: &str, rect: &Rect| -> Option<String> {
         nets.iter()
@@ -89,7 +75,7 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String
             .filter(|o| o.net.as_deref() == Some(net.name.as_str()))
             .map(|o| (o.layer, o.rect))
             .collect();
-        let pins: Vec<PinSpec> = route::pieces(&shapes, |a, b| joined(*a, *b))
+        let pins: Vec<PinSpec> = route::pieces(&shapes, route::joined)
             .into_iter()
             .map(|group| {
                 let metal: Vec<(Layer, Rect)> = group
@@ -152,31 +138,4 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String
         }
     }
     Ok(stats)
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn rail_stack_is_one_piece() {
-        let shapes = vec![
-            (Layer::Li1, Rect::nm(0, -85, 920, 85)),
-            (Layer::Met1, Rect::nm(0, -240, 920, 240)),
-            (Layer::Mcon, Rect::nm(145, -85, 315, 85)),
-            (Layer::Li1, Rect::nm(375, 385, 545, 885)),
-        ];
-        let groups = route::pieces(&shapes, |a, b| joined(*a, *b));
-        assert_eq!(groups, vec![vec![0, 1, 2], vec![3]]);
-    }
-
-    #[test]
-    fn corner_contact_does_not_join() {
-        let a = (Layer::Li1, Rect::nm(0, 0, 100, 100));
-        let b = (Layer::Li1, Rect::nm(100, 100, 200, 200));
-        assert!(!joined(a, b));
-        let c = (Layer::Li1, Rect::nm(100, 50, 200, 200));
-        assert!(joined(a, c));
-        assert!(joined(c, a));
-    }
 }

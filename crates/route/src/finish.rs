@@ -2,8 +2,7 @@ use tech::stack::Direction;
 use tech::{Nm, Rect, MFG_GRID};
 
 use crate::geometry::{
-    connected, covered, facing, fill_between, necks, outline, patch, round_up, too_close,
-    union_area, Edge,
+    covered, facing, fill_between, necks, outline, patch, round_up, too_close, union_area, Edge,
 };
 use crate::lattice::Item;
 use crate::model::{Model, On};
@@ -210,7 +209,9 @@ impl Metal<'_, '_> {
         let metal = &self.model.metals[self.k];
         let mut all: Vec<Rect> = routed.to_vec();
         all.extend_from_slice(&self.own);
-        for piece in crate::pieces(&all, connected) {
+        let layer = metal.layer;
+        let on_metal = |a: &Rect, b: &Rect| crate::joined(&(layer, *a), &(layer, *b));
+        for piece in crate::pieces(&all, on_metal) {
             let mut members: Vec<usize> = piece
                 .iter()
                 .copied()

@@ -10,12 +10,6 @@ pub(crate) fn too_close(a: &Rect, b: &Rect, space: Nm) -> bool {
     (gap_x.0 == 0 && gap_y.0 == 0) || squared(gap_x.0) + squared(gap_y.0) < squared(space.0)
 }
 
-/// Sharing area or an edge of some length. A common corner does not join two shapes.
-pub(crate) fn connected(a: &Rect, b: &Rect) -> bool {
-    a.intersection(b)
-        .is_some_and(|r| r.width().0 > 0 || r.height().0 > 0)
-}
-
 pub(crate) fn round_up(v: i64) -> i64 {
     let grid = MFG_GRID.0;
     (v.max(0) + grid - 1) / grid * grid
@@ -268,13 +262,6 @@ mod tests {
         assert!(too_close(&a, &Rect::nm(160, 160, 300, 300), Nm(85)));
         assert!(!too_close(&a, &Rect::nm(160, 160, 300, 300), Nm(84)));
         assert!(too_close(&a, &Rect::nm(100, 100, 300, 300), Nm(0)));
-    }
-
-    #[test]
-    fn corners_do_not_connect() {
-        let a = Rect::nm(0, 0, 100, 100);
-        assert!(!connected(&a, &Rect::nm(100, 100, 200, 200)));
-        assert!(connected(&a, &Rect::nm(100, 50, 200, 200)));
     }
 
     #[test]

@@ -291,6 +291,25 @@ pub fn route(problem: &Problem) -> Result<Solution, RouteError> {
     })
 }
 
+/// Two shapes of one net are joined when they share area or an edge of some length on one layer,
+/// or when one is a cut of the kit's stack overlapping the other on the metal below or above it.
+/// A common corner joins nothing.
+pub fn joined(a: &(Layer, Rect), b: &(Layer, Rect)) -> bool {
+    if a.0 == b.0 {
+        return a
+            .1
+            .intersection(&b.1)
+            .is_some_and(|r| r.width() > Nm::ZERO || r.height() > Nm::ZERO);
+    }
+    let through = |cut: &(Layer, Rect), metal: &(Layer, Rect)| {
+        tech::stack::CUTS
+            .iter()
+            .any(|c| c.cut == cut.0 && (c.below == metal.0 || c.above == metal.0))
+            && cut.1.overlaps(&metal.1)
+    };
+    through(a, b) || through(b, a)
+}
+
 /// Groups items into connected pieces, each as indices in order of their first item, where
 /// `joined` tells whether two items touch.
 pub fn pieces<T>(items: &[T], joined: impl Fn(&T, &T) -> bool) -> Vec<Vec<usize>> {
@@ -342,4 +361,63 @@ fn fixed_shapes(problem: &Problem) -> Vec<Obstacle> {
         }
     }
     shapes
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn both_ways(a: (Layer, Rect), b: (Layer, Rect)) -> bool {
+        let forward = joined(&a, &b);
+        assert_eq!(forward, joined(&b, &a), "{a:?} {b:?}");
+        forward
+    }
+
+    #[test]
+    fn corner_touch_does_not_join() {
+        let a = (Layer::Li1, Rect::nm(0, 0, 100, 100));
+        assert!(!both_ways(a, (Layer::Li1, Rect::nm(100, 100, 200, 200))));
+        assert!(!both_ways(a, (Layer::Li1, Rect::nm(100, -100, 200, 0))));
+    }
+
+    #[test]
+    fn edge_touch_and_overlap_join() {
+        let a = (Layer::Met1, Rect::nm(0, 0, 100, 100));
+        assert!(both_ways(a, (Layer::Met1, Rect::nm(100, 50, 200, 200))));
+        assert!(both_ways(a, (Layer::Met1, Rect::nm(50, 50, 150, 150))));
+        assert!(!both_ways(a, (Layer::Met1, Rect::nm(101, 0, 200, 100))));
+        assert!(!both_ways(a, (Layer::Met2, Rect::nm(50, 50, 150, 150))));
+    }
+
+    #[test]
+    fn cut_joins_the_metals_it_lands_on() {
+        let mcon = (Layer::Mcon, Rect::nm(0, 0, 170, 170));
+        let via = (Layer::Via, Rect::nm(0, 0, 150, 150));
+        let under = Rect::nm(-100, -100, 300, 300);
+        assert!(both_ways(mcon, (Layer::Li1, under)));
+        assert!(both_ways(mcon, (Layer::Met1, under)));
+        assert!(!both_ways(mcon, (Layer::Met2, under)));
+        assert!(both_ways(via, (Layer::Met1, under)));
+        assert!(both_ways(via, (Layer::Met2, under)));
+        assert!(!both_ways(via, (Layer::Li1, under)));
+        assert!(!both_ways(mcon, (Layer::Li1, Rect::nm(170, 0, 300, 170))));
+    }
+
+    #[test]
+    fn two_cuts_apart_do_not_join() {
+        let mcon = (Layer::Mcon, Rect::nm(0, 0, 170, 170));
+        assert!(!both_ways(mcon, (Layer::Via, Rect::nm(0, 0, 150, 150))));
+        assert!(!both_ways(mcon, (Layer::Mcon, Rect::nm(360, 0, 530, 170))));
+    }
+
+    #[test]
+    fn rail_stack_is_one_piece() {
+        let shapes = vec![
+            (Layer::Li1, Rect::nm(0, -85, 920, 85)),
+            (Layer::Met1, Rect::nm(0, -240, 920, 240)),
+            (Layer::Mcon, Rect::nm(145, -85, 315, 85)),
+            (Layer::Li1, Rect::nm(375, 385, 545, 885)),
+        ];
+        assert_eq!(pieces(&shapes, joined), vec![vec![0, 1, 2], vec![3]]);
+    }
 }

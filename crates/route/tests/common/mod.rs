@@ -1,7 +1,7 @@
 #![allow(dead_code)]
 
-use route::{Costs, Grid, NetSpec, Obstacle, PinSpec, Problem, RoutedNet, Search};
-use tech::stack::{CutRule, MetalRule, CUTS};
+use route::{joined, Costs, Grid, NetSpec, Obstacle, PinSpec, Problem, RoutedNet, Search};
+use tech::stack::{CutRule, MetalRule};
 use tech::{Layer, Nm, Point, Rect, GRID};
 
 pub fn grid(nx: usize, ny: usize) -> Grid {
@@ -62,21 +62,6 @@ pub fn problem<'a>(
         search: Search::AStar,
         passes: 4,
     }
-}
-
-fn joined(a: &(Layer, Rect), b: &(Layer, Rect)) -> bool {
-    if a.0 == b.0 {
-        return a
-            .1
-            .intersection(&b.1)
-            .is_some_and(|r| r.width() > Nm(0) || r.height() > Nm(0));
-    }
-    let through = |cut: &(Layer, Rect), metal: &(Layer, Rect)| {
-        CUTS.iter()
-            .any(|c| c.cut == cut.0 && (c.below == metal.0 || c.above == metal.0))
-            && cut.1.overlaps(&metal.1)
-    };
-    through(a, b) || through(b, a)
 }
 
 /// True when the routed shapes and the pins of the net form one connected piece. The shapes of

@@ -7,7 +7,7 @@ use crate::geometry::{
 use crate::lattice::Item;
 use crate::model::{Model, On};
 use crate::search::Tree;
-use crate::RouteError;
+use crate::Defect;
 
 // mending passes before a defect left is reported
 const MEND_ROUNDS: usize = 12;
@@ -73,19 +73,13 @@ fn runs(steps: &[(usize, usize, usize)]) -> Vec<(usize, usize, usize, usize)> {
     out
 }
 
-#[derive(Copy, Clone)]
-enum Defect {
-    Gap,
-    Neck,
-}
-
-impl Defect {
-    fn name(self) -> &'static str {
-        match self {
-            Defect::Gap => "gap",
-            Defect::Neck => "neck",
-        }
-    }
+/// Where a net's clean-up failed: the box it could not draw or the piece it could not grow, on
+/// metal `k`.
+#[derive(Clone, Debug)]
+pub(crate) struct Flaw {
+    pub k: usize,
+    pub at: Rect,
+    pub defect: Defect,
 }
 
 struct Metal<'m, 'p> {
@@ -97,18 +91,12 @@ struct Metal<'m, 'p> {
 }
 
 impl Metal<'_, '_> {
-    fn input(&self, what: String) -> RouteError {
-        RouteError::Input {
-            cell: self.model.cell.to_string(),
-            what,
+    fn flaw(&self, at: Rect, defect: Defect) -> Flaw {
+        Flaw {
+            k: self.k,
+            at,
+            defect,
         }
-    }
-
-    fn label(&self) -> String {
-        format!(
-            "net {} on {}",
-            self.model.nets[self.net].name, self.model.metals[self.k].layer
-        )
     }
 
     /// A new shape must keep its space from every other net, and may leave the inset area only
@@ -173,7 +161,7 @@ impl Metal<'_, '_> {
         (Defect::Neck, boxes)
     }
 
-    fn mend(&self, routed: &mut Vec<Rect>) -> Result<(), RouteError> {
+    fn mend(&self, routed: &mut Vec<Rect>) -> Result<(), Flaw> {
         for _ in 0..MEND_ROUNDS {
             let (defect, boxes) = self.defects(routed);
             if boxes.is_empty() {
@@ -181,31 +169,25 @@ impl Metal<'_, '_> {
             }
             for fix in boxes {
                 if !self.clear(&fix, routed) {
-                    return Err(self.input(format!(
-                        "{}: the {} at {} cannot be mended without crowding another net",
-                        self.label(),
-                        defect.name(),
-                        fix
-                    )));
+                    return Err(self.flaw(fix, defect));
                 }
                 routed.push(fix);
             }
         }
         match self.defects(routed) {
-            (defect, boxes) if !boxes.is_empty() => Err(self.input(format!(
-                "{}: the {} at {} is left after {} rounds",
-                self.label(),
-                defect.name(),
+            (defect, boxes) if !boxes.is_empty() => Err(self.flaw(
                 boxes[0],
-                MEND_ROUNDS
-            ))),
+                Defect::Unmended {
+                    neck: defect == Defect::Neck,
+                },
+            )),
             _ => Ok(()),
         }
     }
 
     /// Grows one routed shape of each piece short of the least area, along the preferred
     /// direction where it can.
-    fn meet_area(&self, routed: &mut [Rect]) -> Result<(), RouteError> {
+    fn meet_area(&self, routed: &mut [Rect]) -> Result<(), Flaw> {
         let metal = &self.model.metals[self.k];
         let mut all: Vec<Rect> = routed.to_vec();
         all.extend_from_slice(&self.own);
@@ -236,13 +218,9 @@ impl Metal<'_, '_> {
                     all[s] = rect;
                 }
                 None => {
-                    return Err(self.input(format!(
-                        "{}: the piece at {} has {} nm2, short of {} nm2, and cannot grow",
-                        self.label(),
-                        routed[members[0]],
-                        area,
-                        metal.min_area
-                    )))
+                    let bounds = rects[1..].iter().fold(rects[0], |all, r| all.union(r));
+                    let need = metal.min_area;
+                    return Err(self.flaw(bounds, Defect::Short { area, need }));
                 }
             }
         }
@@ -354,7 +332,7 @@ pub(crate) fn finish(
     net: usize,
     tree: &Tree,
     committed: &[Placed],
-) -> Result<Drawn, RouteError> {
+) -> Result<Drawn, Flaw> {
     let drawn = draw(model, tree);
     let mut shapes: Vec<(On, Rect)> = drawn
         .iter()

@@ -1,5 +1,6 @@
 //! Maze router of the Envat cells. Nets are wired on a track grid over li1, met1 and met2 by a
-//! Lee or A* search, with rip-up and negotiated costs when a net cannot be completed.
+//! Lee or A* search, with rip-up and negotiated costs when a net cannot be completed or its wires
+//! cannot be cleaned up.
 
 use std::fmt;
 
@@ -15,10 +16,10 @@ mod search;
 
 pub use check::check;
 
-use finish::{Drawn, Placed};
+use finish::{Drawn, Flaw, Placed};
 use geometry::too_close;
 use lattice::{allows, meet, FREE};
-use model::Model;
+use model::{Model, On};
 
 /// The routing grid. Nodes lie at `origin + (i * step_x, j * step_y)` for `i < nx` and `j < ny`,
 /// on every metal of the stack.
@@ -138,9 +139,33 @@ pub enum RouteError {
         net: String,
         pin: String,
     },
-    /// The problem is malformed, or the result failed its own mending or spacing check.
+    /// The net's wires could not be cleaned up in any pass: the defect on `layer` at `at` could
+    /// not be repaired clear of other nets, blockages and the area's edge.
+    Cleanup {
+        cell: String,
+        net: String,
+        layer: Layer,
+        at: Rect,
+        defect: Defect,
+    },
+    /// The problem is malformed, or the routed result breaks a spacing rule in the final check.
     Input { cell: String, what: String },
 }
+
+/// What the clean-up of a net could not repair on one metal.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Defect {
+    /// A gap or notch narrower than the space, at the box that would fill it.
+    Gap,
+    /// A neck narrower than the width, at the box that would widen it.
+    Neck,
+    /// A gap, or a neck, still there after the last round of mending.
+    Unmended { neck: bool },
+    /// A piece of `area` nm2, short of the least area `need`, at the piece's bounds.
+    Short { area: i64, need: i64 },
+}
+
+const CLEAR: &str = "without crowding another shape or leaving the area";
 
 impl fmt::Display for RouteError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
@@ -156,6 +181,27 @@ impl fmt::Display for RouteError {
             ),
             RouteError::NoAccess { cell, net, pin } => {
                 write!(f, "{cell}: pin {pin} of net {net} has no legal grid node")
+            }
+            RouteError::Cleanup {
+                cell,
+                net,
+                layer,
+                at,
+                defect,
+            } => {
+                write!(f, "{cell}: net {net} on {layer}: ")?;
+                match defect {
+                    Defect::Gap => write!(f, "the gap at {at} cannot be filled {CLEAR}"),
+                    Defect::Neck => write!(f, "the neck at {at} cannot be widened {CLEAR}"),
+                    Defect::Unmended { neck } => {
+                        let what = if *neck { "neck" } else { "gap" };
+                        write!(f, "the {what} at {at} is left after every mending round")
+                    }
+                    Defect::Short { area, need } => write!(
+                        f,
+                        "the piece at {at} has {area} nm2, short of {need} nm2, and cannot grow"
+                    ),
+                }
             }
             RouteError::Input { cell, what } => write!(f, "{cell}: {what}"),
         }
@@ -176,28 +222,65 @@ fn open(model: &Model, net: usize, unreached: &[usize]) -> RouteError {
     }
 }
 
+fn unclean(model: &Model, net: usize, flaw: &Flaw) -> RouteError {
+    RouteError::Cleanup {
+        cell: model.cell.to_string(),
+        net: model.nets[net].name.clone(),
+        layer: model.layer(On::Metal(flaw.k)),
+        at: flaw.at,
+        defect: flaw.defect,
+    }
+}
+
+/// Why a net failed in a pass.
+enum Failure {
+    /// The search left these pins unreached.
+    Open(Vec<usize>),
+    /// Every pin was reached but the wires could not be cleaned up.
+    Cleanup(Flaw),
+}
+
+impl Failure {
+    fn error(&self, model: &Model, net: usize) -> RouteError {
+        match self {
+            Failure::Open(unreached) => open(model, net, unreached),
+            Failure::Cleanup(flaw) => unclean(model, net, flaw),
+        }
+    }
+}
+
 /// The outcome of routing every net once, in order.
 struct Pass {
     held: Vec<u32>,
     done: Vec<Option<(Drawn, u64)>>,
-    failed: Vec<(usize, Vec<usize>)>,
+    /// Nodes of each net's tree, finished or not.
+    trees: Vec<Vec<usize>>,
+    failed: Vec<(usize, Failure)>,
 }
 
-fn run_pass(model: &Model, order: &[usize], history: &[u64]) -> Result<Pass, RouteError> {
+fn run_pass(model: &Model, order: &[usize], history: &[u64]) -> Pass {
     let mut pass = Pass {
         held: vec![FREE; model.lattice.items()],
         done: vec![None; model.nets.len()],
+        trees: vec![Vec::new(); model.nets.len()],
         failed: Vec::new(),
     };
     let mut committed: Vec<Placed> = Vec::new();
     for &net in order {
         let tree = search::grow(model, net, &pass.held, history);
+        pass.trees[net] = tree.nodes();
         let unreached = tree.unreached();
         if !unreached.is_empty() {
-            pass.failed.push((net, unreached));
+            pass.failed.push((net, Failure::Open(unreached)));
             continue;
         }
-        let shapes = finish::finish(model, net, &tree, &committed)?;
+        let shapes = match finish::finish(model, net, &tree, &committed) {
+            Ok(shapes) => shapes,
+            Err(flaw) => {
+                pass.failed.push((net, Failure::Cleanup(flaw)));
+                continue;
+            }
+        };
         for &(on, rect) in &shapes {
             let space = model.space(on);
             model.near(on, &rect, space, |id, drawn| {
@@ -209,46 +292,78 @@ fn run_pass(model: &Model, order: &[usize], history: &[u64]) -> Result<Pass, Rou
         }
         pass.done[net] = Some((shapes, tree.cost));
     }
-    Ok(pass)
+    pass
 }
 
-/// Charges history to the nodes that a failed net needs and other nets hold. The need is the
-/// net's route with every other net removed. A net that cannot be completed even then is
-/// reported at once, since no later pass can help it.
+/// Charges history for every failed net of a pass, in the order they failed.
 fn negotiate(model: &Model, pass: &Pass, history: &mut [u64]) -> Result<(), RouteError> {
     let lattice = &model.lattice;
     let bump = (lattice.step_x.0 + lattice.step_y.0) as u64;
-    let free = vec![FREE; lattice.items()];
-    for &(net, _) in &pass.failed {
-        let alone = search::grow(model, net, &free, history);
-        let unreached = alone.unreached();
-        if !unreached.is_empty() {
-            return Err(open(model, net, &unreached));
-        }
+    for (net, failure) in &pass.failed {
         let mut charged = vec![false; lattice.nodes()];
-        for &id in &alone.items {
-            if allows(pass.held[id], net as u32) {
-                continue;
-            }
-            for node in lattice.ends(lattice.item(id)) {
-                if !charged[node] {
-                    charged[node] = true;
-                    history[node] = history[node].saturating_add(bump);
-                }
+        let nodes = match failure {
+            Failure::Open(_) => needed(model, pass, *net, history)?,
+            Failure::Cleanup(flaw) => crowded(model, pass, *net, flaw),
+        };
+        for node in nodes {
+            if !charged[node] {
+                charged[node] = true;
+                history[node] = history[node].saturating_add(bump);
             }
         }
     }
     Ok(())
 }
 
-/// Wires every net of the problem, or names the first net left open.
+/// The nodes that an open net needs and other nets hold. The need is the net's route with every
+/// other net removed. A net that cannot be completed even then is reported at once, since no
+/// later pass can help it.
+fn needed(
+    model: &Model,
+    pass: &Pass,
+    net: usize,
+    history: &[u64],
+) -> Result<Vec<usize>, RouteError> {
+    let lattice = &model.lattice;
+    let free = vec![FREE; lattice.items()];
+    let alone = search::grow(model, net, &free, history);
+    let unreached = alone.unreached();
+    if !unreached.is_empty() {
+        return Err(open(model, net, &unreached));
+    }
+    Ok(alone
+        .items
+        .iter()
+        .filter(|&&id| !allows(pass.held[id], net as u32))
+        .flat_map(|&id| lattice.ends(lattice.item(id)))
+        .collect())
+}
+
+/// The nodes within the metal's space and one grid step of the place where a net's clean-up
+/// failed: those of its own tree, which drew the defect, and those of the finished nets that
+/// crowd it. Charging only these leaves the tracks beside them cheaper, so a later pass can move
+/// either net off the place.
+fn crowded(model: &Model, pass: &Pass, net: usize, flaw: &Flaw) -> Vec<usize> {
+    let lattice = &model.lattice;
+    let reach = model.space(On::Metal(flaw.k)) + lattice.step_x.max(lattice.step_y);
+    let near = |node: usize| {
+        lattice.coords(node).0 == flaw.k && too_close(&model.square(node), &flaw.at, reach)
+    };
+    (0..model.nets.len())
+        .filter(|&other| other == net || pass.done[other].is_some())
+        .flat_map(|other| pass.trees[other].iter().copied())
+        .filter(|&node| near(node))
+        .collect()
+}
+
+/// Wires every net of the problem, or names the first net that failed in the last pass.
 pub fn route(problem: &Problem) -> Result<Solution, RouteError> {
     let model = model::build(problem)?;
     let mut history = vec![0u64; model.lattice.nodes()];
     let mut order: Vec<usize> = (0..model.nets.len()).collect();
 
     for passes_used in 1..=problem.passes {
-        let pass = run_pass(&model, &order, &history)?;
+        let pass = run_pass(&model, &order, &history);
 
         if pass.failed.is_empty() {
             let nets: Vec<RoutedNet> = pass
@@ -275,8 +390,8 @@ pub fn route(problem: &Problem) -> Result<Solution, RouteError> {
             return Ok(Solution { nets, passes_used });
         }
         if passes_used == problem.passes {
-            let (net, unreached) = &pass.failed[0];
-            return Err(open(&model, *net, unreached));
+            let (net, failure) = &pass.failed[0];
+            return Err(failure.error(&model, *net));
         }
 
         // failed nets first, the rest in their order

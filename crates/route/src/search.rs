@@ -33,6 +33,12 @@ impl Tree {
             .collect()
     }
 
+    pub fn nodes(&self) -> Vec<usize> {
+        (0..self.on_tree.len())
+            .filter(|&node| self.on_tree[node])
+            .collect()
+    }
+
     /// Adds nodes to the tree, with every pin that one of them lies in. A reached pin brings all
     /// of its nodes along, since its shapes already join them.
     fn absorb(&mut self, pins: &[PinModel], nodes: &[usize]) {

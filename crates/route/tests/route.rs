@@ -1,9 +1,11 @@
 mod common;
 
 use common::{blockage, grid, net, one_piece, pad, pin, problem, three_stages};
-use route::{check, route, Obstacle, PinSpec, RouteError, RoutedNet, Search};
+use route::{
+    check, route, Defect, Grid, NetSpec, Obstacle, PinSpec, RouteError, RoutedNet, Search,
+};
 use tech::stack::{CUTS, METALS};
-use tech::{Layer, Rect};
+use tech::{Layer, Nm, Rect};
 
 fn two_pins(name: &str, a: Rect, b: Rect) -> route::NetSpec {
     net(
@@ -194,6 +196,87 @@ fn rip_up_with_negotiated_costs() {
     assert_eq!(
         solution.nets[1].shapes,
         vec![(Layer::Li1, Rect::nm(1065, 85, 1235, 1615))]
+    );
+}
+
+/// Net B joins two met1 squares one step apart, a piece short of the met1 least area, in a pocket
+/// walled above, below and to the right, and also to the left when `closed`. Net A runs from
+/// column 2 at the bottom to the top, and straight up it would leave B too little room to grow.
+fn walled_piece(closed: bool) -> (Grid, Vec<Obstacle>, Vec<NetSpec>) {
+    let g = grid(11, 11);
+    let square = |i: usize, j: usize| Rect::centred(g.point(i, j), Nm(140), Nm(140));
+    let a = net(
+        "A",
+        vec![
+            pin("A.a", Layer::Met1, square(2, 0)),
+            pin("A.b", Layer::Met1, square(2, 10)),
+        ],
+    );
+    let b = net(
+        "B",
+        vec![
+            pin("B.a", Layer::Met1, square(4, 5)),
+            pin("B.b", Layer::Met1, square(5, 5)),
+        ],
+    );
+    let mut walls = vec![
+        blockage(Layer::Met1, Rect::nm(850, 1060, 1600, 1400)),
+        blockage(Layer::Met1, Rect::nm(850, 300, 1600, 640)),
+        blockage(Layer::Met1, Rect::nm(1360, 640, 1600, 1060)),
+    ];
+    if closed {
+        walls.push(blockage(Layer::Met1, Rect::nm(600, 640, 710, 1060)));
+    }
+    (g, walls, vec![a, b])
+}
+
+#[test]
+fn crowded_piece_grows_once_routed_first() {
+    let (g, walls, nets) = walled_piece(false);
+    let mut p = problem(g, &METALS[1..2], &[], walls, nets.clone());
+    p.passes = 1;
+    let error = route(&p).unwrap_err();
+    assert!(
+        matches!(error, RouteError::Cleanup { ref net, .. } if net == "B"),
+        "{error}"
+    );
+
+    p.passes = 4;
+    let solution = route(&p).unwrap();
+    assert_eq!(solution.passes_used, 2);
+    assert_eq!(
+        solution.nets[1].shapes,
+        vec![(Layer::Met1, Rect::nm(625, 780, 1220, 920))]
+    );
+    let a = &solution.nets[0];
+    assert!(one_piece(&nets[0], a));
+    assert!(
+        a.shapes.iter().all(|(_, r)| !r.contains(g.point(2, 5))),
+        "{a:?}"
+    );
+}
+
+#[test]
+fn boxed_in_piece_fails_with_its_place() {
+    let (g, walls, nets) = walled_piece(true);
+    let error = route(&problem(g, &METALS[1..2], &[], walls, nets)).unwrap_err();
+    assert_eq!(
+        error,
+        RouteError::Cleanup {
+            cell: "test_cell".into(),
+            net: "B".into(),
+            layer: Layer::Met1,
+            at: Rect::nm(850, 780, 1220, 920),
+            defect: Defect::Short {
+                area: 51_800,
+                need: 83_000
+            },
+        }
+    );
+    assert_eq!(
+        error.to_string(),
+        "test_cell: net B on met1: the piece at [0.850 0.780 1.220 0.920] has 51800 nm2, \
+         short of 83000 nm2, and cannot grow"
     );
 }
 

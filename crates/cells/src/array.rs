@@ -38,7 +38,7 @@ impl ArrayPlan {
         let fail = |cause: String| CellError {
             file: file.clone(),
             cell: None,
-            cause,
+            cause: cause.into(),
         };
         let text = std::fs::read_to_string(path).map_err(|e| fail(format!("cannot read: {e}")))?;
         let form: ArrayForm =
@@ -68,7 +68,7 @@ pub fn build(plan: &ArrayPlan, leaves: &BTreeMap<String, Layout>) -> Result<Layo
     let fail = |cause: String| CellError {
         file: plan.file.clone(),
         cell: Some(plan.name.clone()),
-        cause,
+        cause: cause.into(),
     };
     let mut width = Nm::ZERO;
     let height = HEIGHT * plan.rows.len() as i64;

@@ -3,10 +3,11 @@
 use layout::{Layout, MacroClass};
 
 use crate::frame;
+use crate::library::Cause;
 use crate::template::*;
 use crate::wire::RouteStats;
 
-pub fn build(name: &str, sites: i64) -> Result<(Layout, RouteStats), String> {
+pub fn build(name: &str, sites: i64) -> Result<(Layout, RouteStats), Cause> {
     let mut layout = Layout::new(name, SITE_WIDTH * sites, HEIGHT, SITE, MacroClass::Core);
     frame::boundary(&mut layout);
     frame::rails(&mut layout);

@@ -12,12 +12,12 @@ pub mod wire;
 
 use layout::Layout;
 
-pub use library::{CellError, CellPlan, Library};
+pub use library::{Cause, CellError, CellPlan, Library};
 pub use wire::RouteStats;
 
 /// Builds one planned cell to rectangles, routed.
 pub fn build(file: &str, plan: &CellPlan) -> Result<(Layout, RouteStats), CellError> {
-    let fail = |cause: String| CellError {
+    let fail = |cause: Cause| CellError {
         file: file.to_string(),
         cell: Some(plan.name().to_string()),
         cause,

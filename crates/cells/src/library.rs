@@ -4,6 +4,7 @@ use std::collections::BTreeMap;
 use std::fmt;
 use std::path::Path;
 
+use route::RouteError;
 use serde::Deserialize;
 use tech::{Device, Nm};
 
@@ -11,7 +12,41 @@ use tech::{Device, Nm};
 pub struct CellError {
     pub file: String,
     pub cell: Option<String>,
-    pub cause: String,
+    pub cause: Cause,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Cause {
+    Text(String),
+    /// The router's own error, whose cell is the one the cell error names.
+    Route(Box<RouteError>),
+}
+
+impl From<String> for Cause {
+    fn from(text: String) -> Cause {
+        Cause::Text(text)
+    }
+}
+
+impl From<&str> for Cause {
+    fn from(text: &str) -> Cause {
+        Cause::Text(text.to_string())
+    }
+}
+
+impl From<RouteError> for Cause {
+    fn from(error: RouteError) -> Cause {
+        Cause::Route(Box::new(error))
+    }
+}
+
+impl fmt::Display for Cause {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Cause::Text(text) => f.write_str(text),
+            Cause::Route(error) => write!(f, "{}", error.detail()),
+        }
+    }
 }
 
 impl fmt::Display for CellError {
@@ -120,7 +155,7 @@ impl Library {
         let text = std::fs::read_to_string(path).map_err(|e| CellError {
             file: file.clone(),
             cell: None,
-            cause: format!("cannot read: {e}"),
+            cause: format!("cannot read: {e}").into(),
         })?;
         Library::parse(&file, &text)
     }
@@ -129,7 +164,7 @@ impl Library {
         let form: FileForm = toml::from_str(text).map_err(|e| CellError {
             file: file.to_string(),
             cell: None,
-            cause: format!("malformed: {}", e.message().trim()),
+            cause: format!("malformed: {}", e.message().trim()).into(),
         })?;
 
         let mut flavours = BTreeMap::new();
@@ -139,13 +174,13 @@ impl Library {
                 .map_err(|cause| CellError {
                     file: file.to_string(),
                     cell: None,
-                    cause: format!("flavour {name}: {cause}"),
+                    cause: format!("flavour {name}: {cause}").into(),
                 })?;
             if pair.0.is_pmos() || !pair.1.is_pmos() {
                 return Err(CellError {
                     file: file.to_string(),
                     cell: None,
-                    cause: format!("flavour {name}: the pull-down must be an nfet and the pull-up a pfet"),
+                    cause: format!("flavour {name}: the pull-down must be an nfet and the pull-up a pfet").into(),
                 });
             }
             flavours.insert(name.clone(), pair);
@@ -164,7 +199,7 @@ impl Library {
             cells.push(plan(cell, &flavours).map_err(|cause| CellError {
                 file: file.to_string(),
                 cell: Some(cell.name.clone()),
-                cause,
+                cause: cause.into(),
             }));
         }
         Ok(Library {
@@ -348,7 +383,7 @@ fingers = [{ flavour = "hvt", half = "upper", pulldown = [0.502], pullup = [0.9]
 "#,
         );
         let lib = Library::parse("cells.toml", &text).unwrap();
-        assert!(lib.cells[0].clone().unwrap_err().cause.contains("0.005"));
+        assert!(lib.cells[0].clone().unwrap_err().cause.to_string().contains("0.005"));
     }
 
     #[test]
@@ -409,7 +444,7 @@ pulldown = 0.42
 "#,
         );
         let lib = Library::parse("cells.toml", &text).unwrap();
-        let causes: Vec<String> = lib.cells.iter().map(|c| c.clone().unwrap_err().cause).collect();
+        let causes: Vec<String> = lib.cells.iter().map(|c| c.clone().unwrap_err().cause.to_string()).collect();
         assert_eq!(causes[0], "a fill has no pullup");
         assert_eq!(causes[1], "a fill of 0 sites");
         assert_eq!(causes[2], "a tie needs a pulldown and a pullup width");
@@ -423,6 +458,6 @@ pulldown = "pfet_01v8_hvt"
 pullup = "nfet_01v8"
 "#;
         let err = Library::parse("cells.toml", &format!("cell = []\n{text}")).err().unwrap();
-        assert!(err.cause.contains("flavour odd"), "{err}");
+        assert!(err.cause.to_string().contains("flavour odd"), "{err}");
     }
 }

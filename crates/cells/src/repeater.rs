@@ -6,7 +6,7 @@ use layout::{Direction, Layout, MacroClass};
 use tech::{rule, Device, Layer, Nm, Point, Rect, GRID};
 
 use crate::frame;
-use crate::library::{Finger, Half};
+use crate::library::{Cause, Finger, Half};
 use crate::template::*;
 use crate::wire::{self, RouteNet, RouteStats};
 
@@ -114,13 +114,14 @@ pub struct Built {
     pub route: RouteStats,
 }
 
-pub fn build(name: &str, fingers: &[Finger]) -> Result<Built, String> {
+pub fn build(name: &str, fingers: &[Finger]) -> Result<Built, Cause> {
     let flavour = &fingers[0].flavour;
     if let Some(other) = fingers.iter().find(|f| &f.flavour != flavour) {
         return Err(format!(
             "fingers of flavours {flavour} and {} in one cell: mixed cells are not drawn yet",
             other.flavour
-        ));
+        )
+        .into());
     }
 
     let mut plans = Vec::new();
@@ -254,7 +255,7 @@ pub fn build(name: &str, fingers: &[Finger]) -> Result<Built, String> {
     let hvtp = symbolic::merge_close(hvtp, rule::HVTP_2);
     for h in &hvtp {
         if let Some(l) = lvtn.iter().find(|l| l.distance(h) < rule::LVTN_2) {
-            return Err(format!("hvtp {h} comes within lvtn.9 (0.38 um) of lvtn {l}"));
+            return Err(format!("hvtp {h} comes within lvtn.9 (0.38 um) of lvtn {l}").into());
         }
     }
     for rect in lvtn {

@@ -6,6 +6,7 @@ use layout::{Layout, MacroClass};
 use tech::{Layer, Nm, Rect};
 
 use crate::frame;
+use crate::library::Cause;
 use crate::template::*;
 use crate::wire::{self, RouteStats};
 
@@ -13,7 +14,7 @@ const TAP_X: (Nm, Nm) = (Nm(145), Nm(315));
 const PTAP: (Nm, Nm) = (Nm(320), Nm(845));
 const NTAP: (Nm, Nm) = (Nm(1525), Nm(2440));
 
-pub fn build(name: &str) -> Result<(Layout, RouteStats), String> {
+pub fn build(name: &str) -> Result<(Layout, RouteStats), Cause> {
     let width = SITE_WIDTH;
     let mut layout = Layout::new(name, width, HEIGHT, SITE, MacroClass::Core);
     frame::boundary(&mut layout);

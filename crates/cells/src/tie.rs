@@ -7,7 +7,7 @@ use layout::{Direction, Layout, MacroClass};
 use tech::{rule, Device, Layer, Nm, Point, Rect};
 
 use crate::frame;
-use crate::library::TiePlan;
+use crate::library::{Cause, TiePlan};
 use crate::repeater::mirror_strip;
 use crate::template::*;
 use crate::wire::{self, RouteNet, RouteStats};
@@ -56,7 +56,7 @@ fn diffusion(strip: &Strip) -> Rect {
     Rect::new(SOURCE_X, strip.y0, DRAIN_X, strip.y1)
 }
 
-pub fn build(name: &str, plan: &TiePlan) -> Result<(Layout, RouteStats), String> {
+pub fn build(name: &str, plan: &TiePlan) -> Result<(Layout, RouteStats), Cause> {
     if plan.pulldown.is_low_vt() || plan.pullup.is_low_vt() {
         return Err("a tie is drawn with standard and high-Vt devices only".into());
     }

@@ -8,6 +8,7 @@ use route::{Costs, Grid, NetSpec, Obstacle, PinSpec, Problem, Search};
 use tech::stack::{CUTS, METALS};
 use tech::{Layer, Nm, Point, Rect, GRID};
 
+use crate::library::Cause;
 use crate::template::{HEIGHT, MIDDLE};
 
 /// A net to route. `net` is the cell's net; `region`, where given, limits the net's pins to the
@@ -50,7 +51,7 @@ fn is_routing(layer: Layer) -> bool {
     matches!(layer, Layer::Li1 | Layer::Mcon | Layer::Met1 | Layer::Via | Layer::Met2)
 }
 
-pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String> {
+pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, Cause> {
     let owner = |net: &str, rect: &Rect| -> Option<String> {
         nets.iter()
             .find(|n| n.net == net && n.region.is_none_or(|r| r.encloses(rect)))
@@ -120,7 +121,7 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String
     };
 
     let start = Instant::now();
-    let solution = route::route(&problem).map_err(|e| e.to_string())?;
+    let solution = route::route(&problem)?;
     let mut stats = RouteStats {
         elapsed: start.elapsed(),
         passes: solution.passes_used,
@@ -138,4 +139,40 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String
         }
     }
     Ok(stats)
+}
+
+#[cfg(test)]
+mod tests {
+    use layout::MacroClass;
+    use route::RouteError;
+
+    use super::*;
+    use crate::library::CellError;
+
+    #[test]
+    fn route_failure_names_the_cell_once() {
+        let mut layout = Layout::new("walled_cell", Nm(2300), Nm(1700), "", MacroClass::Core);
+        layout.add(Layer::Li1, Rect::nm(145, 765, 315, 935), Some("A"));
+        layout.add(Layer::Li1, Rect::nm(1985, 765, 2155, 935), Some("A"));
+        for layer in [Layer::Li1, Layer::Met1, Layer::Met2] {
+            layout.add(layer, Rect::nm(1000, 0, 1300, 1700), None);
+        }
+
+        let cause = wire(&mut layout, &[RouteNet::new("A", "A", None)]).unwrap_err();
+        let Cause::Route(ref error) = cause else {
+            panic!("{cause}");
+        };
+        assert!(matches!(**error, RouteError::Open { ref net, .. } if net == "A"), "{error}");
+        let error = CellError {
+            file: "cells.toml".into(),
+            cell: Some(layout.name.clone()),
+            cause,
+        };
+        let message = error.to_string();
+        assert!(
+            message.starts_with("cells.toml: walled_cell: net A left open"),
+            "{message}"
+        );
+        assert_eq!(message.matches("walled_cell").count(), 1, "{message}");
+    }
 }

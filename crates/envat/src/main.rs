@@ -103,7 +103,7 @@ fn cells(options: &Options) -> ExitCode {
             write_views(&options.out, &layout).map_err(|cause| cells::CellError {
                 file: library.file.clone(),
                 cell: Some(plan.name().to_string()),
-                cause,
+                cause: cause.into(),
             })?;
             Ok((layout, stats))
         });
@@ -155,7 +155,7 @@ fn array(options: &Options) -> ExitCode {
         write_views(&options.out, &layout).map_err(|cause| cells::CellError {
             file: plan.file.clone(),
             cell: Some(plan.name.clone()),
-            cause,
+            cause: cause.into(),
         })?;
         Ok::<_, cells::CellError>(layout)
     })();

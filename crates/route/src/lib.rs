@@ -167,29 +167,43 @@ pub enum Defect {
 
 const CLEAR: &str = "without crowding another shape or leaving the area";
 
-impl fmt::Display for RouteError {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+impl RouteError {
+    pub fn cell(&self) -> &str {
         match self {
-            RouteError::Open {
-                cell,
-                net,
-                unreached,
-            } => write!(
+            RouteError::Open { cell, .. }
+            | RouteError::NoAccess { cell, .. }
+            | RouteError::Cleanup { cell, .. }
+            | RouteError::Input { cell, .. } => cell,
+        }
+    }
+
+    /// The message without the cell's name, for a caller that names the cell itself.
+    pub fn detail(&self) -> impl fmt::Display + '_ {
+        Detail(self)
+    }
+}
+
+struct Detail<'e>(&'e RouteError);
+
+impl fmt::Display for Detail<'_> {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self.0 {
+            RouteError::Open { net, unreached, .. } => write!(
                 f,
-                "{cell}: net {net} left open, unreached pins: {}",
+                "net {net} left open, unreached pins: {}",
                 unreached.join(", ")
             ),
-            RouteError::NoAccess { cell, net, pin } => {
-                write!(f, "{cell}: pin {pin} of net {net} has no legal grid node")
+            RouteError::NoAccess { net, pin, .. } => {
+                write!(f, "pin {pin} of net {net} has no legal grid node")
             }
             RouteError::Cleanup {
-                cell,
                 net,
                 layer,
                 at,
                 defect,
+                ..
             } => {
-                write!(f, "{cell}: net {net} on {layer}: ")?;
+                write!(f, "net {net} on {layer}: ")?;
                 match defect {
                     Defect::Gap => write!(f, "the gap at {at} cannot be filled {CLEAR}"),
                     Defect::Neck => write!(f, "the neck at {at} cannot be widened {CLEAR}"),
@@ -203,8 +217,14 @@ impl fmt::Display for RouteError {
                     ),
                 }
             }
-            RouteError::Input { cell, what } => write!(f, "{cell}: {what}"),
+            RouteError::Input { what, .. } => f.write_str(what),
         }
+    }
+}
+
+impl fmt::Display for RouteError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}: {}", self.cell(), self.detail())
     }
 }
 

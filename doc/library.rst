@@ -108,5 +108,8 @@ routing grid (0.23 um in x, 0.17 um in y) and gates lie between them. The ``layo
 the devices to rectangles once, the ``route`` crate wires every net of the cell on li1, met1 and met2,
 and GDS and LEF are written from the same rectangles. The router is a Lee/A* maze search over a
 three-dimensional grid with costs for wrong-way steps, bends and cuts. A net grows as a tree from its
-first pin. Nets that cannot all be completed are ripped up and routed again with negotiated costs,
-up to eight passes, in a fixed order. A net still open names the cell, the net and its unreached pins.
+first pin. Each routed net is then mended: same-net gaps are filled, necks widened and every piece
+grown to the least area of its layer. Nets that cannot all be completed, or cannot be mended clear
+of other shapes, are ripped up and routed again with negotiated costs, up to eight passes, in a fixed
+order. A net still open names the cell, the net and its unreached pins; a net still not mended names
+the cell, the net, the layer, the place and the defect.

@@ -546,6 +546,34 @@ mod tests {
     }
 
     #[test]
+    fn cleanup_messages_name_the_place() {
+        let error = |defect: Defect| RouteError::Cleanup {
+            cell: "cell".into(),
+            net: "A".into(),
+            layer: Layer::Li1,
+            at: Rect::nm(0, 0, 170, 340),
+            defect,
+        };
+        let cases = [
+            (
+                Defect::Gap,
+                "the gap at [0.000 0.000 0.170 0.340] cannot be filled without crowding another \
+                 shape or leaving the area",
+            ),
+            (
+                Defect::Unmended { neck: true },
+                "the neck at [0.000 0.000 0.170 0.340] is left after every mending round",
+            ),
+        ];
+        for (defect, place) in cases {
+            let error = error(defect);
+            let detail = format!("net A on li1: {place}");
+            assert_eq!(error.detail().to_string(), detail);
+            assert_eq!(error.to_string(), format!("cell: {detail}"));
+        }
+    }
+
+    #[test]
     fn rail_stack_is_one_piece() {
         let shapes = vec![
             (Layer::Li1, Rect::nm(0, -85, 920, 85)),

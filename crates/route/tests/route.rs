@@ -280,6 +280,48 @@ fn boxed_in_piece_fails_with_its_place() {
     );
 }
 
+/// Net B sits in a pocket open above and to the left, with the same short piece as above. Net A's
+/// only way up is column 2, past B's left side, and its cheapest route then turns right along row
+/// 7, just above B. Routed first, B grows left and closes column 2; routed second, it finds both
+/// ways out taken. Only the history charged where B failed moves A out to row 8.
+#[test]
+fn crowding_net_moves_out_a_row() {
+    let g = grid(11, 11);
+    let square = |i: usize, j: usize| Rect::centred(g.point(i, j), Nm(140), Nm(140));
+    let a = net(
+        "A",
+        vec![
+            pin("A.a", Layer::Met1, square(2, 0)),
+            pin("A.b", Layer::Met1, square(8, 7)),
+        ],
+    );
+    let b = net(
+        "B",
+        vec![
+            pin("B.a", Layer::Met1, square(4, 5)),
+            pin("B.b", Layer::Met1, square(5, 5)),
+        ],
+    );
+    let walls = vec![
+        blockage(Layer::Met1, Rect::nm(-500, 300, 250, 1060)),
+        blockage(Layer::Met1, Rect::nm(850, 300, 2600, 640)),
+        blockage(Layer::Met1, Rect::nm(1360, 640, 2600, 980)),
+    ];
+    let mut p = problem(g, &METALS[1..2], &[], walls, vec![a.clone(), b]);
+    p.passes = 8;
+    let solution = route(&p).unwrap();
+    assert_eq!(solution.passes_used, 3);
+    assert_eq!(
+        solution.nets[1].shapes,
+        vec![(Layer::Met1, Rect::nm(850, 780, 1220, 1005))]
+    );
+    let routed = &solution.nets[0];
+    assert!(one_piece(&a, routed));
+    assert!(routed
+        .shapes
+        .contains(&(Layer::Met1, Rect::nm(390, 1290, 1910, 1430))));
+}
+
 #[test]
 fn same_problem_same_shapes() {
     let (g, area, nets) = three_stages();

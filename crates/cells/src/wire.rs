@@ -8,6 +8,7 @@ use route::{Costs, Grid, NetSpec, Obstacle, PinSpec, Problem, Search};
 use tech::stack::{CUTS, METALS};
 use tech::{Layer, Nm, Point, Rect, GRID};
 
+use crate::library::Cause;
 use crate::template::{HEIGHT, MIDDLE};
 
 /// A net to route. `net` is the cell's net; `region`, where given, limits the net's pins to the
@@ -50,21 +51,7 @@ fn is_routing(layer: Layer) -> bool {
     matches!(layer, Layer::Li1 | Layer::Mcon | Layer::Met1 | Layer::Via | Layer::Met2)
 }
 
-/// Two shapes of one net are joined if they touch on one metal, or one is a cut overlapping the
-/// other on the metal below or above it.
-fn joined(a: (Layer, Rect), b: (Layer, Rect)) -> bool {
-    if a.0 == b.0 {
-        return a.1.touches(&b.1) && a.1.intersection(&b.1).is_some_and(|r| r.width() > Nm::ZERO || r.height() > Nm::ZERO);
-    }
-    let cut_joins = |cut: (Layer, Rect), metal: (Layer, Rect)| {
-        CUTS.iter()
-            .any(|c| c.cut == cut.0 && (c.below == metal.0 || c.above == metal.0))
-            && cut.1.overlaps(&metal.1)
-    };
-    cut_joins(a, b) || cut_joins(b, a)
-}
-
-pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String> {
+pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, Cause> {
     let owner = |net: &str, rect: &Rect| -> Option<String> {
         nets.iter()
             .find(|n| n.net == net && n.region.is_none_or(|r| r.encloses(rect)))
@@ -89,7 +76,7 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String
             .filter(|o| o.net.as_deref() == Some(net.name.as_str()))
             .map(|o| (o.layer, o.rect))
             .collect();
-        let pins: Vec<PinSpec> = route::pieces(&shapes, |a, b| joined(*a, *b))
+        let pins: Vec<PinSpec> = route::pieces(&shapes, route::joined)
             .into_iter()
             .map(|group| {
                 let metal: Vec<(Layer, Rect)> = group
@@ -128,17 +115,13 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String
         cuts: &CUTS,
         obstacles,
         nets: specs,
-        costs: Costs {
-            wrong_way: 3,
-            bend: 400,
-            via: 1500,
-        },
+        costs: Costs::default(),
         search: Search::AStar,
         passes: PASSES,
     };
 
     let start = Instant::now();
-    let solution = route::route(&problem).map_err(|e| e.to_string())?;
+    let solution = route::route(&problem)?;
     let mut stats = RouteStats {
         elapsed: start.elapsed(),
         passes: solution.passes_used,
@@ -160,27 +143,36 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, String
 
 #[cfg(test)]
 mod tests {
+    use layout::MacroClass;
+    use route::RouteError;
+
     use super::*;
+    use crate::library::CellError;
 
     #[test]
-    fn rail_stack_is_one_piece() {
-        let shapes = vec![
-            (Layer::Li1, Rect::nm(0, -85, 920, 85)),
-            (Layer::Met1, Rect::nm(0, -240, 920, 240)),
-            (Layer::Mcon, Rect::nm(145, -85, 315, 85)),
-            (Layer::Li1, Rect::nm(375, 385, 545, 885)),
-        ];
-        let groups = route::pieces(&shapes, |a, b| joined(*a, *b));
-        assert_eq!(groups, vec![vec![0, 1, 2], vec![3]]);
-    }
+    fn route_failure_names_the_cell_once() {
+        let mut layout = Layout::new("walled_cell", Nm(2300), Nm(1700), "", MacroClass::Core);
+        layout.add(Layer::Li1, Rect::nm(145, 765, 315, 935), Some("A"));
+        layout.add(Layer::Li1, Rect::nm(1985, 765, 2155, 935), Some("A"));
+        for layer in [Layer::Li1, Layer::Met1, Layer::Met2] {
+            layout.add(layer, Rect::nm(1000, 0, 1300, 1700), None);
+        }
 
-    #[test]
-    fn corner_contact_does_not_join() {
-        let a = (Layer::Li1, Rect::nm(0, 0, 100, 100));
-        let b = (Layer::Li1, Rect::nm(100, 100, 200, 200));
-        assert!(!joined(a, b));
-        let c = (Layer::Li1, Rect::nm(100, 50, 200, 200));
-        assert!(joined(a, c));
-        assert!(joined(c, a));
+        let cause = wire(&mut layout, &[RouteNet::new("A", "A", None)]).unwrap_err();
+        let Cause::Route(ref error) = cause else {
+            panic!("{cause}");
+        };
+        assert!(matches!(**error, RouteError::Open { ref net, .. } if net == "A"), "{error}");
+        let error = CellError {
+            file: "cells.toml".into(),
+            cell: Some(layout.name.clone()),
+            cause,
+        };
+        let message = error.to_string();
+        assert!(
+            message.starts_with("cells.toml: walled_cell: net A left open"),
+            "{message}"
+        );
+        assert_eq!(message.matches("walled_cell").count(), 1, "{message}");
     }
 }

@@ -1,14 +1,13 @@
 use tech::stack::Direction;
-use tech::{Nm, Rect};
+use tech::{Nm, Rect, MFG_GRID};
 
 use crate::geometry::{
-    connected, covered, facing, fill_between, necks, outline, patch, round_up, too_close,
-    union_area, Edge, MFG,
+    covered, facing, fill_between, necks, outline, patch, round_up, too_close, union_area, Edge,
 };
 use crate::lattice::Item;
 use crate::model::{Model, On};
 use crate::search::Tree;
-use crate::RouteError;
+use crate::Defect;
 
 // mending passes before a defect left is reported
 const MEND_ROUNDS: usize = 12;
@@ -74,19 +73,13 @@ fn runs(steps: &[(usize, usize, usize)]) -> Vec<(usize, usize, usize, usize)> {
     out
 }
 
-#[derive(Copy, Clone)]
-enum Defect {
-    Gap,
-    Neck,
-}
-
-impl Defect {
-    fn name(self) -> &'static str {
-        match self {
-            Defect::Gap => "gap",
-            Defect::Neck => "neck",
-        }
-    }
+/// Where a net's clean-up failed: the box it could not draw or the piece it could not grow, on
+/// metal `k`.
+#[derive(Clone, Debug)]
+pub(crate) struct Flaw {
+    pub k: usize,
+    pub at: Rect,
+    pub defect: Defect,
 }
 
 struct Metal<'m, 'p> {
@@ -98,18 +91,12 @@ struct Metal<'m, 'p> {
 }
 
 impl Metal<'_, '_> {
-    fn input(&self, what: String) -> RouteError {
-        RouteError::Input {
-            cell: self.model.cell.to_string(),
-            what,
+    fn flaw(&self, at: Rect, defect: Defect) -> Flaw {
+        Flaw {
+            k: self.k,
+            at,
+            defect,
         }
-    }
-
-    fn label(&self) -> String {
-        format!(
-            "net {} on {}",
-            self.model.nets[self.net].name, self.model.metals[self.k].layer
-        )
     }
 
     /// A new shape must keep its space from every other net, and may leave the inset area only
@@ -174,7 +161,7 @@ impl Metal<'_, '_> {
         (Defect::Neck, boxes)
     }
 
-    fn mend(&self, routed: &mut Vec<Rect>) -> Result<(), RouteError> {
+    fn mend(&self, routed: &mut Vec<Rect>) -> Result<(), Flaw> {
         for _ in 0..MEND_ROUNDS {
             let (defect, boxes) = self.defects(routed);
             if boxes.is_empty() {
@@ -182,35 +169,31 @@ impl Metal<'_, '_> {
             }
             for fix in boxes {
                 if !self.clear(&fix, routed) {
-                    return Err(self.input(format!(
-                        "{}: the {} at {} cannot be mended without crowding another net",
-                        self.label(),
-                        defect.name(),
-                        fix
-                    )));
+                    return Err(self.flaw(fix, defect));
                 }
                 routed.push(fix);
             }
         }
         match self.defects(routed) {
-            (defect, boxes) if !boxes.is_empty() => Err(self.input(format!(
-                "{}: the {} at {} is left after {} rounds",
-                self.label(),
-                defect.name(),
+            (defect, boxes) if !boxes.is_empty() => Err(self.flaw(
                 boxes[0],
-                MEND_ROUNDS
-            ))),
+                Defect::Unmended {
+                    neck: defect == Defect::Neck,
+                },
+            )),
             _ => Ok(()),
         }
     }
 
     /// Grows one routed shape of each piece short of the least area, along the preferred
     /// direction where it can.
-    fn meet_area(&self, routed: &mut [Rect]) -> Result<(), RouteError> {
+    fn meet_area(&self, routed: &mut [Rect]) -> Result<(), Flaw> {
         let metal = &self.model.metals[self.k];
         let mut all: Vec<Rect> = routed.to_vec();
         all.extend_from_slice(&self.own);
-        for piece in crate::pieces(&all, connected) {
+        let layer = metal.layer;
+        let on_metal = |a: &Rect, b: &Rect| crate::joined(&(layer, *a), &(layer, *b));
+        for piece in crate::pieces(&all, on_metal) {
             let mut members: Vec<usize> = piece
                 .iter()
                 .copied()
@@ -235,13 +218,9 @@ impl Metal<'_, '_> {
                     all[s] = rect;
                 }
                 None => {
-                    return Err(self.input(format!(
-                        "{}: the piece at {} has {} nm2, short of {} nm2, and cannot grow",
-                        self.label(),
-                        routed[members[0]],
-                        area,
-                        metal.min_area
-                    )))
+                    let bounds = rects[1..].iter().fold(rects[0], |all, r| all.union(r));
+                    let need = metal.min_area;
+                    return Err(self.flaw(bounds, Defect::Short { area, need }));
                 }
             }
         }
@@ -298,7 +277,7 @@ impl Metal<'_, '_> {
                 } else {
                     missing
                 };
-                let mut stride = round_up(share).max(MFG);
+                let mut stride = round_up(share).max(MFG_GRID.0);
                 loop {
                     let (l, h) = if at_low {
                         (low + stride, high)
@@ -309,7 +288,7 @@ impl Metal<'_, '_> {
                         (low, high) = (l, h);
                         break;
                     }
-                    if stride <= MFG {
+                    if stride <= MFG_GRID.0 {
                         if at_low {
                             low_open = false;
                         } else {
@@ -317,7 +296,7 @@ impl Metal<'_, '_> {
                         }
                         break;
                     }
-                    stride = (stride / 2 / MFG).max(1) * MFG;
+                    stride = (stride / 2 / MFG_GRID.0).max(1) * MFG_GRID.0;
                 }
             }
         }
@@ -353,7 +332,7 @@ pub(crate) fn finish(
     net: usize,
     tree: &Tree,
     committed: &[Placed],
-) -> Result<Drawn, RouteError> {
+) -> Result<Drawn, Flaw> {
     let drawn = draw(model, tree);
     let mut shapes: Vec<(On, Rect)> = drawn
         .iter()

@@ -1,5 +1,3 @@
-# Envat: SKY130 bus repeaters with mixed-threshold fingers.
-
 CARGO ?= cargo
 ENVAT := target/release/envat
 SIGNOFF ?= signoff

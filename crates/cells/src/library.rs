@@ -1,5 +1,3 @@
-//! library/cells.toml: each leaf cell's kind and, for a repeater, its finger plan.
-
 use std::collections::BTreeMap;
 use std::fmt;
 use std::path::Path;

@@ -1,6 +1,3 @@
-//! Hands a rendered cell to the router: every metal shape becomes an obstacle, each connected
-//! piece of a net becomes one of its pins, and the routed shapes are drawn back into the cell.
-
 use std::time::{Duration, Instant};
 
 use layout::Layout;

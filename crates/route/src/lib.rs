@@ -1,7 +1,3 @@
-//! Maze router of the Envat cells. Nets are wired on a track grid over li1, met1 and met2 by a
-//! Lee or A* search, with rip-up and negotiated costs when a net cannot be completed or its wires
-//! cannot be cleaned up.
-
 use std::fmt;
 
 use tech::stack::{CutRule, MetalRule};

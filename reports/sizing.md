@@ -29,37 +29,39 @@ Every flavour runs in one ngspice session that loops over Wn (0.50, 0.52 and 0.4
 least-mean Wp is the vertex of a parabola through the least sampled mean and its two neighbours.
 
 A pull-up gate must fit the pull-up strip, so a finger needs Wp / strip gates rounded up, with Wp taken to the
-0.005 um grid. Every gate must stay at least 0.42 um wide, and no case below breaks that limit.
+0.005 um grid. Every gate must stay at least 0.42 um wide, and no case below breaks that limit. The strip of each
+flavour, and the shorter strip where it faces another flavour across VPWR in a mixed cell, come from the
+generator's template through `envat template`.
 
 ## Results
 
 Wn 0.50 um is the main case. Its 5.0 um of pull-down per cell is within the 20 % allowed below
 sky130_fd_sc_hd__inv_8 (5.2 um).
 
-| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | least mean (ps) | gates, 1.00 um strip | gates, 0.865 um | gates, 0.855 um |
-|---|---|---|---|---|---|---|---|---|---|
-| lvt | 1.44 | 2.88 | 108.0 | 108.0 | 2.40 | 104.5 | 2 | 2 | 2 |
-| hvt | 2.37 | 4.74 | 106.4 | 106.4 | 3.19 | 104.6 | 3 | 3 | 3 |
-| svtup | 3.61 | 7.21 | 93.3 | 93.3 | 3.22 | 93.0 | 4 | 5 | 5 |
-| svtdn | 0.96 | 1.92 | 132.5 | 132.5 | 2.45 | 116.2 | 1 | 2 | 2 |
+| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | strip (um) | gates | strip facing another flavour (um) | gates |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lvt | 1.44 | 2.88 | 108.0 | 108.0 | 2.40 | 104.5 | 1.000 | 2 | 0.865 | 2 |
+| hvt | 2.37 | 4.74 | 106.4 | 106.4 | 3.19 | 104.6 | 1.000 | 3 | 0.865 | 3 |
+| svtup | 3.61 | 7.21 | 93.3 | 93.3 | 3.22 | 93.0 | 0.860 | 5 | 0.725 | 5 |
+| svtdn | 0.96 | 1.92 | 132.5 | 132.5 | 2.45 | 116.2 | 1.000 | 1 | 0.865 | 2 |
 
 Wn 0.52 um (5.2 um per cell, as in sky130_fd_sc_hd__inv_8):
 
-| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | least mean (ps) | gates, 1.00 um strip | gates, 0.865 um | gates, 0.855 um |
-|---|---|---|---|---|---|---|---|---|---|
-| lvt | 1.51 | 2.91 | 105.7 | 105.7 | 2.43 | 102.7 | 2 | 2 | 2 |
-| hvt | 2.47 | 4.76 | 104.3 | 104.3 | 3.23 | 102.9 | 3 | 3 | 3 |
-| svtup | 3.79 | 7.29 | 91.6 | 91.6 | 3.26 | 91.2 | 4 | 5 | 5 |
-| svtdn | 0.99 | 1.91 | 129.6 | 129.6 | 2.46 | 114.6 | 1 | 2 | 2 |
+| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | strip (um) | gates | strip facing another flavour (um) | gates |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lvt | 1.51 | 2.91 | 105.7 | 105.7 | 2.43 | 102.7 | 1.000 | 2 | 0.865 | 2 |
+| hvt | 2.47 | 4.76 | 104.3 | 104.3 | 3.23 | 102.9 | 1.000 | 3 | 0.865 | 3 |
+| svtup | 3.79 | 7.29 | 91.6 | 91.6 | 3.26 | 91.2 | 0.860 | 5 | 0.725 | 6 |
+| svtdn | 0.99 | 1.91 | 129.6 | 129.6 | 2.46 | 114.6 | 1.000 | 1 | 0.865 | 2 |
 
 Wn 0.42 um (4.2 um per cell, the smallest width the models accept):
 
-| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | least mean (ps) | gates, 1.00 um strip | gates, 0.865 um | gates, 0.855 um |
-|---|---|---|---|---|---|---|---|---|---|
-| lvt | 1.16 | 2.77 | 120.1 | 120.1 | 2.31 | 113.1 | 2 | 2 | 2 |
-| hvt | 1.93 | 4.59 | 118.0 | 118.0 | 3.00 | 113.8 | 2 | 3 | 3 |
-| svtup | 2.89 | 6.88 | 102.3 | 102.3 | 3.04 | 102.2 | 3 | 4 | 4 |
-| svtdn | 0.80 (extrapolated) | 1.91 | 148.5 | 148.5 | 2.34 | 124.8 | 1 | 1 | 1 |
+| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | strip (um) | gates | strip facing another flavour (um) | gates |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lvt | 1.16 | 2.77 | 120.1 | 120.1 | 2.31 | 113.1 | 1.000 | 2 | 0.865 | 2 |
+| hvt | 1.93 | 4.59 | 118.0 | 118.0 | 3.00 | 113.8 | 1.000 | 2 | 0.865 | 3 |
+| svtup | 2.89 | 6.88 | 102.3 | 102.3 | 3.04 | 102.2 | 0.860 | 4 | 0.725 | 4 |
+| svtdn | 0.80 (extrapolated) | 1.91 | 148.5 | 148.5 | 2.34 | 124.8 | 1.000 | 1 | 0.865 | 1 |
 
 svtdn at Wn 0.42 um already falls faster than it rises at Wp 0.84 um, so its equal-edge point is extrapolated
 from the first two points of the sweep. That pull-up is a single gate narrower than 0.84 um, which the
@@ -117,12 +119,14 @@ is lost. svtup is the fastest flavour at 93.0 ps. This bears on the alpha study,
 The least-mean Wp of svtup lies below its equal-edge Wp, so equal edges cost it width. The equal-edge svtdn is
 the slowest cell (132.5 ps), and at its least-mean Wp of 2.45 um it reaches 116.2 ps.
 
-The 0.865 um and 0.855 um strips give the same gate count in every case.
+A strip facing another flavour costs a gate only where the equal-edge Wp sits just under a multiple of the
+longer strip: svtdn at Wn 0.50 and 0.52 um, svtup at Wn 0.52 um and hvt at Wn 0.42 um.
 
 ## Reproduction
 
-The figures come from `python3 benches/sizing/run.py` with PDK_ROOT set. The script runs benches/sizing/lvt.sp,
-hvt.sp, svtup.sp and svtdn.sp, which include chain.sp, two at a time, each in its own folder
-build/sizing/FLAVOUR with its log. It prints the tables above and the hand check. It exits non-zero when a
-session fails, stops before its closing line or leaves a measure out, and when the hand check fails. One run
-took 4 min 47 s of wall time, with sessions of 134 to 147 s for 129 points each.
+The figures come from `python3 benches/sizing/run.py`, with PDK_ROOT set and envat built by `make cells`. The
+script runs benches/sizing/lvt.sp, hvt.sp, svtup.sp and svtdn.sp, which include chain.sp, two at a time, each in
+its own folder build/sizing/FLAVOUR with its log. It prints the tables above and the hand check. It exits
+non-zero when a session fails, stops before its closing line or leaves a measure out, and when the hand check
+fails. One run on a machine busy with other runs took 12 min 57 s of wall time, with sessions of 350 to 426 s
+for 129 points each.

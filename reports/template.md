@@ -28,7 +28,8 @@ lines, so a kit cell beside an Envat cell continues the same implant bands. hvtp
 4.19 um over the whole width, again as in the kit, in a cell whose only threshold implant it is. In a
 cell that also has low-Vt devices the band would come within lvtn.9 (0.38 um) of the lvtn, or overlap
 it, so there hvtp encloses the pfet_01v8_hvt gates by 0.18 um only and keeps 0.38 um from every lvtn.
-In rep_svtup it spans y = 1.445 to 3.995 um.
+In rep_svtup its lower piece starts at y = 1.445 um, and the two pieces merge across VPWR only
+where their gap falls under hvtp.2 (0.38 um).
 
 ## Half-row budget of each flavour
 

@@ -1,0 +1,351 @@
+set design envat_routed
+set netlist $::env(ROUTED_NETLIST)
+set results $::env(ROUTED_RESULTS)
+set views $::env(ROUTED_VIEWS)
+set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+set envat_cells {rep_hvt_x8 rep_lvt_x8 envat_tap envat_tie envat_fill_1 envat_fill_2 envat_fill_4}
+set envat_fills {envat_fill_4 envat_fill_2 envat_fill_1}
+set kit_fills {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
+set tap_reach 14.0
+
+proc step {name body} {
+    puts "flow: $name"
+    set start [clock milliseconds]
+    if {[catch {uplevel 1 $body} message]} {
+        puts "flow: $name failed: $message"
+        exit 1
+    }
+    puts "flow: $name took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+}
+
+proc microns {value} {
+    return [format %.2f [expr {$value / double([[ord::get_db_block] getDbUnitsPerMicron])}]]
+}
+
+# row handling
+
+proc rows_of {site} {
+    set found {}
+    foreach row [[ord::get_db_block] getRows] {
+        if {[[$row getSite] getName] eq $site} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
+proc hide_rows {site} {
+    set kept {}
+    foreach row [rows_of $site] {
+        lassign [$row getOrigin] x y
+        lappend kept [list [$row getName] [$row getSite] $x $y [$row getOrient] \
+            [$row getDirection] [$row getSiteCount] [$row getSpacing]]
+        odb::dbRow_destroy $row
+    }
+    return $kept
+}
+
+proc restore_rows {kept} {
+    foreach spec $kept {
+        odb::dbRow_create [ord::get_db_block] {*}$spec
+    }
+}
+
+# Double rows are cut where a supply via lands inside them, away from their outer rails. The via stack
+# to met4 carries met2 and met3 pads, and the repeaters have pins on met2 that cross the middle rail.
+proc cut_rows {kept clearance} {
+    set block [ord::get_db_block]
+    set vias {}
+    foreach net {VPWR VGND} {
+        foreach swire [[$block findNet $net] getSWires] {
+            foreach box [$swire getWires] {
+                if {[$box isVia]} {
+                    lappend vias [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+                }
+            }
+        }
+    }
+    set cut {}
+    foreach spec $kept {
+        lassign $spec name site x y orient direction count spacing
+        set top [expr {$y + [$site getHeight]}]
+        set blocked {}
+        foreach via $vias {
+            lassign $via left bottom right upper
+            if {$bottom > $y && $upper < $top} {
+                set first [expr {max(0, ($left - $clearance - $x) / $spacing)}]
+                set last [expr {min($count, ($right + $clearance - $x + $spacing - 1) / $spacing)}]
+                lappend blocked [list $first $last]
+            }
+        }
+        set start 0
+        set piece 0
+        foreach span [concat [lsort -integer -index 0 $blocked] [list [list $count $count]]] {
+            lassign $span first last
+            if {$first > $start} {
+                set label [expr {$piece ? "${name}_$piece" : $name}]
+                lappend cut [list $label $site [expr {$x + $start * $spacing}] $y $orient $direction \
+                    [expr {$first - $start}] $spacing]
+                incr piece
+            }
+            set start [expr {max($start, $last)}]
+        }
+    }
+    return $cut
+}
+
+# A double row is tapped by its own taps only, so the reach is measured along each double row,
+# across the cuts in it.
+proc check_taps {tap reach} {
+    set block [ord::get_db_block]
+    set limit [expr {round($reach * [$block getDbUnitsPerMicron])}]
+    set farthest 0
+    foreach row [rows_of envat_dbl] {
+        set box [$row getBBox]
+        set y [$box yMin]
+        if {![info exists ends($y)]} {
+            set ends($y) [list [$box xMin] [$box xMax]]
+            set taps($y) {}
+        }
+        lassign $ends($y) left right
+        set ends($y) [list [expr {min($left, [$box xMin])}] [expr {max($right, [$box xMax])}]]
+    }
+    foreach inst [$block getInsts] {
+        set cell [$inst getBBox]
+        if {[[$inst getMaster] getName] eq $tap && [info exists taps([$cell yMin])]} {
+            lappend taps([$cell yMin]) [list [$cell xMin] [$cell xMax]]
+        }
+    }
+    foreach y [lsort -integer [array names ends]] {
+        if {![llength $taps($y)]} {
+            error "the double row at y = [microns $y] um has no $tap"
+        }
+        lassign $ends($y) left right
+        set placed [lsort -integer -index 0 $taps($y)]
+        set worst [expr {max([lindex $placed 0 0] - $left, $right - [lindex $placed end 1])}]
+        foreach before [lrange $placed 0 end-1] after [lrange $placed 1 end] {
+            set worst [expr {max($worst, ([lindex $after 0] - [lindex $before 1] + 1) / 2)}]
+        }
+        if {$worst > $limit} {
+            error "the double row at y = [microns $y] um has a point [microns $worst] um from its nearest $tap"
+        }
+        set farthest [expr {max($farthest, $worst)}]
+    }
+    return [microns $farthest]
+}
+
+# filler_placement cannot put a double-height fill beside single-height cells, so the double rows are
+# filled here, where no cell of either height covers them.
+proc fill_double_rows {fills} {
+    set block [ord::get_db_block]
+    set masters {}
+    foreach name $fills {
+        set master [[ord::get_db] findMaster $name]
+        lappend masters [list $master [expr {[$master getWidth] / [[$master getSite] getWidth]}]]
+    }
+    set masters [lsort -integer -decreasing -index 1 $masters]
+    set count 0
+    foreach row [rows_of envat_dbl] {
+        set box [$row getBBox]
+        set spacing [$row getSpacing]
+        set taken {}
+        foreach inst [$block getInsts] {
+            set cell [$inst getBBox]
+            if {[$cell yMin] < [$box yMax] && [$cell yMax] > [$box yMin]
+                && [$cell xMin] < [$box xMax] && [$cell xMax] > [$box xMin]} {
+                lappend taken [list [$cell xMin] [$cell xMax]]
+            }
+        }
+        set x [$box xMin]
+        foreach span [concat [lsort -integer -index 0 $taken] [list [list [$box xMax] [$box xMax]]]] {
+            lassign $span left right
+            while {$x < $left} {
+                set sites [expr {($left - $x) / $spacing}]
+                if {$sites == 0} {
+                    break
+                }
+                foreach pair $masters {
+                    lassign $pair master width
+                    if {$width <= $sites} {
+                        break
+                    }
+                }
+                if {$width > $sites} {
+                    error "no fill of $sites sites or fewer for [$row getName]"
+                }
+                set inst [odb::dbInst_create $block $master "DOUBLE_FILL_[incr count]"]
+                $inst setOrient [$row getOrient]
+                $inst setLocation $x [$box yMin]
+                $inst setPlacementStatus PLACED
+                set x [expr {$x + $width * $spacing}]
+            }
+            set x [expr {max($x, $right)}]
+        }
+    }
+    return $count
+}
+
+# inputs
+
+step inputs {
+    set lefs [list $kit/techlef/sky130_fd_sc_hd__nom.tlef $kit/lef/sky130_fd_sc_hd.lef $views/lef/envat_site.lef]
+    foreach cell $envat_cells {
+        lappend lefs $views/lef/$cell.lef
+    }
+    foreach path [concat $lefs [list $netlist]] {
+        if {![file readable $path]} {
+            error "missing input $path"
+        }
+    }
+}
+
+step read {
+    foreach path $lefs {
+        read_lef $path
+    }
+    read_verilog $netlist
+    link_design $design
+}
+
+# floorplan
+
+step floorplan {
+    initialize_floorplan -site unithd -additional_sites envat_dbl \
+        -die_area {0 0 60.26 59.84} -core_area {5.52 5.44 54.74 54.4}
+    make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
+    make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
+    make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
+    make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
+    make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
+    make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
+}
+
+# pdngen takes a double row for one pair of rails and would put VPWR on the outer rails of double
+# cells, so the double rows are hidden while it runs.
+step power {
+    add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+    add_global_connection -net VPWR -pin_pattern {^VPB$}
+    add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+    add_global_connection -net VGND -pin_pattern {^VNB$}
+    global_connect
+    set_voltage_domain -name CORE -power VPWR -ground VGND
+    define_pdn_grid -name grid -voltage_domains CORE -pins met4
+    add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
+    add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57 -extend_to_boundary
+    add_pdn_connect -grid grid -layers {met1 met4}
+    set double [hide_rows envat_dbl]
+    pdngen
+    restore_rows [cut_rows $double [[[ord::get_db_tech] findLayer met2] getSpacing]]
+}
+
+# Taps go in before placement and only into double rows. A kit tap in a unithd row would land on an
+# envat_tap, because both kinds of row cover the same area. tapcell's checkerboard puts a tap every two
+# distances in a row and starts every other row up to two distances in, also after a cut, so it is
+# given less than half the reach and the reach is checked afterwards.
+step taps {
+    set single [hide_rows unithd]
+    tapcell -tapcell_master envat_tap -distance 6
+    restore_rows $single
+    puts "flow: farthest point from a tap [check_taps envat_tap $tap_reach] um"
+}
+
+step global_placement {
+    global_placement -skip_io -density 0.5
+}
+
+step pins {
+    place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 6 -min_distance 2
+}
+
+step detailed_placement {
+    detailed_placement
+    check_placement -verbose
+}
+
+# detailed_placement runs again so that its copy of the block holds the new fills, which
+# filler_placement would otherwise cover.
+step fillers {
+    puts "flow: [fill_double_rows $envat_fills] Envat fills"
+    detailed_placement
+    filler_placement $kit_fills
+    global_connect
+    check_placement -verbose
+}
+
+step global_route {
+    set_routing_layers -signal met1-met4
+    global_route
+}
+
+step detailed_route {
+    detailed_route -output_drc $results/drt.rpt
+}
+
+step write {
+    write_db $results/$design.odb
+    write_def $results/$design.def
+}
+
+# figures
+
+proc table {heading rows} {
+    set text "\n| [join $heading { | }] |\n|[string repeat {---|} [llength $heading]]\n"
+    foreach row $rows {
+        append text "| [join $row { | }] |\n"
+    }
+    return $text
+}
+
+step report {
+    set block [ord::get_db_block]
+    set die [$block getDieArea]
+    set core [$block getCoreArea]
+    set sizes {}
+    foreach {name box} [list die $die core $core] {
+        lappend sizes [list $name "[microns [$box dx]] x [microns [$box dy]]"]
+    }
+
+    foreach row [$block getRows] {
+        set site [[$row getSite] getName]
+        dict lappend heights $site [lindex [$row getOrigin] 1]
+        dict incr segments $site
+    }
+    set rows {}
+    dict for {site ys} $heights {
+        lappend rows [list $site [llength [lsort -unique $ys]] [dict get $segments $site]]
+    }
+
+    set area 0
+    foreach inst [$block getInsts] {
+        set master [$inst getMaster]
+        dict incr counts [$master getName]
+        if {![regexp {fill} [$master getName]]} {
+            set area [expr {$area + [$master getWidth] * double([$master getHeight])}]
+        }
+    }
+    set cells {}
+    foreach name [lsort [dict keys $counts]] {
+        lappend cells [list $name [dict get $counts $name]]
+    }
+    set utilisation [format %.1f [expr {100.0 * $area / ([$core dx] * double([$core dy]))}]]
+
+    set markers [open $results/drt.rpt]
+    set text [string trim [read $markers]]
+    close $markers
+    set violations [llength [regexp -all -inline -line {^violation type} $text]]
+    if {$violations == 0 && $text ne ""} {
+        error "$results/drt.rpt holds no violation that can be counted"
+    }
+
+    set figures [open $results/$design.md w]
+    puts -nonewline $figures [table {area {size (um)}} $sizes]
+    puts -nonewline $figures [table {site rows segments} $rows]
+    puts -nonewline $figures [table {cell instances} $cells]
+    puts -nonewline $figures [table {figure value} [list \
+        [list "utilisation without fills (%)" $utilisation] \
+        [list "detailed-route violations" $violations]]]
+    close $figures
+}
+
+puts "flow: done"

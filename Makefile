@@ -4,9 +4,9 @@ CARGO ?= cargo
 ENVAT := target/release/envat
 SIGNOFF ?= signoff
 
-.PHONY: all cells views test cargo-test clean
+.PHONY: all cells blocks views test cargo-test clean
 
-all: cells
+all: cells blocks
 
 $(ENVAT): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 	$(CARGO) build --release --locked -p envat
@@ -18,6 +18,10 @@ cells: $(ENVAT)
 	$(ENVAT) cells --library library/cells.toml --out build
 	for array in $(ARRAYS); do $(ENVAT) array $$array --library library/cells.toml --out build || exit 1; done
 
+# OpenROAD block of every row cell beside kit cells, from build/lef, build/gds and the kit
+blocks:
+	flow/routed/run.sh flow/routed/envat_routed.v build/flow/routed
+
 # committed views are refreshed by hand, never by CI
 views:
 	mkdir -p lef
@@ -27,13 +31,15 @@ cargo-test:
 	$(CARGO) test --release --locked --workspace
 	python3 -m unittest discover -s benches/sizing -p 'test_*.py'
 	tests/make_cells.sh
+	tests/routed_flow.sh
 
 # each stage prints its wall time; signoff's verdict is kept while the open items are printed
 stage = start=$$(date +%s); $(1); status=$$?; echo "== $(2): $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
 
 test:
 	@$(call stage,$(MAKE) --no-print-directory cargo-test,unit tests)
-	@$(call stage,$(MAKE) --no-print-directory all,build)
+	@$(call stage,$(MAKE) --no-print-directory cells,build)
+	@$(call stage,$(MAKE) --no-print-directory blocks,blocks)
 	@$(call stage,$(SIGNOFF) run signoff/envat.toml,signoff); \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

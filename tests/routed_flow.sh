@@ -1,0 +1,39 @@
+#!/usr/bin/env bash
+set -uo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+failed=0
+
+refused() {
+    local name=$1 named=$2
+    shift 2
+    if (cd "$root" && "$@") > "$scratch/$name.out" 2>&1; then
+        cat "$scratch/$name.out"
+        echo "routed_flow: $name: passed"
+        failed=1
+    elif ! grep -q -F -- "$named" "$scratch/$name.out"; then
+        cat "$scratch/$name.out"
+        echo "routed_flow: $name: failed without naming $named"
+        failed=1
+    fi
+}
+
+cat > "$scratch/no_gds.def" <<'END'
+VERSION 5.8 ;
+DESIGN envat_routed ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 10120 10880 ) ;
+COMPONENTS 2 ;
+    - tap envat_tap + PLACED ( 0 0 ) N ;
+    - lone rep_nogds_x8 + PLACED ( 460 0 ) N ;
+END COMPONENTS
+END DESIGN
+END
+
+refused no_lef rep_nolef_x8 flow/routed/run.sh tests/cases/routed_no_lef.v "$scratch/no_lef"
+refused no_netlist tests/cases/routed_missing.v flow/routed/run.sh tests/cases/routed_missing.v "$scratch/no_netlist"
+refused no_gds rep_nogds_x8 "$PYTHON_EXE" flow/routed/merge.py "$scratch/no_gds.def" "$scratch/no_gds.gds"
+
+[ "$failed" -eq 0 ] || exit 1
+echo "routed_flow: a cell without LEF or GDS and a missing netlist are named"

@@ -31,9 +31,17 @@ envat_stack_lvt_x8, two rep_lvt_x8 stacked in neighbouring rows at a one-site ov
 that signoff judges as a block. The cells still to come, and every figure not met yet, are listed in
 `signoff/pending`.
 
+## Routed block
+
+flow/routed is a small block in which every row cell works beside sky130_fd_sc_hd cells. Four bus bits
+each have a kit buffer driving rep_hvt_x8 and rep_lvt_x8, in either order, and envat_tie holds the inputs
+of a spare of each repeater. OpenROAD places and routes it from build/lef, build/gds and the kit, and
+KLayout merges its GDS, into build/flow/routed/. Signoff judges it as `[routed]`, and its figures are in
+the report *Routed block*.
+
 ## Commands
 
-    make          # builds the layout of every cell into build/
+    make          # builds the layout of every cell, and the routed block, into build/
     make test     # unit and integration tests, the build, and a whole sign-off run
 
 `make views` copies the built LEF into lef/ after a change that moves a cell; CI never runs it, so a

@@ -1,0 +1,70 @@
+# Routed block
+
+envat_routed puts every row cell of the library to work beside sky130_fd_sc_hd cells. Each of its four bus
+bits is buffered by a sky130_fd_sc_hd__buf_4 and then inverted twice, by rep_hvt_x8 and then rep_lvt_x8 in
+bits 0 and 1 and in the opposite order in bits 2 and 3, so y[3:0] follows a[3:0]. envat_tie holds the input
+of a spare rep_hvt_x8 low and that of a spare rep_lvt_x8 high. The netlist instances one of each fill, and
+the flow adds the others.
+
+## Floorplan
+
+The die is 60.26 um by 59.84 um and its core 49.22 um by 48.96 um. `initialize_floorplan -site unithd
+-additional_sites envat_dbl` covers the core with both kinds of row, and every double row starts on an
+upright unithd row.
+
+| site | rows | segments |
+|---|---|---|
+| unithd | 18 | 18 |
+| envat_dbl | 9 | 18 |
+
+The grid has met1 rails on every unithd row and met4 straps 1.6 um wide at a pitch of 27.14 um, which also
+carry the block pins VPWR and VGND. pdngen runs with the double rows removed, because it would otherwise
+put VPWR on the outer rails of the double cells. The via stack from a VPWR strap down to the middle rail of
+a double row has met2 and met3 pads, and the repeaters and envat_tie have met2 pins that cross that rail.
+Each double row is therefore cut where such a stack lands in it, which gives the 18 segments, and kit fills
+close the unithd rows under the strap.
+
+tapcell runs before placement with the unithd rows removed, so only envat_tap is placed, and in double rows
+only. Its checkerboard starts every other row up to two distances in, so it is given a distance of 6 um.
+The flow then measures each double row on its own, across its cut, and stops if any point lies more than
+14 um from a tap. The farthest point is 11.96 um from one.
+
+filler_placement cannot put a double-height fill beside single-height cells. The flow fills every gap of a
+double row that no cell covers with envat_fill_4, envat_fill_2 and envat_fill_1, and filler_placement then
+fills what is left of the unithd rows with the kit's fills.
+
+## Figures
+
+| cell | instances |
+|---|---|
+| rep_hvt_x8 | 5 |
+| rep_lvt_x8 | 5 |
+| envat_tap | 38 |
+| envat_tie | 1 |
+| envat_fill_1 | 31 |
+| envat_fill_2 | 15 |
+| envat_fill_4 | 156 |
+| sky130_fd_sc_hd__buf_4 | 4 |
+| sky130_fd_sc_hd__fill_1 | 6 |
+| sky130_fd_sc_hd__fill_2 | 16 |
+| sky130_fd_sc_hd__fill_4 | 14 |
+| sky130_fd_sc_hd__fill_8 | 2 |
+
+| figure | value |
+|---|---|
+| utilisation, fills left out | 23.2 % |
+| detailed-route violations | 0 |
+| flow run time, two cores | 46 s |
+
+Nearly all of the run time is the detailed router's pin access to the Envat cells. The figures were made by
+`taskset -c 0,1 make blocks` at commit fdab34a, and a second run gave the same DEF.
+
+## Sign-off
+
+`signoff run signoff/envat.toml --only routed` finds all seven row cells in the block as now drawn, and LVS
+matches 393 devices. Magic's DRC passes. KLayout's deck reports via.2 once, at (35.53, 44.71) in first_1, a
+rep_hvt_x8, where the detailed router placed a via from met1 to met2 on the A pin 0.08 um from the cell's
+own via. An earlier placement, of a netlist without the tie and the fills, broke mcon.2 in the same way on
+the A pin of a rep_lvt_x8. The cells' LEF lists no cut layer, so the router cannot see these vias. With the
+mcon and via shapes of each cell added to a copy of its LEF as obstructions, the same flow passed both DRC
+decks and LVS.

@@ -186,14 +186,16 @@ proc fill_double_rows {fills} {
     return $count
 }
 
-# inputs
-
+# The GDS is read only by the merge after the flow, and is looked for here so that a missing one
+# stops the run before it starts.
 step inputs {
     set lefs [list $kit/techlef/sky130_fd_sc_hd__nom.tlef $kit/lef/sky130_fd_sc_hd.lef $views/lef/envat_site.lef]
+    set layouts [list $kit/gds/sky130_fd_sc_hd.gds]
     foreach cell $envat_cells {
         lappend lefs $views/lef/$cell.lef
+        lappend layouts $views/gds/$cell.gds
     }
-    foreach path [concat $lefs [list $netlist]] {
+    foreach path [concat [list $netlist] $lefs $layouts] {
         if {![file readable $path]} {
             error "missing input $path"
         }

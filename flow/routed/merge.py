@@ -101,8 +101,10 @@ def main():
     parser.add_argument("out_path", type=Path)
     parser.add_argument("--views", type=Path, default=Path("build"))
     arguments = parser.parse_args()
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
     try:
+        if "PDK_ROOT" not in os.environ:
+            raise MergeError("PDK_ROOT is not set")
+        kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
         if not arguments.def_path.is_file():
             raise MergeError(f"missing input {arguments.def_path}")
         design, count = merge(arguments.def_path, arguments.out_path, arguments.views, kit)

@@ -1,6 +1,3 @@
-//! Flat arrays of leaf cells in double rows, for DRC cases that signoff judges as blocks. Row 0 is
-//! upright and every odd row is flipped, so neighbouring rows share a VGND rail as placed rows do.
-
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -38,7 +35,7 @@ impl ArrayPlan {
         let fail = |cause: String| CellError {
             file: file.clone(),
             cell: None,
-            cause,
+            cause: cause.into(),
         };
         let text = std::fs::read_to_string(path).map_err(|e| fail(format!("cannot read: {e}")))?;
         let form: ArrayForm =
@@ -68,7 +65,7 @@ pub fn build(plan: &ArrayPlan, leaves: &BTreeMap<String, Layout>) -> Result<Layo
     let fail = |cause: String| CellError {
         file: plan.file.clone(),
         cell: Some(plan.name.clone()),
-        cause,
+        cause: cause.into(),
     };
     let mut width = Nm::ZERO;
     let height = HEIGHT * plan.rows.len() as i64;

@@ -1,5 +1,3 @@
-//! Leaf cell generators of the Envat library and their driver.
-
 pub mod array;
 pub mod fill;
 pub mod frame;
@@ -12,12 +10,12 @@ pub mod wire;
 
 use layout::Layout;
 
-pub use library::{CellError, CellPlan, Library};
+pub use library::{Cause, CellError, CellPlan, Library};
 pub use wire::RouteStats;
 
 /// Builds one planned cell to rectangles, routed.
 pub fn build(file: &str, plan: &CellPlan) -> Result<(Layout, RouteStats), CellError> {
-    let fail = |cause: String| CellError {
+    let fail = |cause: Cause| CellError {
         file: file.to_string(),
         cell: Some(plan.name().to_string()),
         cause,

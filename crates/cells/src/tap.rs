@@ -1,11 +1,9 @@
-//! envat_tap: a substrate tie under each outer VGND rail and an n-well tie in each half of the
-//! n-well band, one site wide.
-
 use layout::symbolic::{self, Symbolic, Tap};
 use layout::{Layout, MacroClass};
 use tech::{Layer, Nm, Rect};
 
 use crate::frame;
+use crate::library::Cause;
 use crate::template::*;
 use crate::wire::{self, RouteStats};
 
@@ -13,7 +11,7 @@ const TAP_X: (Nm, Nm) = (Nm(145), Nm(315));
 const PTAP: (Nm, Nm) = (Nm(320), Nm(845));
 const NTAP: (Nm, Nm) = (Nm(1525), Nm(2440));
 
-pub fn build(name: &str) -> Result<(Layout, RouteStats), String> {
+pub fn build(name: &str) -> Result<(Layout, RouteStats), Cause> {
     let width = SITE_WIDTH;
     let mut layout = Layout::new(name, width, HEIGHT, SITE, MacroClass::Core);
     frame::boundary(&mut layout);

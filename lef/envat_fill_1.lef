@@ -49,6 +49,10 @@ MACRO envat_fill_1
             RECT 0 -0.085 0.46 0.085 ; 
             RECT 0 2.635 0.46 2.805 ; 
             RECT 0 5.355 0.46 5.525 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
     END 
 END envat_fill_1 
 END LIBRARY 

@@ -49,6 +49,13 @@ MACRO envat_fill_2
             RECT 0 -0.085 0.92 0.085 ; 
             RECT 0 2.635 0.92 2.805 ; 
             RECT 0 5.355 0.92 5.525 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
+            RECT 0.605 5.355 0.775 5.525 ; 
     END 
 END envat_fill_2 
 END LIBRARY 

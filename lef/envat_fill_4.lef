@@ -49,6 +49,19 @@ MACRO envat_fill_4
             RECT 0 -0.085 1.84 0.085 ; 
             RECT 0 2.635 1.84 2.805 ; 
             RECT 0 5.355 1.84 5.525 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
+            RECT 0.605 5.355 0.775 5.525 ; 
+            RECT 1.065 5.355 1.235 5.525 ; 
+            RECT 1.525 5.355 1.695 5.525 ; 
     END 
 END envat_fill_4 
 END LIBRARY 

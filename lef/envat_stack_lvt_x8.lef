@@ -322,6 +322,160 @@ MACRO envat_stack_lvt_x8
             RECT 12.335 7.395 12.505 8.925 ; 
             RECT 13.715 7.395 13.885 8.925 ; 
             RECT 15.095 7.395 15.265 8.925 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 5.205 -0.085 5.375 0.085 ; 
+            RECT 5.665 -0.085 5.835 0.085 ; 
+            RECT 6.125 -0.085 6.295 0.085 ; 
+            RECT 6.585 -0.085 6.755 0.085 ; 
+            RECT 7.045 -0.085 7.215 0.085 ; 
+            RECT 7.505 -0.085 7.675 0.085 ; 
+            RECT 7.965 -0.085 8.135 0.085 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
+            RECT 1.985 2.635 2.155 2.805 ; 
+            RECT 2.445 2.635 2.615 2.805 ; 
+            RECT 2.905 2.635 3.075 2.805 ; 
+            RECT 3.365 2.635 3.535 2.805 ; 
+            RECT 3.825 2.635 3.995 2.805 ; 
+            RECT 4.285 2.635 4.455 2.805 ; 
+            RECT 4.745 2.635 4.915 2.805 ; 
+            RECT 5.205 2.635 5.375 2.805 ; 
+            RECT 5.665 2.635 5.835 2.805 ; 
+            RECT 6.125 2.635 6.295 2.805 ; 
+            RECT 6.585 2.635 6.755 2.805 ; 
+            RECT 7.045 2.635 7.215 2.805 ; 
+            RECT 7.505 2.635 7.675 2.805 ; 
+            RECT 7.965 2.635 8.135 2.805 ; 
+            RECT 0.605 5.355 0.775 5.525 ; 
+            RECT 1.065 5.355 1.235 5.525 ; 
+            RECT 1.525 5.355 1.695 5.525 ; 
+            RECT 1.985 5.355 2.155 5.525 ; 
+            RECT 2.445 5.355 2.615 5.525 ; 
+            RECT 2.905 5.355 3.075 5.525 ; 
+            RECT 3.365 5.355 3.535 5.525 ; 
+            RECT 3.825 5.355 3.995 5.525 ; 
+            RECT 4.285 5.355 4.455 5.525 ; 
+            RECT 4.745 5.355 4.915 5.525 ; 
+            RECT 5.205 5.355 5.375 5.525 ; 
+            RECT 5.665 5.355 5.835 5.525 ; 
+            RECT 6.125 5.355 6.295 5.525 ; 
+            RECT 6.585 5.355 6.755 5.525 ; 
+            RECT 7.045 5.355 7.215 5.525 ; 
+            RECT 7.505 5.355 7.675 5.525 ; 
+            RECT 7.965 5.355 8.135 5.525 ; 
+            RECT 2.215 1.105 2.385 1.275 ; 
+            RECT 2.215 4.165 2.385 4.335 ; 
+            RECT 3.595 4.165 3.765 4.335 ; 
+            RECT 4.975 4.165 5.145 4.335 ; 
+            RECT 6.355 4.165 6.525 4.335 ; 
+            RECT 1.295 0.595 1.465 0.765 ; 
+            RECT 1.295 4.675 1.465 4.845 ; 
+            RECT 1.525 3.315 1.695 3.485 ; 
+            RECT 2.215 0.595 2.385 0.765 ; 
+            RECT 2.215 4.675 2.385 4.845 ; 
+            RECT 2.905 1.445 3.075 1.615 ; 
+            RECT 2.905 3.315 3.075 3.485 ; 
+            RECT 3.135 0.595 3.305 0.765 ; 
+            RECT 4.285 1.445 4.455 1.615 ; 
+            RECT 4.285 3.315 4.455 3.485 ; 
+            RECT 5.665 1.445 5.835 1.615 ; 
+            RECT 5.665 3.315 5.835 3.485 ; 
+            RECT 7.045 1.445 7.215 1.615 ; 
+            RECT 7.045 3.315 7.215 3.485 ; 
+            RECT 7.505 10.795 7.675 10.965 ; 
+            RECT 7.505 8.075 7.675 8.245 ; 
+            RECT 7.965 10.795 8.135 10.965 ; 
+            RECT 8.425 10.795 8.595 10.965 ; 
+            RECT 8.885 10.795 9.055 10.965 ; 
+            RECT 9.345 10.795 9.515 10.965 ; 
+            RECT 9.805 10.795 9.975 10.965 ; 
+            RECT 10.265 10.795 10.435 10.965 ; 
+            RECT 10.725 10.795 10.895 10.965 ; 
+            RECT 11.185 10.795 11.355 10.965 ; 
+            RECT 11.645 10.795 11.815 10.965 ; 
+            RECT 12.105 10.795 12.275 10.965 ; 
+            RECT 12.565 10.795 12.735 10.965 ; 
+            RECT 13.025 10.795 13.195 10.965 ; 
+            RECT 13.485 10.795 13.655 10.965 ; 
+            RECT 13.945 10.795 14.115 10.965 ; 
+            RECT 14.405 10.795 14.575 10.965 ; 
+            RECT 14.865 10.795 15.035 10.965 ; 
+            RECT 15.325 10.795 15.495 10.965 ; 
+            RECT 7.965 8.075 8.135 8.245 ; 
+            RECT 8.425 8.075 8.595 8.245 ; 
+            RECT 8.885 8.075 9.055 8.245 ; 
+            RECT 9.345 8.075 9.515 8.245 ; 
+            RECT 9.805 8.075 9.975 8.245 ; 
+            RECT 10.265 8.075 10.435 8.245 ; 
+            RECT 10.725 8.075 10.895 8.245 ; 
+            RECT 11.185 8.075 11.355 8.245 ; 
+            RECT 11.645 8.075 11.815 8.245 ; 
+            RECT 12.105 8.075 12.275 8.245 ; 
+            RECT 12.565 8.075 12.735 8.245 ; 
+            RECT 13.025 8.075 13.195 8.245 ; 
+            RECT 13.485 8.075 13.655 8.245 ; 
+            RECT 13.945 8.075 14.115 8.245 ; 
+            RECT 14.405 8.075 14.575 8.245 ; 
+            RECT 14.865 8.075 15.035 8.245 ; 
+            RECT 15.325 8.075 15.495 8.245 ; 
+            RECT 8.425 5.355 8.595 5.525 ; 
+            RECT 8.885 5.355 9.055 5.525 ; 
+            RECT 9.345 5.355 9.515 5.525 ; 
+            RECT 9.805 5.355 9.975 5.525 ; 
+            RECT 10.265 5.355 10.435 5.525 ; 
+            RECT 10.725 5.355 10.895 5.525 ; 
+            RECT 11.185 5.355 11.355 5.525 ; 
+            RECT 11.645 5.355 11.815 5.525 ; 
+            RECT 12.105 5.355 12.275 5.525 ; 
+            RECT 12.565 5.355 12.735 5.525 ; 
+            RECT 13.025 5.355 13.195 5.525 ; 
+            RECT 13.485 5.355 13.655 5.525 ; 
+            RECT 13.945 5.355 14.115 5.525 ; 
+            RECT 14.405 5.355 14.575 5.525 ; 
+            RECT 14.865 5.355 15.035 5.525 ; 
+            RECT 15.325 5.355 15.495 5.525 ; 
+            RECT 9.575 9.605 9.745 9.775 ; 
+            RECT 9.575 6.545 9.745 6.715 ; 
+            RECT 10.955 6.545 11.125 6.715 ; 
+            RECT 12.335 6.545 12.505 6.715 ; 
+            RECT 13.715 6.545 13.885 6.715 ; 
+            RECT 8.655 10.115 8.825 10.285 ; 
+            RECT 8.655 6.035 8.825 6.205 ; 
+            RECT 8.885 7.395 9.055 7.565 ; 
+            RECT 9.575 10.115 9.745 10.285 ; 
+            RECT 9.575 6.035 9.745 6.205 ; 
+            RECT 10.265 9.265 10.435 9.435 ; 
+            RECT 10.265 7.395 10.435 7.565 ; 
+            RECT 10.495 10.115 10.665 10.285 ; 
+            RECT 11.645 9.265 11.815 9.435 ; 
+            RECT 11.645 7.395 11.815 7.565 ; 
+            RECT 13.025 9.265 13.195 9.435 ; 
+            RECT 13.025 7.395 13.195 7.565 ; 
+            RECT 14.405 9.265 14.575 9.435 ; 
+            RECT 14.405 7.395 14.575 7.565 ; 
+        LAYER via ;
+            RECT 2.225 1.115 2.375 1.265 ; 
+            RECT 2.225 4.175 2.375 4.325 ; 
+            RECT 2.915 1.455 3.065 1.605 ; 
+            RECT 2.915 3.325 3.065 3.475 ; 
+            RECT 9.585 9.615 9.735 9.765 ; 
+            RECT 9.585 6.555 9.735 6.705 ; 
+            RECT 10.275 9.275 10.425 9.425 ; 
+            RECT 10.275 7.405 10.425 7.555 ; 
     END 
 END envat_stack_lvt_x8 
 END LIBRARY 

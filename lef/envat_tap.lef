@@ -39,6 +39,10 @@ MACRO envat_tap
             RECT 0.145 -0.085 0.315 0.595 ; 
             RECT 0.145 4.845 0.315 5.525 ; 
             RECT 0.145 2.125 0.315 3.315 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
     END 
 END envat_tap 
 END LIBRARY 

@@ -90,6 +90,21 @@ MACRO envat_tie
             RECT 0.375 2.635 0.545 3.655 ; 
             RECT 0.605 4.165 1.005 4.335 ; 
             RECT 0.835 4.165 1.005 4.675 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
+            RECT 0.605 5.355 0.775 5.525 ; 
+            RECT 1.065 5.355 1.235 5.525 ; 
+            RECT 0.605 1.955 0.775 2.125 ; 
+            RECT 0.835 3.315 1.005 3.485 ; 
+        LAYER via ;
+            RECT 0.615 1.965 0.765 2.115 ; 
+            RECT 0.615 3.325 0.765 3.475 ; 
     END 
 END envat_tie 
 END LIBRARY 

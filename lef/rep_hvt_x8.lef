@@ -212,6 +212,90 @@ MACRO rep_hvt_x8
             RECT 4.975 2.125 5.145 3.315 ; 
             RECT 5.895 2.125 6.065 3.315 ; 
             RECT 6.815 2.125 6.985 3.315 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 5.205 -0.085 5.375 0.085 ; 
+            RECT 5.665 -0.085 5.835 0.085 ; 
+            RECT 6.125 -0.085 6.295 0.085 ; 
+            RECT 6.585 -0.085 6.755 0.085 ; 
+            RECT 7.045 -0.085 7.215 0.085 ; 
+            RECT 7.505 -0.085 7.675 0.085 ; 
+            RECT 0.145 2.635 0.315 2.805 ; 
+            RECT 0.605 2.635 0.775 2.805 ; 
+            RECT 1.065 2.635 1.235 2.805 ; 
+            RECT 1.525 2.635 1.695 2.805 ; 
+            RECT 1.985 2.635 2.155 2.805 ; 
+            RECT 2.445 2.635 2.615 2.805 ; 
+            RECT 2.905 2.635 3.075 2.805 ; 
+            RECT 3.365 2.635 3.535 2.805 ; 
+            RECT 3.825 2.635 3.995 2.805 ; 
+            RECT 4.285 2.635 4.455 2.805 ; 
+            RECT 4.745 2.635 4.915 2.805 ; 
+            RECT 5.205 2.635 5.375 2.805 ; 
+            RECT 5.665 2.635 5.835 2.805 ; 
+            RECT 6.125 2.635 6.295 2.805 ; 
+            RECT 6.585 2.635 6.755 2.805 ; 
+            RECT 7.045 2.635 7.215 2.805 ; 
+            RECT 7.505 2.635 7.675 2.805 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
+            RECT 0.605 5.355 0.775 5.525 ; 
+            RECT 1.065 5.355 1.235 5.525 ; 
+            RECT 1.525 5.355 1.695 5.525 ; 
+            RECT 1.985 5.355 2.155 5.525 ; 
+            RECT 2.445 5.355 2.615 5.525 ; 
+            RECT 2.905 5.355 3.075 5.525 ; 
+            RECT 3.365 5.355 3.535 5.525 ; 
+            RECT 3.825 5.355 3.995 5.525 ; 
+            RECT 4.285 5.355 4.455 5.525 ; 
+            RECT 4.745 5.355 4.915 5.525 ; 
+            RECT 5.205 5.355 5.375 5.525 ; 
+            RECT 5.665 5.355 5.835 5.525 ; 
+            RECT 6.125 5.355 6.295 5.525 ; 
+            RECT 6.585 5.355 6.755 5.525 ; 
+            RECT 7.045 5.355 7.215 5.525 ; 
+            RECT 7.505 5.355 7.675 5.525 ; 
+            RECT 1.295 1.105 1.465 1.275 ; 
+            RECT 1.295 4.165 1.465 4.335 ; 
+            RECT 2.215 4.165 2.385 4.335 ; 
+            RECT 3.135 4.165 3.305 4.335 ; 
+            RECT 4.055 4.165 4.225 4.335 ; 
+            RECT 4.975 4.165 5.145 4.335 ; 
+            RECT 5.895 4.165 6.065 4.335 ; 
+            RECT 6.815 4.165 6.985 4.335 ; 
+            RECT 0.835 0.595 1.005 0.765 ; 
+            RECT 0.835 1.615 1.005 1.785 ; 
+            RECT 0.835 3.315 1.005 3.485 ; 
+            RECT 1.755 0.595 1.925 0.765 ; 
+            RECT 1.755 1.615 1.925 1.785 ; 
+            RECT 1.755 3.315 1.925 3.485 ; 
+            RECT 2.675 0.595 2.845 0.765 ; 
+            RECT 2.675 1.615 2.845 1.785 ; 
+            RECT 2.675 3.315 2.845 3.485 ; 
+            RECT 3.595 1.615 3.765 1.785 ; 
+            RECT 3.595 3.315 3.765 3.485 ; 
+            RECT 4.515 1.615 4.685 1.785 ; 
+            RECT 4.515 3.315 4.685 3.485 ; 
+            RECT 5.435 1.615 5.605 1.785 ; 
+            RECT 5.435 3.315 5.605 3.485 ; 
+            RECT 6.355 1.615 6.525 1.785 ; 
+            RECT 6.355 3.315 6.525 3.485 ; 
+            RECT 7.275 1.615 7.445 1.785 ; 
+            RECT 7.275 3.315 7.445 3.485 ; 
+        LAYER via ;
+            RECT 1.305 1.115 1.455 1.265 ; 
+            RECT 1.305 4.175 1.455 4.325 ; 
+            RECT 0.845 1.625 0.995 1.775 ; 
+            RECT 0.845 3.325 0.995 3.475 ; 
     END 
 END rep_hvt_x8 
 END LIBRARY 

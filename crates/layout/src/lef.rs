@@ -168,11 +168,12 @@ fn obstructions(layout: &Layout) -> Vec<LefLayerGeometries> {
             .any(|(port_layer, port)| *port_layer == layer && port.encloses(r))
     };
 
+    // cuts go in too, or a block's router puts its own vias too close to the cell's
     let mut blocked: Vec<(Layer, Rect)> = Vec::new();
     for shape in &layout.shapes {
         let entry = (shape.layer, shape.rect);
-        if shape.layer.is_metal() && !covered(shape.layer, &shape.rect) && !blocked.contains(&entry)
-        {
+        let wanted = shape.layer.is_cut() || shape.layer.is_metal() && !covered(shape.layer, &shape.rect);
+        if wanted && !blocked.contains(&entry) {
             blocked.push(entry);
         }
     }
@@ -302,6 +303,7 @@ mod tests {
         layout.add(Layer::Met1, Rect::nm(85, 3785, 835, 4115), Some("n1"));
         layout.add(Layer::Met1, Rect::nm(85, 3785, 835, 4115), Some("n1"));
         layout.add(Layer::Poly, Rect::nm(400, 300, 550, 5140), Some("A"));
+        layout.add(Layer::Mcon, Rect::nm(135, 1235, 305, 1405), Some("A"));
         layout.labels.push(Label {
             layer: Layer::Li1,
             text: "A".into(),
@@ -386,7 +388,7 @@ mod tests {
     }
 
     #[test]
-    fn obstructions_skip_ports_and_non_metal() {
+    fn obstructions_skip_ports_and_keep_cuts() {
         let lef = macro_lef(&cell(MacroClass::Core));
         let layers: Vec<(&str, Vec<LefGeometry>)> = lef
             .obs
@@ -397,6 +399,7 @@ mod tests {
             layers,
             [
                 ("li1", vec![rect(&Rect::nm(0, -85, 920, 85))]),
+                ("mcon", vec![rect(&Rect::nm(135, 1235, 305, 1405))]),
                 ("met1", vec![rect(&Rect::nm(85, 3785, 835, 4115))]),
             ]
         );

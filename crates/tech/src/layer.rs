@@ -121,6 +121,11 @@ impl Layer {
     pub fn is_metal(self) -> bool {
         matches!(self, Layer::Li1 | Layer::Met1 | Layer::Met2)
     }
+
+    /// True for the cuts between the routing metals, which the kit's technology LEF also names.
+    pub fn is_cut(self) -> bool {
+        matches!(self, Layer::Mcon | Layer::Via)
+    }
 }
 
 impl fmt::Display for Layer {

@@ -60,7 +60,8 @@ The plan
        report, which places envat_bus8's own cells freely.
      - flow/routed instances every row cell, envat_tie and one of each fill. flow/area places and
        routes envat_bus8's own netlist.
-     - Nothing yet (``library:block:routed``, ``library:block:area``).
+     - flow/routed: signoff's routed check, DRC in both decks and LVS of the block with every row cell
+       as drawn, in every whole run. flow/area: nothing yet (``library:block:area``).
    * - 6
      - high
      - One failing cell or measure took every verdict down. The router running out of passes on the

@@ -54,17 +54,15 @@ fills what is left of the unithd rows with the kit's fills.
 |---|---|
 | utilisation, fills left out | 23.2 % |
 | detailed-route violations | 0 |
-| flow run time, two cores | 46 s |
+| flow run time, two cores | 32 s |
 
 Nearly all of the run time is the detailed router's pin access to the Envat cells. The figures were made by
-`taskset -c 0,1 make blocks` at commit fdab34a, and a second run gave the same DEF.
+`taskset -c 0,1 make blocks` at commit c8abd88.
 
 ## Sign-off
 
-`signoff run signoff/envat.toml --only routed` finds all seven row cells in the block as now drawn, and LVS
-matches 393 devices. Magic's DRC passes. KLayout's deck reports via.2 once, at (35.53, 44.71) in first_1, a
-rep_hvt_x8, where the detailed router placed a via from met1 to met2 on the A pin 0.08 um from the cell's
-own via. An earlier placement, of a netlist without the tie and the fills, broke mcon.2 in the same way on
-the A pin of a rep_lvt_x8. The cells' LEF lists no cut layer, so the router cannot see these vias. With the
-mcon and via shapes of each cell added to a copy of its LEF as obstructions, the same flow passed both DRC
-decks and LVS.
+`signoff run signoff/envat.toml` finds all seven row cells in the block as now drawn, LVS matches 393
+devices, and both DRC decks find nothing. The cells' LEF carries their mcon and via cuts as obstructions.
+Without them the detailed router put a via from met1 to met2 on the A pin of a rep_hvt_x8 0.08 um from the
+cell's own via, which KLayout's deck reported as via.2, and in another placement an mcon too close to a
+rep_lvt_x8's own, reported as mcon.2.

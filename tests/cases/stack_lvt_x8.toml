@@ -7,5 +7,5 @@ x = 0.0
 cells = ["envat_tap", "rep_lvt_x8"]
 
 [[row]]
-x = 7.36
+x = 4.6
 cells = ["envat_tap", "rep_lvt_x8"]

@@ -11,8 +11,8 @@ pullup = "pfet_01v8_hvt"
 name = "rep_two_gate_x4"
 kind = "repeater"
 fingers = [
-  { flavour = "hvt", half = "lower", pulldown = [0.50, 0.50], pullup = [0.93, 0.93, 0.93, 0.93] },
-  { flavour = "hvt", half = "lower", pulldown = [0.50, 0.50], pullup = [0.93, 0.93, 0.93, 0.93] },
-  { flavour = "hvt", half = "upper", pulldown = [0.50, 0.50], pullup = [0.93, 0.93, 0.93, 0.93] },
-  { flavour = "hvt", half = "upper", pulldown = [0.50, 0.50], pullup = [0.93, 0.93, 0.93, 0.93] },
+  { flavour = "hvt", half = "lower", pulldown = [0.50, 0.50], pullup = 3.72 },
+  { flavour = "hvt", half = "lower", pulldown = [0.50, 0.50], pullup = 3.72 },
+  { flavour = "hvt", half = "upper", pulldown = [0.50, 0.50], pullup = 3.72 },
+  { flavour = "hvt", half = "upper", pulldown = [0.50, 0.50], pullup = 3.72 },
 ]

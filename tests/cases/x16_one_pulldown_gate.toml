@@ -7,8 +7,8 @@ pullup = "pfet_01v8_hvt"
 name = "rep_hvt_x16_one_gate"
 kind = "repeater"
 fingers = [
-  { flavour = "hvt", half = "lower", pulldown = [0.84], pullup = [0.79, 0.79, 0.79, 0.79, 0.79, 0.79] },
-  { flavour = "hvt", half = "lower", pulldown = [0.84], pullup = [0.79, 0.79, 0.79, 0.79, 0.79, 0.79] },
-  { flavour = "hvt", half = "upper", pulldown = [0.84], pullup = [0.79, 0.79, 0.79, 0.79, 0.79, 0.79] },
-  { flavour = "hvt", half = "upper", pulldown = [0.84], pullup = [0.79, 0.79, 0.79, 0.79, 0.79, 0.79] },
+  { flavour = "hvt", half = "lower", pulldown = [0.84], pullup = 4.74 },
+  { flavour = "hvt", half = "lower", pulldown = [0.84], pullup = 4.74 },
+  { flavour = "hvt", half = "upper", pulldown = [0.84], pullup = 4.74 },
+  { flavour = "hvt", half = "upper", pulldown = [0.84], pullup = 4.74 },
 ]

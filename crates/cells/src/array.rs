@@ -116,7 +116,7 @@ pub fn build(plan: &ArrayPlan, leaves: &BTreeMap<String, Layout>) -> Result<Layo
     let mut pins = Vec::new();
     for (text, rect) in &signals {
         let direction = if text.starts_with('A') { Direction::Input } else { Direction::Output };
-        pins.push(frame::signal_pin(&mut layout, text, direction, *rect));
+        pins.push(frame::signal_pin(&mut layout, text, direction, *rect, None));
     }
     for (name, rails, use_) in [("VGND", &vgnd, PinUse::Ground), ("VPWR", &vpwr, PinUse::Power)] {
         for rail in rails.iter() {

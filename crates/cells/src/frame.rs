@@ -3,8 +3,9 @@ use tech::{rule, Layer, Nm, Point, Rect};
 
 use crate::template::*;
 
-/// VGND on both outer edges and VPWR in the middle, met1 over li1 with an mcon on every site.
-pub fn rails(layout: &mut Layout) {
+/// VGND on both outer edges and VPWR in the middle, met1 over li1 with an mcon on every site. A
+/// cell with a pull-up band has no li1 under VPWR, where the band's contact columns cross.
+pub fn rails(layout: &mut Layout, vpwr_li1: bool) {
     let width = layout.width;
     for (y, net) in [(Nm::ZERO, "VGND"), (MIDDLE, "VPWR"), (HEIGHT, "VGND")] {
         layout.add(
@@ -12,6 +13,9 @@ pub fn rails(layout: &mut Layout) {
             Rect::new(Nm::ZERO, y - RAIL_MET1_HALF, width, y + RAIL_MET1_HALF),
             Some(net),
         );
+        if net == "VPWR" && !vpwr_li1 {
+            continue;
+        }
         layout.add(
             Layer::Li1,
             Rect::new(Nm::ZERO, y - RAIL_LI1_HALF, width, y + RAIL_LI1_HALF),
@@ -128,13 +132,15 @@ pub fn supply_pins(layout: &mut Layout, wells: bool) -> Vec<Pin> {
     pins
 }
 
-/// A signal pin on li1: labelled at `rect`, and offering every metal shape of its net in LEF.
-pub fn signal_pin(layout: &mut Layout, name: &str, direction: Direction, rect: Rect) -> Pin {
+/// A signal pin on li1: labelled at `rect`, and offering every metal shape of its net in LEF, or
+/// those inside `region` where the net's metal is in pieces that only poly joins.
+pub fn signal_pin(layout: &mut Layout, name: &str, direction: Direction, rect: Rect, region: Option<Rect>) -> Pin {
     label(layout, Layer::Li1, name, rect);
     let ports = layout
         .shapes
         .iter()
         .filter(|s| s.net.as_deref() == Some(name) && s.layer.is_metal())
+        .filter(|s| region.is_none_or(|r| r.encloses(&s.rect)))
         .map(|s| (s.layer, s.rect))
         .collect();
     Pin {

@@ -64,8 +64,9 @@ pub enum Half {
     Upper,
 }
 
-/// One unit of threshold assignment: one or more pull-down gates and one or more pull-up gates,
-/// switched together and all of the finger's flavour.
+/// One unit of threshold assignment: one or more pull-down gates in its half row's strip and a
+/// pull-up width, which the band pools with the other fingers of its flavour, all switched
+/// together and all of the finger's flavour.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Finger {
     pub flavour: String,
@@ -73,7 +74,7 @@ pub struct Finger {
     pub pullup: Device,
     pub half: Half,
     pub pulldown_widths: Vec<Nm>,
-    pub pullup_widths: Vec<Nm>,
+    pub pullup_width: Nm,
 }
 
 /// The two devices of a tie cell: the pull-down holds LO and the pull-up holds HI.
@@ -87,7 +88,12 @@ pub struct TiePlan {
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum CellPlan {
-    Repeater { name: String, fingers: Vec<Finger> },
+    /// `band` states the band gates of a flavour where the plan gives them.
+    Repeater {
+        name: String,
+        fingers: Vec<Finger>,
+        band: BTreeMap<String, usize>,
+    },
     Tap { name: String },
     Tie { name: String, devices: TiePlan },
     Fill { name: String, sites: i64 },
@@ -129,6 +135,7 @@ struct CellForm {
     pulldown: Option<f64>,
     pullup: Option<f64>,
     sites: Option<i64>,
+    band: Option<BTreeMap<String, usize>>,
 }
 
 #[derive(Deserialize)]
@@ -137,7 +144,7 @@ struct FingerForm {
     flavour: String,
     half: String,
     pulldown: Vec<f64>,
-    pullup: Vec<f64>,
+    pullup: f64,
 }
 
 /// A library file read and checked cell by cell: a file that cannot be read fails as a whole, a
@@ -227,6 +234,7 @@ fn only_keys(cell: &CellForm, allowed: &[&str]) -> Result<(), String> {
         ("pulldown", cell.pulldown.is_some()),
         ("pullup", cell.pullup.is_some()),
         ("sites", cell.sites.is_some()),
+        ("band", cell.band.is_some()),
     ];
     match given.iter().find(|(key, set)| *set && !allowed.contains(key)) {
         Some((key, _)) => Err(format!("a {} has no {key}", cell.kind)),
@@ -273,7 +281,7 @@ fn plan(cell: &CellForm, flavours: &BTreeMap<String, (Device, Device)>) -> Resul
             })
         }
         "repeater" => {
-            only_keys(cell, &["fingers"])?;
+            only_keys(cell, &["fingers", "band"])?;
             if cell.fingers.is_empty() {
                 return Err("a repeater needs fingers".into());
             }
@@ -287,8 +295,8 @@ fn plan(cell: &CellForm, flavours: &BTreeMap<String, (Device, Device)>) -> Resul
                     "upper" => Half::Upper,
                     other => return Err(format!("finger {index}: half {other} is neither lower nor upper")),
                 };
-                if finger.pulldown.is_empty() || finger.pullup.is_empty() {
-                    return Err(format!("finger {index}: needs at least one pull-down and one pull-up gate"));
+                if finger.pulldown.is_empty() {
+                    return Err(format!("finger {index}: needs at least one pull-down gate"));
                 }
                 let in_finger = |e: String| format!("finger {index}: {e}");
                 fingers.push(Finger {
@@ -297,12 +305,22 @@ fn plan(cell: &CellForm, flavours: &BTreeMap<String, (Device, Device)>) -> Resul
                     pullup,
                     half,
                     pulldown_widths: finger.pulldown.iter().map(|&w| width(w)).collect::<Result<_, _>>().map_err(in_finger)?,
-                    pullup_widths: finger.pullup.iter().map(|&w| width(w)).collect::<Result<_, _>>().map_err(in_finger)?,
+                    pullup_width: width(finger.pullup).map_err(in_finger)?,
                 });
+            }
+            let band = cell.band.clone().unwrap_or_default();
+            for (flavour, &gates) in &band {
+                if !cell.fingers.iter().any(|f| &f.flavour == flavour) {
+                    return Err(format!("band: no finger of flavour {flavour}"));
+                }
+                if gates == 0 {
+                    return Err(format!("band: no gate of flavour {flavour}"));
+                }
             }
             Ok(CellPlan::Repeater {
                 name: cell.name.clone(),
                 fingers,
+                band,
             })
         }
         other => Err(format!("unknown kind {other}")),
@@ -330,13 +348,13 @@ pullup = "pfet_01v8_hvt"
 [[cell]]
 name = "rep_a"
 kind = "repeater"
-fingers = [{ flavour = "hvt", half = "lower", pulldown = [0.5], pullup = [0.9, 0.9] }]
+fingers = [{ flavour = "hvt", half = "lower", pulldown = [0.5], pullup = 1.8 }]
 "#,
         );
         let lib = Library::parse("cells.toml", &text).unwrap();
         match &lib.cells[0] {
             Ok(CellPlan::Repeater { fingers, .. }) => {
-                assert_eq!(fingers[0].pullup_widths, vec![Nm(900), Nm(900)]);
+                assert_eq!(fingers[0].pullup_width, Nm(1800));
                 assert_eq!(fingers[0].pulldown, Device::Nfet01v8);
             }
             other => panic!("{other:?}"),
@@ -357,7 +375,7 @@ fingers = [{ flavour = "hvt", half = "lower", pulldown = [0.5], pullup = [0.9, 0
 [[cell]]
 name = "rep_bad"
 kind = "repeater"
-fingers = [{ flavour = "svt", half = "lower", pulldown = [0.5], pullup = [0.9] }]
+fingers = [{ flavour = "svt", half = "lower", pulldown = [0.5], pullup = 0.9 }]
 
 [[cell]]
 name = "envat_tap"
@@ -377,7 +395,7 @@ kind = "tap"
 [[cell]]
 name = "rep_a"
 kind = "repeater"
-fingers = [{ flavour = "hvt", half = "upper", pulldown = [0.502], pullup = [0.9] }]
+fingers = [{ flavour = "hvt", half = "upper", pulldown = [0.502], pullup = 0.9 }]
 "#,
         );
         let lib = Library::parse("cells.toml", &text).unwrap();
@@ -446,6 +464,30 @@ pulldown = 0.42
         assert_eq!(causes[0], "a fill has no pullup");
         assert_eq!(causes[1], "a fill of 0 sites");
         assert_eq!(causes[2], "a tie needs a pulldown and a pullup width");
+    }
+
+    #[test]
+    fn band_names_flavours_of_the_cell() {
+        let cell = |band: &str| {
+            with_cells(&format!(
+                r#"
+[[cell]]
+name = "rep_a"
+kind = "repeater"
+band = {band}
+fingers = [{{ flavour = "hvt", half = "lower", pulldown = [0.5], pullup = 2.4 }}]
+"#
+            ))
+        };
+        let lib = Library::parse("cells.toml", &cell("{ hvt = 1 }")).unwrap();
+        match &lib.cells[0] {
+            Ok(CellPlan::Repeater { band, .. }) => assert_eq!(band.get("hvt"), Some(&1)),
+            other => panic!("{other:?}"),
+        }
+        for (band, cause) in [("{ lvt = 1 }", "band: no finger of flavour lvt"), ("{ hvt = 0 }", "band: no gate of flavour hvt")] {
+            let lib = Library::parse("cells.toml", &cell(band)).unwrap();
+            assert_eq!(lib.cells[0].clone().unwrap_err().cause.to_string(), cause);
+        }
     }
 
     #[test]

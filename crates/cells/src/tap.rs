@@ -15,7 +15,7 @@ pub fn build(name: &str) -> Result<(Layout, RouteStats), Cause> {
     let width = SITE_WIDTH;
     let mut layout = Layout::new(name, width, HEIGHT, SITE, MacroClass::Core);
     frame::boundary(&mut layout);
-    frame::rails(&mut layout);
+    frame::rails(&mut layout, true);
     frame::nwell(&mut layout);
 
     let ptap = Rect::new(TAP_X.0, PTAP.0, TAP_X.1, PTAP.1);

@@ -25,7 +25,10 @@ pub const PULLDOWN_TOP: Nm = Nm(885);
 pub const POLY_BAR_BOTTOM: Nm = Nm(995);
 pub const POLY_BAR_TOP: Nm = Nm(1325);
 pub const POLY_CONTACT_Y: Nm = Nm(1160);
+/// Lowest edge of a pull-up, in the band or in a half-row strip.
 pub const PULLUP_BOTTOM: Nm = Nm(1485);
+
+// half-row pull-up strips, drawn by the tie and kept as the repeaters' comparison
 pub const PULLUP_TOP_SAME: Nm = Nm(2485);
 pub const PULLUP_TOP_FACING_OTHER: Nm = Nm(2350);
 
@@ -45,7 +48,7 @@ pub fn pulldown_floor(device: Device) -> Nm {
     }
 }
 
-/// Bottom edge of the pull-up strip over a pull-down of `pulldown`.
+/// Lowest edge of a pull-up over a pull-down of `pulldown`, in the band or in a half-row strip.
 pub fn pullup_floor(pulldown: Device, pullup: Device) -> Nm {
     if pulldown.is_low_vt() && pullup == Device::Pfet01v8Hvt {
         PULLDOWN_TOP + rule::LVT_GATE_TO_HVT_GATE
@@ -54,11 +57,25 @@ pub fn pullup_floor(pulldown: Device, pullup: Device) -> Nm {
     }
 }
 
-/// Height of the pull-up strip over a pull-down of `pulldown`, whose top faces a pull-up of the same
-/// flavour across VPWR or, where `facing_other`, one of another flavour.
-pub fn pullup_room(pulldown: Device, pullup: Device, facing_other: bool) -> Nm {
+/// The widest band gate over pull-downs of `pulldown`: the band reaches from the lower poly bar's
+/// side of the floor to its mirror.
+pub fn band_room(pulldown: Device, pullup: Device) -> Nm {
+    upper(pullup_floor(pulldown, pullup)) - pullup_floor(pulldown, pullup)
+}
+
+/// Height of a half-row pull-up strip over a pull-down of `pulldown`, whose top faces a pull-up of
+/// the same flavour across VPWR or, where `facing_other`, one of another flavour.
+pub fn strip_room(pulldown: Device, pullup: Device, facing_other: bool) -> Nm {
     let top = if facing_other { PULLUP_TOP_FACING_OTHER } else { PULLUP_TOP_SAME };
     top - pullup_floor(pulldown, pullup)
+}
+
+/// Sites of a cell whose widest strip holds `gates` gates at each pitch, with `gaps` more between
+/// flavours: a first contact in from each side, and the pitches between.
+pub fn sites_for(gates: &[(Nm, usize)], gaps: Nm) -> i64 {
+    let inner: Nm = gates.iter().fold(gaps, |sum, &(pitch, count)| sum + pitch * count as i64);
+    let width = FIRST_CONTACT_X * 2 + inner;
+    (width.0 + SITE_WIDTH.0 - 1) / SITE_WIDTH.0
 }
 
 /// Mirrors a lower-half y into the upper half.
@@ -76,8 +93,25 @@ mod tests {
         assert_eq!(pulldown_floor(Device::Nfet01v8), Nm(235));
         assert_eq!(pullup_floor(Device::Nfet01v8Lvt, Device::Pfet01v8Hvt), Nm(1625));
         assert_eq!(pullup_floor(Device::Nfet01v8, Device::Pfet01v8Lvt), Nm(1485));
-        assert_eq!(pullup_room(Device::Nfet01v8Lvt, Device::Pfet01v8Hvt, false), Nm(860));
-        assert_eq!(pullup_room(Device::Nfet01v8, Device::Pfet01v8Hvt, true), Nm(865));
+        assert_eq!(strip_room(Device::Nfet01v8Lvt, Device::Pfet01v8Hvt, false), Nm(860));
+        assert_eq!(strip_room(Device::Nfet01v8, Device::Pfet01v8Hvt, true), Nm(865));
+    }
+
+    // 2.47 um from 1.485 to 3.955 um, and 2.19 um where nfet_01v8_lvt pull-downs face
+    // pfet_01v8_hvt gates 0.74 um away
+    #[test]
+    fn band_heights() {
+        assert_eq!(band_room(Device::Nfet01v8, Device::Pfet01v8Hvt), Nm(2470));
+        assert_eq!(band_room(Device::Nfet01v8Lvt, Device::Pfet01v8Lvt), Nm(2470));
+        assert_eq!(band_room(Device::Nfet01v8Lvt, Device::Pfet01v8Hvt), Nm(2190));
+    }
+
+    // 0.46 + 10 x 0.46 + 0.46 = 5.52 um, and 0.46 + 6 x 0.69 + 0.46 = 5.06 um
+    #[test]
+    fn widths_round_up_to_sites() {
+        assert_eq!(sites_for(&[(Nm(460), 10)], Nm::ZERO), 12);
+        assert_eq!(sites_for(&[(Nm(690), 6)], Nm::ZERO), 11);
+        assert_eq!(sites_for(&[(Nm(690), 6)], Nm(5)), 12);
     }
 
     #[test]

@@ -44,7 +44,7 @@ fn device_strip(device: Device, width: Nm, output: &str, gate: &str) -> Result<S
             length: device.min_length(),
             net: gate.into(),
         }],
-        bar_edge,
+        poly: symbolic::to_bar(y0, y1, bar_edge),
     })
 }
 
@@ -62,7 +62,7 @@ pub fn build(name: &str, plan: &TiePlan) -> Result<(Layout, RouteStats), Cause> 
     };
     let mut layout = Layout::new(name, width, HEIGHT, SITE, MacroClass::Core);
     frame::boundary(&mut layout);
-    frame::rails(&mut layout);
+    frame::rails(&mut layout, true);
     frame::nwell(&mut layout);
     frame::select_bands(&mut layout);
     if plan.pullup.implant() == Some(Layer::Hvtp) {
@@ -109,8 +109,8 @@ pub fn build(name: &str, plan: &TiePlan) -> Result<(Layout, RouteStats), Cause> 
     let lo = drain(&layout, "LO", &pins[0])?;
     let hi = drain(&layout, "HI", &pins[1])?;
     let mut pins = vec![
-        frame::signal_pin(&mut layout, "HI", Direction::Output, hi),
-        frame::signal_pin(&mut layout, "LO", Direction::Output, lo),
+        frame::signal_pin(&mut layout, "HI", Direction::Output, hi, None),
+        frame::signal_pin(&mut layout, "LO", Direction::Output, lo, None),
     ];
     pins.extend(frame::supply_pins(&mut layout, true));
     layout.pins = pins;

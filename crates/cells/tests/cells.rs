@@ -23,17 +23,16 @@ fn finger_of_two_pulldown_gates() {
     let layout = build("two_gate_pulldown.toml");
     let diff: Vec<Rect> = layout.shapes_on(Layer::Diff).map(|s| s.rect).collect();
     let lower_pulldown = diff.iter().find(|r| r.y1.0 == 885).unwrap();
-    let lower_pullup = diff.iter().find(|r| r.y0.0 == 1485).unwrap();
-    // two fingers in the lower half row
+    let band = diff.iter().find(|r| r.y0.0 < 2720 && r.y1.0 > 2720).unwrap();
+    // two fingers in the lower half row, and 4 x 3.72 um pooled into seven band gates
     assert_eq!(gates_over(&layout, lower_pulldown), 4);
-    assert_eq!(gates_over(&layout, lower_pullup), 8);
+    assert_eq!(gates_over(&layout, band), 7);
 }
 
-// Figures from the kit's rules for nfet_01v8_lvt gates of 0.50 um (0.385 to 0.885 um) under
-// pfet_01v8_hvt gates of 0.67 um: lvtn ends lvtn.4b (0.18) above the pull-down, hvtp keeps lvtn.9
-// (0.38) from it, and the pull-up starts hvtp.3 (0.18) inside the hvtp, at 0.885 + 0.74 = 1.625 um.
-// hvtp ends 0.18 above the pull-up at 2.475 um. The upper half mirrors this about y = 2.72 um, and
-// the two hvtp pieces stay apart, 0.49 um being more than hvtp.2.
+// Figures from the kit's rules for nfet_01v8_lvt gates of 0.50 um (0.385 to 0.885 um) under a band
+// of pfet_01v8_hvt gates: lvtn ends lvtn.4b (0.18) above the pull-down, hvtp keeps lvtn.9 (0.38)
+// from it, and the band starts hvtp.3 (0.18) inside the hvtp, at 0.885 + 0.74 = 1.625 um. Its
+// mirror about y = 2.72 um ends it at 3.815 um, so four fingers of 2.19 um fill four band gates.
 #[test]
 fn svtup_implants_lie_on_the_kit_rules() {
     let layout = build("svtup.toml");
@@ -43,9 +42,9 @@ fn svtup_implants_lie_on_the_kit_rules() {
         all
     };
     assert_eq!(rects(Layer::Lvtn), [(190, 1065), (4375, 5250)]);
-    assert_eq!(rects(Layer::Hvtp), [(1445, 2475), (2965, 3995)]);
+    assert_eq!(rects(Layer::Hvtp), [(1445, 3995)]);
     let pullups: Vec<(i64, i64)> = rects(Layer::Diff).into_iter().filter(|r| r.0 > 1000 && r.1 < 4440).collect();
-    assert_eq!(pullups, [(1625, 2295), (3145, 3815)]);
+    assert_eq!(pullups, [(1625, 3815)]);
 }
 
 #[test]
@@ -100,4 +99,59 @@ fn fills_hold_no_device() {
             assert!(layout.shapes_on(layer).all(|s| s.rect.x0.0 <= 0 && s.rect.x1 >= layout.width), "{name} {layer:?}");
         }
     }
+}
+
+// the template's rule both ways: 0.46 um, the gates at their pitch and 0.46 um, in whole sites
+#[test]
+fn band_is_never_wider_than_two_strips() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../library/cells.toml");
+    let library = Library::load(&path).unwrap();
+    let mut repeaters = 0;
+    for plan in library.cells.iter().flatten() {
+        if let CellPlan::Repeater { name, fingers, band } = plan {
+            let widths = cells::repeater::widths(fingers, band).unwrap();
+            assert!(widths.band <= widths.strips, "{name}: {widths:?}");
+            let built = cells::build(&library.file, plan).unwrap().0;
+            assert_eq!(built.width.0, widths.band * 460, "{name}");
+            repeaters += 1;
+        }
+    }
+    assert!(repeaters >= 2);
+}
+
+// ten pfet_01v8_hvt gates of 2.37 um at 0.46 um against fifteen of 0.79 um in each half row, and
+// six pfet_01v8_lvt gates of 2.40 um at 0.69 um against ten of 0.72 um
+#[test]
+fn widths_of_the_first_repeaters() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../library/cells.toml");
+    let library = Library::load(&path).unwrap();
+    let widths = |name: &str| {
+        let plan = library.cells.iter().flatten().find(|p| p.name() == name).unwrap();
+        let CellPlan::Repeater { fingers, band, .. } = plan else { panic!("{name}") };
+        let bands = cells::repeater::band(fingers, band).unwrap();
+        let gates: Vec<(usize, i64)> = bands.iter().map(|b| (b.gates, b.width.0)).collect();
+        let sites = cells::repeater::widths(fingers, band).unwrap();
+        (gates, sites.band, sites.strips)
+    };
+    assert_eq!(widths("rep_hvt_x8"), (vec![(10, 2370)], 12, 17));
+    assert_eq!(widths("rep_lvt_x8"), (vec![(6, 2400)], 11, 17));
+}
+
+// the stacked DRC case keeps its one-site overlap whatever width rep_lvt_x8 has
+#[test]
+fn stacked_case_overlaps_by_one_site() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let plan = cells::array::ArrayPlan::load(&root.join("tests/cases/stack_lvt_x8.toml")).unwrap();
+    let width = |name: &str| library_cell(name).width;
+    let spans: Vec<(i64, i64)> = plan
+        .rows
+        .iter()
+        .map(|(x, cells)| {
+            let before: i64 = cells.iter().take_while(|c| *c != "rep_lvt_x8").map(|c| width(c).0).sum();
+            let start = x.0 + before;
+            (start, start + width("rep_lvt_x8").0)
+        })
+        .collect();
+    assert_eq!(spans.len(), 2);
+    assert_eq!(spans[0].1 - spans[1].0, 460, "{spans:?}");
 }

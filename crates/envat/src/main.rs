@@ -4,10 +4,11 @@ use std::process::ExitCode;
 use cells::Library;
 use layout::{gds, lef};
 
-const USAGE: &str = "usage: envat cells [--library FILE] [--out DIR] [CELL ...]\n       envat array FILE [--library FILE] [--out DIR]\n       envat template";
+const USAGE: &str = "usage: envat cells [--library FILE] [--out DIR] [CELL ...]\n       envat array FILE [--library FILE] [--out DIR]\n       envat template [--library FILE]";
 
 struct Options {
     library: PathBuf,
+    library_given: bool,
     out: PathBuf,
     only: Vec<String>,
 }
@@ -15,13 +16,17 @@ struct Options {
 fn parse(args: &[String]) -> Result<Options, String> {
     let mut options = Options {
         library: PathBuf::from("library/cells.toml"),
+        library_given: false,
         out: PathBuf::from("build"),
         only: Vec::new(),
     };
     let mut args = args.iter();
     while let Some(arg) = args.next() {
         match arg.as_str() {
-            "--library" => options.library = args.next().ok_or(USAGE)?.into(),
+            "--library" => {
+                options.library = args.next().ok_or(USAGE)?.into();
+                options.library_given = true;
+            }
             "--out" => options.out = args.next().ok_or(USAGE)?.into(),
             flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
             cell => options.only.push(cell.to_string()),
@@ -171,23 +176,58 @@ fn array(options: &Options) -> ExitCode {
     }
 }
 
-/// The pull-up strip of every pair of devices, for the sizing bench.
-fn template() -> ExitCode {
+/// The band height of every pair of devices, and each repeater's width in the band and in two
+/// half-row strips, for the sizing bench and the template report.
+fn template(options: &Options) -> ExitCode {
     use tech::Device;
-    println!("# pulldown pullup strip_um facing_other_um");
+    println!("# pulldown pullup band_um");
     for pulldown in Device::ALL.into_iter().filter(|d| !d.is_pmos()) {
         for pullup in Device::ALL.into_iter().filter(|d| d.is_pmos()) {
-            let room = |facing| cells::template::pullup_room(pulldown, pullup, facing).um();
-            println!("pullup {pulldown} {pullup} {:.3} {:.3}", room(false), room(true));
+            let room = cells::template::band_room(pulldown, pullup);
+            println!("band {pulldown} {pullup} {:.3}", room.um());
         }
     }
-    ExitCode::SUCCESS
+    if options.only.is_empty() && !options.library_given {
+        return ExitCode::SUCCESS;
+    }
+    let library = match Library::load(&options.library) {
+        Ok(library) => library,
+        Err(err) => {
+            eprintln!("envat: {err}");
+            return ExitCode::from(2);
+        }
+    };
+    println!("# cell band_sites strip_sites");
+    let mut failed = false;
+    for entry in &library.cells {
+        let Ok(cells::CellPlan::Repeater { name, fingers, band }) = entry else {
+            continue;
+        };
+        match cells::repeater::widths(fingers, band) {
+            Ok(widths) => println!("cell {name} {} {}", widths.band, widths.strips),
+            Err(cause) => {
+                eprintln!("envat: {}: {name}: {cause}", library.file);
+                failed = true;
+            }
+        }
+    }
+    if failed {
+        ExitCode::FAILURE
+    } else {
+        ExitCode::SUCCESS
+    }
 }
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match args.first().map(String::as_str) {
-        Some("template") if args.len() == 1 => template(),
+        Some("template") => match parse(&args[1..]) {
+            Ok(options) => template(&options),
+            Err(err) => {
+                eprintln!("envat: {err}");
+                ExitCode::from(2)
+            }
+        },
         Some(command @ ("cells" | "array")) => match parse(&args[1..]) {
             Ok(options) if command == "cells" => cells(&options),
             Ok(options) => array(&options),

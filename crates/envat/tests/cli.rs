@@ -68,6 +68,23 @@ fn plan_that_does_not_fit_the_template_leaves_no_view() {
     assert!(!views(&out).iter().any(|v| v.starts_with("rep_wide_x8")));
 }
 
+// a band gate one grid step past the band's 2.47 um, beside one at 2.47 um
+#[test]
+fn band_gate_just_past_the_band_is_refused() {
+    let out = scratch("band");
+    let run = envat("band_limit.toml", &out);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(
+        stderr.contains("band_limit.toml: rep_band_past_x1: finger plan does not fit the template: a pfet_01v8_hvt band gate of 2.475 um exceeds the band's 2.470 um"),
+        "{stderr}"
+    );
+    assert!(stderr.trim_end().ends_with("failed cells: rep_band_past_x1"), "{stderr}");
+    let built = views(&out);
+    assert!(built.contains(&"rep_band_full_x1.gds".to_string()), "{built:?}");
+    assert!(!built.iter().any(|v| v.starts_with("rep_band_past_x1")));
+}
+
 // an x16 finger's pull-down of 0.84 um in one gate
 #[test]
 fn x16_pulldown_in_one_gate_does_not_fit() {

@@ -18,8 +18,8 @@ pub struct Gate {
 }
 
 /// One continuous diffusion of a single device kind, from `y0` to `y1` (the gate width), with
-/// contacts and gates alternating along x and contacts at both ends. Its gates run in poly to the
-/// edge `bar_edge` of a poly bar above or below the strip.
+/// contacts and gates alternating along x and contacts at both ends. Every gate's poly spans `poly`
+/// in y, which reaches the poly bars that feed it.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Strip {
     pub device: Device,
@@ -27,7 +27,17 @@ pub struct Strip {
     pub y1: Nm,
     pub contacts: Vec<DiffContact>,
     pub gates: Vec<Gate>,
-    pub bar_edge: Nm,
+    pub poly: (Nm, Nm),
+}
+
+/// The poly span of gates that run from their strip to the edge `bar_edge` of one bar, with an end
+/// cap on the other side.
+pub fn to_bar(y0: Nm, y1: Nm, bar_edge: Nm) -> (Nm, Nm) {
+    if bar_edge >= y1 {
+        (y0 - rule::POLY_8, bar_edge)
+    } else {
+        (bar_edge, y1 + rule::POLY_8)
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -183,6 +193,12 @@ fn render_strip(strip: &Strip, layout: &mut Layout) -> Result<(), String> {
     if count == 0 {
         return Err(format!("{device} strip of {height} holds no contact"));
     }
+    if strip.poly.0 >= strip.y0 || strip.poly.1 <= strip.y1 {
+        return Err(format!(
+            "{device} gates at y {} to {} do not cross the strip at y {} to {}",
+            strip.poly.0, strip.poly.1, strip.y0, strip.y1
+        ));
+    }
 
     // contacts and gates alternate, and every contact clears its gates by licon.11
     for (k, gate) in strip.gates.iter().enumerate() {
@@ -217,11 +233,7 @@ fn render_strip(strip: &Strip, layout: &mut Layout) -> Result<(), String> {
 
     for gate in &strip.gates {
         let half = gate.length / 2;
-        let (lo, hi) = if strip.bar_edge >= strip.y1 {
-            (strip.y0 - rule::POLY_8, strip.bar_edge)
-        } else {
-            (strip.bar_edge, strip.y1 + rule::POLY_8)
-        };
+        let (lo, hi) = strip.poly;
         layout.add(
             Layer::Poly,
             Rect::new(gate.x - half, lo, gate.x - half + gate.length, hi),
@@ -283,7 +295,7 @@ mod tests {
                     net: "A".into(),
                 })
                 .collect(),
-            bar_edge: Nm(995),
+            poly: to_bar(Nm(885 - width), Nm(885), Nm(995)),
         }
     }
 
@@ -331,6 +343,15 @@ mod tests {
         let err = render(&Symbolic { strips: vec![s], ..Default::default() }, &mut layout)
             .unwrap_err();
         assert!(err.what.contains("licon.11"), "{err}");
+    }
+
+    #[test]
+    fn gate_that_stops_on_its_strip_is_refused() {
+        let mut layout = empty();
+        let mut s = strip(Device::Nfet01v8, 500, &[690]);
+        s.poly.0 = Nm(385);
+        let err = render(&Symbolic { strips: vec![s], ..Default::default() }, &mut layout).unwrap_err();
+        assert!(err.what.contains("do not cross the strip"), "{err}");
     }
 
     #[test]

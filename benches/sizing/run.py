@@ -52,21 +52,23 @@ def devices(flavour):
 
 
 def parse_template(text):
-    """Pull-up strip heights from `envat template`, by pull-down and pull-up device."""
-    strips = {}
+    """Band heights from `envat template`, by pull-down and pull-up device."""
+    bands = {}
     for line in text.splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 5 or fields[0] != "pullup":
+        if fields[0] == "cell":
+            continue
+        if len(fields) != 4 or fields[0] != "band":
             raise SizingError(f"envat template: unreadable line: {line}")
         try:
-            strips[fields[1], fields[2]] = (float(fields[3]), float(fields[4]))
+            bands[fields[1], fields[2]] = float(fields[3])
         except ValueError:
             raise SizingError(f"envat template: unreadable line: {line}") from None
-    if not strips:
-        raise SizingError("envat template printed no strip")
-    return strips
+    if not bands:
+        raise SizingError("envat template printed no band")
+    return bands
 
 
 def template():
@@ -78,11 +80,11 @@ def template():
     return parse_template(result.stdout)
 
 
-def strips_of(flavour, strips):
+def band_of(flavour, bands):
     pair = devices(flavour)
-    if pair not in strips:
-        raise SizingError(f"envat template has no strip for {pair[0]} under {pair[1]}")
-    return strips[pair]
+    if pair not in bands:
+        raise SizingError(f"envat template has no band for {pair[0]} under {pair[1]}")
+    return bands[pair]
 
 
 def simulate(flavour):
@@ -174,13 +176,11 @@ def fastest(sweep):
     return {"wp": wp, "mean": a * wp ** 2 + b * wp + c}
 
 
-def gates(wp, strips):
-    drawn = round(wp / GRID) * GRID
-    counts = []
-    for strip in strips:
-        count = math.ceil(drawn / strip - 1e-9)
-        counts.append(count if drawn / count >= MIN_GATE else None)
-    return counts
+def gates(wp, band):
+    """Band gates that hold the pull-up of ten fingers, or None where they would be too narrow."""
+    drawn = round(FINGERS * wp / GRID) * GRID
+    count = math.ceil(drawn / band - 1e-9)
+    return count if drawn / count >= MIN_GATE else None
 
 
 def hand_delays(wn, wp):
@@ -210,7 +210,7 @@ def main():
         print("error: PDK_ROOT is not set, and the decks read the kit's models through it", file=sys.stderr)
         return 1
     try:
-        strips = {flavour: strips_of(flavour, template()) for flavour in FLAVOURS}
+        bands = {flavour: band_of(flavour, template()) for flavour in FLAVOURS}
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -241,8 +241,8 @@ def main():
     for wn in widths:
         print(f"\nWn {wn:.2f} um per finger, Wp swept {lowest:.2f} to {highest:.2f} um\n")
         print("| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | "
-              "strip (um) | gates | strip facing another flavour (um) | gates |")
-        print("|---|---|---|---|---|---|---|---|---|---|---|")
+              "band (um) | band gates, ten fingers |")
+        print("|---|---|---|---|---|---|---|---|---|")
         for flavour in FLAVOURS:
             sweep = sorted((point for point in results[flavour] if point["wn"] == wn), key=lambda point: point["wp"])
             sweeps[flavour, wn] = sweep
@@ -255,8 +255,8 @@ def main():
                 row += [f"{least['wp']:.2f}", f"{least['mean'] * 1e12:.1f}"]
             else:
                 row += [f"{least} sweep", "-"]
-            for strip, count in zip(strips[flavour], gates(equal["wp"], strips[flavour])):
-                row += [f"{strip:.3f}", "-" if count is None else str(count)]
+            count = gates(equal["wp"], bands[flavour])
+            row += [f"{bands[flavour]:.3f}", "-" if count is None else str(count)]
             print("| " + " | ".join(row) + " |")
             if flavour == "hvt" and wn == MAIN_WN:
                 check = equal

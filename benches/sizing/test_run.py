@@ -75,29 +75,29 @@ class Fastest(unittest.TestCase):
 
 
 class Gates(unittest.TestCase):
-    def test_just_over_a_strip_takes_another_gate(self):
-        self.assertEqual(run.gates(2.00, (1.0, 0.865)), [2, 3])
-        self.assertEqual(run.gates(2.005, (1.0, 0.865)), [3, 3])
+    def test_just_over_the_band_takes_another_gate(self):
+        self.assertEqual(run.gates(2.47, 2.47), 10)
+        self.assertEqual(run.gates(2.475, 2.47), 11)
 
     def test_gate_under_the_least_width_is_refused(self):
-        self.assertEqual(run.gates(0.80, (1.0, 0.865)), [1, 1])
-        self.assertEqual(run.gates(0.40, (1.0, 0.865)), [None, None])
+        self.assertEqual(run.gates(0.042, 2.47), 1)
+        self.assertEqual(run.gates(0.041, 2.47), None)
 
 
 class Template(unittest.TestCase):
-    TEXT = "# pulldown pullup strip_um facing_other_um\npullup nfet_01v8_lvt pfet_01v8_hvt 0.860 0.725\n"
+    TEXT = "# pulldown pullup band_um\nband nfet_01v8_lvt pfet_01v8_hvt 2.190\n# cell band_sites strip_sites\ncell rep_a 12 17\n"
 
-    def test_reads_the_strips(self):
-        strips = run.parse_template(self.TEXT)
-        self.assertEqual(strips, {("nfet_01v8_lvt", "pfet_01v8_hvt"): (0.86, 0.725)})
-        self.assertEqual(run.strips_of("svtup", strips), (0.86, 0.725))
+    def test_reads_the_bands(self):
+        bands = run.parse_template(self.TEXT)
+        self.assertEqual(bands, {("nfet_01v8_lvt", "pfet_01v8_hvt"): 2.19})
+        self.assertEqual(run.band_of("svtup", bands), 2.19)
 
     def test_pair_missing_from_the_template_fails(self):
         with self.assertRaises(run.SizingError):
-            run.strips_of("hvt", run.parse_template(self.TEXT))
+            run.band_of("hvt", run.parse_template(self.TEXT))
 
     def test_garbled_template_fails(self):
-        for text in ("pullup nfet_01v8 pfet_01v8_hvt 1.000\n", "pullup nfet_01v8 pfet_01v8_hvt one 0.865\n", "# only\n"):
+        for text in ("band nfet_01v8 pfet_01v8_hvt\n", "band nfet_01v8 pfet_01v8_hvt wide\n", "strip a b 1.0\n", "# only\n"):
             with self.subTest(text=text), self.assertRaises(run.SizingError):
                 run.parse_template(text)
 

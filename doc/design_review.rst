@@ -132,7 +132,12 @@ The middle pull-up band
        envat_bus8 at 40 sites against 38.
      - The pull-up width of a cell's fingers of one flavour is pooled into as few band gates as it
        allows.
-     - Nothing yet. The cells are drawn on two strips, and the band is not built.
+     - The cells test ``band_is_never_wider_than_two_strips`` computes every repeater of
+       library/cells.toml both ways from the template's rule and fails where the band is the wider,
+       and checks that the drawn cell has the band's width. ``widths_of_the_first_repeaters`` compares
+       rep_hvt_x8 and rep_lvt_x8 with the figures of the rule (12 and 11 sites, against 17). The envat
+       test ``band_gate_just_past_the_band_is_refused`` (tests/cases/band_limit.toml) draws a band gate
+       of 2.47 um and refuses one of 2.475 um, naming the cell.
 
 The second review of the plan
 -----------------------------
@@ -202,18 +207,18 @@ The finger and lvtn changes
        of rep_mix30_x8 shortened only over the LVt group leave an HVt pull-up 0.325 um from the last
        LVt pull-up in x, which Magic flags.
      - For rectangular implants (dx - 0.36)^2 + (dy - 0.36)^2 >= 0.38^2, so 0.655 um in x at 0.60 um
-       in y, and facing strips stay shortened 0.65 um past the last gate of the other flavour. Both
-       rules are in the report *Double-height template*.
+       in y. In the band the flavours meet in x only, 0.74 um apart, so no pull-up faces another
+       flavour across VPWR. Both rules are in the report *Double-height template*.
      - Nothing yet (``library:cell:rep_mix30_x8``, ``library:study:implant_edge``).
    * - 18
      - low
      - "Two pull-up gates per x8 finger" does not hold for rep_svtup_x8, whose 0.86 um strip holds
        1.72 um in two gates against 3.61 um in the first sizing, nor for mixed fingers that face
        another flavour (0.865 um strips).
-     - A finger's pull-up gate count is its width over its strip's height, rounded up. The library
-       manual says so.
-     - The template check of the generator: a gate wider than its strip fails the cell
-       (tests/cases/not_fitting.toml).
+     - A finger's pull-up gate count was its width over its strip's height, rounded up. In the band a
+       flavour's pull-ups are pooled into the fewest band gates, 2.19 um at most in rep_svtup_x8.
+     - The template check of the generator: a band gate wider than its band fails the cell
+       (tests/cases/not_fitting.toml, tests/cases/band_limit.toml).
    * - 19
      - low
      - The stacked DRC case asked for in finding 15 was missing, and only a comparison of two

@@ -15,18 +15,19 @@ mixed cell therefore mixes whole fingers, and two cells are of equal size when t
 finger count and the same per-flavour finger widths (the total pull-down and pull-up width of a
 finger, however many gates carry it).
 
-A gate never exceeds the strip that the template gives its device (see *Double-height template* in
-reports). A finger whose pull-down or pull-up is wider than one strip is drawn as several gates, as
-many as its width over the strip's height, rounded up. The x8 cells draw each finger as one
-pull-down gate of 0.50 um. With the pull-ups of the first sizing (report *Pull-up sizing*),
-rep_lvt_x8 draws two pull-up gates a finger (1.44 um) and rep_hvt_x8 three (2.37 um), while
-rep_svtup_x8 needs five in its 0.86 um strip (3.61 um). The x16 cells
-need 0.84 to 1.04 um of pull-down per finger, which no half-row strip holds (0.515 um for
-nfet_01v8_lvt, 0.65 um for nfet_01v8), so each x16 finger is drawn as two pull-down gates and as many
-pull-up gates as its width needs.
+A finger's pull-down gates lie in the strip of its half row, and a pull-down gate never exceeds that
+strip (0.65 um of nfet_01v8, 0.515 um of nfet_01v8_lvt). The x8 cells draw each finger as one
+pull-down gate of 0.50 um, and an x16 finger, which needs 0.84 to 1.04 um, as two.
 
-``library/cells.toml`` lists every finger with its flavour, its half row and the width of each of its
-gates:
+The pull-ups of all of a cell's fingers of one flavour are pooled and drawn as the fewest equal gates of
+the band across VPWR that hold them, so a finger's pull-up is a share of its flavour's band gates. A band
+gate is at most 2.47 um wide, or 2.19 um where nfet_01v8_lvt pull-downs lie under pfet_01v8_hvt gates.
+With the pull-ups of the first sizing (report *Pull-up sizing*), rep_hvt_x8 pools ten fingers of 2.37 um
+into ten band gates of 2.37 um, and rep_lvt_x8 ten of 1.44 um into six of 2.40 um. The schematic keeps one
+pull-up device for each finger, and LVS merges the parallel devices of both.
+
+``library/cells.toml`` lists every finger with its flavour, its half row, the width of each of its
+pull-down gates and its pull-up width:
 
 .. code-block:: toml
 
@@ -38,23 +39,26 @@ gates:
    name = "rep_hvt_x8"
    kind = "repeater"
    fingers = [
-     { flavour = "hvt", half = "lower", pulldown = [0.50], pullup = [0.79, 0.79, 0.79] },
+     { flavour = "hvt", half = "lower", pulldown = [0.50], pullup = 2.37 },
    ]
 
-Fingers are placed left to right in their half row in the order listed. A file that cannot be read
-stops the build. A cell with an unknown flavour, a gate under 0.42 um (the least width of every
-model) or a gate wider than its strip fails alone, with a message naming the file, the cell and the
-cause, and leaves no view.
+A cell may state a flavour's band gates, as ``band = { hvt = 10 }``, and the generator refuses a count
+that is not the fewest. Fingers are placed left to right in their half row in the order listed. A file
+that cannot be read stops the build. A cell with an unknown flavour, a gate under 0.42 um (the least
+width of every model), a pull-down gate wider than its strip or a band gate wider than its band fails
+alone, with a message naming the file, the cell and the cause, and leaves no view.
 
 Template
 --------
 
 Every cell is 5.44 um tall (two sky130_fd_sc_hd rows) on the site ``envat_dbl`` (0.46 um by 5.44 um,
-CLASS CORE, SYMMETRY Y), and cells declare SYMMETRY X Y. VGND runs on met1 along both outer edges and
-VPWR along the middle, each 0.48 um wide over a 0.17 um li1 rail. The two VGND rails are not joined
-inside a cell; the row joins them. Pull-down strips lie next to the outer rails and pull-up strips
-inside one n-well band across the middle. The half-row budget of each flavour is in the report
-*Double-height template*.
+CLASS CORE, SYMMETRY Y), and cells declare SYMMETRY X Y. VGND runs on met1 along both outer edges over a
+0.17 um li1 rail, and VPWR along the middle, each 0.48 um wide. The two VGND rails are not joined inside
+a cell. The row joins them. Pull-down strips lie next to the outer rails, each under a poly bar that
+joins its gates, and the pull-ups share one band across VPWR, inside the n-well. Every band gate runs
+from the lower poly bar to the upper one. A repeater has no li1 under VPWR. Its band's source columns
+reach the met1 rail through an mcon each, and its drain columns cross under the rail on li1. Every y
+line and the width of every cell are in the report *Double-height template*.
 
 lvtn keeps 0.38 um inside the cell sides and 0.19 um inside the top and bottom edges. Double rows
 alternate upright and flipped, so two cells in neighbouring rows share a VGND rail at any x offset

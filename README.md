@@ -16,17 +16,20 @@ round trip.
 
 ## Cells
 
-| cell | pull-down | pull-up | width (sites) | area (um2) |
-|---|---|---|---|---|
-| rep_hvt_x8 | ten nfet_01v8 gates of 0.50 um | thirty pfet_01v8_hvt gates of 0.79 um | 17 | 42.54 |
-| rep_lvt_x8 | ten nfet_01v8_lvt gates of 0.50 um | twenty pfet_01v8_lvt gates of 0.72 um, L 0.35 um | 17 | 42.54 |
-| envat_tap | | well and substrate ties | 1 | 2.50 |
-| envat_tie | nfet_01v8 for LO, a diode nfet_01v8 | pfet_01v8_hvt for HI | 3 | 7.51 |
-| envat_fill_1, _2, _4 | | rails and wells only | 1, 2, 4 | 2.50, 5.00, 10.01 |
+| cell | pull-down | pull-up | width (sites) | area (um2) | gate width (um) | area per um of gate (um2) |
+|---|---|---|---|---|---|---|
+| rep_hvt_x8 | ten nfet_01v8 gates of 0.50 um | ten pfet_01v8_hvt band gates of 2.37 um | 12 | 30.03 | 28.7 | 1.05 |
+| rep_lvt_x8 | ten nfet_01v8_lvt gates of 0.50 um | six pfet_01v8_lvt band gates of 2.40 um, L 0.35 um | 11 | 27.53 | 19.4 | 1.42 |
+| sky130_fd_sc_hd__inv_8, for comparison | eight nfet_01v8 gates of 0.65 um | eight pfet_01v8_hvt gates of 1.0 um | 9 of unithd | 11.26 | 13.2 | 0.85 |
+| envat_tap | | well and substrate ties | 1 | 2.50 | | |
+| envat_tie | nfet_01v8 for LO, a diode nfet_01v8 | pfet_01v8_hvt for HI | 3 | 7.51 | | |
+| envat_fill_1, _2, _4 | | rails and wells only | 1, 2, 4 | 2.50, 5.00, 10.01 | | |
 
-Areas are the figures CELL.area_um2 of `signoff run signoff/envat.toml`. The pull-up widths come from the
-first sizing (report *Pull-up sizing*), and the half-row budget of every flavour is in the report
-*Double-height template*.
+Areas are the figures CELL.area_um2 of `signoff run signoff/envat.toml`, and the kit cell's is its LEF
+size. The pull-up widths come from the first sizing (report *Pull-up sizing*). The pull-ups of all of a
+cell's fingers of one flavour are pooled into the fewest gates of a band across VPWR, as the report
+*Double-height template* sets out with the width of every cell of the library. A pfet_01v8_lvt gate is
+0.35 um long, which is why rep_lvt_x8 takes more area per um of gate.
 envat_stack_lvt_x8, two rep_lvt_x8 stacked in neighbouring rows at a one-site overlap, is a DRC case
 that signoff judges as a block. The cells still to come, and every figure not met yet, are listed in
 `signoff/pending`.

@@ -1,9 +1,9 @@
 module envat_routed (
-    input  [3:0] a,
-    output [3:0] y
+    input  [5:0] a,
+    output [5:0] y
 );
-    wire [3:0] driven;
-    wire [3:0] middle;
+    wire [5:0] driven;
+    wire [5:0] middle;
     wire high;
     wire low;
 
@@ -22,6 +22,14 @@ module envat_routed (
     sky130_fd_sc_hd__buf_4 drive_3 (.A(a[3]), .X(driven[3]));
     rep_lvt_x8 first_3 (.A(driven[3]), .Y(middle[3]));
     rep_hvt_x8 second_3 (.A(middle[3]), .Y(y[3]));
+
+    sky130_fd_sc_hd__buf_4 drive_4 (.A(a[4]), .X(driven[4]));
+    rep_svtdn_x8 first_4 (.A(driven[4]), .Y(middle[4]));
+    rep_svtup_x8 second_4 (.A(middle[4]), .Y(y[4]));
+
+    sky130_fd_sc_hd__buf_4 drive_5 (.A(a[5]), .X(driven[5]));
+    rep_mix30_x8 first_5 (.A(driven[5]), .Y(middle[5]));
+    rep_mix30_x8 second_5 (.A(middle[5]), .Y(y[5]));
 
     envat_tie tie (.HI(high), .LO(low));
     rep_hvt_x8 spare_hvt (.A(low), .Y());

@@ -4,7 +4,7 @@ set results $::env(ROUTED_RESULTS)
 set views $::env(ROUTED_VIEWS)
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-set envat_cells {rep_hvt_x8 rep_lvt_x8 envat_tap envat_tie envat_fill_1 envat_fill_2 envat_fill_4}
+set envat_cells {rep_hvt_x8 rep_lvt_x8 rep_mix30_x8 rep_svtup_x8 rep_svtdn_x8 envat_tap envat_tie envat_fill_1 envat_fill_2 envat_fill_4}
 set envat_fills {envat_fill_4 envat_fill_2 envat_fill_1}
 set kit_fills {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
 set tap_reach 14.0

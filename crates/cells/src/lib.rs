@@ -21,7 +21,7 @@ pub fn build(file: &str, plan: &CellPlan) -> Result<(Layout, RouteStats), CellEr
         cause,
     };
     match plan {
-        CellPlan::Repeater { name, fingers, band } => repeater::build(name, fingers, band)
+        CellPlan::Repeater { name, fingers, band, band_gap } => repeater::build(name, fingers, band, *band_gap)
             .map(|built| (built.layout, built.route))
             .map_err(fail),
         CellPlan::Tap { name } => tap::build(name).map_err(fail),

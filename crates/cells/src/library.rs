@@ -88,11 +88,13 @@ pub struct TiePlan {
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum CellPlan {
-    /// `band` states the band gates of a flavour where the plan gives them.
+    /// `band` states the band gates of a flavour, and `band_gap` the gap between the gates of two
+    /// flavours in the band, where the plan gives them.
     Repeater {
         name: String,
         fingers: Vec<Finger>,
         band: BTreeMap<String, usize>,
+        band_gap: Option<Nm>,
     },
     Tap { name: String },
     Tie { name: String, devices: TiePlan },
@@ -136,6 +138,7 @@ struct CellForm {
     pullup: Option<f64>,
     sites: Option<i64>,
     band: Option<BTreeMap<String, usize>>,
+    band_gap: Option<f64>,
 }
 
 #[derive(Deserialize)]
@@ -235,6 +238,7 @@ fn only_keys(cell: &CellForm, allowed: &[&str]) -> Result<(), String> {
         ("pullup", cell.pullup.is_some()),
         ("sites", cell.sites.is_some()),
         ("band", cell.band.is_some()),
+        ("band_gap", cell.band_gap.is_some()),
     ];
     match given.iter().find(|(key, set)| *set && !allowed.contains(key)) {
         Some((key, _)) => Err(format!("a {} has no {key}", cell.kind)),
@@ -281,7 +285,7 @@ fn plan(cell: &CellForm, flavours: &BTreeMap<String, (Device, Device)>) -> Resul
             })
         }
         "repeater" => {
-            only_keys(cell, &["fingers", "band"])?;
+            only_keys(cell, &["fingers", "band", "band_gap"])?;
             if cell.fingers.is_empty() {
                 return Err("a repeater needs fingers".into());
             }
@@ -317,10 +321,12 @@ fn plan(cell: &CellForm, flavours: &BTreeMap<String, (Device, Device)>) -> Resul
                     return Err(format!("band: no gate of flavour {flavour}"));
                 }
             }
+            let band_gap = cell.band_gap.map(|gap| width(gap).map_err(|e| format!("band_gap: {e}"))).transpose()?;
             Ok(CellPlan::Repeater {
                 name: cell.name.clone(),
                 fingers,
                 band,
+                band_gap,
             })
         }
         other => Err(format!("unknown kind {other}")),

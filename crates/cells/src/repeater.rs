@@ -9,14 +9,6 @@ use crate::library::{Cause, Finger, Half};
 use crate::template::*;
 use crate::wire::{self, RouteNet, RouteStats};
 
-/// The pull-down gates of one half row, in finger order.
-struct Pulldowns {
-    half: Half,
-    device: Device,
-    width: Nm,
-    gates: usize,
-}
-
 /// One flavour's pull-up, pooled into equal gates of the band.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Band {
@@ -35,6 +27,23 @@ pub struct Widths {
     pub strips: i64,
 }
 
+/// Gates of one device side by side in a row, all `width` wide.
+#[derive(Clone, Debug, PartialEq, Eq)]
+struct Run {
+    device: Device,
+    width: Nm,
+    gates: usize,
+}
+
+/// A run placed along its row: the contacts at both ends of every gate, and the gate centres.
+#[derive(Clone, Debug)]
+struct Placed {
+    device: Device,
+    width: Nm,
+    contacts: Vec<Nm>,
+    gates: Vec<Nm>,
+}
+
 fn misfit(what: String) -> String {
     format!("finger plan does not fit the template: {what}")
 }
@@ -49,49 +58,49 @@ fn least_width(device: Device, width: Nm) -> Result<(), String> {
     Ok(())
 }
 
-fn single_flavour(fingers: &[Finger]) -> Result<(), String> {
-    let flavour = &fingers[0].flavour;
-    match fingers.iter().find(|f| &f.flavour != flavour) {
-        Some(other) => Err(format!(
-            "fingers of flavours {flavour} and {} in one cell: mixed cells are not drawn yet",
-            other.flavour
-        )),
-        None => Ok(()),
-    }
+fn up_to(value: Nm, step: Nm) -> Nm {
+    Nm(value.0.div_euclid(step.0) * step.0 + if value.0.rem_euclid(step.0) == 0 { 0 } else { step.0 })
 }
 
-fn pulldowns(fingers: &[Finger]) -> Result<Vec<Pulldowns>, String> {
-    let mut halves = Vec::new();
-    for half in [Half::Lower, Half::Upper] {
-        let members: Vec<&Finger> = fingers.iter().filter(|f| f.half == half).collect();
-        let Some(first) = members.first() else {
-            continue;
-        };
-        let widths: Vec<Nm> = members.iter().flat_map(|f| f.pulldown_widths.iter().copied()).collect();
-        if widths.iter().any(|&w| w != widths[0]) {
-            return Err("pull-down gates of one half row differ in width, which one strip cannot draw".into());
+/// Consecutive fingers of one flavour in a half row make one run of pull-down gates.
+fn pulldown_runs(fingers: &[Finger], half: Half) -> Result<Vec<Run>, String> {
+    let mut runs: Vec<Run> = Vec::new();
+    let mut last_flavour: Option<&str> = None;
+    for finger in fingers.iter().filter(|f| f.half == half) {
+        for &width in &finger.pulldown_widths {
+            least_width(finger.pulldown, width)?;
+            let room = PULLDOWN_TOP - pulldown_floor(finger.pulldown);
+            if width > room {
+                return Err(misfit(format!(
+                    "a {} pull-down gate of {} um exceeds its {} um strip; split the finger's pull-down into more gates",
+                    finger.pulldown, width, room
+                )));
+            }
         }
-        let plan = Pulldowns {
-            half,
-            device: first.pulldown,
-            width: widths[0],
-            gates: widths.len(),
-        };
-        least_width(plan.device, plan.width)?;
-        let room = PULLDOWN_TOP - pulldown_floor(plan.device);
-        if plan.width > room {
-            return Err(misfit(format!(
-                "a {} pull-down gate of {} um exceeds its {} um strip; split the finger's pull-down into more gates",
-                plan.device, plan.width, room
-            )));
+        let width = finger.pulldown_widths[0];
+        if finger.pulldown_widths.iter().any(|&w| w != width) {
+            return Err("pull-down gates of one finger differ in width, which one strip cannot draw".into());
         }
-        halves.push(plan);
+        match runs.last_mut() {
+            Some(run) if last_flavour == Some(finger.flavour.as_str()) && run.device == finger.pulldown => {
+                if run.width != width {
+                    return Err("pull-down gates of one half row and flavour differ in width, which one strip cannot draw".into());
+                }
+                run.gates += finger.pulldown_widths.len();
+            }
+            _ => runs.push(Run {
+                device: finger.pulldown,
+                width,
+                gates: finger.pulldown_widths.len(),
+            }),
+        }
+        last_flavour = Some(&finger.flavour);
     }
-    Ok(halves)
+    Ok(runs)
 }
 
 /// Pools each flavour's pull-up into the fewest equal band gates that hold it, or into the gates
-/// that `given` states, which must be those.
+/// that `given` states, which must be those. Flavours keep the order of their first finger.
 pub fn band(fingers: &[Finger], given: &BTreeMap<String, usize>) -> Result<Vec<Band>, String> {
     let mut bands: Vec<Band> = Vec::new();
     for finger in fingers {
@@ -130,61 +139,264 @@ pub fn band(fingers: &[Finger], given: &BTreeMap<String, usize>) -> Result<Vec<B
     Ok(bands)
 }
 
-/// The template's rule for the width: the widest strip of gates at their pitches, in the band and
-/// in two half-row strips of the same pull-downs.
-pub fn widths(fingers: &[Finger], given: &BTreeMap<String, usize>) -> Result<Widths, String> {
-    single_flavour(fingers)?;
-    let halves = pulldowns(fingers)?;
-    let bands = band(fingers, given)?;
-    let pulldown_sites = halves
-        .iter()
-        .map(|h| sites_for(&[(h.device.contacted_pitch(), h.gates)], Nm::ZERO))
-        .max()
-        .unwrap_or(0);
-    let band_gates: Vec<(Nm, usize)> = bands.iter().map(|b| (b.pullup.contacted_pitch(), b.gates)).collect();
-    let band_sites = sites_for(&band_gates, Nm::ZERO).max(pulldown_sites);
-
-    let mut strip_sites = pulldown_sites;
-    for half in [Half::Lower, Half::Upper] {
-        let mut gates = 0;
-        let mut pitch = Nm::ZERO;
-        for finger in fingers.iter().filter(|f| f.half == half) {
-            let room = strip_room(finger.pulldown, finger.pullup, false);
-            gates += ((finger.pullup_width.0 + room.0 - 1) / room.0) as usize;
-            pitch = finger.pullup.contacted_pitch();
-        }
-        strip_sites = strip_sites.max(sites_for(&[(pitch, gates)], Nm::ZERO));
+/// The least gap, gate edge to gate edge, between neighbouring gates of two devices in one row.
+fn threshold_gap(a: Device, b: Device) -> Nm {
+    if a.is_low_vt() == b.is_low_vt() {
+        Nm::ZERO
+    } else if a == Device::Pfet01v8Hvt || b == Device::Pfet01v8Hvt {
+        rule::LVT_GATE_TO_HVT_GATE
+    } else {
+        rule::LVT_GATE_TO_GATE_IN_STRIP
     }
-    Ok(Widths {
-        band: band_sites,
-        strips: strip_sites,
-    })
 }
 
-/// Contacts alternate between the supply and Y, with the gates centred between them.
-fn strip(device: Device, y0: Nm, y1: Nm, gates: usize, supply: &str, poly: (Nm, Nm)) -> Strip {
-    let pitch = device.contacted_pitch();
-    let contacts = (0..=gates)
-        .map(|k| DiffContact {
-            x: FIRST_CONTACT_X + pitch * k as i64,
-            net: if k % 2 == 0 { supply } else { "Y" }.to_string(),
-        })
-        .collect();
-    let gates = (0..gates)
-        .map(|k| Gate {
-            x: FIRST_CONTACT_X + pitch * k as i64 + pitch / 2,
-            length: device.min_length(),
-            net: "A".to_string(),
-        })
-        .collect();
-    Strip {
-        device,
-        y0,
-        y1,
-        contacts,
-        gates,
-        poly,
+/// The least gap in x between a low-Vt gate and a pfet_01v8_hvt gate whose edges are `dy` apart in
+/// y, for implants drawn as rectangles around their gates: the rectangles' corners keep lvtn.9.
+fn diagonal_gap(dy: Nm) -> Option<Nm> {
+    let enclose = rule::LVTN_4B + rule::HVTP_3;
+    if dy >= enclose + rule::LVTN_9 {
+        return None;
     }
+    if dy <= enclose {
+        return Some(enclose + rule::LVTN_9);
+    }
+    let rise = (dy - enclose).0 as f64;
+    let run = ((rule::LVTN_9.0 as f64).powi(2) - rise * rise).sqrt();
+    Some(enclose + up_to(Nm(run.ceil() as i64), MFG_GRID))
+}
+
+/// Places runs left to right in one diffusion. Where two runs of one width meet they share a
+/// contact. Runs of two widths each end in a contact of their own, on the same net a site apart,
+/// with diffusion between. The first gate of a run keeps `gaps[i]` from the run before it, or else
+/// the least gap that their thresholds need.
+fn place_row(runs: &[Run], gaps: &[Option<Nm>]) -> Vec<Placed> {
+    let clear = rule::LICON_1 / 2 + rule::LICON_11;
+    let mut placed: Vec<Placed> = Vec::new();
+    let mut contact = FIRST_CONTACT_X;
+    for (i, run) in runs.iter().enumerate() {
+        let pitch = run.device.contacted_pitch();
+        let half = run.device.min_length() / 2;
+        let mut first_gate = None;
+        if let Some(before) = placed.last() {
+            let edge = *before.gates.last().unwrap() + before.device.min_length() / 2;
+            let gap = gaps[i].unwrap_or_else(|| threshold_gap(before.device, run.device));
+            let least = up_to(edge + gap + half, MFG_GRID);
+            if before.width != run.width {
+                let nearest = least - half - clear;
+                let below = Nm(nearest.0.div_euclid(GRID.step_x.0) * GRID.step_x.0);
+                contact = below.max(up_to(contact + SITE_WIDTH, GRID.step_x));
+            }
+            first_gate = Some(least);
+        }
+        let mut part = Placed {
+            device: run.device,
+            width: run.width,
+            contacts: vec![contact],
+            gates: Vec::new(),
+        };
+        for k in 0..run.gates {
+            let least = (contact + clear + half).max(if k == 0 { first_gate.unwrap_or(Nm::ZERO) } else { Nm::ZERO });
+            let next = up_to((contact + pitch).max(least + half + clear), GRID.step_x);
+            let gate = if k == 0 && gaps[i].is_some() {
+                least
+            } else {
+                least.max(Nm((contact.0 + next.0) / 2))
+            };
+            part.gates.push(gate);
+            part.contacts.push(next);
+            contact = next;
+        }
+        placed.push(part);
+    }
+    placed
+}
+
+/// Symbolic strips of a placed row, contacts alternating between the supply and Y along the row.
+fn row_strips(row: &[Placed], y0: impl Fn(&Placed) -> Nm, supply: &str, poly: impl Fn(Nm, Nm) -> (Nm, Nm)) -> Vec<Strip> {
+    let mut strips = Vec::new();
+    let mut index = 0;
+    for part in row {
+        let contacts = part
+            .contacts
+            .iter()
+            .enumerate()
+            .map(|(k, &x)| DiffContact {
+                x,
+                net: if (index + k) % 2 == 0 { supply } else { "Y" }.to_string(),
+            })
+            .collect();
+        index += part.contacts.len() - 1;
+        let gates = part
+            .gates
+            .iter()
+            .map(|&x| Gate {
+                x,
+                length: part.device.min_length(),
+                net: "A".to_string(),
+            })
+            .collect();
+        let bottom = y0(part);
+        strips.push(Strip {
+            device: part.device,
+            y0: bottom,
+            y1: bottom + part.width,
+            contacts,
+            gates,
+            poly: poly(bottom, bottom + part.width),
+        });
+    }
+    strips
+}
+
+/// Every gate of a row as a rectangle with its device.
+fn gate_rects(strips: &[Strip]) -> Vec<(Device, Rect)> {
+    strips
+        .iter()
+        .flat_map(|s| {
+            s.gates
+                .iter()
+                .map(move |g| (s.device, Rect::new(g.x - g.length / 2, s.y0, g.x + g.length / 2, s.y1)))
+        })
+        .collect()
+}
+
+/// The least left edge of the first gate of a pfet_01v8_hvt band run from `y0` to `y1`, for the
+/// implants to clear every low-Vt pull-down gate diagonally.
+fn clear_of_pulldowns(pulldowns: &[(Device, Rect)], y0: Nm, y1: Nm) -> Option<Nm> {
+    pulldowns
+        .iter()
+        .filter(|(device, _)| device.is_low_vt())
+        .filter_map(|(_, gate)| {
+            let dy = (y0 - gate.y1).max(gate.y0 - y1).max(Nm::ZERO);
+            diagonal_gap(dy).map(|dx| gate.x1 + dx)
+        })
+        .max()
+}
+
+/// The implants of a low-Vt gate and a pfet_01v8_hvt gate, each enclosing its gate by lvtn.4b or
+/// hvtp.3, keep lvtn.9 apart.
+fn check_implant_gaps(gates: &[(Device, Rect)]) -> Result<(), String> {
+    for &(low, a) in gates.iter().filter(|(d, _)| d.is_low_vt()) {
+        for &(high, b) in gates.iter().filter(|(d, _)| *d == Device::Pfet01v8Hvt) {
+            let (gx, gy) = a.inflate(rule::LVTN_4B).gaps(&b.inflate(rule::HVTP_3));
+            let space = rule::LVTN_9.0 as i128;
+            if (gx.0 as i128).pow(2) + (gy.0 as i128).pow(2) < space * space {
+                let (dx, dy) = a.gaps(&b);
+                return Err(misfit(format!(
+                    "the {low} gate at {a} and the {high} gate at {b} lie {dx} um apart in x and {dy} um in y, where their implants need lvtn.9 ({} um) between them",
+                    rule::LVTN_9
+                )));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The pull-down rows, the band and the cell's width, as the template places them.
+struct Plan {
+    pulldowns: Vec<Strip>,
+    band: Vec<Strip>,
+    width: Nm,
+}
+
+fn plan(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Plan, String> {
+    let bands = band(fingers, given)?;
+
+    // pull-down strips by their outer rails
+    let mut pulldowns = Vec::new();
+    for half in [Half::Lower, Half::Upper] {
+        let runs = pulldown_runs(fingers, half)?;
+        if runs.is_empty() {
+            continue;
+        }
+        let placed = place_row(&runs, &vec![None; runs.len()]);
+        let strips = row_strips(&placed, |p| PULLDOWN_TOP - p.width, "VGND", |y0, y1| symbolic::to_bar(y0, y1, POLY_BAR_BOTTOM));
+        match half {
+            Half::Lower => pulldowns.extend(strips),
+            Half::Upper => pulldowns.extend(strips.into_iter().map(mirror_strip)),
+        }
+    }
+
+    // the band is centred on VPWR, where its source columns meet the rail
+    let centre = |p: &Placed| MIDDLE - Nm(p.width.0 / 2 - (p.width.0 / 2).rem_euclid(MFG_GRID.0));
+    let pulldown_gates = gate_rects(&pulldowns);
+    let runs: Vec<Run> = bands
+        .iter()
+        .map(|b| Run {
+            device: b.pullup,
+            width: b.width,
+            gates: b.gates,
+        })
+        .collect();
+    let mut gaps = vec![None; runs.len()];
+    for i in 1..runs.len() {
+        gaps[i] = band_gap;
+    }
+    let mut placed = place_row(&runs, &gaps);
+    if band_gap.is_none() {
+        // move each pfet_01v8_hvt run clear of the low-Vt pull-downs, then place the rest again
+        for i in 1..runs.len() {
+            if runs[i].device != Device::Pfet01v8Hvt {
+                continue;
+            }
+            let y0 = centre(&placed[i]);
+            if let Some(least) = clear_of_pulldowns(&pulldown_gates, y0, y0 + placed[i].width) {
+                let before = &placed[i - 1];
+                let edge = *before.gates.last().unwrap() + before.device.min_length() / 2;
+                if least > placed[i].gates[0] - runs[i].device.min_length() / 2 {
+                    gaps[i] = Some((least - edge).max(threshold_gap(before.device, runs[i].device)));
+                    placed = place_row(&runs, &gaps);
+                }
+            }
+        }
+    }
+    let band = row_strips(&placed, centre, "VPWR", |_, _| (POLY_BAR_TOP, upper(POLY_BAR_TOP)));
+
+    let mut extent = Nm::ZERO;
+    for s in pulldowns.iter().chain(&band) {
+        extent = extent.max(s.contacts.last().unwrap().x + symbolic::DIFF_END + SIDE_MARGIN);
+    }
+    for (device, gate) in gate_rects(&pulldowns).iter().chain(&gate_rects(&band)) {
+        if device.is_low_vt() {
+            if gate.x0 < LVT_GATE_TO_SIDE {
+                return Err(format!("a low-Vt gate lies closer than {LVT_GATE_TO_SIDE} um to the left side"));
+            }
+            extent = extent.max(gate.x1 + LVT_GATE_TO_SIDE);
+        }
+    }
+    let width = SITE_WIDTH * ((extent.0 + SITE_WIDTH.0 - 1) / SITE_WIDTH.0);
+    Ok(Plan { pulldowns, band, width })
+}
+
+/// The template's rule for the width, in the band as drawn and in two half-row strips of the
+/// same pull-downs: 0.46 um, the gates at their pitches, 0.46 um, and a site where flavours meet.
+pub fn widths(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Widths, String> {
+    let drawn = plan(fingers, given, band_gap)?;
+    let mixed = fingers.iter().any(|f| f.flavour != fingers[0].flavour);
+    let mut strip_sites = 0;
+    for half in [Half::Lower, Half::Upper] {
+        let runs = pulldown_runs(fingers, half)?;
+        let pulldown_gates: Vec<(Nm, usize)> = runs.iter().map(|r| (r.device.contacted_pitch(), r.gates)).collect();
+        let boundaries = SITE_WIDTH * runs.len().saturating_sub(1) as i64;
+        strip_sites = strip_sites.max(sites_for(&pulldown_gates, boundaries));
+
+        let mut pullups: Vec<(Device, Nm, usize)> = Vec::new();
+        for finger in fingers.iter().filter(|f| f.half == half) {
+            let room = strip_room(finger.pulldown, finger.pullup, mixed);
+            let gates = ((finger.pullup_width.0 + room.0 - 1) / room.0) as usize;
+            match pullups.last_mut() {
+                Some(last) if last.0 == finger.pullup => last.2 += gates,
+                _ => pullups.push((finger.pullup, finger.pullup.contacted_pitch(), gates)),
+            }
+        }
+        let pullup_gates: Vec<(Nm, usize)> = pullups.iter().map(|p| (p.1, p.2)).collect();
+        let boundaries = SITE_WIDTH * pullups.len().saturating_sub(1) as i64;
+        strip_sites = strip_sites.max(sites_for(&pullup_gates, boundaries));
+    }
+    Ok(Widths {
+        band: drawn.width.0 / SITE_WIDTH.0,
+        strips: strip_sites,
+    })
 }
 
 pub(crate) fn mirror_strip(mut strip: Strip) -> Strip {
@@ -195,10 +407,10 @@ pub(crate) fn mirror_strip(mut strip: Strip) -> Strip {
     strip
 }
 
-fn gate_extent(strip: &Strip) -> (Nm, Nm) {
-    let first = &strip.gates[0];
-    let last = strip.gates.last().unwrap();
-    (first.x - first.length / 2, last.x + last.length / 2)
+fn extent_x(gates: &[(Device, Rect)]) -> (Nm, Nm) {
+    let x0 = gates.iter().map(|(_, g)| g.x0).min().unwrap();
+    let x1 = gates.iter().map(|(_, g)| g.x1).max().unwrap();
+    (x0, x1)
 }
 
 pub struct Built {
@@ -206,75 +418,44 @@ pub struct Built {
     pub route: RouteStats,
 }
 
-pub fn build(name: &str, fingers: &[Finger], given: &BTreeMap<String, usize>) -> Result<Built, Cause> {
-    single_flavour(fingers)?;
-    let halves = pulldowns(fingers)?;
-    let bands = band(fingers, given)?;
-    let band = &bands[0];
-
-    // the band is centred on VPWR, where its source columns meet the rail
-    let half_width = Nm(band.width.0 / 2 - (band.width.0 / 2).rem_euclid(MFG_GRID.0));
-    let band_y0 = MIDDLE - half_width;
-    let pullups = strip(
-        band.pullup,
-        band_y0,
-        band_y0 + band.width,
-        band.gates,
-        "VPWR",
-        (POLY_BAR_TOP, upper(POLY_BAR_TOP)),
-    );
-
-    let mut symbolic = Symbolic::default();
-    let mut lower_gates = vec![gate_extent(&pullups)];
-    let mut upper_gates = vec![gate_extent(&pullups)];
-    let mut pulldown_strips = Vec::new();
-    for half in &halves {
-        let y0 = PULLDOWN_TOP - half.width;
-        let lower = strip(
-            half.device,
-            y0,
-            PULLDOWN_TOP,
-            half.gates,
-            "VGND",
-            symbolic::to_bar(y0, PULLDOWN_TOP, POLY_BAR_BOTTOM),
-        );
-        let drawn = match half.half {
-            Half::Lower => {
-                lower_gates.push(gate_extent(&lower));
-                lower
-            }
-            Half::Upper => {
-                upper_gates.push(gate_extent(&lower));
-                mirror_strip(lower)
-            }
-        };
-        pulldown_strips.push(drawn);
-    }
+pub fn build(name: &str, fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Built, Cause> {
+    let Plan { pulldowns, band, width } = plan(fingers, given, band_gap)?;
+    let mut gates = gate_rects(&pulldowns);
+    gates.extend(gate_rects(&band));
+    check_implant_gaps(&gates)?;
 
     // one bar under each end of the band gates, holding the pull-downs of its half too
-    let span = |gates: &[(Nm, Nm)]| {
-        let x0 = gates.iter().map(|g| g.0).min().unwrap();
-        let x1 = gates.iter().map(|g| g.1).max().unwrap();
-        (x0, x1)
+    let band_gates = gate_rects(&band);
+    let half_gates = |lower: bool| {
+        let mut all: Vec<(Device, Rect)> = gate_rects(&pulldowns)
+            .into_iter()
+            .filter(|(_, r)| (r.y1 <= MIDDLE) == lower)
+            .collect();
+        all.extend(band_gates.iter().copied());
+        extent_x(&all)
     };
-    let (lx0, lx1) = span(&lower_gates);
-    let (ux0, ux1) = span(&upper_gates);
+    let (lx0, lx1) = half_gates(true);
+    let (ux0, ux1) = half_gates(false);
     let bars = [
         Rect::new(lx0, POLY_BAR_BOTTOM, lx1, POLY_BAR_TOP),
         Rect::new(ux0, upper(POLY_BAR_TOP), ux1, upper(POLY_BAR_BOTTOM)),
     ];
 
-    // poly contacts on the band's supply columns, where the bar holds them, or else one in the
-    // middle of a bar widened to hold it
+    // poly contacts on the band's supply columns where the bar holds them and their li1 pads keep
+    // li.3, or else one in the middle of a bar widened to hold it
     let margin = rule::LICON_1 / 2 + rule::LICON_8;
+    let pad = rule::LICON_1 + rule::LI_5 * 2 + rule::LI_3;
+    let mut symbolic = Symbolic::default();
     for (bar, y) in bars.iter().zip([POLY_CONTACT_Y, upper(POLY_CONTACT_Y)]) {
         let mut bar = *bar;
-        let mut xs: Vec<Nm> = pullups
-            .contacts
-            .iter()
-            .filter(|c| c.net == "VPWR" && c.x - margin >= bar.x0 && c.x + margin <= bar.x1)
-            .map(|c| c.x)
-            .collect();
+        let mut xs: Vec<Nm> = Vec::new();
+        for contact in band.iter().flat_map(|s| s.contacts.iter()) {
+            let inside = contact.x - margin >= bar.x0 && contact.x + margin <= bar.x1;
+            let apart = xs.last().is_none_or(|&last| contact.x - last >= pad);
+            if contact.net == "VPWR" && inside && apart {
+                xs.push(contact.x);
+            }
+        }
         if xs.is_empty() {
             let centre = bar.centre().x;
             let x = centre - Nm(centre.0.rem_euclid(GRID.step_x.0));
@@ -287,71 +468,70 @@ pub fn build(name: &str, fingers: &[Finger], given: &BTreeMap<String, usize>) ->
                 net: "A".into(),
             });
         }
-        symbolic.bars.push(PolyBar {
-            rect: bar,
-            net: "A".into(),
-        });
+        symbolic.bars.push(PolyBar { rect: bar, net: "A".into() });
     }
 
-    // width, and the implants of the low-Vt devices
-    let mut extent = Nm::ZERO;
-    let mut low_vt = Vec::new();
-    let mut hvt_gates = Vec::new();
-    for s in pulldown_strips.iter().chain([&pullups]) {
-        let last = s.contacts.last().unwrap().x;
-        extent = extent.max(last + symbolic::DIFF_END + SIDE_MARGIN);
-        let (g0, g1) = gate_extent(s);
-        if s.device.is_low_vt() {
-            extent = extent.max(g1 + LVT_GATE_TO_SIDE);
-            if g0 < LVT_GATE_TO_SIDE {
-                return Err(format!(
-                    "a low-Vt gate lies closer than {} um to the left side",
-                    LVT_GATE_TO_SIDE
-                )
-                .into());
+    // flavours where runs of one strip meet share a diffusion, with nothing between their contacts
+    let mut bridges = Vec::new();
+    for row in [&pulldowns, &band] {
+        for pair in row.windows(2) {
+            let (left, right) = (&pair[0], &pair[1]);
+            let x0 = left.contacts.last().unwrap().x;
+            let x1 = right.contacts[0].x;
+            if x1 > x0 && (left.y1 <= MIDDLE) == (right.y1 <= MIDDLE) {
+                bridges.push(Rect::new(x0, left.y0.max(right.y0), x1, left.y1.min(right.y1)));
             }
-            let (y0, y1) = if s.device.is_pmos() {
-                (s.y0 - rule::LVTN_4B, s.y1 + rule::LVTN_4B)
-            } else if s.y1 <= MIDDLE {
-                (LVTN_EDGE_INSET, s.y1 + rule::LVTN_4B)
-            } else {
-                (s.y0 - rule::LVTN_4B, HEIGHT - LVTN_EDGE_INSET)
-            };
-            low_vt.push((y0, y1));
-        }
-        if s.device == Device::Pfet01v8Hvt {
-            hvt_gates.push(Rect::new(g0, s.y0, g1, s.y1));
         }
     }
-    symbolic.strips.extend(pulldown_strips);
-    symbolic.strips.push(pullups);
 
-    let sites = (extent.0 + SITE_WIDTH.0 - 1) / SITE_WIDTH.0;
-    let width = SITE_WIDTH * sites;
     let mut layout = Layout::new(name, width, HEIGHT, SITE, MacroClass::Core);
-
     frame::boundary(&mut layout);
     frame::rails(&mut layout, false);
     frame::nwell(&mut layout);
     frame::select_bands(&mut layout);
-    let lvtn: Vec<Rect> = low_vt
-        .into_iter()
-        .map(|(y0, y1)| Rect::new(LVTN_SIDE_INSET, y0, width - LVTN_SIDE_INSET, y1))
-        .collect();
-    let lvtn = symbolic::merge_close(lvtn, rule::LVTN_2);
 
-    // hvtp follows the kit's band where the cell has no low-Vt device; otherwise it hugs the
+    // lvtn covers each run of low-Vt gates, out to the side past the cell's last gate of another
+    // threshold; hvtp follows the kit's band in a cell with no low-Vt device, and otherwise hugs the
     // pfet_01v8_hvt gates, because the band would come within lvtn.9 of the lvtn
+    let only_low_vt = gates.iter().all(|(d, _)| d.is_low_vt());
+    let mut lvtn = Vec::new();
     let mut hvtp = Vec::new();
-    if lvtn.is_empty() && !hvt_gates.is_empty() {
-        hvtp.push(Rect::new(Nm::ZERO, HVTP_BOTTOM, width, upper(HVTP_BOTTOM)));
-    } else {
-        hvtp.extend(hvt_gates.iter().map(|gates| gates.inflate(rule::HVTP_3)));
+    for strip in pulldowns.iter().chain(&band) {
+        let run = gate_rects(std::slice::from_ref(strip));
+        let (g0, g1) = extent_x(&run);
+        if strip.device.is_low_vt() {
+            let (x0, x1) = if only_low_vt {
+                (LVTN_SIDE_INSET, width - LVTN_SIDE_INSET)
+            } else {
+                (g0 - rule::LVTN_4B, g1 + rule::LVTN_4B)
+            };
+            let (y0, y1) = if strip.device.is_pmos() {
+                (strip.y0 - rule::LVTN_4B, strip.y1 + rule::LVTN_4B)
+            } else if strip.y1 <= MIDDLE {
+                (LVTN_EDGE_INSET, strip.y1 + rule::LVTN_4B)
+            } else {
+                (strip.y0 - rule::LVTN_4B, HEIGHT - LVTN_EDGE_INSET)
+            };
+            lvtn.push(Rect::new(x0, y0, x1, y1));
+        }
+        if strip.device == Device::Pfet01v8Hvt {
+            hvtp.push(Rect::new(g0, strip.y0, g1, strip.y1).inflate(rule::HVTP_3));
+        }
     }
-    let hvtp = symbolic::merge_close(hvtp, rule::HVTP_2);
+    let lvtn = symbolic::join_close(lvtn, rule::LVTN_2);
+    let hvtp = if lvtn.is_empty() && !hvtp.is_empty() {
+        vec![Rect::new(Nm::ZERO, HVTP_BOTTOM, width, upper(HVTP_BOTTOM))]
+    } else {
+        symbolic::merge_close(hvtp, rule::HVTP_2)
+    };
     for h in &hvtp {
         if let Some(l) = lvtn.iter().find(|l| l.distance(h) < rule::LVTN_9) {
             return Err(format!("hvtp {h} comes within lvtn.9 ({} um) of lvtn {l}", rule::LVTN_9).into());
+        }
+    }
+    for (device, gate) in gates.iter().filter(|(d, _)| !d.is_low_vt()) {
+        if let Some(l) = lvtn.iter().find(|l| l.distance(gate) < rule::LVTN_3A) {
+            return Err(format!("lvtn {l} comes within lvtn.3a ({} um) of the {device} gate at {gate}", rule::LVTN_3A).into());
         }
     }
     for rect in lvtn {
@@ -361,7 +541,12 @@ pub fn build(name: &str, fingers: &[Finger], given: &BTreeMap<String, usize>) ->
         layout.add(Layer::Hvtp, rect, None);
     }
 
+    symbolic.strips.extend(pulldowns);
+    symbolic.strips.extend(band);
     symbolic::render(&symbolic, &mut layout).map_err(|e| e.what)?;
+    for bridge in bridges {
+        layout.add(Layer::Diff, bridge, None);
+    }
 
     // the poly joins the two bars, so each bar's contacts are tied in metal on their own
     let lower = Rect::new(Nm::ZERO, -HEIGHT, width, MIDDLE);
@@ -393,4 +578,48 @@ pub fn build(name: &str, fingers: &[Finger], given: &BTreeMap<String, usize>) ->
     pins.extend(frame::supply_pins(&mut layout, true));
     layout.pins = pins;
     Ok(Built { layout, route })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // 0.36 um of enclosures, and 0.38 um between the corners: 0.36 + 0.2946 at 0.60 um in y
+    #[test]
+    fn diagonal_gap_of_rectangular_implants() {
+        assert_eq!(diagonal_gap(Nm(600)), Some(Nm(655)));
+        assert_eq!(diagonal_gap(Nm(360)), Some(Nm(740)));
+        assert_eq!(diagonal_gap(Nm(740)), None);
+        assert_eq!(diagonal_gap(Nm(735)), Some(Nm(425)));
+    }
+
+    #[test]
+    fn implant_gap_just_past_the_limit_is_refused_either_way() {
+        let lvt = (Device::Nfet01v8Lvt, Rect::nm(2455, 385, 2605, 885));
+        let at = (Device::Pfet01v8Hvt, Rect::nm(3260, 1485, 3410, 3955));
+        let past = (Device::Pfet01v8Hvt, Rect::nm(3255, 1485, 3405, 3955));
+        assert!(check_implant_gaps(&[lvt, at]).is_ok());
+        assert!(check_implant_gaps(&[at, lvt]).is_ok());
+        let err = check_implant_gaps(&[lvt, past]).unwrap_err();
+        assert!(err.contains("0.650 um apart in x and 0.600 um in y"), "{err}");
+        assert!(check_implant_gaps(&[past, lvt]).is_err());
+    }
+
+    #[test]
+    fn flavours_in_one_strip_keep_their_gap() {
+        let runs = [
+            Run { device: Device::Nfet01v8Lvt, width: Nm(500), gates: 3 },
+            Run { device: Device::Nfet01v8, width: Nm(500), gates: 2 },
+        ];
+        let placed = place_row(&runs, &[None, None]);
+        let lvt_edge = placed[0].gates[2] + Nm(75);
+        let std_edge = placed[1].gates[0] - Nm(75);
+        assert!(std_edge - lvt_edge >= Nm(415), "{:?}", placed);
+        assert_eq!(placed[0].contacts.last(), placed[1].contacts.first());
+        for part in &placed {
+            for x in &part.contacts {
+                assert_eq!(x.0 % 230, 0);
+            }
+        }
+    }
 }

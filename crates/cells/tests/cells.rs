@@ -108,8 +108,8 @@ fn band_is_never_wider_than_two_strips() {
     let library = Library::load(&path).unwrap();
     let mut repeaters = 0;
     for plan in library.cells.iter().flatten() {
-        if let CellPlan::Repeater { name, fingers, band } = plan {
-            let widths = cells::repeater::widths(fingers, band).unwrap();
+        if let CellPlan::Repeater { name, fingers, band, band_gap } = plan {
+            let widths = cells::repeater::widths(fingers, band, *band_gap).unwrap();
             assert!(widths.band <= widths.strips, "{name}: {widths:?}");
             let built = cells::build(&library.file, plan).unwrap().0;
             assert_eq!(built.width.0, widths.band * 460, "{name}");
@@ -130,7 +130,7 @@ fn widths_of_the_first_repeaters() {
         let CellPlan::Repeater { fingers, band, .. } = plan else { panic!("{name}") };
         let bands = cells::repeater::band(fingers, band).unwrap();
         let gates: Vec<(usize, i64)> = bands.iter().map(|b| (b.gates, b.width.0)).collect();
-        let sites = cells::repeater::widths(fingers, band).unwrap();
+        let sites = cells::repeater::widths(fingers, band, None).unwrap();
         (gates, sites.band, sites.strips)
     };
     assert_eq!(widths("rep_hvt_x8"), (vec![(10, 2370)], 12, 17));

@@ -200,10 +200,10 @@ fn template(options: &Options) -> ExitCode {
     println!("# cell band_sites strip_sites");
     let mut failed = false;
     for entry in &library.cells {
-        let Ok(cells::CellPlan::Repeater { name, fingers, band }) = entry else {
+        let Ok(cells::CellPlan::Repeater { name, fingers, band, band_gap }) = entry else {
             continue;
         };
-        match cells::repeater::widths(fingers, band) {
+        match cells::repeater::widths(fingers, band, *band_gap) {
             Ok(widths) => println!("cell {name} {} {}", widths.band, widths.strips),
             Err(cause) => {
                 eprintln!("envat: {}: {name}: {cause}", library.file);

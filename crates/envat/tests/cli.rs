@@ -85,6 +85,29 @@ fn band_gate_just_past_the_band_is_refused() {
     assert!(!built.iter().any(|v| v.starts_with("rep_band_past_x1")));
 }
 
+// implants of LVt and HVt gates at the least gap that the rules allow, and a grid step under it,
+// diagonally and side by side
+#[test]
+fn flavour_gaps_just_past_the_limit_are_refused() {
+    let out = scratch("mixed");
+    let run = envat("mixed_gaps.toml", &out);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(
+        stderr.contains("mixed_gaps.toml: rep_diagonal_650: finger plan does not fit the template: the nfet_01v8_lvt gate at [2.455 0.385 2.605 0.885] and the pfet_01v8_hvt gate at [3.255 1.485 3.405 3.955] lie 0.650 um apart in x and 0.600 um in y"),
+        "{stderr}"
+    );
+    assert!(
+        stderr.contains("mixed_gaps.toml: rep_band_735: finger plan does not fit the template: the pfet_01v8_lvt gate at [0.630 1.535 0.980 3.905] and the pfet_01v8_hvt gate at [1.715 1.535 1.865 3.905] lie 0.735 um apart in x"),
+        "{stderr}"
+    );
+    assert!(stderr.trim_end().ends_with("failed cells: rep_diagonal_650 rep_band_735"), "{stderr}");
+    let built = views(&out);
+    for view in ["rep_diagonal_655.gds", "rep_band_740.gds"] {
+        assert!(built.contains(&view.to_string()), "{view} missing from {built:?}");
+    }
+}
+
 // an x16 finger's pull-down of 0.84 um in one gate
 #[test]
 fn x16_pulldown_in_one_gate_does_not_fit() {

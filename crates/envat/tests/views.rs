@@ -45,7 +45,8 @@ fn written_lef_reads_back() {
         cells.push(path);
     }
     cells.sort();
-    assert_eq!(cells.len(), 8, "{cells:?}");
+    let library = cells::Library::load(&root().join("library/cells.toml")).unwrap();
+    assert_eq!(cells.len(), library.cells.len() + 1, "{cells:?}");
 
     let script = root().join("crates/layout/tests/cases/read_lef.tcl");
     for cell in &cells {

@@ -265,6 +265,37 @@ pub fn merge_close(mut rects: Vec<Rect>, space: Nm) -> Vec<Rect> {
     }
 }
 
+/// Joins rectangles closer than `space` by a bridge over the stretch that both face, as wide as the
+/// rectangles allow, so an implant keeps the shapes of its runs and leaves no gap under its
+/// spacing. Rectangles that face each other over less than `space` merge into their bounding box.
+pub fn join_close(rects: Vec<Rect>, space: Nm) -> Vec<Rect> {
+    let mut out = rects.clone();
+    let mut bridged = vec![false; rects.len()];
+    for i in 0..rects.len() {
+        for j in i + 1..rects.len() {
+            let (a, b) = (rects[i], rects[j]);
+            if a.overlaps(&b) || a.distance(&b) >= space {
+                continue;
+            }
+            let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+            let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+            if x1 - x0 >= space {
+                out.push(Rect::new(x0, a.y1.min(b.y1), x1, a.y0.max(b.y0)));
+            } else if y1 - y0 >= space {
+                out.push(Rect::new(a.x1.min(b.x1), y0, a.x0.max(b.x0), y1));
+            } else {
+                bridged[i] = true;
+                bridged[j] = true;
+                out.push(a.union(&b));
+            }
+        }
+    }
+    if bridged.iter().any(|&b| b) {
+        return merge_close(out, space);
+    }
+    out
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -369,6 +400,18 @@ mod tests {
             ..Default::default()
         };
         assert!(render(&symbolic, &mut layout).is_err());
+    }
+
+    #[test]
+    fn close_rectangles_are_bridged_over_what_they_face() {
+        let lower = Rect::nm(435, 190, 1405, 1065);
+        let band = Rect::nm(450, 1305, 1850, 4135);
+        let joined = join_close(vec![lower, band], Nm(380));
+        assert_eq!(joined, vec![lower, band, Rect::nm(450, 1065, 1405, 1305)]);
+        let apart = Rect::nm(450, 1445, 1850, 4135);
+        assert_eq!(join_close(vec![lower, apart], Nm(380)), vec![lower, apart]);
+        let corner = Rect::nm(1500, 1305, 1850, 4135);
+        assert_eq!(join_close(vec![lower, corner], Nm(380)), vec![lower.union(&corner)]);
     }
 
     #[test]

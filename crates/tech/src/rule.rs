@@ -47,6 +47,10 @@ pub const PSDM_5A: Nm = Nm(125);
 
 // threshold implants
 pub const LVTN_2: Nm = Nm(380);
+/// lvtn spacing to a gate
+pub const LVTN_3A: Nm = Nm(180);
+/// lvtn spacing to source and drain, across a diffusion
+pub const LVTN_3B: Nm = Nm(235);
 /// lvtn enclosure of a gate
 pub const LVTN_4B: Nm = Nm(180);
 /// lvtn spacing to hvtp
@@ -89,6 +93,9 @@ pub const MODEL_MIN_W: Nm = Nm(420);
 /// A low-Vt gate to a pfet_01v8_hvt gate in any direction: both implants enclose their gates and
 /// keep lvtn.9 between them. Magic checks it gate to gate as lvtn.9.
 pub const LVT_GATE_TO_HVT_GATE: Nm = Nm(LVTN_4B.0 + LVTN_9.0 + HVTP_3.0);
+/// A low-Vt gate to a gate of another threshold across a shared diffusion: lvtn encloses the one and
+/// keeps lvtn.3b from the other's source or drain. Magic checks it gate to gate as lvtn.3b.
+pub const LVT_GATE_TO_GATE_IN_STRIP: Nm = Nm(LVTN_4B.0 + LVTN_3B.0);
 /// A poly licon to p-diffusion: licon.9 to the psdm that encloses the diffusion by psdm.5a.
 pub const POLY_LICON_TO_PDIFF: Nm = Nm(LICON_9.0 + PSDM_5A.0);
 
@@ -100,6 +107,7 @@ mod tests {
     #[test]
     fn composed_gaps_equal_magic_s() {
         assert_eq!(LVT_GATE_TO_HVT_GATE, Nm(740));
+        assert_eq!(LVT_GATE_TO_GATE_IN_STRIP, Nm(415));
         assert_eq!(POLY_LICON_TO_PDIFF, Nm(235));
     }
 }

@@ -1,0 +1,240 @@
+VERSION 5.8 ; 
+BUSBITCHARS "[]" ; 
+DIVIDERCHAR "/" ; 
+MACRO rep_svtup_x8
+    CLASS CORE  ;
+    FOREIGN rep_svtup_x8  ;
+    ORIGIN 0 0 ;
+    SIZE 8.74 BY 5.44 ;
+    SYMMETRY X Y ;
+    SITE envat_dbl ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 1.215 1.075 1.545 1.245 ; 
+                RECT 2.135 1.075 2.465 1.245 ; 
+                RECT 3.055 1.075 3.385 1.245 ; 
+                RECT 3.975 1.075 4.305 1.245 ; 
+                RECT 4.895 1.075 5.225 1.245 ; 
+                RECT 5.815 1.075 6.145 1.245 ; 
+                RECT 6.735 1.075 7.065 1.245 ; 
+                RECT 7.655 1.075 7.985 1.245 ; 
+                RECT 1.295 1.105 7.905 1.275 ; 
+        END 
+    END A 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER li1 ;
+                RECT 0.835 0.385 1.005 0.885 ; 
+                RECT 1.755 0.385 1.925 0.885 ; 
+                RECT 2.675 0.385 2.845 0.885 ; 
+                RECT 0.835 4.555 1.005 5.055 ; 
+                RECT 1.755 4.555 1.925 5.055 ; 
+                RECT 2.675 4.555 2.845 5.055 ; 
+                RECT 0.835 1.66 1.005 3.785 ; 
+                RECT 1.755 1.66 1.925 3.785 ; 
+                RECT 2.675 1.66 2.845 3.785 ; 
+                RECT 3.595 1.66 3.765 3.785 ; 
+                RECT 4.515 1.66 4.685 3.785 ; 
+                RECT 5.435 1.66 5.605 3.785 ; 
+                RECT 6.355 1.66 6.525 3.785 ; 
+                RECT 7.275 1.66 7.445 3.785 ; 
+                RECT 8.195 1.66 8.365 3.785 ; 
+                RECT 0.835 0.595 1.005 0.765 ; 
+                RECT 0.835 0.765 1.005 1.785 ; 
+                RECT 0.835 1.615 1.005 1.785 ; 
+                RECT 0.835 3.655 1.005 4.675 ; 
+                RECT 0.835 4.505 1.005 4.675 ; 
+                RECT 1.755 0.595 1.925 0.765 ; 
+                RECT 1.755 1.615 1.925 1.785 ; 
+                RECT 1.755 4.505 1.925 4.675 ; 
+                RECT 2.675 0.595 2.845 0.765 ; 
+                RECT 2.675 1.615 2.845 1.785 ; 
+                RECT 2.675 4.505 2.845 4.675 ; 
+                RECT 3.595 1.615 3.765 1.785 ; 
+                RECT 4.515 1.615 4.685 1.785 ; 
+                RECT 5.435 1.615 5.605 1.785 ; 
+                RECT 6.355 1.615 6.525 1.785 ; 
+                RECT 7.275 1.615 7.445 1.785 ; 
+                RECT 8.195 1.615 8.365 1.785 ; 
+            LAYER met1 ;
+                RECT 0.775 0.535 1.065 0.825 ; 
+                RECT 0.775 1.555 1.065 1.845 ; 
+                RECT 0.775 4.445 1.065 4.735 ; 
+                RECT 0.85 0.61 2.83 0.75 ; 
+                RECT 0.85 1.63 8.35 1.77 ; 
+                RECT 0.85 4.52 2.83 4.66 ; 
+                RECT 1.695 0.535 1.985 0.825 ; 
+                RECT 1.695 1.555 1.985 1.845 ; 
+                RECT 1.695 4.445 1.985 4.735 ; 
+                RECT 2.615 0.535 2.905 0.825 ; 
+                RECT 2.615 1.555 2.905 1.845 ; 
+                RECT 2.615 4.445 2.905 4.735 ; 
+                RECT 3.535 1.555 3.825 1.845 ; 
+                RECT 4.455 1.555 4.745 1.845 ; 
+                RECT 5.375 1.555 5.665 1.845 ; 
+                RECT 6.295 1.555 6.585 1.845 ; 
+                RECT 7.215 1.555 7.505 1.845 ; 
+                RECT 8.135 1.555 8.425 1.845 ; 
+        END 
+    END Y 
+    PIN VGND 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 -0.24 8.74 0.24 ; 
+                RECT 0 5.2 8.74 5.68 ; 
+        END 
+    END VGND 
+    PIN VNB 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER pwell ;
+                RECT 0.46 0.34 8.28 0.915 ; 
+                RECT 0.46 4.525 8.28 5.1 ; 
+        END 
+    END VNB 
+    PIN VPB 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER nwell ;
+                RECT -0.19 1.305 8.93 4.135 ; 
+        END 
+    END VPB 
+    PIN VPWR 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0 2.48 8.74 2.96 ; 
+        END 
+    END VPWR 
+    OBS 
+        LAYER li1 ;
+            RECT 0 -0.085 8.74 0.085 ; 
+            RECT 0 5.355 8.74 5.525 ; 
+            RECT 0.375 0.385 0.545 0.885 ; 
+            RECT 1.295 0.385 1.465 0.885 ; 
+            RECT 2.215 0.385 2.385 0.885 ; 
+            RECT 0.375 4.555 0.545 5.055 ; 
+            RECT 1.295 4.555 1.465 5.055 ; 
+            RECT 2.215 4.555 2.385 5.055 ; 
+            RECT 0.375 1.66 0.545 3.785 ; 
+            RECT 1.295 1.66 1.465 3.785 ; 
+            RECT 2.215 1.66 2.385 3.785 ; 
+            RECT 3.135 1.66 3.305 3.785 ; 
+            RECT 4.055 1.66 4.225 3.785 ; 
+            RECT 4.975 1.66 5.145 3.785 ; 
+            RECT 5.895 1.66 6.065 3.785 ; 
+            RECT 6.815 1.66 6.985 3.785 ; 
+            RECT 7.735 1.66 7.905 3.785 ; 
+            RECT 1.215 4.195 1.545 4.365 ; 
+            RECT 2.135 4.195 2.465 4.365 ; 
+            RECT 3.055 4.195 3.385 4.365 ; 
+            RECT 3.975 4.195 4.305 4.365 ; 
+            RECT 4.895 4.195 5.225 4.365 ; 
+            RECT 5.815 4.195 6.145 4.365 ; 
+            RECT 6.735 4.195 7.065 4.365 ; 
+            RECT 7.655 4.195 7.985 4.365 ; 
+            RECT 0.375 -0.085 0.545 0.595 ; 
+            RECT 1.295 -0.085 1.465 0.595 ; 
+            RECT 2.215 -0.085 2.385 0.595 ; 
+            RECT 0.375 4.845 0.545 5.525 ; 
+            RECT 1.295 4.845 1.465 5.525 ; 
+            RECT 2.215 4.845 2.385 5.525 ; 
+            RECT 0.375 2.465 0.545 2.635 ; 
+            RECT 1.295 2.465 1.465 2.635 ; 
+            RECT 2.215 2.465 2.385 2.635 ; 
+            RECT 3.135 2.465 3.305 2.635 ; 
+            RECT 4.055 2.465 4.225 2.635 ; 
+            RECT 4.975 2.465 5.145 2.635 ; 
+            RECT 5.895 2.465 6.065 2.635 ; 
+            RECT 6.815 2.465 6.985 2.635 ; 
+            RECT 7.735 2.465 7.905 2.635 ; 
+            RECT 1.295 4.165 7.905 4.335 ; 
+        LAYER mcon ;
+            RECT 0.145 -0.085 0.315 0.085 ; 
+            RECT 0.605 -0.085 0.775 0.085 ; 
+            RECT 1.065 -0.085 1.235 0.085 ; 
+            RECT 1.525 -0.085 1.695 0.085 ; 
+            RECT 1.985 -0.085 2.155 0.085 ; 
+            RECT 2.445 -0.085 2.615 0.085 ; 
+            RECT 2.905 -0.085 3.075 0.085 ; 
+            RECT 3.365 -0.085 3.535 0.085 ; 
+            RECT 3.825 -0.085 3.995 0.085 ; 
+            RECT 4.285 -0.085 4.455 0.085 ; 
+            RECT 4.745 -0.085 4.915 0.085 ; 
+            RECT 5.205 -0.085 5.375 0.085 ; 
+            RECT 5.665 -0.085 5.835 0.085 ; 
+            RECT 6.125 -0.085 6.295 0.085 ; 
+            RECT 6.585 -0.085 6.755 0.085 ; 
+            RECT 7.045 -0.085 7.215 0.085 ; 
+            RECT 7.505 -0.085 7.675 0.085 ; 
+            RECT 7.965 -0.085 8.135 0.085 ; 
+            RECT 8.425 -0.085 8.595 0.085 ; 
+            RECT 0.145 5.355 0.315 5.525 ; 
+            RECT 0.605 5.355 0.775 5.525 ; 
+            RECT 1.065 5.355 1.235 5.525 ; 
+            RECT 1.525 5.355 1.695 5.525 ; 
+            RECT 1.985 5.355 2.155 5.525 ; 
+            RECT 2.445 5.355 2.615 5.525 ; 
+            RECT 2.905 5.355 3.075 5.525 ; 
+            RECT 3.365 5.355 3.535 5.525 ; 
+            RECT 3.825 5.355 3.995 5.525 ; 
+            RECT 4.285 5.355 4.455 5.525 ; 
+            RECT 4.745 5.355 4.915 5.525 ; 
+            RECT 5.205 5.355 5.375 5.525 ; 
+            RECT 5.665 5.355 5.835 5.525 ; 
+            RECT 6.125 5.355 6.295 5.525 ; 
+            RECT 6.585 5.355 6.755 5.525 ; 
+            RECT 7.045 5.355 7.215 5.525 ; 
+            RECT 7.505 5.355 7.675 5.525 ; 
+            RECT 7.965 5.355 8.135 5.525 ; 
+            RECT 8.425 5.355 8.595 5.525 ; 
+            RECT 0.375 2.465 0.545 2.635 ; 
+            RECT 1.295 2.465 1.465 2.635 ; 
+            RECT 2.215 2.465 2.385 2.635 ; 
+            RECT 3.135 2.465 3.305 2.635 ; 
+            RECT 4.055 2.465 4.225 2.635 ; 
+            RECT 4.975 2.465 5.145 2.635 ; 
+            RECT 5.895 2.465 6.065 2.635 ; 
+            RECT 6.815 2.465 6.985 2.635 ; 
+            RECT 7.735 2.465 7.905 2.635 ; 
+            RECT 0.835 0.595 1.005 0.765 ; 
+            RECT 0.835 1.615 1.005 1.785 ; 
+            RECT 0.835 4.505 1.005 4.675 ; 
+            RECT 1.755 0.595 1.925 0.765 ; 
+            RECT 1.755 1.615 1.925 1.785 ; 
+            RECT 1.755 4.505 1.925 4.675 ; 
+            RECT 2.675 0.595 2.845 0.765 ; 
+            RECT 2.675 1.615 2.845 1.785 ; 
+            RECT 2.675 4.505 2.845 4.675 ; 
+            RECT 3.595 1.615 3.765 1.785 ; 
+            RECT 4.515 1.615 4.685 1.785 ; 
+            RECT 5.435 1.615 5.605 1.785 ; 
+            RECT 6.355 1.615 6.525 1.785 ; 
+            RECT 7.275 1.615 7.445 1.785 ; 
+            RECT 8.195 1.615 8.365 1.785 ; 
+        LAYER met1 ;
+            RECT 0.315 2.405 0.605 2.695 ; 
+            RECT 1.235 2.405 1.525 2.695 ; 
+            RECT 2.155 2.405 2.445 2.695 ; 
+            RECT 3.075 2.405 3.365 2.695 ; 
+            RECT 3.995 2.405 4.285 2.695 ; 
+            RECT 4.915 2.405 5.205 2.695 ; 
+            RECT 5.835 2.405 6.125 2.695 ; 
+            RECT 6.755 2.405 7.045 2.695 ; 
+            RECT 7.675 2.405 7.965 2.695 ; 
+    END 
+END rep_svtup_x8 
+END LIBRARY 
+

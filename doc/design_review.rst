@@ -26,12 +26,13 @@ The plan
        (0.74 um gate to gate) in every direction.
      - 0.74 um between every LVt gate and every pfet_01v8_hvt gate in x, y and diagonally, and lvtn
        0.38 um inside the cell sides.
-     - The side case: signoff drc (Magic's full deck) and abutment with sky130_fd_sc_hd__inv_1, __inv_8
-       and __tapvpwrvgnd_1 in every flip, on every cell, in every whole run. The vertical case: the
-       cells test ``svtup_implants_lie_on_the_kit_rules`` compares the drawn lvtn, hvtp and pull-up of
-       an svtup cell with figures worked out from lvtn.4b, lvtn.9 and hvtp.3. The vertical and
-       diagonal cases in DRC: nothing yet (``library:cell:rep_svtup_x8``,
-       ``library:cell:rep_mix30_x8``, ``library:study:implant_edge``).
+     - Signoff's drc (Magic's full deck and sky130A_mr.drc) on rep_mix30_x8 (LVt and HVt side by side in
+       the strips and the band, and diagonally), rep_svtup_x8 (nfet_01v8_lvt under pfet_01v8_hvt, in y),
+       rep_svtdn_x8, rep_lvt_x8 and rep_hvt_x8, and abutment with sky130_fd_sc_hd__inv_1, __inv_8 and
+       __tapvpwrvgnd_1 in every flip, in every whole run. The cells test
+       ``svtup_implants_lie_on_the_kit_rules`` compares the drawn lvtn, hvtp and band of an svtup cell
+       with figures worked out from lvtn.4b, lvtn.9 and hvtp.3. The implant-edge study: nothing yet
+       (``library:study:implant_edge``).
    * - 2
      - high
      - The rebuilt check could not fail, because ``make`` wrote lef/ directly and CI overwrote the
@@ -110,7 +111,9 @@ The plan
        the fault's build would stop on an unknown device and crash.
      - The patch changes one LVt finger of rep_mix30_x8 to the HVt finger's devices (nfet_01v8 with
        pfet_01v8_hvt), as mix30_finger_to_standard.
-     - Nothing yet (``library:fault:mix30_finger_to_standard``).
+     - The fault mix30_finger_to_standard (tests/faults/mix30_finger_to_standard.patch) turns the upper
+       low-Vt finger of rep_mix30_x8 into nfet_01v8 with pfet_01v8_hvt in library/cells.toml, the layout
+       builds, and signoff's lvs of rep_mix30_x8 fails, in every whole run.
 
 The middle pull-up band
 -----------------------
@@ -197,8 +200,9 @@ The finger and lvtn changes
        pfet_01v8_hvt, so LVS would fail.
      - The band is drawn only in cells with no low-Vt device. Elsewhere hvtp encloses the
        pfet_01v8_hvt gates by hvtp.3, and the generator refuses an hvtp within lvtn.9 of an lvtn.
-     - The cells test ``svtup_implants_lie_on_the_kit_rules`` (tests/cases/svtup.toml). The older deck
-       on rep_svtup_x8 and the mixed cells: nothing yet (``library:study:implant_edge``).
+     - The cells test ``svtup_implants_lie_on_the_kit_rules`` (tests/cases/svtup.toml), and signoff's drc
+       and lvs on rep_svtup_x8 and rep_mix30_x8 in every whole run. The older deck: nothing yet
+       (``library:study:implant_edge``).
    * - 17
      - medium
      - The diagonal gap between an LVt pull-down and an HVt pull-up of neighbouring fingers (0.433 um
@@ -209,7 +213,10 @@ The finger and lvtn changes
      - For rectangular implants (dx - 0.36)^2 + (dy - 0.36)^2 >= 0.38^2, so 0.655 um in x at 0.60 um
        in y. In the band the flavours meet in x only, 0.74 um apart, so no pull-up faces another
        flavour across VPWR. Both rules are in the report *Double-height template*.
-     - Nothing yet (``library:cell:rep_mix30_x8``, ``library:study:implant_edge``).
+     - The envat test ``flavour_gaps_just_past_the_limit_are_refused`` (tests/cases/mixed_gaps.toml)
+       draws an LVt pull-down and an HVt band gate 0.655 um apart in x at 0.60 um in y, and LVt and HVt
+       band gates 0.74 um apart, and refuses each a grid step closer, naming the cell and both gates.
+       Signoff's drc on rep_mix30_x8 in every whole run.
    * - 18
      - low
      - "Two pull-up gates per x8 finger" does not hold for rep_svtup_x8, whose 0.86 um strip holds

@@ -48,6 +48,29 @@ that cannot be read stops the build. A cell with an unknown flavour, a gate unde
 width of every model), a pull-down gate wider than its strip or a band gate wider than its band fails
 alone, with a message naming the file, the cell and the cause, and leaves no view.
 
+Mixed cells
+-----------
+
+In a mixed cell the flavours meet in x only. The low-Vt fingers are listed first, so their pull-downs
+lie at the left end of each strip and their pooled pull-ups at the left end of the band. Where
+nfet_01v8_lvt and nfet_01v8 gates meet in a strip they share a contact and keep 0.415 um between them
+(lvtn.4b and lvtn.3b). Where pfet_01v8_lvt and pfet_01v8_hvt band gates meet they keep 0.74 um (lvtn.4b,
+lvtn.9 and hvtp.3). Band gates of the two flavours are seldom of one width, and then each run ends in a
+contact of its own, the two a site apart on the same net with diffusion between them. A pfet_01v8_hvt
+band run also keeps the corners of its hvtp lvtn.9 from the lvtn of every low-Vt pull-down, which at
+0.60 um in y takes 0.655 um in x. lvtn covers each run of low-Vt gates and hvtp each run of
+pfet_01v8_hvt gates, each enclosing its gates by 0.18 um.
+
+After placing every gate the generator checks each low-Vt gate against each pfet_01v8_hvt gate, and
+refuses a plan whose implants would come closer than lvtn.9, naming the cell and both gates. A plan may
+state ``band_gap``, the gap in um between the gates of two flavours in the band, in place of the least
+that the rules allow, and the same check judges it.
+
+rep_mix30_x8 holds three low-Vt fingers, two in the lower half row and one in the upper, and seven
+high-Vt ones. rep_svtup_x8 has an implant edge inside every finger, so its band keeps 0.74 um from the
+nfet_01v8_lvt strips above and below and its gates are 2.19 um at most. rep_svtdn_x8 puts nfet_01v8
+under pfet_01v8_lvt, whose lvtn keeps lvtn.3a from the pull-downs 0.42 um below it.
+
 Template
 --------
 

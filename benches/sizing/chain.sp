@@ -1,4 +1,4 @@
-* included by the flavour decks, each of which defines the subcircuit finger
+* included by the sizing decks, each of which defines the subcircuit cell
 
 .param vdd=1.8 wn=0.50 wp=1.8
 .temp 25
@@ -33,20 +33,6 @@ c9 w9 0 8.57f
 c10 far 0 4.285f
 .ends
 
-* x8 cell, ten fingers
-.subckt cell a vgnd vnb vpb vpwr y
-x0 a vgnd vnb vpb vpwr y finger
-x1 a vgnd vnb vpb vpwr y finger
-x2 a vgnd vnb vpb vpwr y finger
-x3 a vgnd vnb vpb vpwr y finger
-x4 a vgnd vnb vpb vpwr y finger
-x5 a vgnd vnb vpb vpwr y finger
-x6 a vgnd vnb vpb vpwr y finger
-x7 a vgnd vnb vpb vpwr y finger
-x8 a vgnd vnb vpb vpwr y finger
-x9 a vgnd vnb vpb vpwr y finger
-.ends
-
 * driver, cell under test, receiver
 xdrv a vgnd vgnd vpwr vpwr drv_out cell
 xhop_drv drv_out dut_in hop
@@ -60,21 +46,3 @@ xhop_rcv rcv_out rcv_far hop
 .meas tran tphl trig v(dut_in) val={vdd/2} rise=1 targ v(dut_far) val={vdd/2} fall=1
 .meas tran tf_in trig v(dut_in) val={0.9*vdd} fall=1 targ v(dut_in) val={0.1*vdd} fall=1
 .meas tran tr_in trig v(dut_in) val={0.1*vdd} rise=1 targ v(dut_in) val={0.9*vdd} rise=1
-
-.control
-set num_threads=1
-foreach wn_point 0.50 0.52 0.42
-  foreach wp_point 0.84 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5 2.6 2.7 2.8 2.9 3.0 3.1 3.2 3.3 3.4 3.5 3.6 3.7 3.8 3.9 4.0 4.1 4.2 4.3 4.4 4.5 4.6 4.7 4.8 4.9 5.0
-    alterparam wn=$wn_point
-    alterparam wp=$wp_point
-    reset
-    destroy all
-    echo "point wn=$wn_point wp=$wp_point"
-    tran 1p 2.2n
-  end
-end
-echo "sizing sweep complete"
-
-* quit here, or batch mode measures the last point a second time after the sentinel
-quit
-.endc

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 FLAVOURS = ("lvt", "hvt", "svtup", "svtdn")
+MIXED = ("mix30",)
 MEASURES = ("tplh", "tphl", "tr_in", "tf_in")
 SENTINEL = "sizing sweep complete"
 MAIN_WN = 0.50
@@ -176,6 +177,11 @@ def fastest(sweep):
     return {"wp": wp, "mean": a * wp ** 2 + b * wp + c}
 
 
+def skew(point):
+    """|tplh - tphl| over their mean, in per cent."""
+    return abs(point["tplh"] - point["tphl"]) / ((point["tplh"] + point["tphl"]) / 2) * 100
+
+
 def gates(wp, band):
     """Band gates that hold the pull-up of ten fingers, or None where they would be too narrow."""
     drawn = round(FINGERS * wp / GRID) * GRID
@@ -219,7 +225,7 @@ def main():
     elapsed = {}
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=SESSIONS) as pool:
-        jobs = {pool.submit(simulate, flavour): flavour for flavour in FLAVOURS}
+        jobs = {pool.submit(simulate, flavour): flavour for flavour in FLAVOURS + MIXED}
         for job in concurrent.futures.as_completed(jobs):
             flavour = jobs[job]
             try:
@@ -261,7 +267,14 @@ def main():
             if flavour == "hvt" and wn == MAIN_WN:
                 check = equal
 
-    print("\nsession times: " + ", ".join(f"{flavour} {elapsed[flavour]:.0f} s" for flavour in FLAVOURS))
+    print("\nMixed cells at the equal-edge widths of their flavours, Wn 0.50 um\n")
+    print("| cell | tplh (ps) | tphl (ps) | skew (%) |")
+    print("|---|---|---|---|")
+    for name in MIXED:
+        point = results[name][0]
+        print(f"| rep_{name}_x8 | {point['tplh'] * 1e12:.1f} | {point['tphl'] * 1e12:.1f} | {skew(point):.1f} |")
+
+    print("\nsession times: " + ", ".join(f"{name} {elapsed[name]:.0f} s" for name in FLAVOURS + MIXED))
     return hand_check(check, sweeps.get(("hvt", MAIN_WN)))
 
 

@@ -12,5 +12,7 @@ xp1 y a vpwr vpb sky130_fd_pr__pfet_01v8_lvt w={wp/2} l=0.35
 + ad={0.145*wp} as={0.145*wp} pd={wp+0.58} ps={wp+0.58} nrd={0.58/wp} nrs={0.58/wp}
 .ends
 
+.include cell.sp
 .include chain.sp
+.include sweep.sp
 .end

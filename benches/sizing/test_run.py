@@ -74,6 +74,12 @@ class Fastest(unittest.TestCase):
         self.assertEqual(run.fastest(sweep([(1.0, 3e-10, 3e-10), (2.0, 2e-10, 2e-10), (3.0, 1e-10, 1e-10)])), "above")
 
 
+class Skew(unittest.TestCase):
+    def test_either_edge_slower(self):
+        self.assertAlmostEqual(run.skew({"tplh": 110e-12, "tphl": 90e-12}), 20.0)
+        self.assertAlmostEqual(run.skew({"tplh": 90e-12, "tphl": 110e-12}), 20.0)
+
+
 class Gates(unittest.TestCase):
     def test_just_over_the_band_takes_another_gate(self):
         self.assertEqual(run.gates(2.47, 2.47), 10)

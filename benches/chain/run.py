@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+SENTINEL = "chain complete"
+SESSIONS = 2
+SUPPLIES = ("VGND", "VPWR", "VNB", "VPB")
+KIT_PREFIX = "sky130_fd_sc_"
+
+# name in the table, suffix of the subcircuit and its measures, nets whose resistors stay
+VARIANTS = (
+    ("c", "c", None),
+    ("rc", "rc", None),
+    ("rc A only", "rc_a", {"A"}),
+    ("rc Y only", "rc_y", {"Y"}),
+    ("rc supplies only", "rc_supplies", set(SUPPLIES)),
+)
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent.parent
+RUNS = ROOT / "build" / "chain"
+CONFIG = "signoff/extract.toml"
+SIZING_CHAIN = ROOT / "benches" / "sizing" / "chain.sp"
+
+# ramp into the first copy, 100 ps from 10 to 90 %
+VDD = 1.8
+RISE_AT = 100e-12
+FALL_AT = 1.1e-9
+EDGE = 100e-12 / 0.8
+STOP = 2.2e-9
+
+# schematic rep_hvt_x8 of the sizing bench, Wn 0.50 and Wp 2.37 um
+CHECK_CELL = "rep_hvt_x8"
+SIZING_TPHL = 106.4e-12
+# a factor of 2 either way falls outside
+CHECK_LIMITS = (0.7, 1.4)
+
+NODE = re.compile(r"^(.+?)__label\d+x[nt]\d+$")
+MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+targ=\s*(\S+)\s+trig=\s*(\S+))?")
+FAILED = re.compile(r"^\.meas\s+\w+\s+(\w+)\s.*failed!$", re.IGNORECASE)
+CELL_NAME = re.compile(r"^\w+$")
+
+
+class ChainError(Exception):
+    pass
+
+
+def joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise ChainError("netlist begins with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def net_of(node):
+    match = NODE.match(node)
+    return match[1] if match else node
+
+
+def is_resistor(fields):
+    return bool(fields) and fields[0][0] in "Rr"
+
+
+def subcircuit(text):
+    """Name and ports of the one subcircuit of an extracted netlist."""
+    heads = [line.split() for line in joined(text) if line.lower().startswith(".subckt")]
+    if len(heads) != 1:
+        raise ChainError(f"expected one subcircuit, found {len(heads)}")
+    return heads[0][1], heads[0][2:]
+
+
+def resistor_nets(text):
+    nets = set()
+    for line in joined(text):
+        fields = line.split()
+        if is_resistor(fields):
+            nets.update(net_of(node) for node in fields[1:3])
+    return nets
+
+
+def keep_resistors(text, kept):
+    """Keeps the resistors of the nets in kept and merges every node of any other net into the net itself."""
+    lines = []
+    for line in joined(text):
+        fields = line.split()
+        if is_resistor(fields):
+            if len(fields) < 4:
+                raise ChainError(f"unreadable resistor: {line}")
+            first, second = net_of(fields[1]), net_of(fields[2])
+            if first != second:
+                raise ChainError(f"resistor {fields[0]} joins {first} and {second}")
+            if first in kept:
+                lines.append(line)
+            continue
+
+        if not fields or line.startswith(("*", ".")):
+            lines.append(line)
+            continue
+
+        merged = [fields[0]] + [token if net_of(token) in kept else net_of(token) for token in fields[1:]]
+
+        # a capacitor between two pieces of one shorted net carries no charge
+        if fields[0][0] in "Cc" and merged[1] == merged[2]:
+            continue
+        lines.append(" ".join(merged))
+    return "\n".join(lines) + "\n"
+
+
+def rename(text, old, new):
+    lines = []
+    found = 0
+    for line in joined(text):
+        fields = line.split()
+        if fields and fields[0].lower() in (".subckt", ".ends") and len(fields) > 1 and fields[1] == old:
+            fields[1] = new
+            found += 1
+            line = " ".join(fields)
+        lines.append(line)
+    if found == 0:
+        raise ChainError(f"no subcircuit {old} to rename")
+    return "\n".join(lines) + "\n"
+
+
+def hop_subcircuit(text):
+    lines = text.splitlines()
+    start = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", "hop"]]
+    if len(start) != 1:
+        raise ChainError("benches/sizing/chain.sp: expected one hop subcircuit")
+    end = next((i for i in range(start[0], len(lines)) if lines[i].strip().lower().startswith(".ends")), None)
+    if end is None:
+        raise ChainError("benches/sizing/chain.sp: the hop subcircuit has no .ends")
+    return "\n".join(lines[start[0]:end + 1])
+
+
+def connection(port, suffix, node_in, node_out):
+    if port == "A":
+        return node_in
+    if port == "Y":
+        return node_out
+    if port in ("VGND", "VNB"):
+        return f"vgnd_{suffix}"
+    if port in ("VPWR", "VPB"):
+        return f"vpwr_{suffix}"
+    raise ChainError(f"port {port} has no place in the chain")
+
+
+def chain(name, ports, suffix):
+    def instance(label, node_in, node_out):
+        nodes = " ".join(connection(port, suffix, node_in, node_out) for port in ports)
+        return f"x{label}_{suffix} {nodes} {name}"
+
+    return "\n".join([
+        f"* chain {suffix}",
+        f"vvdd_{suffix} vpwr_{suffix} 0 {{vdd}}",
+        f"vvgnd_{suffix} vgnd_{suffix} 0 0",
+        f"vin_{suffix} a_{suffix} 0 pwl(0 0 {RISE_AT:g} 0 {RISE_AT + EDGE:g} {{vdd}} "
+        f"{FALL_AT:g} {{vdd}} {FALL_AT + EDGE:g} 0)",
+        instance("drv", f"a_{suffix}", f"drv_out_{suffix}"),
+        f"xhop_drv_{suffix} drv_out_{suffix} dut_in_{suffix} hop",
+        instance("dut", f"dut_in_{suffix}", f"dut_out_{suffix}"),
+        f"xhop_dut_{suffix} dut_out_{suffix} dut_far_{suffix} hop",
+        instance("rcv", f"dut_far_{suffix}", f"rcv_out_{suffix}"),
+        f"xhop_rcv_{suffix} rcv_out_{suffix} rcv_far_{suffix} hop",
+        f".meas tran tplh_{suffix} trig v(dut_in_{suffix}) val={{vdd/2}} fall=1 "
+        f"targ v(dut_far_{suffix}) val={{vdd/2}} rise=1",
+        f".meas tran tphl_{suffix} trig v(dut_in_{suffix}) val={{vdd/2}} rise=1 "
+        f"targ v(dut_far_{suffix}) val={{vdd/2}} fall=1",
+    ])
+
+
+def deck(cell, variants, hop):
+    """variants: (suffix, subcircuit name, ports, netlist file) for every chain of the session."""
+    parts = [
+        f"Envat chain, {cell} on its extractions",
+        "",
+        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        *[f".include {netlist}" for _, _, _, netlist in variants],
+        "",
+        f".param vdd={VDD}",
+        ".temp 25",
+        "",
+        hop,
+        "",
+        *[chain(name, ports, suffix) + "\n" for suffix, name, ports, _ in variants],
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {STOP:g}",
+        f'echo "{SENTINEL}"',
+        "",
+        "* quit here, or batch mode measures the transient a second time after the sentinel",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def parse(cell, text, log, suffixes):
+    found = {}
+    failed = set()
+    complete = False
+    for line in text.splitlines():
+        line = line.strip()
+        if line == SENTINEL:
+            complete = True
+            break
+        match = FAILED.match(line)
+        if match:
+            failed.add(match[1].lower())
+            continue
+        match = MEASURE.match(line)
+        if match:
+            found[match[1].lower()] = match
+
+    if not complete:
+        raise ChainError(f"{cell}: the session stopped before its closing line, see {log}")
+    results = {}
+    for suffix in suffixes:
+        result = {}
+        for edge in ("tplh", "tphl"):
+            match = found.get(f"{edge}_{suffix}")
+            if f"{edge}_{suffix}" in failed:
+                raise ChainError(f"{cell}: {edge}_{suffix} failed, see {log}")
+            if match is None:
+                raise ChainError(f"{cell}: {edge}_{suffix} is missing, see {log}")
+            try:
+                value, target = float(match[2]), float(match[3])
+            except (TypeError, ValueError):
+                raise ChainError(f"{cell}: {edge}_{suffix} failed, see {log}") from None
+            if not value > 0:
+                raise ChainError(f"{cell}: {edge}_{suffix} is {value}, see {log}")
+            result[edge], result[f"{edge}_at"] = value, target
+        results[suffix] = result
+    return results
+
+
+def edges_in_order(cell, results):
+    """The driving copy and the cell both invert, so the rising output follows the rising ramp."""
+    for suffix, result in results.items():
+        if not RISE_AT < result["tplh_at"] < FALL_AT:
+            raise ChainError(f"{cell}: tplh_{suffix} ends at {result['tplh_at']:.3e} s, outside the rising half of the ramp")
+        if not FALL_AT < result["tphl_at"] < STOP:
+            raise ChainError(f"{cell}: tphl_{suffix} ends at {result['tphl_at']:.3e} s, outside the falling half of the ramp")
+
+
+def extract(cell, parasitics, folder):
+    netlist = folder / parasitics / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    command = ["signoff", "extract", CONFIG, cell, "-D", f"parasitics={parasitics}",
+               "--to", str(netlist.parent.relative_to(ROOT)), "--out", str((folder / f"extract_{parasitics}").relative_to(ROOT))]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        message = (result.stderr.strip() or result.stdout.strip()).splitlines()
+        raise ChainError(f"{cell}: the {parasitics} extraction exited with {result.returncode}: "
+                         f"{message[-1] if message else 'no message'}")
+    if not netlist.exists():
+        raise ChainError(f"{cell}: the {parasitics} extraction wrote no {netlist.relative_to(ROOT)}")
+    return netlist.read_text()
+
+
+def prepare(cell, folder):
+    c_text = extract(cell, "c", folder)
+    rc_text = extract(cell, "rc", folder)
+
+    name, ports = subcircuit(c_text)
+    if name != cell:
+        raise ChainError(f"{cell}: the c extraction holds subcircuit {name}")
+    if subcircuit(rc_text) != (name, ports):
+        raise ChainError(f"{cell}: the c and rc extractions differ in name or ports")
+    if resistor_nets(c_text):
+        raise ChainError(f"{cell}: the c extraction holds resistors")
+
+    nets = resistor_nets(rc_text)
+    if not nets:
+        if not cell.startswith(KIT_PREFIX):
+            raise ChainError(f"{cell}: the rc extraction holds no resistor")
+        chosen = VARIANTS[:1]
+    else:
+        chosen = VARIANTS
+
+    variants = []
+    for label, suffix, kept in chosen:
+        text = c_text if suffix == "c" else rc_text
+        if kept is not None:
+            text = keep_resistors(text, kept)
+        renamed = f"{cell}_{suffix}"
+        netlist = f"{renamed}.spice"
+        (folder / netlist).write_text(rename(text, cell, renamed))
+        variants.append((suffix, renamed, ports, netlist))
+    return variants
+
+
+def session(cell, hop):
+    folder = RUNS / cell
+    folder.mkdir(parents=True, exist_ok=True)
+    variants = prepare(cell, folder)
+    (folder / "chain.sp").write_text(deck(cell, variants, hop))
+
+    # the kit wants hsa compatibility before the deck is read, so it cannot go in the deck
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    log = folder / "ngspice.log"
+    start = time.monotonic()
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    elapsed = time.monotonic() - start
+    if result.returncode != 0:
+        raise ChainError(f"{cell}: ngspice exited with {result.returncode}, see {log.relative_to(ROOT)}")
+    results = parse(cell, log.read_text(), log.relative_to(ROOT), [suffix for suffix, *_ in variants])
+    edges_in_order(cell, results)
+    return results, elapsed
+
+
+def check(results):
+    tphl = results[CHECK_CELL]["c"]["tphl"]
+    ratio = tphl / SIZING_TPHL
+    print(f"\n{CHECK_CELL}, c extraction, tphl {tphl * 1e12:.1f} ps against {SIZING_TPHL * 1e12:.1f} ps "
+          f"from the schematic in the sizing chain: ratio {ratio:.2f}")
+    if not CHECK_LIMITS[0] <= ratio <= CHECK_LIMITS[1]:
+        raise ChainError(f"{CHECK_CELL}: c tphl over the sizing figure is {ratio:.2f}, "
+                         f"outside {CHECK_LIMITS[0]} to {CHECK_LIMITS[1]}")
+
+
+def report(cells, results):
+    labels = {suffix: label for label, suffix, _ in VARIANTS}
+    print("| cell | extraction | tplh (ps) | tphl (ps) | tpd (ps) | over c |")
+    print("|---|---|---|---|---|---|")
+    for cell in cells:
+        base = (results[cell]["c"]["tplh"] + results[cell]["c"]["tphl"]) / 2
+        for suffix, result in results[cell].items():
+            tpd = (result["tplh"] + result["tphl"]) / 2
+            print(f"| {cell} | {labels[suffix]} | {result['tplh'] * 1e12:.1f} | {result['tphl'] * 1e12:.1f} | "
+                  f"{tpd * 1e12:.1f} | {tpd / base:.3f} |")
+
+    split = [cell for cell in cells if "rc" in results[cell]]
+    if not split:
+        return
+    print("\nadded tpd over c (ps), and the share of the whole rc difference\n")
+    print("| cell | rc | A only | Y only | supplies only | sum of the three |")
+    print("|---|---|---|---|---|---|")
+    for cell in split:
+        tpd = {suffix: (result["tplh"] + result["tphl"]) / 2 for suffix, result in results[cell].items()}
+        added = {suffix: (tpd[suffix] - tpd["c"]) * 1e12 for suffix in tpd if suffix != "c"}
+        whole = added["rc"]
+        parts = [f"{added[suffix]:.1f} ({added[suffix] / whole:.0%})" for suffix in ("rc_a", "rc_y", "rc_supplies")]
+        total = sum(added[suffix] for suffix in ("rc_a", "rc_y", "rc_supplies"))
+        print(f"| {cell} | {whole:.1f} | " + " | ".join(parts) + f" | {total:.1f} ({total / whole:.0%}) |")
+
+
+def main(argv):
+    if "PDK_ROOT" not in os.environ:
+        print("error: PDK_ROOT is not set, and the decks read the kit's models through it", file=sys.stderr)
+        return 1
+    for tool in ("signoff", "ngspice"):
+        if shutil.which(tool) is None:
+            print(f"error: {tool} is not on PATH", file=sys.stderr)
+            return 1
+    if not argv:
+        print("usage: run.py CELL ...", file=sys.stderr)
+        return 1
+    bad = [cell for cell in argv if not CELL_NAME.match(cell)]
+    if bad:
+        print(f"error: not a cell name: {' '.join(bad)}", file=sys.stderr)
+        return 1
+
+    cells = list(dict.fromkeys(argv))
+    if CHECK_CELL not in cells:
+        print(f"{CHECK_CELL} is added for the check against the sizing bench")
+        cells.insert(0, CHECK_CELL)
+
+    try:
+        hop = hop_subcircuit(SIZING_CHAIN.read_text())
+    except (OSError, ChainError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    results = {}
+    elapsed = {}
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=SESSIONS) as pool:
+        jobs = {pool.submit(session, cell, hop): cell for cell in cells}
+        for job in concurrent.futures.as_completed(jobs):
+            cell = jobs[job]
+            try:
+                results[cell], elapsed[cell] = job.result()
+            except (ChainError, OSError) as error:
+                message = str(error)
+                if not message.startswith(f"{cell}:"):
+                    message = f"{cell}: {message}"
+                failures.append(message)
+    if failures:
+        for failure in failures:
+            print(f"error: {failure}", file=sys.stderr)
+        return 1
+
+    report(cells, results)
+    print("\nsession times: " + ", ".join(f"{cell} {elapsed[cell]:.0f} s" for cell in cells))
+    try:
+        check(results)
+    except ChainError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -28,6 +28,7 @@ views:
 cargo-test:
 	$(CARGO) test --release --locked --workspace
 	python3 -m unittest discover -s benches/sizing -p 'test_*.py'
+	python3 -m unittest discover -s benches/chain -p 'test_*.py'
 	tests/make_cells.sh
 	tests/routed_flow.sh
 

@@ -130,3 +130,87 @@ its own folder build/sizing/FLAVOUR with its log. It prints the tables above and
 non-zero when a session fails, stops before its closing line or leaves a measure out, and when the hand check
 fails. One run on a machine busy with other runs took 12 min 57 s of wall time, with sessions of 350 to 426 s
 for 129 points each.
+
+## Delay on extracted netlists
+
+The delays above come from schematic netlists. Here each repeater runs on the netlists that `signoff extract`
+writes from its layout, once with capacitance only ("c") and once with the resistance of contacts, li1 and poly
+as well ("rc"). Three more netlists keep the rc resistors of one kind of net and short the others: A alone, Y
+alone, and the supplies (VGND, VPWR, VNB and VPB) alone. A shorted net's nodes are merged into its port, and a
+capacitor left between two pieces of one shorted net is dropped.
+
+The chain is that of the Bench section above, built from the extracted netlists and driven by a 100 ps (10-90)
+ramp. The three copies in a chain are the same netlist. Every variant of a cell has a chain of its own on its
+own supplies, and all of them run in one transient of one ngspice session, so the models load once. Magic gives
+each repeater a single VGND port, tied to each of its two rail pieces by 0.34 ohm, and the bench ties that port
+to the chain's ground as a row's rails would. The extraction of sky130_fd_sc_hd__inv_8 holds no resistor in
+either form, so the kit's figure is its c chain alone.
+
+### Cells on two half-row pull-up strips
+
+These are rep_hvt_x8 and rep_lvt_x8 as drawn with their pull-ups in two half-row strips, 17 sites and 42.54 um2
+each, built by `make cells` at commit eb20acb.
+
+| cell | extraction | tplh (ps) | tphl (ps) | tpd (ps) | tpd over c |
+|---|---|---|---|---|---|
+| rep_hvt_x8 | c | 106.4 | 108.0 | 107.2 | 1.000 |
+| rep_hvt_x8 | rc | 127.9 | 127.1 | 127.5 | 1.190 |
+| rep_hvt_x8 | rc A only | 108.0 | 109.3 | 108.6 | 1.014 |
+| rep_hvt_x8 | rc Y only | 113.9 | 112.6 | 113.2 | 1.057 |
+| rep_hvt_x8 | rc supplies only | 118.7 | 121.2 | 120.0 | 1.120 |
+| rep_lvt_x8 | c | 107.3 | 107.7 | 107.5 | 1.000 |
+| rep_lvt_x8 | rc | 132.9 | 132.4 | 132.6 | 1.234 |
+| rep_lvt_x8 | rc A only | 109.0 | 110.0 | 109.5 | 1.018 |
+| rep_lvt_x8 | rc Y only | 121.4 | 117.2 | 119.3 | 1.110 |
+| rep_lvt_x8 | rc supplies only | 117.4 | 120.4 | 118.9 | 1.106 |
+| sky130_fd_sc_hd__inv_8 | c | 154.0 | 112.9 | 133.4 | 1.000 |
+
+The split gives the tpd that each variant adds to the c chain, with its share of the whole rc addition.
+
+| cell | rc (ps) | A only (ps) | Y only (ps) | supplies only (ps) | sum of the three (ps) |
+|---|---|---|---|---|---|
+| rep_hvt_x8 | 20.4 | 1.5 (7 %) | 6.1 (30 %) | 12.8 (63 %) | 20.3 (100 %) |
+| rep_lvt_x8 | 25.1 | 2.0 (8 %) | 11.8 (47 %) | 11.4 (45 %) | 25.1 (100 %) |
+
+rep_hvt_x8 is 19 % slower on its rc extraction than on its c one, and rep_lvt_x8 23 %. In rep_hvt_x8 the
+supplies' resistors cost the most and Y's about half as much, while in rep_lvt_x8 Y and the supplies cost about
+the same. A's resistors add under 2 ps in both cells. The three single-net additions sum to the whole rc
+addition within 0.1 ps, so the nets act nearly independently. On their rc extractions the two repeaters take
+0.96 and 0.99 of the kit inverter's tpd on its own extraction, whose rising edge is 41 ps slower than its
+falling one.
+
+### Second computation
+
+The c chain's tphl of rep_hvt_x8 (108.0 ps) is compared with the sizing bench's schematic figure for the same
+cell at Wn 0.50 um and Wp 2.37 um (106.4 ps, in the Results section above). The ratio is 1.01. The script fails
+when the ratio lies outside 0.7 to 1.4, so a factor of 2 either way is caught. The sizing chain's first ramp is
+50 ps rather than 100 ps, which matters little here because a copy of the cell drives the cell under test
+through a hop. A ramp of 80 ps in this bench moved the figures of rep_hvt_x8 by 0.1 ps at most.
+
+Swapped edges are caught by the timing of the input ramp rather than by the sizing sweep's skew, because the
+schematic skew is zero at the equal-edge Wp. The driving copy and the cell under test both invert, so the far
+end of the hop rises after the ramp rises (100 ps) and before it falls (1.1 ns), and falls after 1.1 ns. The
+script fails if any tplh ends outside the first of these windows or any tphl outside the second. In this run
+the c chain of rep_hvt_x8 crosses 50 % rising at 368.9 ps and falling at 1361.6 ps.
+
+### Earlier figures
+
+An earlier measurement, whose bench is not in the repository, gave for rep_hvt_x8 107.6 ps on c and 128.0 ps on
+rc, and 120.4, 113.7 and 109.1 ps with the resistors of the supplies, Y and A alone. It gave 133.8 ps for the
+kit inverter. This bench gives 0.4 to 0.5 ps less in every case, with the same order and split. A run of the
+same decks with each of the hop's ten sections holding its whole capacitance at its far node (8.57 fF, none at
+the near end) in place of the pi sections gave 107.6, 128.0, 120.4, 113.7, 109.0 and 133.8 ps. That ladder
+form is the likely difference. This bench keeps the pi sections of the sizing chain, so that its figures
+compare with the sizing bench.
+
+### Reproduction
+
+The figures come from `python3 benches/chain/run.py rep_hvt_x8 rep_lvt_x8 sky130_fd_sc_hd__inv_8` at commit
+a7a423e, with PDK_ROOT set and the cells built by `make cells`. The script takes any cells by name, and adds
+rep_hvt_x8 for the second computation when it is not named. It extracts each cell twice through
+signoff/extract.toml, which lists the repeaters with the paths of signoff/envat.toml and gives c, or rc with
+`-D parasitics=rc`, so the c figures stay the same when the library moves to rc. Sessions run two at a time,
+each in build/chain/CELL with its netlists, deck and log. The script exits non-zero when an extraction or a
+session fails, when the closing line or a measure is missing, and when either check fails. The run took
+1 min 28 s of wall time on a machine busy with other runs, with sessions of 82 s for rep_hvt_x8, 53 s for
+rep_lvt_x8 and 11 s for the kit inverter.

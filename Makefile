@@ -2,7 +2,7 @@ CARGO ?= cargo
 ENVAT := target/release/envat
 SIGNOFF ?= signoff
 
-.PHONY: all cells blocks views test cargo-test clean
+.PHONY: all cells blocks views studies test cargo-test clean
 
 all: cells blocks
 
@@ -25,9 +25,14 @@ views:
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
+# studies write build/ and print the figures of reports/, never run by CI
+studies:
+	python3 studies/implant_edge/run.py
+
 cargo-test:
 	$(CARGO) test --release --locked --workspace
 	python3 -m unittest discover -s benches/sizing -p 'test_*.py'
+	python3 -m unittest discover -s studies/implant_edge -p 'test_*.py'
 	tests/make_cells.sh
 	tests/routed_flow.sh
 

@@ -22,7 +22,7 @@ if [ -s "$shims/called" ]; then
     exit 1
 fi
 for cell in rep_hvt_x8 rep_lvt_x8 envat_tap; do
-    for view in "build/gds/$cell.gds" "build/lef/$cell.lef"; do
+    for view in "build/gds/$cell.gds" "build/lef/$cell.lef" "build/mag/$cell.mag"; do
         [ -s "$root/$view" ] || { echo "make_cells: $view missing"; exit 1; }
     done
 done

@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use cells::Library;
-use layout::{gds, lef};
+use layout::{gds, lef, mag};
 
 const USAGE: &str = "usage: envat cells [--library FILE] [--out DIR] [CELL ...]\n       envat array FILE [--library FILE] [--out DIR]\n       envat template [--library FILE]";
 
@@ -35,17 +35,19 @@ fn parse(args: &[String]) -> Result<Options, String> {
     Ok(options)
 }
 
-fn view_paths(out: &Path, cell: &str) -> [PathBuf; 2] {
+fn view_paths(out: &Path, cell: &str) -> [PathBuf; 3] {
     [
         out.join("gds").join(format!("{cell}.gds")),
         out.join("lef").join(format!("{cell}.lef")),
+        out.join("mag").join(format!("{cell}.mag")),
     ]
 }
 
 fn write_views(out: &Path, layout: &layout::Layout) -> Result<(), String> {
-    let [gds_path, lef_path] = view_paths(out, &layout.name);
+    let [gds_path, lef_path, mag_path] = view_paths(out, &layout.name);
     gds::write_gds(&gds_path, &[layout]).map_err(|e| e.to_string())?;
     lef::write_lef(&lef_path, &[layout]).map_err(|e| e.to_string())?;
+    mag::write_mag(&mag_path, layout).map_err(|e| e.to_string())?;
     Ok(())
 }
 
@@ -64,7 +66,7 @@ fn cells(options: &Options) -> ExitCode {
             return ExitCode::from(2);
         }
     };
-    for dir in ["gds", "lef"] {
+    for dir in ["gds", "lef", "mag"] {
         if let Err(err) = std::fs::create_dir_all(options.out.join(dir)) {
             eprintln!("envat: {}: {err}", options.out.join(dir).display());
             return ExitCode::from(2);

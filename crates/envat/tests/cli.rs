@@ -24,7 +24,7 @@ fn envat(case: &str, out: &Path) -> Output {
 
 fn views(out: &Path) -> Vec<String> {
     let mut names = Vec::new();
-    for dir in ["gds", "lef"] {
+    for dir in ["gds", "lef", "mag"] {
         if let Ok(entries) = std::fs::read_dir(out.join(dir)) {
             for entry in entries {
                 names.push(entry.unwrap().file_name().to_string_lossy().into_owned());
@@ -127,7 +127,7 @@ fn failed_cell_leaves_the_others_built() {
     assert!(!run.status.success());
     assert!(stderr.trim_end().ends_with("failed cells: rep_wide_x2"), "{stderr}");
     let built = views(&out);
-    for view in ["rep_small_x2.gds", "rep_small_x2.lef", "envat_tap.gds", "envat_tap.lef"] {
+    for view in ["rep_small_x2.gds", "rep_small_x2.lef", "rep_small_x2.mag", "envat_tap.gds", "envat_tap.lef", "envat_tap.mag"] {
         assert!(built.contains(&view.to_string()), "{view} missing from {built:?}");
     }
     assert!(!built.iter().any(|v| v.starts_with("rep_wide_x2")));
@@ -137,11 +137,12 @@ fn failed_cell_leaves_the_others_built() {
 #[test]
 fn failed_cell_drops_its_old_views() {
     let out = scratch("stale");
-    for dir in ["gds", "lef"] {
+    for dir in ["gds", "lef", "mag"] {
         std::fs::create_dir_all(out.join(dir)).unwrap();
     }
     std::fs::write(out.join("gds/rep_wide_x8.gds"), b"old").unwrap();
     std::fs::write(out.join("lef/rep_wide_x8.lef"), b"old").unwrap();
+    std::fs::write(out.join("mag/rep_wide_x8.mag"), b"old").unwrap();
     let run = envat("not_fitting.toml", &out);
     assert!(!run.status.success());
     assert!(!views(&out).iter().any(|v| v.starts_with("rep_wide_x8")), "{:?}", views(&out));

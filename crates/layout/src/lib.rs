@@ -1,5 +1,6 @@
 pub mod gds;
 pub mod lef;
+pub mod mag;
 pub mod symbolic;
 pub mod write;
 

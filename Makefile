@@ -2,7 +2,7 @@ CARGO ?= cargo
 ENVAT := target/release/envat
 SIGNOFF ?= signoff
 
-.PHONY: all cells blocks views test cargo-test clean
+.PHONY: all cells blocks views test cargo-test mag-signoff clean
 
 all: cells blocks
 
@@ -11,7 +11,7 @@ $(ENVAT): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo
 
 ARRAYS := tests/cases/stack_lvt_x8.toml
 
-# layout only: GDS and LEF of every leaf cell into build/, cell by cell, then the DRC-case arrays
+# layout only: GDS, .mag and LEF of every leaf cell into build/, cell by cell, then the DRC-case arrays
 cells: $(ENVAT)
 	$(ENVAT) cells --library library/cells.toml --out build
 	for array in $(ARRAYS); do $(ENVAT) array $$array --library library/cells.toml --out build || exit 1; done
@@ -29,7 +29,18 @@ cargo-test:
 	$(CARGO) test --release --locked --workspace
 	python3 -m unittest discover -s benches/sizing -p 'test_*.py'
 	tests/make_cells.sh
+	tests/mag_views.sh
 	tests/routed_flow.sh
+
+# the .mag view is judged again on drc, lvs and abutment, in a folder of its own. A run with --only
+# ends PARTIAL when everything in it passes, so any other verdict fails the test.
+MAG_SIGNOFF := build/signoff/envat-mag
+
+mag-signoff:
+	@mkdir -p build/signoff
+	@$(SIGNOFF) run signoff/envat.toml -D view=mag --only drc,lvs,abutment --out $(MAG_SIGNOFF) > $(MAG_SIGNOFF).log 2>&1; \
+	status=$$?; cat $(MAG_SIGNOFF).log; \
+	[ $$status -eq 0 ] && tail -n 1 $(MAG_SIGNOFF).log | grep -q '^SIGNOFF PARTIAL '
 
 # each stage prints its wall time; signoff's verdict is kept while the open items are printed
 stage = start=$$(date +%s); $(1); status=$$?; echo "== $(2): $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
@@ -37,6 +48,7 @@ stage = start=$$(date +%s); $(1); status=$$?; echo "== $(2): $$(( $$(date +%s) -
 test:
 	@$(call stage,$(MAKE) --no-print-directory cargo-test,unit tests)
 	@$(call stage,$(MAKE) --no-print-directory cells,build)
+	@$(call stage,$(MAKE) --no-print-directory mag-signoff,signoff of the .mag view)
 	@$(call stage,$(MAKE) --no-print-directory blocks,blocks)
 	@$(call stage,$(SIGNOFF) run signoff/envat.toml,signoff); \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -133,10 +133,45 @@ Generator
 The ``cells`` crate places devices, contacts, rails and pins in a symbolic form. Contacts lie on the
 routing grid (0.23 um in x, 0.17 um in y) and gates lie between them. The ``layout`` crate renders
 the devices to rectangles once, the ``route`` crate wires every net of the cell on li1, met1 and met2,
-and GDS and LEF are written from the same rectangles. The router is a Lee/A* maze search over a
+and GDS, .mag and LEF are written from the same rectangles. The router is a Lee/A* maze search over a
 three-dimensional grid with costs for wrong-way steps, bends and cuts. A net grows as a tree from its
 first pin. Each routed net is then mended: same-net gaps are filled, necks widened and every piece
 grown to the least area of its layer. Nets that cannot all be completed, or cannot be mended clear
 of other shapes, are ripped up and routed again with negotiated costs, up to eight passes, in a fixed
 order. A net still open names the cell, the net and its unreached pins; a net still not mended names
 the cell, the net, the layer, the place and the defect.
+
+Magic view
+----------
+
+Every cell, envat_stack_lvt_x8 included, also has a .mag for Magic's sky130A technology, written
+from the rectangles of its GDS. Each diffusion or tap takes the polarity of the select implant that
+wholly covers it (ndiff, pdiff, nsubdiff or psubdiff). A gate is the poly over a diffusion, and its
+type follows the polarity and the threshold implant over the whole gate:
+
+========  =========  ======================  ====================
+polarity  implant    Magic type              extracted model
+========  =========  ======================  ====================
+n         none       nmos                    nfet_01v8
+n         lvtn       nmoslvt                 nfet_01v8_lvt
+p         none       pmos                    pfet_01v8
+p         hvtp       pmoshvt                 pfet_01v8_hvt
+p         lvtn       pmoslvt                 pfet_01v8_lvt
+========  =========  ======================  ====================
+
+A licon becomes ndiffc, pdiffc, nsubdiffcont or psubdiffcont after the diffusion or tap under it,
+and polycont on poly alone. An mcon becomes viali, and a via becomes via1 grown by 0.055 um on every
+side, the area from which Magic cuts one via again. Every cut must be the kit's square (0.17 um, or
+0.15 um for a via) and lie wholly on both layers that it joins. Labels carry their ports, numbered in
+the LEF's pin order, and FIXED_BBOX gives the outline from which Magic writes prBoundary.
+
+Magic grows nsdm, psdm, lvtn, hvtp and npc again when it writes GDS. The drawn rectangles of those
+layers go into the .mag as mask hints (MASKHINTS_NSDM and the like), which Magic adds to what it
+grows, so the implants keep the kit's lines and stop where the GDS stops them. On reading any .mag
+with mask hints, the kit's own tap cell among them, Magic prints "Mask-hint property number of values
+is not divisible by four", and the hints are still read whole.
+
+The writer refuses a gate partly under lvtn or hvtp, a diffusion under neither or both select
+implants, a cut of another size, a pin with no label and a coordinate off the 5 nm grid of the
+file, and names the file and the cell. The GDS that Magic writes from a .mag equals gds21's on every
+layer but areaid.sc, which Magic writes only for its own standard-cell device types.

@@ -56,6 +56,21 @@ the report *Routed block*.
 `make views` copies the built LEF into lef/ after a change that moves a cell; CI never runs it, so a
 stale committed view fails the sign-off's rebuilt check.
 
+## Magic view
+
+`make cells` writes a .mag of every cell into build/mag beside the GDS, from the same rectangles and
+in Magic's own sky130A types, so that a Magic user opens the cell that the GDS holds. A cell opens with
+the kit's startup file:
+
+    cd build/mag
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc rep_lvt_x8
+
+`make test` compares the GDS that Magic writes from every .mag with gds21's by an XOR on diff, poly,
+li1, met1 and met2 (tests/mag_views.sh), and judges the view in a second sign-off run,
+`signoff run signoff/envat.toml -D view=mag --only drc,lvs,abutment`, whose logs are in
+build/signoff/envat-mag. That run must end SIGNOFF PARTIAL with every check in it passed. The
+library manual's section *Magic view* says how each Magic type is chosen.
+
 ## Tools
 
 The build needs Rust (cargo), and the tests need ngspice, Magic, Netgen, KLayout's Python module, OpenROAD

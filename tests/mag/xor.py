@@ -76,7 +76,8 @@ def main():
     parser.add_argument("cells", nargs="*", help="default: every cell with a GDS or a .mag")
     args = parser.parse_args()
 
-    cells = args.cells or sorted({path.stem for folder, suffix in ((args.gds, ".gds"), (args.mag, ".mag")) for path in folder.glob(f"*{suffix}")})
+    views = ((args.gds, ".gds"), (args.mag, ".mag"))
+    cells = args.cells or sorted({path.stem for folder, suffix in views for path in folder.glob(f"*{suffix}")})
     if not cells:
         print(f"mag_xor: no cell in {args.gds} or {args.mag}")
         return 1
@@ -84,10 +85,9 @@ def main():
     failures = []
     present = []
     for cell in cells:
-        for folder, suffix in ((args.gds, ".gds"), (args.mag, ".mag")):
-            if not (folder / f"{cell}{suffix}").is_file():
-                failures.append(f"{cell}: missing {folder / (cell + suffix)}")
-        if (args.gds / f"{cell}.gds").is_file() and (args.mag / f"{cell}.mag").is_file():
+        missing = [folder / f"{cell}{suffix}" for folder, suffix in views if not (folder / f"{cell}{suffix}").is_file()]
+        failures += [f"{cell}: missing {path}" for path in missing]
+        if not missing:
             present.append(cell)
 
     with tempfile.TemporaryDirectory(prefix="mag_xor.") as scratch:

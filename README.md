@@ -69,7 +69,7 @@ the kit's startup file:
 li1, met1 and met2 (tests/mag_views.sh), and judges the view in a second sign-off run,
 `signoff run signoff/envat.toml -D view=mag --only drc,lvs,abutment`, whose logs are in
 build/signoff/envat-mag. That run must end SIGNOFF PARTIAL with every check in it passed. The
-library manual's section *Magic view* says how each Magic type is chosen.
+section *Magic view* of the manual *Envat library* says how each Magic type is chosen.
 
 ## Tools
 

@@ -31,8 +31,12 @@ The plan
        rep_svtdn_x8, rep_lvt_x8 and rep_hvt_x8, and abutment with sky130_fd_sc_hd__inv_1, __inv_8 and
        __tapvpwrvgnd_1 in every flip, in every whole run. The cells test
        ``svtup_implants_lie_on_the_kit_rules`` compares the drawn lvtn, hvtp and band of an svtup cell
-       with figures worked out from lvtn.4b, lvtn.9 and hvtp.3. The implant-edge study: nothing yet
-       (``library:study:implant_edge``).
+       with figures worked out from lvtn.4b, lvtn.9 and hvtp.3. The report *Implant edges* (``make
+       studies``) draws every gap in x, in y and diagonally, and at the sides against
+       sky130_fd_sc_hd__inv_1, at its least value and a step below, through Magic's full deck,
+       sky130A_mr.drc and sky130A.lydrc with its front-end rules. It finds that sky130A_mr.drc checks
+       none of these gaps, and that the diagonal at 0.650 um and the side at 0.555 um pass Magic too, so
+       the generator's own check of the implant rectangles is what stops them inside a cell.
    * - 2
      - high
      - The rebuilt check could not fail, because ``make`` wrote lef/ directly and CI overwrote the
@@ -201,8 +205,9 @@ The finger and lvtn changes
      - The band is drawn only in cells with no low-Vt device. Elsewhere hvtp encloses the
        pfet_01v8_hvt gates by hvtp.3, and the generator refuses an hvtp within lvtn.9 of an lvtn.
      - The cells test ``svtup_implants_lie_on_the_kit_rules`` (tests/cases/svtup.toml), and signoff's drc
-       and lvs on rep_svtup_x8 and rep_mix30_x8 in every whole run. The older deck: nothing yet
-       (``library:study:implant_edge``).
+       and lvs on rep_svtup_x8 and rep_mix30_x8 in every whole run. The older deck: the report *Implant
+       edges* runs sky130A.lydrc with its front-end rules on the vertical case of rep_svtup_x8 at 0.74 um
+       (clean) and 0.735 um (lvtn.9).
    * - 17
      - medium
      - The diagonal gap between an LVt pull-down and an HVt pull-up of neighbouring fingers (0.433 um
@@ -216,7 +221,8 @@ The finger and lvtn changes
      - The envat test ``flavour_gaps_just_past_the_limit_are_refused`` (tests/cases/mixed_gaps.toml)
        draws an LVt pull-down and an HVt band gate 0.655 um apart in x at 0.60 um in y, and LVt and HVt
        band gates 0.74 um apart, and refuses each a grid step closer, naming the cell and both gates.
-       Signoff's drc on rep_mix30_x8 in every whole run.
+       Signoff's drc on rep_mix30_x8 in every whole run. The report *Implant edges* finds 0.655 um clean
+       and 0.650 um flagged by sky130A.lydrc alone.
    * - 18
      - low
      - "Two pull-up gates per x8 finger" does not hold for rep_svtup_x8, whose 0.86 um strip holds

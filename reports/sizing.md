@@ -28,51 +28,64 @@ Every flavour runs in one ngspice session that loops over Wn (0.50, 0.52 and 0.4
 0.42 um minimum width. The equal-edge Wp is interpolated linearly where tplh - tphl changes sign. The
 least-mean Wp is the vertex of a parabola through the least sampled mean and its two neighbours.
 
-A pull-up gate must fit the pull-up strip, so a finger needs Wp / strip gates rounded up, with Wp taken to the
-0.005 um grid. Every gate must stay at least 0.42 um wide, and no case below breaks that limit. The strip of each
-flavour, and the shorter strip where it faces another flavour across VPWR in a mixed cell, come from the
-generator's template through `envat template`.
+A cell pools the pull-ups of its ten fingers into the fewest equal gates of the band across VPWR that hold
+them, with 10 x Wp taken to the 0.005 um grid, and every gate must stay at least 0.42 um wide. The band of each
+flavour comes from the generator's template through `envat template`: 2.47 um, or 2.19 um where nfet_01v8_lvt
+pull-downs lie under pfet_01v8_hvt gates. The gate counts below are those of an x8 cell.
+
+rep_mix30_x8 runs in a session of its own, with three lvt fingers and seven hvt fingers at the equal-edge Wp
+of each flavour at Wn 0.50 um, to show the skew that its mix of flavours gives.
 
 ## Results
 
 Wn 0.50 um is the main case. Its 5.0 um of pull-down per cell is within the 20 % allowed below
 sky130_fd_sc_hd__inv_8 (5.2 um).
 
-| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | strip (um) | gates | strip facing another flavour (um) | gates |
-|---|---|---|---|---|---|---|---|---|---|---|
-| lvt | 1.44 | 2.88 | 108.0 | 108.0 | 2.40 | 104.5 | 1.000 | 2 | 0.865 | 2 |
-| hvt | 2.37 | 4.74 | 106.4 | 106.4 | 3.19 | 104.6 | 1.000 | 3 | 0.865 | 3 |
-| svtup | 3.61 | 7.21 | 93.3 | 93.3 | 3.22 | 93.0 | 0.860 | 5 | 0.725 | 5 |
-| svtdn | 0.96 | 1.92 | 132.5 | 132.5 | 2.45 | 116.2 | 1.000 | 1 | 0.865 | 2 |
+| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | band (um) | band gates, ten fingers |
+|---|---|---|---|---|---|---|---|---|
+| lvt | 1.44 | 2.88 | 108.0 | 108.0 | 2.40 | 104.5 | 2.470 | 6 |
+| hvt | 2.37 | 4.74 | 106.4 | 106.4 | 3.19 | 104.6 | 2.470 | 10 |
+| svtup | 3.61 | 7.21 | 93.3 | 93.3 | 3.22 | 93.0 | 2.190 | 17 |
+| svtdn | 0.96 | 1.92 | 132.5 | 132.5 | 2.45 | 116.2 | 2.470 | 4 |
 
 Wn 0.52 um (5.2 um per cell, as in sky130_fd_sc_hd__inv_8):
 
-| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | strip (um) | gates | strip facing another flavour (um) | gates |
-|---|---|---|---|---|---|---|---|---|---|---|
-| lvt | 1.51 | 2.91 | 105.7 | 105.7 | 2.43 | 102.7 | 1.000 | 2 | 0.865 | 2 |
-| hvt | 2.47 | 4.76 | 104.3 | 104.3 | 3.23 | 102.9 | 1.000 | 3 | 0.865 | 3 |
-| svtup | 3.79 | 7.29 | 91.6 | 91.6 | 3.26 | 91.2 | 0.860 | 5 | 0.725 | 6 |
-| svtdn | 0.99 | 1.91 | 129.6 | 129.6 | 2.46 | 114.6 | 1.000 | 1 | 0.865 | 2 |
+| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | band (um) | band gates, ten fingers |
+|---|---|---|---|---|---|---|---|---|
+| lvt | 1.51 | 2.91 | 105.7 | 105.7 | 2.43 | 102.7 | 2.470 | 7 |
+| hvt | 2.47 | 4.76 | 104.3 | 104.3 | 3.23 | 102.9 | 2.470 | 11 |
+| svtup | 3.79 | 7.29 | 91.6 | 91.6 | 3.26 | 91.2 | 2.190 | 18 |
+| svtdn | 0.99 | 1.91 | 129.6 | 129.6 | 2.46 | 114.6 | 2.470 | 5 |
 
 Wn 0.42 um (4.2 um per cell, the smallest width the models accept):
 
-| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | strip (um) | gates | strip facing another flavour (um) | gates |
-|---|---|---|---|---|---|---|---|---|---|---|
-| lvt | 1.16 | 2.77 | 120.1 | 120.1 | 2.31 | 113.1 | 1.000 | 2 | 0.865 | 2 |
-| hvt | 1.93 | 4.59 | 118.0 | 118.0 | 3.00 | 113.8 | 1.000 | 2 | 0.865 | 3 |
-| svtup | 2.89 | 6.88 | 102.3 | 102.3 | 3.04 | 102.2 | 0.860 | 4 | 0.725 | 4 |
-| svtdn | 0.80 (extrapolated) | 1.91 | 148.5 | 148.5 | 2.34 | 124.8 | 1.000 | 1 | 0.865 | 1 |
+| flavour | equal-edge Wp (um) | Wp/Wn | tplh (ps) | tphl (ps) | least-mean Wp (um) | mean (ps) | band (um) | band gates, ten fingers |
+|---|---|---|---|---|---|---|---|---|
+| lvt | 1.16 | 2.77 | 120.1 | 120.1 | 2.31 | 113.1 | 2.470 | 5 |
+| hvt | 1.93 | 4.59 | 118.0 | 118.0 | 3.00 | 113.8 | 2.470 | 8 |
+| svtup | 2.89 | 6.88 | 102.3 | 102.3 | 3.04 | 102.2 | 2.190 | 14 |
+| svtdn | 0.80 (extrapolated) | 1.91 | 148.5 | 148.5 | 2.34 | 124.8 | 2.470 | 4 |
 
 svtdn at Wn 0.42 um already falls faster than it rises at Wp 0.84 um, so its equal-edge point is extrapolated
 from the first two points of the sweep. That pull-up is a single gate narrower than 0.84 um, which the
 two-gate bench does not model.
 
+Mixed cells at the equal-edge widths of their flavours, Wn 0.50 um:
+
+| cell | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|
+| rep_mix30_x8 | 105.9 | 105.9 | 0.0 |
+
+Each flavour is sized for equal edges, so the mix of three lvt and seven hvt fingers keeps its edges equal to
+0.1 ps, between the lvt (108.0 ps) and hvt (106.4 ps) cells.
+
 ## Choice for the library
 
-The x8 cells use Wn 0.50 um and the equal-edge Wp of that case: rep_lvt_x8 draws 1.44 um as two
-pfet_01v8_lvt gates of 0.72 um and rep_hvt_x8 draws 2.37 um as three pfet_01v8_hvt gates of 0.79 um.
-Wn 0.42 um would let rep_hvt_x8 draw two gates of 0.965 um and be five sites narrower, but it is 11 %
-slower and leaves 3.5 % before a third gate, which the sizing on extracted netlists may well use. In the
+The x8 cells use Wn 0.50 um and the equal-edge Wp of that case. rep_lvt_x8 pools ten fingers of 1.44 um into
+six pfet_01v8_lvt band gates of 2.40 um, rep_hvt_x8 ten of 2.37 um into ten pfet_01v8_hvt gates of 2.37 um,
+rep_svtup_x8 ten of 3.61 um into seventeen gates of 2.125 um, and rep_svtdn_x8 ten of 0.96 um into four
+pfet_01v8_lvt gates of 2.40 um. rep_mix30_x8 takes the lvt and hvt widths for its fingers. Wn 0.42 um would
+save two band gates in rep_hvt_x8, but it is 11 % slower. In the
 same chain the kit's sky130_fd_sc_hd__inv_8 gives tplh 145.4 ps and tphl 106.2 ps (mean 125.8 ps, from a
 deck of this chain with the kit cell's schematic), so both x8 cells at Wn 0.50 um lie near 0.85 of its
 mean delay.
@@ -125,11 +138,11 @@ longer strip: svtdn at Wn 0.50 and 0.52 um, svtup at Wn 0.52 um and hvt at Wn 0.
 ## Reproduction
 
 The figures come from `python3 benches/sizing/run.py`, with PDK_ROOT set and envat built by `make cells`. The
-script runs benches/sizing/lvt.sp, hvt.sp, svtup.sp and svtdn.sp, which include chain.sp, two at a time, each in
-its own folder build/sizing/FLAVOUR with its log. It prints the tables above and the hand check. It exits
-non-zero when a session fails, stops before its closing line or leaves a measure out, and when the hand check
-fails. One run on a machine busy with other runs took 12 min 57 s of wall time, with sessions of 350 to 426 s
-for 129 points each.
+script runs benches/sizing/lvt.sp, hvt.sp, svtup.sp and svtdn.sp, which include cell.sp, chain.sp and sweep.sp,
+and mix30.sp, two at a time, each in its own folder build/sizing/NAME with its log. It prints the tables above
+and the hand check. It exits non-zero when a session fails, stops before its closing line or leaves a measure
+out, and when the hand check fails. One run of the decks and script of commit b355bb9, on a machine busy with
+other runs, took sessions of 373 to 469 s for the 129 points of each flavour and 43 s for rep_mix30_x8.
 
 ## Delay on extracted netlists
 
@@ -179,6 +192,55 @@ addition within 0.1 ps, so the nets act nearly independently. On their rc extrac
 0.96 and 0.99 of the kit inverter's tpd on its own extraction, whose rising edge is 41 ps slower than its
 falling one.
 
+### Cells with the pull-up band
+
+These are the cells as drawn now, with each flavour's pull-ups pooled into one band across VPWR, built by
+`make cells` at commit 44de754. rep_hvt_x8 is 12 sites (30.03 um2) and rep_lvt_x8 11 (27.53 um2), 29 % and
+35 % less than on two strips.
+
+| cell | extraction | tplh (ps) | tphl (ps) | tpd (ps) | tpd over c |
+|---|---|---|---|---|---|
+| rep_hvt_x8 | c | 102.0 | 101.5 | 101.8 | 1.000 |
+| rep_hvt_x8 | rc | 128.7 | 124.7 | 126.7 | 1.245 |
+| rep_hvt_x8 | rc A only | 106.7 | 105.3 | 106.0 | 1.042 |
+| rep_hvt_x8 | rc Y only | 112.6 | 108.8 | 110.7 | 1.088 |
+| rep_hvt_x8 | rc supplies only | 113.4 | 113.6 | 113.5 | 1.116 |
+| rep_lvt_x8 | c | 103.1 | 102.6 | 102.9 | 1.000 |
+| rep_lvt_x8 | rc | 128.9 | 129.2 | 129.1 | 1.255 |
+| rep_lvt_x8 | rc A only | 108.0 | 108.7 | 108.3 | 1.053 |
+| rep_lvt_x8 | rc Y only | 115.0 | 110.9 | 112.9 | 1.098 |
+| rep_lvt_x8 | rc supplies only | 112.5 | 114.5 | 113.5 | 1.104 |
+| rep_mix30_x8 | c | 102.4 | 102.0 | 102.2 | 1.000 |
+| rep_mix30_x8 | rc | 129.7 | 128.7 | 129.2 | 1.264 |
+| rep_svtup_x8 | c | 91.0 | 91.3 | 91.2 | 1.000 |
+| rep_svtup_x8 | rc | 119.5 | 114.6 | 117.1 | 1.284 |
+| rep_svtdn_x8 | c | 124.6 | 123.8 | 124.2 | 1.000 |
+| rep_svtdn_x8 | rc | 152.6 | 153.4 | 153.0 | 1.232 |
+| sky130_fd_sc_hd__inv_8 | c | 154.0 | 112.9 | 133.4 | 1.000 |
+
+| cell | rc (ps) | A only (ps) | Y only (ps) | supplies only (ps) | sum of the three (ps) |
+|---|---|---|---|---|---|
+| rep_hvt_x8 | 24.9 | 4.2 (17 %) | 8.9 (36 %) | 11.8 (47 %) | 24.9 (100 %) |
+| rep_lvt_x8 | 26.2 | 5.5 (21 %) | 10.1 (38 %) | 10.7 (41 %) | 26.2 (100 %) |
+| rep_mix30_x8 | 26.9 | 4.8 (18 %) | 11.0 (41 %) | 11.3 (42 %) | 27.0 (100 %) |
+| rep_svtup_x8 | 25.9 | 5.7 (22 %) | 10.0 (39 %) | 9.8 (38 %) | 25.5 (98 %) |
+| rep_svtdn_x8 | 28.8 | 6.7 (23 %) | 9.7 (34 %) | 12.4 (43 %) | 28.9 (100 %) |
+
+The band saves a third of the area at no cost in speed. On the c extraction the new rep_hvt_x8 and rep_lvt_x8
+are 5 and 4 % faster than on two strips, because their wiring is shorter, and on the rc extraction they take
+126.7 and 129.1 ps against 127.5 and 132.6 ps before. Both still lie under the kit inverter's 133.4 ps.
+
+The rc chain is not within 5 % of the c chain, which the band was meant to reach: rep_hvt_x8 is 24 % slower on
+rc and rep_lvt_x8 25 %, against 19 and 23 % on two strips. Much of the difference is in the diffusion contacts,
+which no routing can shorten. Magic's extraction takes 185 ohm for a licon on n-diffusion and 585 ohm on
+p-diffusion, and a 0.50 um pull-down strip holds one licon a contact. benches/chain/contacts.sp puts the
+contacts of rep_hvt_x8 (six licons on VGND and six on Y in its pull-down strips, 42 on VPWR and 35 on Y in its
+band) as resistors into each finger of the schematic chain. They alone make the chain 8.3 % slower (tpd 109.8
+to 118.9 ps), so no wiring can bring rep_hvt_x8 within 5 % on this template. The rest is the li1 of the
+pull-down sources, the drain columns and the poly bars. A router cost that made li1 six times as dear as met1
+took the added tpd of rep_hvt_x8 from 24.9 to 22.7 ps, but its met1 left holes under m1.7 in two cells, so the
+cells keep the router's costs as they were.
+
 ### Second computation
 
 The c chain's tphl of rep_hvt_x8 (108.0 ps) is compared with the sizing bench's schematic figure for the same
@@ -205,12 +267,14 @@ compare with the sizing bench.
 
 ### Reproduction
 
-The figures come from `python3 benches/chain/run.py rep_hvt_x8 rep_lvt_x8 sky130_fd_sc_hd__inv_8` at commit
-a7a423e, with PDK_ROOT set and the cells built by `make cells`. The script takes any cells by name, and adds
-rep_hvt_x8 for the second computation when it is not named. It extracts each cell twice through
-signoff/extract.toml, which lists the repeaters with the paths of signoff/envat.toml and gives c, or rc with
-`-D parasitics=rc`, so the c figures stay the same when the library moves to rc. Sessions run two at a time,
-each in build/chain/CELL with its netlists, deck and log. The script exits non-zero when an extraction or a
-session fails, when the closing line or a measure is missing, and when either check fails. The run took
-1 min 28 s of wall time on a machine busy with other runs, with sessions of 82 s for rep_hvt_x8, 53 s for
-rep_lvt_x8 and 11 s for the kit inverter.
+The figures of the cells on two strips come from `python3 benches/chain/run.py rep_hvt_x8 rep_lvt_x8
+sky130_fd_sc_hd__inv_8` at commit a7a423e, and those of the band from the same command with rep_mix30_x8,
+rep_svtup_x8 and rep_svtdn_x8 added, at commit 44de754, with PDK_ROOT set and the cells built by `make cells`.
+The script takes any cells by name, and adds rep_hvt_x8 for the second computation when it is not named. It
+extracts each cell twice through signoff/extract.toml, which lists the repeaters with the paths of
+signoff/envat.toml and gives c, or rc with `-D parasitics=rc`, so the c figures stay the same when the library
+moves to rc. Sessions run two at a time, each in build/chain/CELL with its netlists, deck and log. The script
+exits non-zero when an extraction or a session fails, when the closing line or a measure is missing, and when
+either check fails. The first run took 1 min 28 s of wall time on a machine busy with other runs, and the second
+2 min 24 s, with sessions of 33 to 69 s. The contact figures come from `ngspice -b benches/chain/contacts.sp`,
+run in a folder of its own with the kit's .spiceinit (set ngbehavior=hsa), which prints both points.

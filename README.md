@@ -42,9 +42,10 @@ that signoff judges as a block. The cells still to come, and every figure not me
 
 ## Routed block
 
-flow/routed is a small block in which every row cell works beside sky130_fd_sc_hd cells. Four bus bits
-each have a kit buffer driving rep_hvt_x8 and rep_lvt_x8, in either order, and envat_tie holds the inputs
-of a spare of each repeater. OpenROAD places and routes it from build/lef, build/gds and the kit, and
+flow/routed is a small block in which every row cell works beside sky130_fd_sc_hd cells. Six bus bits
+each have a kit buffer driving two repeaters (rep_hvt_x8 and rep_lvt_x8 in either order, rep_svtdn_x8
+then rep_svtup_x8, or two rep_mix30_x8), and envat_tie holds the inputs of a spare rep_hvt_x8 and
+rep_lvt_x8. OpenROAD places and routes it from build/lef, build/gds and the kit, and
 KLayout merges its GDS, into build/flow/routed/. Signoff judges it as `[routed]`, and its figures are in
 the report *Routed block*.
 

@@ -1,8 +1,9 @@
 # Routed block
 
-envat_routed puts every row cell of the library to work beside sky130_fd_sc_hd cells. Each of its four bus
-bits is buffered by a sky130_fd_sc_hd__buf_4 and then inverted twice, by rep_hvt_x8 and then rep_lvt_x8 in
-bits 0 and 1 and in the opposite order in bits 2 and 3, so y[3:0] follows a[3:0]. envat_tie holds the input
+envat_routed puts every row cell of the library to work beside sky130_fd_sc_hd cells. Each of its six bus
+bits is buffered by a sky130_fd_sc_hd__buf_4 and then inverted twice: by rep_hvt_x8 and then rep_lvt_x8 in
+bits 0 and 1, in the opposite order in bits 2 and 3, by rep_svtdn_x8 and then rep_svtup_x8 in bit 4, and by
+two rep_mix30_x8 in bit 5, so y[5:0] follows a[5:0]. envat_tie holds the input
 of a spare rep_hvt_x8 low and that of a spare rep_lvt_x8 high. The netlist instances one of each fill, and
 the flow adds the others.
 
@@ -20,9 +21,9 @@ upright unithd row.
 The grid has met1 rails on every unithd row and met4 straps 1.6 um wide at a pitch of 27.14 um, which also
 carry the block pins VPWR and VGND. pdngen runs with the double rows removed, because it would otherwise
 put VPWR on the outer rails of the double cells. The via stack from a VPWR strap down to the middle rail of
-a double row has met2 and met3 pads, and the repeaters and envat_tie have met2 pins that cross that rail.
-Each double row is therefore cut where such a stack lands in it, which gives the 18 segments, and kit fills
-close the unithd rows under the strap.
+a double row has met2 and met3 pads, and envat_tie has met2 that crosses that rail, as the repeaters did
+before the pull-up band. Each double row is therefore cut where such a stack lands in it, which gives the 18
+segments, and kit fills close the unithd rows under the strap.
 
 tapcell runs before placement with the unithd rows removed, so only envat_tap is placed, and in double rows
 only. Its checkerboard starts every other row up to two distances in, so it is given a distance of 6 um.
@@ -39,29 +40,32 @@ fills what is left of the unithd rows with the kit's fills.
 |---|---|
 | rep_hvt_x8 | 5 |
 | rep_lvt_x8 | 5 |
+| rep_mix30_x8 | 2 |
+| rep_svtup_x8 | 1 |
+| rep_svtdn_x8 | 1 |
 | envat_tap | 38 |
 | envat_tie | 1 |
-| envat_fill_1 | 31 |
-| envat_fill_2 | 15 |
-| envat_fill_4 | 156 |
-| sky130_fd_sc_hd__buf_4 | 4 |
-| sky130_fd_sc_hd__fill_1 | 6 |
+| envat_fill_1 | 29 |
+| envat_fill_2 | 22 |
+| envat_fill_4 | 152 |
+| sky130_fd_sc_hd__buf_4 | 6 |
+| sky130_fd_sc_hd__fill_1 | 2 |
 | sky130_fd_sc_hd__fill_2 | 16 |
-| sky130_fd_sc_hd__fill_4 | 14 |
+| sky130_fd_sc_hd__fill_4 | 15 |
 | sky130_fd_sc_hd__fill_8 | 2 |
 
 | figure | value |
 |---|---|
-| utilisation, fills left out | 23.2 % |
+| utilisation, fills left out | 23.6 % |
 | detailed-route violations | 0 |
-| flow run time, two cores | 32 s |
+| flow run time, two cores | 8 s |
 
-Nearly all of the run time is the detailed router's pin access to the Envat cells. The figures were made by
-`taskset -c 0,1 make blocks` at commit c8abd88.
+The figures were made by `taskset -c 0,1 make blocks` at commit f44908f. Before the pull-up band, whose
+repeaters need no met2, the detailed router's pin access to the Envat cells took most of a run of 32 s.
 
 ## Sign-off
 
-`signoff run signoff/envat.toml` finds all seven row cells in the block as now drawn, LVS matches 393
+`signoff run signoff/envat.toml` finds all ten row cells in the block as now drawn, LVS matches 343
 devices, and both DRC decks find nothing. The cells' LEF carries their mcon and via cuts as obstructions.
 Without them the detailed router put a via from met1 to met2 on the A pin of a rep_hvt_x8 0.08 um from the
 cell's own via, which KLayout's deck reported as via.2, and in another placement an mcon too close to a

@@ -51,8 +51,10 @@ alone, with a message naming the file, the cell and the cause, and leaves no vie
 Mixed cells
 -----------
 
-In a mixed cell the flavours meet in x only. The low-Vt fingers are listed first, so their pull-downs
-lie at the left end of each strip and their pooled pull-ups at the left end of the band. Where
+In a mixed cell the flavours meet in x only. The low-Vt fingers of each half row are listed first, so
+their pull-downs lie at the left end of each strip, and the band puts the low-Vt pull-ups at its left
+end whichever half row the file lists first. A plan with a low-Vt finger after a finger of another
+threshold in its half row is refused. Where
 nfet_01v8_lvt and nfet_01v8 gates meet in a strip they share a contact and keep 0.415 um between them
 (lvtn.4b and lvtn.3b). Where pfet_01v8_lvt and pfet_01v8_hvt band gates meet they keep 0.74 um (lvtn.4b,
 lvtn.9 and hvtp.3). Band gates of the two flavours are seldom of one width, and then each run ends in a
@@ -102,7 +104,7 @@ envat_tap ties the substrate under each outer rail and the n-well band to VGND a
 are tapless, so a double row needs a tap within the kit's tap distance of every point.
 
 envat_tie (3 sites) drives HI and LO, in the port order HI, LO, VGND, VNB, VPB, VPWR. No gate sits on a
-rail. A diode-connected nfet_01v8 in the upper half row holds the gate of a pfet_01v8_hvt that drives
+rail. HI crosses under VPWR on li1, so the tie has no li1 rail there. A diode-connected nfet_01v8 in the upper half row holds the gate of a pfet_01v8_hvt that drives
 HI, and an nfet_01v8 in the lower half row, whose gate is HI, drives LO. The diode gives the cell one
 stable state. Two devices whose gates took each other's output would have a second one, with both
 devices off and both outputs wrong, which a leaky load can hold. Every device is 0.42 um wide.
@@ -132,14 +134,16 @@ Generator
 
 The ``cells`` crate places devices, contacts, rails and pins in a symbolic form. Contacts lie on the
 routing grid (0.23 um in x, 0.17 um in y) and gates lie between them. The ``layout`` crate renders
-the devices to rectangles once, the ``route`` crate wires every net of the cell on li1, met1 and met2,
-and GDS, .mag and LEF are written from the same rectangles. The router is a Lee/A* maze search over a
-three-dimensional grid with costs for wrong-way steps, bends and cuts. A net grows as a tree from its
+the devices to rectangles once, the ``route`` crate wires every net of the cell on li1 and met1,
+and GDS, .mag and LEF are written from the same rectangles. met2 is left to the block, because a
+cell's met2 over its VPWR rail would meet the via stack of a power strap above that rail. The router
+is a Lee/A* maze search over a three-dimensional grid with costs for wrong-way steps, bends and cuts,
+and takes any stack of metals it is given. A net grows as a tree from its
 first pin. Each routed net is then mended: same-net gaps are filled, necks widened and every piece
 grown to the least area of its layer. Nets that cannot all be completed, or cannot be mended clear
 of other shapes, are ripped up and routed again with negotiated costs, up to eight passes, in a fixed
-order. A net still open names the cell, the net and its unreached pins; a net still not mended names
-the cell, the net, the layer, the place and the defect.
+order. A net still open names the cell, the net and its unreached pins, and a net still not mended
+names the cell, the net, the layer, the place and the defect.
 
 Magic view
 ----------

@@ -15,20 +15,8 @@ MACRO envat_tie
             LAYER li1 ;
                 RECT 0.835 3.535 1.005 3.955 ; 
                 RECT 0.525 1.075 0.855 1.245 ; 
-                RECT 0.605 1.105 0.775 2.125 ; 
-                RECT 0.605 1.955 0.775 2.125 ; 
-                RECT 0.835 3.315 1.005 3.485 ; 
-                RECT 0.835 3.315 1.005 3.655 ; 
-            LAYER met1 ;
-                RECT 0.53 1.88 0.85 2.2 ; 
-                RECT 0.53 3.24 0.85 3.56 ; 
-                RECT 0.545 1.895 0.835 2.185 ; 
-                RECT 0.62 3.33 0.99 3.47 ; 
-                RECT 0.775 3.255 1.065 3.545 ; 
-            LAYER met2 ;
-                RECT 0.53 1.88 0.85 2.2 ; 
-                RECT 0.53 3.24 0.85 3.56 ; 
-                RECT 0.62 1.97 0.76 3.47 ; 
+                RECT 0.605 1.105 1.005 1.275 ; 
+                RECT 0.835 1.105 1.005 3.655 ; 
         END 
     END HI 
     PIN LO 
@@ -78,7 +66,6 @@ MACRO envat_tie
     OBS 
         LAYER li1 ;
             RECT 0 -0.085 1.38 0.085 ; 
-            RECT 0 2.635 1.38 2.805 ; 
             RECT 0 5.355 1.38 5.525 ; 
             RECT 0.375 0.465 0.545 0.885 ; 
             RECT 0.375 4.555 0.545 4.975 ; 
@@ -87,24 +74,20 @@ MACRO envat_tie
             RECT 0.525 4.195 0.855 4.365 ; 
             RECT 0.375 -0.085 0.545 0.595 ; 
             RECT 0.375 4.845 0.545 5.525 ; 
-            RECT 0.375 2.635 0.545 3.655 ; 
+            RECT 0.375 2.805 0.545 2.975 ; 
+            RECT 0.375 2.805 0.545 3.655 ; 
             RECT 0.605 4.165 1.005 4.335 ; 
             RECT 0.835 4.165 1.005 4.675 ; 
         LAYER mcon ;
             RECT 0.145 -0.085 0.315 0.085 ; 
             RECT 0.605 -0.085 0.775 0.085 ; 
             RECT 1.065 -0.085 1.235 0.085 ; 
-            RECT 0.145 2.635 0.315 2.805 ; 
-            RECT 0.605 2.635 0.775 2.805 ; 
-            RECT 1.065 2.635 1.235 2.805 ; 
             RECT 0.145 5.355 0.315 5.525 ; 
             RECT 0.605 5.355 0.775 5.525 ; 
             RECT 1.065 5.355 1.235 5.525 ; 
-            RECT 0.605 1.955 0.775 2.125 ; 
-            RECT 0.835 3.315 1.005 3.485 ; 
-        LAYER via ;
-            RECT 0.615 1.965 0.765 2.115 ; 
-            RECT 0.615 3.325 0.765 3.475 ; 
+            RECT 0.375 2.805 0.545 2.975 ; 
+        LAYER met1 ;
+            RECT 0.315 2.745 0.605 3.035 ; 
     END 
 END envat_tie 
 END LIBRARY 

@@ -52,51 +52,7 @@ proc restore_rows {kept} {
     }
 }
 
-# Double rows are cut where a supply via lands inside them, away from their outer rails. The via stack
-# to met4 carries met2 and met3 pads, and the repeaters have pins on met2 that cross the middle rail.
-proc cut_rows {kept clearance} {
-    set block [ord::get_db_block]
-    set vias {}
-    foreach net {VPWR VGND} {
-        foreach swire [[$block findNet $net] getSWires] {
-            foreach box [$swire getWires] {
-                if {[$box isVia]} {
-                    lappend vias [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
-                }
-            }
-        }
-    }
-    set cut {}
-    foreach spec $kept {
-        lassign $spec name site x y orient direction count spacing
-        set top [expr {$y + [$site getHeight]}]
-        set blocked {}
-        foreach via $vias {
-            lassign $via left bottom right upper
-            if {$bottom > $y && $upper < $top} {
-                set first [expr {max(0, ($left - $clearance - $x) / $spacing)}]
-                set last [expr {min($count, ($right + $clearance - $x + $spacing - 1) / $spacing)}]
-                lappend blocked [list $first $last]
-            }
-        }
-        set start 0
-        set piece 0
-        foreach span [concat [lsort -integer -index 0 $blocked] [list [list $count $count]]] {
-            lassign $span first last
-            if {$first > $start} {
-                set label [expr {$piece ? "${name}_$piece" : $name}]
-                lappend cut [list $label $site [expr {$x + $start * $spacing}] $y $orient $direction \
-                    [expr {$first - $start}] $spacing]
-                incr piece
-            }
-            set start [expr {max($start, $last)}]
-        }
-    }
-    return $cut
-}
-
-# A double row is tapped by its own taps only, so the reach is measured along each double row,
-# across the cuts in it.
+# A double row is tapped by its own taps only, so the reach is measured along each double row.
 proc check_taps {tap reach} {
     set block [ord::get_db_block]
     set limit [expr {round($reach * [$block getDbUnitsPerMicron])}]
@@ -238,13 +194,13 @@ step power {
     add_pdn_connect -grid grid -layers {met1 met4}
     set double [hide_rows envat_dbl]
     pdngen
-    restore_rows [cut_rows $double [[[ord::get_db_tech] findLayer met2] getSpacing]]
+    restore_rows $double
 }
 
 # Taps go in before placement and only into double rows. A kit tap in a unithd row would land on an
 # envat_tap, because both kinds of row cover the same area. tapcell's checkerboard puts a tap every two
-# distances in a row and starts every other row up to two distances in, also after a cut, so it is
-# given less than half the reach and the reach is checked afterwards.
+# distances in a row and starts every other row up to two distances in, so it is given less than
+# half the reach and the reach is checked afterwards.
 step taps {
     set single [hide_rows unithd]
     tapcell -tapcell_master envat_tap -distance 6

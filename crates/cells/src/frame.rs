@@ -4,7 +4,7 @@ use tech::{rule, Layer, Nm, Point, Rect};
 use crate::template::*;
 
 /// VGND on both outer edges and VPWR in the middle, met1 over li1 with an mcon on every site. A
-/// cell with a pull-up band has no li1 under VPWR, where the band's contact columns cross.
+/// cell whose li1 crosses the middle, as a pull-up band's contact columns do, has no li1 under VPWR.
 pub fn rails(layout: &mut Layout, vpwr_li1: bool) {
     let width = layout.width;
     for (y, net) in [(Nm::ZERO, "VGND"), (MIDDLE, "VPWR"), (HEIGHT, "VGND")] {

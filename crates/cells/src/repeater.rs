@@ -300,7 +300,20 @@ struct Plan {
 }
 
 fn plan(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Plan, String> {
-    let bands = band(fingers, given)?;
+    // low-Vt fingers sit at the left end of each strip and of the band
+    for half in [Half::Lower, Half::Upper] {
+        let mut other = false;
+        for (index, finger) in fingers.iter().enumerate().filter(|(_, f)| f.half == half) {
+            if finger.pulldown.is_low_vt() && other {
+                return Err(format!(
+                    "finger {index}: a low-Vt finger follows a finger of another threshold in its half row; list the low-Vt fingers of each half row first"
+                ));
+            }
+            other |= !finger.pulldown.is_low_vt();
+        }
+    }
+    let mut bands = band(fingers, given)?;
+    bands.sort_by_key(|b| !b.pullup.is_low_vt());
 
     // pull-down strips by their outer rails
     let mut pulldowns = Vec::new();

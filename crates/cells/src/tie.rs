@@ -62,7 +62,7 @@ pub fn build(name: &str, plan: &TiePlan) -> Result<(Layout, RouteStats), Cause> 
     };
     let mut layout = Layout::new(name, width, HEIGHT, SITE, MacroClass::Core);
     frame::boundary(&mut layout);
-    frame::rails(&mut layout, true);
+    frame::rails(&mut layout, false);
     frame::nwell(&mut layout);
     frame::select_bands(&mut layout);
     if plan.pullup.implant() == Some(Layer::Hvtp) {

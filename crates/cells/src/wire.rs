@@ -108,8 +108,9 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, Cause>
             ny,
         },
         area: layout.outline(),
-        metals: &METALS,
-        cuts: &CUTS,
+        // li1 and met1 only, since met2 over a row cell's VPWR rail would meet a strap's via stack
+        metals: &METALS[..2],
+        cuts: &CUTS[..1],
         obstacles,
         nets: specs,
         costs: Costs::default(),
@@ -151,7 +152,7 @@ mod tests {
         let mut layout = Layout::new("walled_cell", Nm(2300), Nm(1700), "", MacroClass::Core);
         layout.add(Layer::Li1, Rect::nm(145, 765, 315, 935), Some("A"));
         layout.add(Layer::Li1, Rect::nm(1985, 765, 2155, 935), Some("A"));
-        for layer in [Layer::Li1, Layer::Met1, Layer::Met2] {
+        for layer in [Layer::Li1, Layer::Met1] {
             layout.add(layer, Rect::nm(1000, 0, 1300, 1700), None);
         }
 

@@ -1,5 +1,6 @@
 use std::path::Path;
 
+use cells::library::Half;
 use cells::{CellPlan, Library};
 use layout::Layout;
 use tech::{Layer, Rect};
@@ -101,22 +102,51 @@ fn fills_hold_no_device() {
     }
 }
 
-// the template's rule both ways: 0.46 um, the gates at their pitch and 0.46 um, in whole sites
+fn plans(file: &str) -> (String, Vec<CellPlan>) {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").join(file);
+    let library = Library::load(&path).unwrap();
+    let plans = library.cells.iter().map(|c| c.clone().unwrap()).collect();
+    (library.file, plans)
+}
+
+/// The template's width rule, apart from the generator's placement: 0.46 um, the gates of the
+/// widest strip at their pitches, one site where two flavours meet in the band or a half site where
+/// they meet in a pull-down strip, and 0.46 um, rounded up to sites.
+fn sites_by_rule(plan: &CellPlan) -> i64 {
+    let CellPlan::Repeater { fingers, band, .. } = plan else { panic!() };
+    let bands = cells::repeater::band(fingers, band).unwrap();
+    let band_nm: i64 = 920
+        + bands.iter().map(|b| b.gates as i64 * b.pullup.contacted_pitch().0).sum::<i64>()
+        + 460 * (bands.len() as i64 - 1);
+    let mut widest = band_nm;
+    for half in [Half::Lower, Half::Upper] {
+        let members: Vec<_> = fingers.iter().filter(|f| f.half == half).collect();
+        let gates: i64 = members.iter().map(|f| f.pulldown_widths.len() as i64).sum();
+        let junctions = members.windows(2).filter(|w| w[0].flavour != w[1].flavour).count() as i64;
+        widest = widest.max(920 + gates * 460 + junctions * 230);
+    }
+    (widest + 459) / 460
+}
+
+// every repeater of the library and of the plans still to come, drawn at the rule's width and no
+// wider in the band than in two strips
 #[test]
 fn band_is_never_wider_than_two_strips() {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../library/cells.toml");
-    let library = Library::load(&path).unwrap();
     let mut repeaters = 0;
-    for plan in library.cells.iter().flatten() {
-        if let CellPlan::Repeater { name, fingers, band, band_gap } = plan {
-            let widths = cells::repeater::widths(fingers, band, *band_gap).unwrap();
-            assert!(widths.band <= widths.strips, "{name}: {widths:?}");
-            let built = cells::build(&library.file, plan).unwrap().0;
-            assert_eq!(built.width.0, widths.band * 460, "{name}");
-            repeaters += 1;
+    for file in ["library/cells.toml", "tests/cases/planned_cells.toml"] {
+        let (name_of_file, plans) = plans(file);
+        for plan in &plans {
+            if let CellPlan::Repeater { name, fingers, band, band_gap } = plan {
+                let widths = cells::repeater::widths(fingers, band, *band_gap).unwrap();
+                assert!(widths.band <= widths.strips, "{name}: {widths:?}");
+                let built = cells::build(&name_of_file, plan).unwrap().0;
+                assert_eq!(built.width.0, sites_by_rule(plan) * 460, "{name}");
+                assert_eq!(widths.band * 460, built.width.0, "{name}");
+                repeaters += 1;
+            }
         }
     }
-    assert!(repeaters >= 2);
+    assert_eq!(repeaters, 10);
 }
 
 // ten pfet_01v8_hvt gates of 2.37 um at 0.46 um against fifteen of 0.79 um in each half row, and
@@ -154,4 +184,17 @@ fn stacked_case_overlaps_by_one_site() {
         .collect();
     assert_eq!(spans.len(), 2);
     assert_eq!(spans[0].1 - spans[1].0, 460, "{spans:?}");
+}
+
+// met2 belongs to the block: a cell's met2 over its VPWR rail would meet the via stack of a power
+// strap above that rail
+#[test]
+fn row_cells_are_wired_on_li1_and_met1() {
+    let (file, plans) = plans("library/cells.toml");
+    for plan in &plans {
+        let layout = cells::build(&file, plan).unwrap().0;
+        for layer in [Layer::Via, Layer::Met2] {
+            assert_eq!(layout.shapes_on(layer).count(), 0, "{} {layer:?}", plan.name());
+        }
+    }
 }

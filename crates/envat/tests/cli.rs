@@ -108,6 +108,20 @@ fn flavour_gaps_just_past_the_limit_are_refused() {
     }
 }
 
+// low-Vt fingers first in each half row, whichever half the file lists first
+#[test]
+fn low_vt_finger_after_another_threshold_is_refused() {
+    let out = scratch("order");
+    let run = envat("mixed_order.toml", &out);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(
+        stderr.contains("mixed_order.toml: rep_low_vt_last: finger 1: a low-Vt finger follows a finger of another threshold in its half row"),
+        "{stderr}"
+    );
+    assert!(views(&out).contains(&"rep_upper_first.gds".to_string()), "{:?}", views(&out));
+}
+
 // an x16 finger's pull-down of 0.84 um in one gate
 #[test]
 fn x16_pulldown_in_one_gate_does_not_fit() {

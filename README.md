@@ -9,7 +9,7 @@ sky130_fd_sc_hd cells on either side.
 
 The layout generator is a Rust workspace. `library/cells.toml` holds each cell's finger plan, the `cells`
 crate places devices and contacts in a symbolic form, the `route` crate wires every net with a Lee/A* maze
-router over li1, met1 and met2, and the `layout` crate renders the result once to rectangles and writes GDS
+router over li1 and met1, and the `layout` crate renders the result once to rectangles and writes GDS
 and LEF from them. gds21 and lef21 are pinned at =3.0.0-pre.2, the nearest versions that crates.io serves
 to the 3.0 line: lef21 0.2 fails sooner on the kit's LEF and gds21 0.2 does not keep its dates through a
 round trip.

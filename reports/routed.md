@@ -16,19 +16,18 @@ upright unithd row.
 | site | rows | segments |
 |---|---|---|
 | unithd | 18 | 18 |
-| envat_dbl | 9 | 18 |
+| envat_dbl | 9 | 9 |
 
 The grid has met1 rails on every unithd row and met4 straps 1.6 um wide at a pitch of 27.14 um, which also
 carry the block pins VPWR and VGND. pdngen runs with the double rows removed, because it would otherwise
 put VPWR on the outer rails of the double cells. The via stack from a VPWR strap down to the middle rail of
-a double row has met2 and met3 pads, and envat_tie has met2 that crosses that rail, as the repeaters did
-before the pull-up band. Each double row is therefore cut where such a stack lands in it, which gives the 18
-segments, and kit fills close the unithd rows under the strap.
+a double row has met2 and met3 pads. The Envat cells are wired on li1 and met1 only, so a cell may sit under
+a strap. When envat_tie still carried its HI net on met2 across that rail, a tie placed under a strap had HI
+shorted to VPWR with no complaint from the detailed router, and LVS of the block caught it.
 
 tapcell runs before placement with the unithd rows removed, so only envat_tap is placed, and in double rows
 only. Its checkerboard starts every other row up to two distances in, so it is given a distance of 6 um.
-The flow then measures each double row on its own, across its cut, and stops if any point lies more than
-14 um from a tap. The farthest point is 11.96 um from one.
+The flow then measures each double row on its own and stops if any point lies more than 14 um from a tap. The farthest point is 11.96 um from one.
 
 filler_placement cannot put a double-height fill beside single-height cells. The flow fills every gap of a
 double row that no cell covers with envat_fill_4, envat_fill_2 and envat_fill_1, and filler_placement then

@@ -238,3 +238,66 @@ The finger and lvtn changes
        constants guarded the lvtn inset.
      - envat_stack_lvt_x8, as in finding 15.
      - As finding 15.
+
+The band, the mixed cells, the tie and the routed block
+-------------------------------------------------------
+
+A reviewer with no part in the change read the plan and the change that drew the pull-up band, the mixed
+cells, envat_tie and the fills, the cuts in the LEF, the .mag view and the routed block, built plans of
+every cell still to come in a copy of the project, and reported five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - #
+     - severity
+     - finding and failing case
+     - fix
+     - covered by
+   * - 20
+     - medium
+     - rep_svtdn_x8, and rep_spn_x8 with the same devices, will fail their speed rows, which allow 1.05 of
+       sky130_fd_sc_hd__inv_8's hop delay. The chain bench gives rep_svtdn_x8 153.0 ps on its rc extraction
+       against 133.4 ps for the kit inverter (1.15), and the schematic sizing already gives 132.5 against
+       125.8 ps.
+     - The sizing on extracted netlists chooses the pull-up of rep_svtdn_x8 for speed and skew together,
+       not for equal edges alone. The report *Pull-up sizing* says so.
+     - Nothing yet (``library:study:sizing``, and the speed rows under ``envat:spec:*``).
+   * - 21
+     - medium
+     - envat_tie carried HI on met2 across the VPWR rail. Placed under a power strap, whose via stack has
+       a met2 pad on that rail, the tie had HI shorted to VPWR while the detailed router reported no
+       violation, and the flow cut every double row under every strap to keep cells away.
+     - Row cells are wired on li1 and met1 only, and envat_tie has no li1 under VPWR, so HI crosses
+       under the rail on li1. The flow no longer cuts the rows.
+     - The cells test ``row_cells_are_wired_on_li1_and_met1`` checks every cell of the library for via
+       and met2. Signoff's routed check on the block, whose rows are whole, in every whole run.
+   * - 22
+     - medium
+     - The band took its flavours in the order of their first finger in the file, while the pull-downs of
+       each half row took theirs from that half. A mixed cell that listed a half row of high-Vt fingers
+       first put its high-Vt band run at the left, over a low-Vt pull-down, and was refused with an
+       implant gap that did not name the listing as the cause.
+     - The band puts its low-Vt pull-ups first, and a plan with a low-Vt finger after a finger of another
+       threshold in its half row is refused with that cause.
+     - The envat test ``low_vt_finger_after_another_threshold_is_refused`` (tests/cases/mixed_order.toml)
+       draws a cell that lists its low-Vt finger in the second half row and refuses one whose low-Vt
+       finger follows a high-Vt one.
+   * - 23
+     - low
+     - The width table of the report *Double-height template* held hand figures that disagreed with the
+       rule as the code applies it (rep_mix50_x8 17 sites in two strips against 18, rep_mix30_x16 31
+       against 33), and called cells of the library not yet drawn.
+     - The plans of the cells still to come are in tests/cases/planned_cells.toml, and the table gives
+       what ``envat template`` prints for them and for the library.
+     - ``band_is_never_wider_than_two_strips``, which draws every cell of both files.
+   * - 24
+     - low
+     - ``band_is_never_wider_than_two_strips`` compared the generator's width with itself, so a
+       generator that drew every mixed cell three sites wider passed every test.
+     - The test works the width out apart from the generator (0.46 um, the gates of the widest strip at
+       their pitches, a site where flavours meet in the band and half a site in a strip, and 0.46 um)
+       and compares it with the drawn cell, for the library and the planned cells.
+     - That test. With the mixed cells' width raised by three sites in a copy of the generator, it fails
+       on rep_mix30_x8 (7.36 um drawn against 5.98 um by the rule), run once by hand.

@@ -22,12 +22,13 @@ The grid has met1 rails on every unithd row and met4 straps 1.6 um wide at a pit
 carry the block pins VPWR and VGND. pdngen runs with the double rows removed, because it would otherwise
 put VPWR on the outer rails of the double cells. The via stack from a VPWR strap down to the middle rail of
 a double row has met2 and met3 pads. The Envat cells are wired on li1 and met1 only, so a cell may sit under
-a strap. When envat_tie still carried its HI net on met2 across that rail, a tie placed under a strap had HI
-shorted to VPWR with no complaint from the detailed router, and LVS of the block caught it.
+a strap. A cell's met2 across that rail would touch the stack's met2 pad, which the detailed router does not
+report as a violation.
 
 tapcell runs before placement with the unithd rows removed, so only envat_tap is placed, and in double rows
 only. Its checkerboard starts every other row up to two distances in, so it is given a distance of 6 um.
-The flow then measures each double row on its own and stops if any point lies more than 14 um from a tap. The farthest point is 11.96 um from one.
+The flow then measures each double row on its own and stops if any point lies more than 14 um from a tap.
+The farthest point is 11.96 um from one.
 
 filler_placement cannot put a double-height fill beside single-height cells. The flow fills every gap of a
 double row that no cell covers with envat_fill_4, envat_fill_2 and envat_fill_1, and filler_placement then
@@ -42,24 +43,22 @@ fills what is left of the unithd rows with the kit's fills.
 | rep_mix30_x8 | 2 |
 | rep_svtup_x8 | 1 |
 | rep_svtdn_x8 | 1 |
-| envat_tap | 38 |
+| envat_tap | 44 |
 | envat_tie | 1 |
-| envat_fill_1 | 29 |
-| envat_fill_2 | 22 |
-| envat_fill_4 | 152 |
+| envat_fill_1 | 28 |
+| envat_fill_2 | 23 |
+| envat_fill_4 | 161 |
 | sky130_fd_sc_hd__buf_4 | 6 |
-| sky130_fd_sc_hd__fill_1 | 2 |
-| sky130_fd_sc_hd__fill_2 | 16 |
-| sky130_fd_sc_hd__fill_4 | 15 |
-| sky130_fd_sc_hd__fill_8 | 2 |
+| sky130_fd_sc_hd__fill_2 | 4 |
+| sky130_fd_sc_hd__fill_4 | 4 |
 
 | figure | value |
 |---|---|
-| utilisation, fills left out | 23.6 % |
+| utilisation, fills left out | 24.2 % |
 | detailed-route violations | 0 |
-| flow run time, two cores | 8 s |
+| flow run time, two cores | 7 s |
 
-The figures were made by `taskset -c 0,1 make blocks` at commit f44908f. Before the pull-up band, whose
+The figures were made by `taskset -c 0,1 make blocks` at commit 6cf79d3. Before the pull-up band, whose
 repeaters need no met2, the detailed router's pin access to the Envat cells took most of a run of 32 s.
 
 ## Sign-off

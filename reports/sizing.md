@@ -229,6 +229,10 @@ These are the cells as drawn now, with each flavour's pull-ups pooled into one b
 The band saves a third of the area at no cost in speed. On the c extraction the new rep_hvt_x8 and rep_lvt_x8
 are 5 and 4 % faster than on two strips, because their wiring is shorter, and on the rc extraction they take
 126.7 and 129.1 ps against 127.5 and 132.6 ps before. Both still lie under the kit inverter's 133.4 ps.
+rep_svtdn_x8 does not. Its equal-edge pull-up of 0.96 um a finger makes it the slowest cell, 124.2 ps on c
+and 153.0 ps on rc, 1.15 of the kit inverter, so the speed rows of rep_svtdn_x8 and rep_spn_x8, which allow
+1.05 of the kit, would fail as it is drawn. Its least-mean Wp of 2.45 um gives 116.2 ps on the schematic, and
+the sizing on extracted netlists has to choose its pull-up for both speed and skew.
 
 The rc chain is not within 5 % of the c chain, which the band was meant to reach: rep_hvt_x8 is 24 % slower on
 rc and rep_lvt_x8 25 %, against 19 and 23 % on two strips. Much of the difference is in the diffusion contacts,

@@ -83,32 +83,34 @@ strip have contacts of their own, one site apart.
 ## Width of each cell
 
 A cell is 0.46 um, plus n gates at the pitch p of its widest strip, plus 0.46 um wide, rounded up to whole
-sites, with one site more where two flavours meet in the band. The band's pooled gates set n in every
-repeater. The comparison column applies the same rule to the template before the band, in which each half
-row had a pull-up strip 1.0 um high (0.86 um over nfet_01v8_lvt pull-downs under pfet_01v8_hvt, and 0.865
-um where a strip faced another flavour across VPWR), and each finger's pull-up was its width over that
-height, rounded up, in gates of its own. The widths are those of the first sizing (report *Pull-up
-sizing*, Wn 0.50 um).
+sites, with one site more where two flavours meet in the band and half a site where they meet in a pull-down
+strip. The band's pooled gates set n in every repeater. The comparison column applies the same rule to the
+template before the band, in which each half row had a pull-up strip 1.0 um high (0.86 um over nfet_01v8_lvt
+pull-downs under pfet_01v8_hvt), and each finger's pull-up was its width over that height, rounded up, in
+gates of its own. In a mixed cell every strip is taken as facing another flavour across VPWR, 0.865 um high.
+The widths are those of the first sizing (report *Pull-up sizing*, Wn 0.50 um).
 
 | cell | pull-up a finger (um) | band gates | sites, band | sites, two strips |
 |---|---|---|---|---|
 | rep_hvt_x8 | 2.37 | 10 of 2.37 at 0.46 | 12 | 17 |
 | rep_lvt_x8 | 1.44 | 6 of 2.40 at 0.69 | 11 | 17 |
-| rep_svtup_x8 | 3.61 | 17 of 2.125 at 0.46 | 19 | 27 |
-| rep_svtdn_x8, rep_spn_x8 | 0.96 | 4 of 2.40 at 0.69 | 8 | 10 |
 | rep_mix30_x8 | 1.44 LVt, 2.37 HVt | 2 of 2.16 at 0.69 and 7 of 2.37 at 0.46 | 13 | 18 |
-| rep_mix50_x8 | 1.44 LVt, 2.37 HVt | 3 of 2.40 at 0.69 and 5 of 2.37 at 0.46 | 13 | 17 |
+| rep_svtup_x8 | 3.61 | 17 of 2.125 at 0.46 | 19 | 27 |
+| rep_svtdn_x8 | 0.96 | 4 of 2.40 at 0.69 | 8 | 10 |
+| rep_spn_x8 | 0.96 | 4 of 2.40 at 0.69 | 8 | 10 |
+| rep_mix50_x8 | 1.44 LVt, 2.37 HVt | 3 of 2.40 at 0.69 and 5 of 2.37 at 0.46 | 13 | 18 |
 | rep_lvt_x16 | 2.88 | 12 of 2.40 at 0.69 | 20 | 25 |
 | rep_hvt_x16 | 4.74 | 20 of 2.37 at 0.46 | 22 | 27 |
-| rep_mix30_x16 | 2.88 LVt, 4.74 HVt | 4 of 2.16 at 0.69 and 14 of 2.37 at 0.46 | 23 | 31 |
+| rep_mix30_x16 | 2.88 LVt, 4.74 HVt | 4 of 2.16 at 0.69 and 14 of 2.37 at 0.46 | 23 | 33 |
 | envat_tap | | | 1 | |
 | envat_tie | | | 3 | |
 | envat_fill_1, _2, _4 | | | 1, 2, 4 | |
 
-The rows of rep_hvt_x8 and rep_lvt_x8 are printed by `envat template --library library/cells.toml`, which
-computes both columns from the cells' plans, and the cells drawn by `make cells` have the band's width.
-The other repeaters are not in the library yet, and their rows follow the same rule by hand from the
-widths above. No repeater is wider in the band than in two strips.
+`envat template --library library/cells.toml` prints both columns for the cells of the library, and
+`envat template --library tests/cases/planned_cells.toml` for the plans of the cells still to come, whose
+mixed cells split their low-Vt fingers between the half rows as rep_mix30_x8 does. The cells test
+`band_is_never_wider_than_two_strips` draws all of them and checks each against the rule worked out apart
+from the generator. No repeater is wider in the band than in two strips.
 
 rep_hvt_x8 is 12 sites (30.03 um2) against 17 (42.54 um2) in two strips, and rep_lvt_x8 11 sites
 (27.53 um2) against 17, the figures CELL.area_um2 of `signoff run signoff/envat.toml`.

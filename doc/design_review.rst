@@ -140,8 +140,9 @@ The middle pull-up band
      - The pull-up width of a cell's fingers of one flavour is pooled into as few band gates as it
        allows.
      - The cells test ``band_is_never_wider_than_two_strips`` computes every repeater of
-       library/cells.toml both ways from the template's rule and fails where the band is the wider,
-       and checks that the drawn cell has the band's width. ``widths_of_the_first_repeaters`` compares
+       library/cells.toml and tests/cases/planned_cells.toml both ways from the template's rule and
+       fails where the band is the wider, and checks the drawn width against the rule worked out apart
+       from the generator (finding 24). ``widths_of_the_first_repeaters`` compares
        rep_hvt_x8 and rep_lvt_x8 with the figures of the rule (12 and 11 sites, against 17). The envat
        test ``band_gate_just_past_the_band_is_refused`` (tests/cases/band_limit.toml) draws a band gate
        of 2.47 um and refuses one of 2.475 um, naming the cell.

@@ -52,7 +52,10 @@ The plan
      - CI was budgeted at 120 minutes, but the requirement is 60.
      - 60 minutes on a 2-core machine. The studies run from ``make studies``, not from ``make test``,
        and ``.ci/run`` prints each stage's wall time.
-     - ``.ci/run`` prints the time of each stage and the total on every run.
+     - ``.ci/run`` prints the time of each stage and the total on every run. On a clean clone of commit
+       708f675, with no earlier cargo build, ``taskset -c 0,1 .ci/run`` took 344 s: 199 s of unit tests,
+       most of it compiling, 47 s for the sign-off of the .mag view, 8 s for the routed block and 90 s
+       for the whole sign-off run.
    * - 4
      - medium
      - The pair bench could not print its ratio against LVt, because each deck runs in its own folder

@@ -381,28 +381,30 @@ fn plan(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm
     Ok(Plan { pulldowns, band, width })
 }
 
-/// The template's rule for the width, in the band as drawn and in two half-row strips of the
-/// same pull-downs: 0.46 um, the gates at their pitches, 0.46 um, and a site where flavours meet.
+/// A cell's width in the band as drawn, and in two half-row strips over the same pull-downs: 0.46 um,
+/// each strip's gates at their pitches, a site where two flavours' pull-ups meet, and 0.46 um.
 pub fn widths(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Widths, String> {
     let drawn = plan(fingers, given, band_gap)?;
-    let mixed = fingers.iter().any(|f| f.flavour != fingers[0].flavour);
-    let mut strip_sites = 0;
-    for half in [Half::Lower, Half::Upper] {
-        let runs = pulldown_runs(fingers, half)?;
-        let pulldown_gates: Vec<(Nm, usize)> = runs.iter().map(|r| (r.device.contacted_pitch(), r.gates)).collect();
-        let boundaries = SITE_WIDTH * runs.len().saturating_sub(1) as i64;
-        strip_sites = strip_sites.max(sites_for(&pulldown_gates, boundaries));
+    let pulldown_extent = drawn
+        .pulldowns
+        .iter()
+        .map(|s| s.contacts.last().unwrap().x + symbolic::DIFF_END + SIDE_MARGIN)
+        .max()
+        .unwrap_or(Nm::ZERO);
+    let mut strip_sites = (pulldown_extent.0 + SITE_WIDTH.0 - 1) / SITE_WIDTH.0;
 
-        let mut pullups: Vec<(Device, Nm, usize)> = Vec::new();
+    let mixed = fingers.iter().any(|f| f.flavour != fingers[0].flavour);
+    for half in [Half::Lower, Half::Upper] {
+        let mut pullups: Vec<(Device, usize)> = Vec::new();
         for finger in fingers.iter().filter(|f| f.half == half) {
             let room = strip_room(finger.pulldown, finger.pullup, mixed);
             let gates = ((finger.pullup_width.0 + room.0 - 1) / room.0) as usize;
             match pullups.last_mut() {
-                Some(last) if last.0 == finger.pullup => last.2 += gates,
-                _ => pullups.push((finger.pullup, finger.pullup.contacted_pitch(), gates)),
+                Some(last) if last.0 == finger.pullup => last.1 += gates,
+                _ => pullups.push((finger.pullup, gates)),
             }
         }
-        let pullup_gates: Vec<(Nm, usize)> = pullups.iter().map(|p| (p.1, p.2)).collect();
+        let pullup_gates: Vec<(Nm, usize)> = pullups.iter().map(|p| (p.0.contacted_pitch(), p.1)).collect();
         let boundaries = SITE_WIDTH * pullups.len().saturating_sub(1) as i64;
         strip_sites = strip_sites.max(sites_for(&pullup_gates, boundaries));
     }

@@ -182,6 +182,10 @@ fn array(options: &Options) -> ExitCode {
 /// half-row strips, for the sizing bench and the template report.
 fn template(options: &Options) -> ExitCode {
     use tech::Device;
+    if !options.only.is_empty() {
+        eprintln!("envat: template takes no cells\n{USAGE}");
+        return ExitCode::from(2);
+    }
     println!("# pulldown pullup band_um");
     for pulldown in Device::ALL.into_iter().filter(|d| !d.is_pmos()) {
         for pullup in Device::ALL.into_iter().filter(|d| d.is_pmos()) {
@@ -189,7 +193,7 @@ fn template(options: &Options) -> ExitCode {
             println!("band {pulldown} {pullup} {:.3}", room.um());
         }
     }
-    if options.only.is_empty() && !options.library_given {
+    if !options.library_given {
         return ExitCode::SUCCESS;
     }
     let library = match Library::load(&options.library) {
@@ -202,8 +206,14 @@ fn template(options: &Options) -> ExitCode {
     println!("# cell band_sites strip_sites");
     let mut failed = false;
     for entry in &library.cells {
-        let Ok(cells::CellPlan::Repeater { name, fingers, band, band_gap }) = entry else {
-            continue;
+        let (name, fingers, band, band_gap) = match entry {
+            Ok(cells::CellPlan::Repeater { name, fingers, band, band_gap }) => (name, fingers, band, band_gap),
+            Ok(_) => continue,
+            Err(err) => {
+                eprintln!("envat: {err}");
+                failed = true;
+                continue;
+            }
         };
         match cells::repeater::widths(fingers, band, *band_gap) {
             Ok(widths) => println!("cell {name} {} {}", widths.band, widths.strips),

@@ -162,6 +162,21 @@ fn failed_cell_drops_its_old_views() {
     assert!(!views(&out).iter().any(|v| v.starts_with("rep_wide_x8")), "{:?}", views(&out));
 }
 
+// a cell of the library that cannot be read fails the width table, as cells do a build
+#[test]
+fn template_fails_on_a_cell_it_cannot_read() {
+    let run = Command::new(env!("CARGO_BIN_EXE_envat"))
+        .args(["template", "--library"])
+        .arg(root().join("tests/cases/unknown_flavour.toml"))
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(stderr.contains("rep_svt_x8: finger 0: unknown flavour svt"), "{stderr}");
+    let stray = Command::new(env!("CARGO_BIN_EXE_envat")).args(["template", "rep_hvt_x8"]).output().unwrap();
+    assert_eq!(stray.status.code(), Some(2));
+}
+
 #[test]
 fn unknown_option_is_refused() {
     let run = Command::new(env!("CARGO_BIN_EXE_envat"))

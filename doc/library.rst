@@ -133,13 +133,16 @@ Generator
 ---------
 
 The ``cells`` crate places devices, contacts, rails and pins in a symbolic form. Contacts lie on the
-routing grid (0.23 um in x, 0.17 um in y) and gates lie between them. The ``layout`` crate renders
+routing grid (0.23 um in x, 0.17 um in y) and gates lie between them. A pull-down contact between two
+gates holds two licon columns side by side where the cell's width leaves room for them. The ``layout`` crate renders
 the devices to rectangles once, the ``route`` crate wires every net of the cell on li1 and met1,
 and GDS, .mag and LEF are written from the same rectangles. met2 is left to the block, because a
 cell's met2 over its VPWR rail would meet the via stack of a power strap above that rail. The router
 is a Lee/A* maze search over a three-dimensional grid with costs for wrong-way steps, bends and cuts,
 and takes any stack of metals it is given. A net grows as a tree from its
-first pin. Each routed net is then mended: same-net gaps are filled, necks widened and every piece
+first pin. A and Y are each routed as two nets, one in each half row, and a shape that crosses the
+middle, such as a band drain column, is a pin of both, so that it is tied to its net at both ends. Each
+routed net is then mended: same-net gaps are filled, necks widened and every piece
 grown to the least area of its layer. Nets that cannot all be completed, or cannot be mended clear
 of other shapes, are ripped up and routed again with negotiated costs, up to eight passes, in a fixed
 order. A net still open names the cell, the net and its unreached pins, and a net still not mended

@@ -32,24 +32,26 @@ MACRO rep_svtdn_x8
                 RECT 0.835 0.595 1.005 0.765 ; 
                 RECT 0.835 0.765 1.005 1.615 ; 
                 RECT 0.835 1.445 1.235 1.615 ; 
+                RECT 1.755 0.595 1.925 0.765 ; 
+                RECT 2.445 1.445 2.845 1.615 ; 
+                RECT 2.675 0.595 2.845 0.765 ; 
+                RECT 2.675 0.765 2.845 1.615 ; 
                 RECT 0.835 3.825 1.005 4.675 ; 
                 RECT 0.835 3.825 1.235 3.995 ; 
                 RECT 0.835 4.675 1.005 4.845 ; 
-                RECT 1.755 0.595 1.925 0.765 ; 
                 RECT 1.755 4.675 1.925 4.845 ; 
-                RECT 2.445 1.445 2.845 1.615 ; 
                 RECT 2.445 3.825 2.845 3.995 ; 
-                RECT 2.675 0.595 2.845 0.765 ; 
-                RECT 2.675 0.765 2.845 1.615 ; 
                 RECT 2.675 3.825 2.845 4.675 ; 
+                RECT 2.675 4.675 2.845 4.845 ; 
             LAYER met1 ;
                 RECT 0.775 0.535 1.065 0.825 ; 
-                RECT 0.775 4.615 1.065 4.905 ; 
                 RECT 0.85 0.61 2.83 0.75 ; 
-                RECT 0.85 4.69 1.91 4.83 ; 
                 RECT 1.695 0.535 1.985 0.825 ; 
-                RECT 1.695 4.615 1.985 4.905 ; 
                 RECT 2.615 0.535 2.905 0.825 ; 
+                RECT 0.775 4.615 1.065 4.905 ; 
+                RECT 0.85 4.69 2.83 4.83 ; 
+                RECT 1.695 4.615 1.985 4.905 ; 
+                RECT 2.615 4.615 2.905 4.905 ; 
         END 
     END Y 
     PIN VGND 
@@ -132,10 +134,11 @@ MACRO rep_svtdn_x8
             RECT 1.755 2.465 1.925 2.635 ; 
             RECT 3.135 2.465 3.305 2.635 ; 
             RECT 0.835 0.595 1.005 0.765 ; 
-            RECT 0.835 4.675 1.005 4.845 ; 
             RECT 1.755 0.595 1.925 0.765 ; 
-            RECT 1.755 4.675 1.925 4.845 ; 
             RECT 2.675 0.595 2.845 0.765 ; 
+            RECT 0.835 4.675 1.005 4.845 ; 
+            RECT 1.755 4.675 1.925 4.845 ; 
+            RECT 2.675 4.675 2.845 4.845 ; 
         LAYER met1 ;
             RECT 0.315 2.405 0.605 2.695 ; 
             RECT 1.695 2.405 1.985 2.695 ; 

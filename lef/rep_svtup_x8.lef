@@ -29,12 +29,12 @@ MACRO rep_svtup_x8
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.835 0.385 1.005 0.885 ; 
-                RECT 1.755 0.385 1.925 0.885 ; 
-                RECT 2.675 0.385 2.845 0.885 ; 
-                RECT 0.835 4.555 1.005 5.055 ; 
-                RECT 1.755 4.555 1.925 5.055 ; 
-                RECT 2.675 4.555 2.845 5.055 ; 
+                RECT 0.895 0.385 1.405 0.885 ; 
+                RECT 2.735 0.385 3.245 0.885 ; 
+                RECT 4.515 0.385 4.685 0.885 ; 
+                RECT 0.895 4.555 1.405 5.055 ; 
+                RECT 2.735 4.555 3.245 5.055 ; 
+                RECT 4.515 4.555 4.685 5.055 ; 
                 RECT 0.835 1.66 1.005 3.785 ; 
                 RECT 1.755 1.66 1.925 3.785 ; 
                 RECT 2.675 1.66 2.845 3.785 ; 
@@ -44,42 +44,63 @@ MACRO rep_svtup_x8
                 RECT 6.355 1.66 6.525 3.785 ; 
                 RECT 7.275 1.66 7.445 3.785 ; 
                 RECT 8.195 1.66 8.365 3.785 ; 
-                RECT 0.835 0.595 1.005 0.765 ; 
                 RECT 0.835 0.765 1.005 1.785 ; 
                 RECT 0.835 1.615 1.005 1.785 ; 
-                RECT 0.835 3.655 1.005 4.675 ; 
-                RECT 0.835 4.505 1.005 4.675 ; 
-                RECT 1.755 0.595 1.925 0.765 ; 
+                RECT 0.865 0.74 1.035 0.91 ; 
                 RECT 1.755 1.615 1.925 1.785 ; 
-                RECT 1.755 4.505 1.925 4.675 ; 
-                RECT 2.675 0.595 2.845 0.765 ; 
+                RECT 2.675 0.765 2.845 0.935 ; 
                 RECT 2.675 1.615 2.845 1.785 ; 
-                RECT 2.675 4.505 2.845 4.675 ; 
+                RECT 2.705 0.74 2.875 0.91 ; 
                 RECT 3.595 1.615 3.765 1.785 ; 
+                RECT 4.515 0.765 4.685 0.935 ; 
                 RECT 4.515 1.615 4.685 1.785 ; 
                 RECT 5.435 1.615 5.605 1.785 ; 
                 RECT 6.355 1.615 6.525 1.785 ; 
                 RECT 7.275 1.615 7.445 1.785 ; 
                 RECT 8.195 1.615 8.365 1.785 ; 
+                RECT 0.835 3.315 1.005 3.485 ; 
+                RECT 0.835 3.655 1.005 4.675 ; 
+                RECT 0.865 4.53 1.035 4.7 ; 
+                RECT 1.295 4.675 1.465 4.845 ; 
+                RECT 1.755 3.315 1.925 3.485 ; 
+                RECT 2.675 3.315 2.845 3.485 ; 
+                RECT 2.675 4.675 2.845 4.845 ; 
+                RECT 3.595 3.315 3.765 3.485 ; 
+                RECT 4.515 3.315 4.685 3.485 ; 
+                RECT 4.515 4.675 4.685 4.845 ; 
+                RECT 5.435 3.315 5.605 3.485 ; 
+                RECT 6.355 3.315 6.525 3.485 ; 
+                RECT 7.275 3.315 7.445 3.485 ; 
+                RECT 8.195 3.315 8.365 3.485 ; 
             LAYER met1 ;
-                RECT 0.775 0.535 1.065 0.825 ; 
                 RECT 0.775 1.555 1.065 1.845 ; 
-                RECT 0.775 4.445 1.065 4.735 ; 
-                RECT 0.85 0.61 2.83 0.75 ; 
                 RECT 0.85 1.63 8.35 1.77 ; 
-                RECT 0.85 4.52 2.83 4.66 ; 
-                RECT 1.695 0.535 1.985 0.825 ; 
                 RECT 1.695 1.555 1.985 1.845 ; 
-                RECT 1.695 4.445 1.985 4.735 ; 
-                RECT 2.615 0.535 2.905 0.825 ; 
+                RECT 2.615 0.705 2.905 0.995 ; 
                 RECT 2.615 1.555 2.905 1.845 ; 
-                RECT 2.615 4.445 2.905 4.735 ; 
+                RECT 2.69 0.78 2.83 1.77 ; 
+                RECT 2.69 0.78 4.67 0.92 ; 
                 RECT 3.535 1.555 3.825 1.845 ; 
+                RECT 4.455 0.705 4.745 0.995 ; 
                 RECT 4.455 1.555 4.745 1.845 ; 
                 RECT 5.375 1.555 5.665 1.845 ; 
                 RECT 6.295 1.555 6.585 1.845 ; 
                 RECT 7.215 1.555 7.505 1.845 ; 
                 RECT 8.135 1.555 8.425 1.845 ; 
+                RECT 0.775 3.255 1.065 3.545 ; 
+                RECT 0.85 3.33 8.35 3.47 ; 
+                RECT 1.235 4.615 1.525 4.905 ; 
+                RECT 1.31 4.69 4.67 4.83 ; 
+                RECT 1.695 3.255 1.985 3.545 ; 
+                RECT 2.615 3.255 2.905 3.545 ; 
+                RECT 2.615 4.615 2.905 4.905 ; 
+                RECT 3.535 3.255 3.825 3.545 ; 
+                RECT 4.455 3.255 4.745 3.545 ; 
+                RECT 4.455 4.615 4.745 4.905 ; 
+                RECT 5.375 3.255 5.665 3.545 ; 
+                RECT 6.295 3.255 6.585 3.545 ; 
+                RECT 7.215 3.255 7.505 3.545 ; 
+                RECT 8.135 3.255 8.425 3.545 ; 
         END 
     END Y 
     PIN VGND 
@@ -123,11 +144,11 @@ MACRO rep_svtup_x8
             RECT 0 -0.085 8.74 0.085 ; 
             RECT 0 5.355 8.74 5.525 ; 
             RECT 0.375 0.385 0.545 0.885 ; 
-            RECT 1.295 0.385 1.465 0.885 ; 
-            RECT 2.215 0.385 2.385 0.885 ; 
+            RECT 1.815 0.385 2.325 0.885 ; 
+            RECT 3.655 0.385 4.165 0.885 ; 
             RECT 0.375 4.555 0.545 5.055 ; 
-            RECT 1.295 4.555 1.465 5.055 ; 
-            RECT 2.215 4.555 2.385 5.055 ; 
+            RECT 1.815 4.555 2.325 5.055 ; 
+            RECT 3.655 4.555 4.165 5.055 ; 
             RECT 0.375 1.66 0.545 3.785 ; 
             RECT 1.295 1.66 1.465 3.785 ; 
             RECT 2.215 1.66 2.385 3.785 ; 
@@ -146,11 +167,11 @@ MACRO rep_svtup_x8
             RECT 6.735 4.195 7.065 4.365 ; 
             RECT 7.655 4.195 7.985 4.365 ; 
             RECT 0.375 -0.085 0.545 0.595 ; 
-            RECT 1.295 -0.085 1.465 0.595 ; 
-            RECT 2.215 -0.085 2.385 0.595 ; 
+            RECT 1.755 -0.085 1.925 0.595 ; 
+            RECT 3.595 -0.085 3.765 0.595 ; 
             RECT 0.375 4.845 0.545 5.525 ; 
-            RECT 1.295 4.845 1.465 5.525 ; 
-            RECT 2.215 4.845 2.385 5.525 ; 
+            RECT 1.755 4.845 1.925 5.525 ; 
+            RECT 3.595 4.845 3.765 5.525 ; 
             RECT 0.375 2.465 0.545 2.635 ; 
             RECT 1.295 2.465 1.465 2.635 ; 
             RECT 2.215 2.465 2.385 2.635 ; 
@@ -209,21 +230,29 @@ MACRO rep_svtup_x8
             RECT 5.895 2.465 6.065 2.635 ; 
             RECT 6.815 2.465 6.985 2.635 ; 
             RECT 7.735 2.465 7.905 2.635 ; 
-            RECT 0.835 0.595 1.005 0.765 ; 
             RECT 0.835 1.615 1.005 1.785 ; 
-            RECT 0.835 4.505 1.005 4.675 ; 
-            RECT 1.755 0.595 1.925 0.765 ; 
             RECT 1.755 1.615 1.925 1.785 ; 
-            RECT 1.755 4.505 1.925 4.675 ; 
-            RECT 2.675 0.595 2.845 0.765 ; 
+            RECT 2.675 0.765 2.845 0.935 ; 
             RECT 2.675 1.615 2.845 1.785 ; 
-            RECT 2.675 4.505 2.845 4.675 ; 
             RECT 3.595 1.615 3.765 1.785 ; 
+            RECT 4.515 0.765 4.685 0.935 ; 
             RECT 4.515 1.615 4.685 1.785 ; 
             RECT 5.435 1.615 5.605 1.785 ; 
             RECT 6.355 1.615 6.525 1.785 ; 
             RECT 7.275 1.615 7.445 1.785 ; 
             RECT 8.195 1.615 8.365 1.785 ; 
+            RECT 0.835 3.315 1.005 3.485 ; 
+            RECT 1.295 4.675 1.465 4.845 ; 
+            RECT 1.755 3.315 1.925 3.485 ; 
+            RECT 2.675 3.315 2.845 3.485 ; 
+            RECT 2.675 4.675 2.845 4.845 ; 
+            RECT 3.595 3.315 3.765 3.485 ; 
+            RECT 4.515 3.315 4.685 3.485 ; 
+            RECT 4.515 4.675 4.685 4.845 ; 
+            RECT 5.435 3.315 5.605 3.485 ; 
+            RECT 6.355 3.315 6.525 3.485 ; 
+            RECT 7.275 3.315 7.445 3.485 ; 
+            RECT 8.195 3.315 8.365 3.485 ; 
         LAYER met1 ;
             RECT 0.315 2.405 0.605 2.695 ; 
             RECT 1.235 2.405 1.525 2.695 ; 

@@ -35,12 +35,14 @@ struct Run {
     gates: usize,
 }
 
-/// A run placed along its row: the contacts at both ends of every gate, and the gate centres.
+/// A run placed along its row: the contacts at both ends of every gate, the licon columns of each
+/// contact, and the gate centres.
 #[derive(Clone, Debug)]
 struct Placed {
     device: Device,
     width: Nm,
     contacts: Vec<Nm>,
+    across: Vec<i64>,
     gates: Vec<Nm>,
 }
 
@@ -168,11 +170,14 @@ fn diagonal_gap(dy: Nm) -> Option<Nm> {
 /// Places runs left to right in one diffusion. Where two runs of one width meet they share a
 /// contact. Runs of two widths each end in a contact of their own, on the same net a site apart,
 /// with diffusion between. The first gate of a run keeps `gaps[i]` from the run before it, or else
-/// the least gap that their thresholds need.
-fn place_row(runs: &[Run], gaps: &[Option<Nm>]) -> Vec<Placed> {
-    let clear = rule::LICON_1 / 2 + rule::LICON_11;
+/// the least gap that their thresholds need. A contact between two gates holds `across` licon
+/// columns side by side, since it carries the current of both; the contacts at the ends of the
+/// diffusion hold one.
+fn place_row(runs: &[Run], gaps: &[Option<Nm>], across: i64) -> Vec<Placed> {
+    let clear = |columns: i64| symbolic::half_span(columns) + rule::LICON_11;
     let mut placed: Vec<Placed> = Vec::new();
     let mut contact = FIRST_CONTACT_X;
+    let mut columns = 1;
     for (i, run) in runs.iter().enumerate() {
         let pitch = run.device.contacted_pitch();
         let half = run.device.min_length() / 2;
@@ -182,9 +187,10 @@ fn place_row(runs: &[Run], gaps: &[Option<Nm>]) -> Vec<Placed> {
             let gap = gaps[i].unwrap_or_else(|| threshold_gap(before.device, run.device));
             let least = up_to(edge + gap + half, MFG_GRID);
             if before.width != run.width {
-                let nearest = least - half - clear;
+                let nearest = least - half - clear(1);
                 let below = Nm(nearest.0.div_euclid(GRID.step_x.0) * GRID.step_x.0);
                 contact = below.max(up_to(contact + SITE_WIDTH, GRID.step_x));
+                columns = 1;
             }
             first_gate = Some(least);
         }
@@ -192,19 +198,25 @@ fn place_row(runs: &[Run], gaps: &[Option<Nm>]) -> Vec<Placed> {
             device: run.device,
             width: run.width,
             contacts: vec![contact],
+            across: vec![columns],
             gates: Vec::new(),
         };
         for k in 0..run.gates {
-            let least = (contact + clear + half).max(if k == 0 { first_gate.unwrap_or(Nm::ZERO) } else { Nm::ZERO });
-            let next = up_to((contact + pitch).max(least + half + clear), GRID.step_x);
+            let shared = k + 1 < run.gates || runs.get(i + 1).is_some_and(|next| next.width == run.width);
+            let right = if shared { across } else { 1 };
+            let least = (contact + clear(columns) + half).max(if k == 0 { first_gate.unwrap_or(Nm::ZERO) } else { Nm::ZERO });
+            let next = up_to((contact + pitch).max(least + half + clear(right)), GRID.step_x);
+            let most = next - clear(right) - half;
             let gate = if k == 0 && gaps[i].is_some() {
                 least
             } else {
-                least.max(Nm((contact.0 + next.0) / 2))
+                least.max(Nm((contact.0 + next.0) / 2).min(most))
             };
             part.gates.push(gate);
             part.contacts.push(next);
+            part.across.push(right);
             contact = next;
+            columns = right;
         }
         placed.push(part);
     }
@@ -223,6 +235,7 @@ fn row_strips(row: &[Placed], y0: impl Fn(&Placed) -> Nm, supply: &str, poly: im
             .map(|(k, &x)| DiffContact {
                 x,
                 net: if (index + k) % 2 == 0 { supply } else { "Y" }.to_string(),
+                across: part.across[k],
             })
             .collect();
         index += part.contacts.len() - 1;
@@ -299,7 +312,21 @@ struct Plan {
     width: Nm,
 }
 
-fn plan(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Plan, String> {
+/// Licon columns side by side in a pull-down contact between two gates, where the cell's width
+/// leaves room for them.
+const PULLDOWN_ACROSS: i64 = 2;
+
+/// The compact plan, with one licon column in every contact, and the plan whose shared pull-down
+/// contacts hold `PULLDOWN_ACROSS` columns, where it fits the compact plan's width.
+fn plans(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<(Plan, Option<Plan>), String> {
+    let compact = plan_with(fingers, given, band_gap, 1)?;
+    let spread = plan_with(fingers, given, band_gap, PULLDOWN_ACROSS)
+        .ok()
+        .filter(|spread| spread.width <= compact.width);
+    Ok((compact, spread))
+}
+
+fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>, across: i64) -> Result<Plan, String> {
     // low-Vt fingers sit at the left end of each strip and of the band
     for half in [Half::Lower, Half::Upper] {
         let mut other = false;
@@ -322,7 +349,7 @@ fn plan(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm
         if runs.is_empty() {
             continue;
         }
-        let placed = place_row(&runs, &vec![None; runs.len()]);
+        let placed = place_row(&runs, &vec![None; runs.len()], across);
         let strips = row_strips(&placed, |p| PULLDOWN_TOP - p.width, "VGND", |y0, y1| symbolic::to_bar(y0, y1, POLY_BAR_BOTTOM));
         match half {
             Half::Lower => pulldowns.extend(strips),
@@ -345,7 +372,7 @@ fn plan(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm
     for i in 1..runs.len() {
         gaps[i] = band_gap;
     }
-    let mut placed = place_row(&runs, &gaps);
+    let mut placed = place_row(&runs, &gaps, 1);
     if band_gap.is_none() {
         // move each pfet_01v8_hvt run clear of the low-Vt pull-downs, then place the rest again
         for i in 1..runs.len() {
@@ -358,7 +385,7 @@ fn plan(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm
                 let edge = *before.gates.last().unwrap() + before.device.min_length() / 2;
                 if least > placed[i].gates[0] - runs[i].device.min_length() / 2 {
                     gaps[i] = Some((least - edge).max(threshold_gap(before.device, runs[i].device)));
-                    placed = place_row(&runs, &gaps);
+                    placed = place_row(&runs, &gaps, 1);
                 }
             }
         }
@@ -384,8 +411,8 @@ fn plan(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm
 /// A cell's width in the band as drawn, and in two half-row strips over the same pull-downs: 0.46 um,
 /// each strip's gates at their pitches, a site where two flavours' pull-ups meet, and 0.46 um.
 pub fn widths(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Widths, String> {
-    let drawn = plan(fingers, given, band_gap)?;
-    let pulldown_extent = drawn
+    let (compact, _) = plans(fingers, given, band_gap)?;
+    let pulldown_extent = compact
         .pulldowns
         .iter()
         .map(|s| s.contacts.last().unwrap().x + symbolic::DIFF_END + SIDE_MARGIN)
@@ -409,7 +436,7 @@ pub fn widths(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Opt
         strip_sites = strip_sites.max(sites_for(&pullup_gates, boundaries));
     }
     Ok(Widths {
-        band: drawn.width.0 / SITE_WIDTH.0,
+        band: compact.width.0 / SITE_WIDTH.0,
         strips: strip_sites,
     })
 }
@@ -433,8 +460,20 @@ pub struct Built {
     pub route: RouteStats,
 }
 
+/// Draws the cell with its shared pull-down contacts two licon columns wide where they fit its
+/// width and the rules, and with one column each where they do not.
 pub fn build(name: &str, fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Built, Cause> {
-    let Plan { pulldowns, band, width } = plan(fingers, given, band_gap)?;
+    let (compact, spread) = plans(fingers, given, band_gap)?;
+    if let Some(spread) = spread {
+        if let Ok(built) = draw(name, spread) {
+            return Ok(built);
+        }
+    }
+    draw(name, compact)
+}
+
+fn draw(name: &str, plan: Plan) -> Result<Built, Cause> {
+    let Plan { pulldowns, band, width } = plan;
     let mut gates = gate_rects(&pulldowns);
     gates.extend(gate_rects(&band));
     check_implant_gaps(&gates)?;
@@ -569,7 +608,9 @@ pub fn build(name: &str, fingers: &[Finger], given: &BTreeMap<String, usize>, ba
     let mut nets = wire::supply_nets(width);
     nets.push(RouteNet::new("A/lower", "A", Some(lower)));
     nets.push(RouteNet::new("A/upper", "A", Some(upper_half)));
-    nets.push(RouteNet::new("Y", "Y", None));
+    // Y is tied in each half on its own, so that every band drain column is fed from both ends
+    nets.push(RouteNet::new("Y/lower", "Y", Some(lower)));
+    nets.push(RouteNet::new("Y/upper", "Y", Some(upper_half)));
     let route = wire::wire(&mut layout, &nets)?;
 
     // pins: A on the first poly contact of the lower bar, Y on the first drain column of the band
@@ -620,13 +661,45 @@ mod tests {
         assert!(check_implant_gaps(&[past, lvt]).is_err());
     }
 
+    // five gates: one column at each end of the diffusion, two between gates, every gate 0.055 um
+    // or more from the licons on both sides, and the contacts on the half-site grid
+    #[test]
+    fn shared_contacts_take_two_columns() {
+        let runs = [Run { device: Device::Nfet01v8, width: Nm(500), gates: 5 }];
+        let placed = place_row(&runs, &[None], 2);
+        assert_eq!(placed[0].across, vec![1, 2, 2, 2, 2, 1]);
+        assert_eq!(placed[0].contacts, [460, 1150, 2070, 2990, 3910, 4600].map(Nm).to_vec());
+        for (k, &gate) in placed[0].gates.iter().enumerate() {
+            let left = placed[0].contacts[k] + symbolic::half_span(placed[0].across[k]);
+            let right = placed[0].contacts[k + 1] - symbolic::half_span(placed[0].across[k + 1]);
+            assert!(gate - Nm(75) - left >= rule::LICON_11, "gate {k}");
+            assert!(right - gate - Nm(75) >= rule::LICON_11, "gate {k}");
+        }
+        let compact = place_row(&runs, &[None], 1);
+        assert_eq!(compact[0].across, vec![1; 6]);
+        assert_eq!(compact[0].contacts.last(), Some(&Nm(2760)));
+    }
+
+    // two runs of two widths each end in a single column, a site apart
+    #[test]
+    fn runs_of_two_widths_end_in_single_columns() {
+        let runs = [
+            Run { device: Device::Nfet01v8, width: Nm(500), gates: 2 },
+            Run { device: Device::Nfet01v8, width: Nm(420), gates: 2 },
+        ];
+        let placed = place_row(&runs, &[None, None], 2);
+        assert_eq!(placed[0].across, vec![1, 2, 1]);
+        assert_eq!(placed[1].across, vec![1, 2, 1]);
+        assert_eq!(placed[1].contacts[0] - *placed[0].contacts.last().unwrap(), SITE_WIDTH);
+    }
+
     #[test]
     fn flavours_in_one_strip_keep_their_gap() {
         let runs = [
             Run { device: Device::Nfet01v8Lvt, width: Nm(500), gates: 3 },
             Run { device: Device::Nfet01v8, width: Nm(500), gates: 2 },
         ];
-        let placed = place_row(&runs, &[None, None]);
+        let placed = place_row(&runs, &[None, None], 1);
         let lvt_edge = placed[0].gates[2] + Nm(75);
         let std_edge = placed[1].gates[0] - Nm(75);
         assert!(std_edge - lvt_edge >= Nm(415), "{:?}", placed);

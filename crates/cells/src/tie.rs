@@ -36,8 +36,8 @@ fn device_strip(device: Device, width: Nm, output: &str, gate: &str) -> Result<S
         y0,
         y1,
         contacts: vec![
-            DiffContact { x: SOURCE_X, net: supply.into() },
-            DiffContact { x: DRAIN_X, net: output.into() },
+            DiffContact::new(SOURCE_X, supply),
+            DiffContact::new(DRAIN_X, output),
         ],
         gates: vec![Gate {
             x: GATE_X,

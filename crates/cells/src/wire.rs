@@ -49,22 +49,32 @@ fn is_routing(layer: Layer) -> bool {
 }
 
 pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, Cause> {
-    let owner = |net: &str, rect: &Rect| -> Option<String> {
-        nets.iter()
-            .find(|n| n.net == net && n.region.is_none_or(|r| r.encloses(rect)))
-            .map(|n| n.name.clone())
-    };
-
-    let obstacles: Vec<Obstacle> = layout
-        .shapes
-        .iter()
-        .filter(|s| is_routing(s.layer))
-        .map(|s| Obstacle {
-            layer: s.layer,
-            rect: s.rect,
-            net: s.net.as_deref().and_then(|n| owner(n, &s.rect)),
-        })
-        .collect();
+    // a shape belongs to the route net of its net whose region holds it; a shape that crosses the
+    // regions of its net's route nets is cut at their edges, each piece a pin of the net that holds it
+    let mut obstacles: Vec<Obstacle> = Vec::new();
+    for shape in layout.shapes.iter().filter(|s| is_routing(s.layer)) {
+        let Some(net) = shape.net.as_deref() else {
+            obstacles.push(Obstacle { layer: shape.layer, rect: shape.rect, net: None });
+            continue;
+        };
+        let candidates: Vec<&RouteNet> = nets.iter().filter(|n| n.net == net).collect();
+        if let Some(owner) = candidates.iter().find(|n| n.region.is_none_or(|r| r.encloses(&shape.rect))) {
+            obstacles.push(Obstacle { layer: shape.layer, rect: shape.rect, net: Some(owner.name.clone()) });
+            continue;
+        }
+        let pieces: Vec<Obstacle> = candidates
+            .iter()
+            .filter_map(|n| {
+                let piece = n.region?.intersection(&shape.rect)?;
+                (!piece.is_empty()).then(|| Obstacle { layer: shape.layer, rect: piece, net: Some(n.name.clone()) })
+            })
+            .collect();
+        if pieces.is_empty() {
+            obstacles.push(Obstacle { layer: shape.layer, rect: shape.rect, net: None });
+        } else {
+            obstacles.extend(pieces);
+        }
+    }
 
     let mut specs = Vec::new();
     for net in nets {
@@ -146,6 +156,26 @@ mod tests {
 
     use super::*;
     use crate::library::CellError;
+
+    // a column across the middle belongs to both halves' nets, each of which wires its pad to the
+    // column's piece in its own half
+    #[test]
+    fn shape_across_two_regions_is_a_pin_of_each() {
+        let mut layout = Layout::new("split_cell", Nm(2300), HEIGHT, "", MacroClass::Core);
+        let column = Rect::nm(605, 1530, 775, 3910);
+        layout.add(Layer::Li1, column, Some("Y"));
+        layout.add(Layer::Li1, Rect::nm(1525, 595, 1695, 935), Some("Y"));
+        layout.add(Layer::Li1, Rect::nm(1525, 4505, 1695, 4845), Some("Y"));
+        let lower = Rect::new(Nm::ZERO, -HEIGHT, Nm(2300), MIDDLE);
+        let upper = Rect::new(Nm::ZERO, MIDDLE, Nm(2300), HEIGHT * 2);
+        let nets = [RouteNet::new("Y/lower", "Y", Some(lower)), RouteNet::new("Y/upper", "Y", Some(upper))];
+        let before = layout.shapes.len();
+        wire(&mut layout, &nets).unwrap();
+        let routed: Vec<Rect> = layout.shapes[before..].iter().map(|s| s.rect).collect();
+        let below = routed.iter().any(|r| r.touches(&column) && r.y0 < MIDDLE);
+        let above = routed.iter().any(|r| r.touches(&column) && r.y1 > MIDDLE);
+        assert!(below && above, "{routed:?}");
+    }
 
     #[test]
     fn route_failure_names_the_cell_once() {

@@ -198,3 +198,45 @@ fn row_cells_are_wired_on_li1_and_met1() {
         }
     }
 }
+
+// licons of the lower pull-down strips, by net: rep_hvt_x8 and rep_lvt_x8 have room in their width
+// for two columns in each contact between two gates, five gates giving 1 + 2 + 2 on VGND and
+// 2 + 2 + 1 on Y; rep_svtdn_x8, eight sites wide, keeps one column in each of its six contacts
+#[test]
+fn shared_pulldown_contacts_take_two_columns_where_the_width_allows() {
+    let count = |name: &str, net: &str| {
+        library_cell(name)
+            .shapes_on(Layer::Licon)
+            .filter(|s| s.rect.y1.0 <= 885 && s.net.as_deref() == Some(net))
+            .count()
+    };
+    for name in ["rep_hvt_x8", "rep_lvt_x8"] {
+        assert_eq!((count(name, "VGND"), count(name, "Y")), (5, 5), "{name}");
+    }
+    assert_eq!((count("rep_svtdn_x8", "VGND"), count("rep_svtdn_x8", "Y")), (3, 3));
+}
+
+// Y is tied in each half row on its own, so that each band drain column is joined to Y in both
+// halves by a shape of its own half row, and not only through its own li1 from the other end
+#[test]
+fn band_drain_columns_are_joined_in_both_halves() {
+    for name in ["rep_hvt_x8", "rep_lvt_x8"] {
+        let layout = library_cell(name);
+        let y: Vec<Rect> = layout
+            .shapes
+            .iter()
+            .filter(|s| matches!(s.layer, Layer::Li1 | Layer::Mcon) && s.net.as_deref() == Some("Y"))
+            .map(|s| s.rect)
+            .collect();
+        let columns: Vec<Rect> = y.iter().copied().filter(|r| r.y0.0 < 2720 && r.y1.0 > 2720).collect();
+        assert!(!columns.is_empty(), "{name}");
+        for column in &columns {
+            for lower in [true, false] {
+                let joined = y.iter().any(|r| {
+                    r != column && r.overlaps(column) && (r.y1.0 <= 2720 || r.y0.0 >= 2720) && (r.y1.0 <= 2720) == lower
+                });
+                assert!(joined, "{name}: column {column} is not joined in its {} half", if lower { "lower" } else { "upper" });
+            }
+        }
+    }
+}

@@ -4,10 +4,33 @@ use tech::{rule, Device, Layer, Nm, Point, Rect, MFG_GRID};
 
 use crate::Layout;
 
+/// A contact to a strip's diffusion, centred on `x`: `across` columns of licons side by side, each
+/// column as tall as the strip allows.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct DiffContact {
     pub x: Nm,
     pub net: String,
+    pub across: i64,
+}
+
+impl DiffContact {
+    pub fn new(x: Nm, net: &str) -> DiffContact {
+        DiffContact {
+            x,
+            net: net.into(),
+            across: 1,
+        }
+    }
+
+    /// Half the width of the contact's licons in x.
+    pub fn half_span(&self) -> Nm {
+        half_span(self.across)
+    }
+}
+
+/// Half the width in x of `across` licon columns side by side at licon.2.
+pub fn half_span(across: i64) -> Nm {
+    (LICON_PITCH * across - rule::LICON_2) / 2
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -103,13 +126,14 @@ fn licon_column(x: Nm, y0: Nm, y1: Nm, count: i64) -> Vec<Rect> {
         .collect()
 }
 
-/// li1 over a licon column: one contact wide, reaching li.5 past the end licons and at least
-/// over `[y0, y1]`.
-fn li_over(column: &[Rect], y0: Nm, y1: Nm) -> Rect {
-    let lo = column.first().map(|r| r.y0 - rule::LI_5).unwrap_or(y0).min(y0);
-    let hi = column.last().map(|r| r.y1 + rule::LI_5).unwrap_or(y1).max(y1);
-    let x0 = column.first().map(|r| r.x0).unwrap_or(Nm::ZERO);
-    Rect::new(x0, lo, x0 + rule::LI_1, hi)
+/// li1 over licon columns: as wide as the columns, reaching li.5 past the end licons and at
+/// least over `[y0, y1]`.
+fn li_over(columns: &[Rect], y0: Nm, y1: Nm) -> Rect {
+    let lo = columns.iter().map(|r| r.y0 - rule::LI_5).min().unwrap_or(y0).min(y0);
+    let hi = columns.iter().map(|r| r.y1 + rule::LI_5).max().unwrap_or(y1).max(y1);
+    let x0 = columns.iter().map(|r| r.x0).min().unwrap_or(Nm::ZERO);
+    let x1 = columns.iter().map(|r| r.x1).max().unwrap_or(Nm::ZERO).max(x0 + rule::LI_1);
+    Rect::new(x0, lo, x1, hi)
 }
 
 /// Renders the symbolic devices into `layout`, adding diffusion, poly, licon, npc and the li1
@@ -208,8 +232,8 @@ fn render_strip(strip: &Strip, layout: &mut Layout) -> Result<(), String> {
         if gate.length < device.min_length() {
             return Err(format!("{device} gate at x {} is shorter than {}", gate.x, device.min_length()));
         }
-        let clear_left = gate.x - half - (left.x + rule::LICON_1 / 2);
-        let clear_right = right.x - rule::LICON_1 / 2 - (gate.x + half);
+        let clear_left = gate.x - half - (left.x + left.half_span());
+        let clear_right = right.x - right.half_span() - (gate.x + half);
         if clear_left < rule::LICON_11 || clear_right < rule::LICON_11 {
             return Err(format!(
                 "{device} gate at x {} is closer than licon.11 to a contact",
@@ -218,17 +242,25 @@ fn render_strip(strip: &Strip, layout: &mut Layout) -> Result<(), String> {
         }
     }
 
-    let first = strip.contacts.first().unwrap().x;
-    let last = strip.contacts.last().unwrap().x;
-    let diff = Rect::new(first - DIFF_END, strip.y0, last + DIFF_END, strip.y1);
+    let first = strip.contacts.first().unwrap();
+    let last = strip.contacts.last().unwrap();
+    let end = DIFF_END - rule::LICON_1 / 2;
+    let diff = Rect::new(first.x - first.half_span() - end, strip.y0, last.x + last.half_span() + end, strip.y1);
     layout.add(Layer::Diff, diff, None);
 
     for contact in &strip.contacts {
-        let column = licon_column(contact.x, strip.y0, strip.y1, count);
-        for licon in &column {
+        if contact.across < 1 {
+            return Err(format!("{device} contact at x {} has no licon column", contact.x));
+        }
+        let mut licons = Vec::new();
+        for k in 0..contact.across {
+            let x = contact.x - contact.half_span() + rule::LICON_1 / 2 + LICON_PITCH * k;
+            licons.extend(licon_column(x, strip.y0, strip.y1, count));
+        }
+        for licon in &licons {
             layout.add(Layer::Licon, *licon, Some(&contact.net));
         }
-        layout.add(Layer::Li1, li_over(&column, strip.y0, strip.y1), Some(&contact.net));
+        layout.add(Layer::Li1, li_over(&licons, strip.y0, strip.y1), Some(&contact.net));
     }
 
     for gate in &strip.gates {
@@ -313,10 +345,7 @@ mod tests {
             y0: Nm(885 - width),
             y1: Nm(885),
             contacts: (0..=gate_x.len())
-                .map(|k| DiffContact {
-                    x: Nm(first + pitch * k as i64),
-                    net: if k % 2 == 0 { "VGND" } else { "Y" }.into(),
-                })
+                .map(|k| DiffContact::new(Nm(first + pitch * k as i64), if k % 2 == 0 { "VGND" } else { "Y" }))
                 .collect(),
             gates: gate_x
                 .iter()
@@ -374,6 +403,28 @@ mod tests {
         let err = render(&Symbolic { strips: vec![s], ..Default::default() }, &mut layout)
             .unwrap_err();
         assert!(err.what.contains("licon.11"), "{err}");
+    }
+
+    // two licon columns 0.51 um wide: a gate 0.055 um from their edge is drawn, 0.050 um refused
+    #[test]
+    fn contact_two_columns_across() {
+        let mut s = strip(Device::Nfet01v8, 500, &[690]);
+        s.contacts[1] = DiffContact { x: Nm(1075), net: "Y".into(), across: 2 };
+        let mut layout = empty();
+        render(&Symbolic { strips: vec![s.clone()], ..Default::default() }, &mut layout).unwrap();
+        let licons: Vec<Rect> = layout.shapes_on(Layer::Licon).map(|l| l.rect).filter(|r| r.x0 > Nm(700)).collect();
+        assert_eq!(licons, vec![Rect::nm(820, 550, 990, 720), Rect::nm(1160, 550, 1330, 720)]);
+        let li = layout.shapes_on(Layer::Li1).map(|l| l.rect).find(|r| r.x0 > Nm(700)).unwrap();
+        assert_eq!((li.x0, li.x1), (Nm(820), Nm(1330)));
+        let diff = layout.shapes_on(Layer::Diff).next().unwrap().rect;
+        assert_eq!(diff.x1, Nm(1390));
+
+        s.contacts[1].x = Nm(1070);
+        let err = render(&Symbolic { strips: vec![s.clone()], ..Default::default() }, &mut empty()).unwrap_err();
+        assert!(err.what.contains("licon.11"), "{err}");
+        s.contacts[1] = DiffContact { x: Nm(1075), net: "Y".into(), across: 0 };
+        let err = render(&Symbolic { strips: vec![s], ..Default::default() }, &mut empty()).unwrap_err();
+        assert!(err.what.contains("no licon column"), "{err}");
     }
 
     #[test]

@@ -66,6 +66,16 @@ their contacted sources and drains. The first contact of every strip lies 0.46 u
 diffusion ends 0.315 um inside the cell, and an LVt gate lies at least 0.56 um from a side, which keeps
 lvtn.9 to the pfet_01v8_hvt gates of a kit cell beside it.
 
+A 0.50 um pull-down strip holds one licon in y, so a contact shared by two gates carries both gates'
+current through one licon of 185 ohm in Magic's extraction. Where the cell's width, which the band sets,
+leaves room, each contact between two pull-down gates holds two licon columns side by side (0.51 um of
+licon, its gates 0.055 um from it by licon.11), and the contacts at the ends of a strip hold one. Five gates
+then take 0.46 to 4.60 um for their contacts against 0.46 to 2.76 um, which fits the 12 sites of
+rep_hvt_x8 and the 11 of rep_lvt_x8, and rep_mix30_x8 and rep_svtup_x8 as well. rep_svtdn_x8, 8 sites
+wide, keeps one column in each contact. The generator draws the wide contacts only where they leave the
+cell's width as it is and every rule of the cell holds, and otherwise the compact strip; the widths below
+are the same either way.
+
 | neighbours along x | least gap, gate edge to gate edge (um) | rules |
 |---|---|---|
 | same flavour across a contacted source or drain | 0.28 | licon.1, licon.11 |

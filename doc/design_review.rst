@@ -263,8 +263,8 @@ every cell still to come in a copy of the project, and reported five faults.
      - medium
      - rep_svtdn_x8, and rep_spn_x8 with the same devices, will fail their speed rows, which allow 1.05 of
        sky130_fd_sc_hd__inv_8's hop delay. The chain bench gives rep_svtdn_x8 153.0 ps on its rc extraction
-       against 133.4 ps for the kit inverter (1.15), and the schematic sizing already gives 132.5 against
-       125.8 ps.
+       against 133.4 ps for the kit inverter (1.15), and 151.4 ps (1.13) with Y tied in each half row at
+       commit ff3f6e3, and the schematic sizing already gives 132.5 against 125.8 ps.
      - The sizing on extracted netlists chooses the pull-up of rep_svtdn_x8 for speed and skew together,
        not for equal edges alone. The report *Pull-up sizing* says so.
      - Nothing yet (``library:study:sizing``, and the speed rows under ``envat:spec:*``).

@@ -237,27 +237,88 @@ the sizing on extracted netlists has to choose its pull-up for both speed and sk
 The rc chain is not within 5 % of the c chain, which the band was meant to reach: rep_hvt_x8 is 24 % slower on
 rc and rep_lvt_x8 25 %, against 19 and 23 % on two strips. Much of the difference is in the diffusion contacts,
 which no routing can shorten. Magic's extraction takes 185 ohm for a licon on n-diffusion and 585 ohm on
-p-diffusion, and a 0.50 um pull-down strip holds one licon a contact. benches/chain/contacts.sp puts the
-contacts of rep_hvt_x8 (six licons on VGND and six on Y in its pull-down strips, 42 on VPWR and 35 on Y in its
-band) as resistors into each finger of the schematic chain. They alone make the chain 8.3 % slower (tpd 109.8
-to 118.9 ps), so no wiring can bring rep_hvt_x8 within 5 % on this template. The rest is the li1 of the
-pull-down sources, the drain columns and the poly bars. A router cost that made li1 six times as dear as met1
-took the added tpd of rep_hvt_x8 from 24.9 to 22.7 ps, but its met1 left holes under m1.7 in two cells, so the
-cells keep the router's costs as they were.
+p-diffusion, and a 0.50 um pull-down strip holds one licon a contact. A run of benches/chain/contacts.sp with
+the contacts of these cells (six licons on VGND and six on Y in the pull-down strips of rep_hvt_x8, 42 on VPWR
+and 35 on Y in its band) put into each finger of the schematic chain made it 8.3 % slower (tpd 109.8 to 118.9
+ps). A router cost that made li1 six times as dear as met1 took the added tpd of rep_hvt_x8 from 24.9 to 22.7
+ps, but its met1 left holes under m1.7 in two cells, so the cells keep the router's costs as they were.
+
+### Wide pull-down contacts, and Y tied in each half row
+
+Two changes to the cells followed, with their areas and the band as they were, built by `make cells` at commit
+ff3f6e3. A contact between two pull-down gates, which carries the current of both through one licon, now holds
+two licon columns side by side where the cell's width leaves room (report *Template*, Along x): all the
+repeaters but rep_svtdn_x8. And Y is routed as two nets, one in each half row, with each band drain column a
+pin of both, so that every column meets Y at both its ends. Before, the upper pull-down strip reached Y down
+the li1 of one band drain column, 2.4 um of it, and most columns met Y at their lower end alone.
+
+| cell | extraction | tplh (ps) | tphl (ps) | tpd (ps) | tpd over c |
+|---|---|---|---|---|---|
+| rep_hvt_x8 | c | 103.5 | 103.0 | 103.3 | 1.000 |
+| rep_hvt_x8 | rc | 125.2 | 121.5 | 123.3 | 1.194 |
+| rep_hvt_x8 | rc A only | 108.3 | 107.1 | 107.7 | 1.043 |
+| rep_hvt_x8 | rc Y only | 110.4 | 107.6 | 109.0 | 1.056 |
+| rep_hvt_x8 | rc supplies only | 113.4 | 112.8 | 113.1 | 1.095 |
+| rep_lvt_x8 | c | 104.4 | 103.9 | 104.2 | 1.000 |
+| rep_lvt_x8 | rc | 124.5 | 124.7 | 124.6 | 1.196 |
+| rep_lvt_x8 | rc A only | 109.5 | 110.2 | 109.8 | 1.054 |
+| rep_lvt_x8 | rc Y only | 111.2 | 108.6 | 109.9 | 1.055 |
+| rep_lvt_x8 | rc supplies only | 112.9 | 113.5 | 113.2 | 1.086 |
+| rep_mix30_x8 | c | 104.0 | 103.6 | 103.8 | 1.000 |
+| rep_mix30_x8 | rc | 127.9 | 125.4 | 126.6 | 1.220 |
+| rep_svtup_x8 | c | 92.6 | 92.9 | 92.8 | 1.000 |
+| rep_svtup_x8 | rc | 115.6 | 111.8 | 113.7 | 1.226 |
+| rep_svtdn_x8 | c | 124.8 | 124.0 | 124.4 | 1.000 |
+| rep_svtdn_x8 | rc | 151.0 | 151.8 | 151.4 | 1.217 |
+| sky130_fd_sc_hd__inv_8 | c | 154.0 | 112.9 | 133.4 | 1.000 |
+
+| cell | rc (ps) | A only (ps) | Y only (ps) | supplies only (ps) | sum of the three (ps) |
+|---|---|---|---|---|---|
+| rep_hvt_x8 | 20.1 | 4.4 (22 %) | 5.7 (29 %) | 9.8 (49 %) | 20.0 (100 %) |
+| rep_lvt_x8 | 20.4 | 5.6 (28 %) | 5.7 (28 %) | 9.0 (44 %) | 20.4 (100 %) |
+| rep_mix30_x8 | 22.8 | 4.8 (21 %) | 8.3 (37 %) | 9.6 (42 %) | 22.8 (100 %) |
+| rep_svtup_x8 | 21.0 | 6.0 (29 %) | 6.7 (32 %) | 7.9 (38 %) | 20.6 (98 %) |
+| rep_svtdn_x8 | 27.0 | 6.7 (25 %) | 7.9 (29 %) | 12.5 (46 %) | 27.1 (100 %) |
+
+Every repeater is faster on rc than before: rep_hvt_x8 takes 123.3 ps against 126.7, rep_lvt_x8 124.6 against
+129.1, rep_mix30_x8 126.6 against 129.2, rep_svtup_x8 113.7 against 117.1, and rep_svtdn_x8 151.4 against
+153.0. Y's resistors cost rep_hvt_x8 5.7 ps in place of 8.9, and rep_lvt_x8 5.7 in place of 10.1. The c figures
+are 0.8 to 1.6 ps slower, because the wide contacts add diffusion and li1. rep_hvt_x8 is 19.4 % slower on rc
+than on c, and rep_lvt_x8 19.6 %.
+
+The 5 % of the plan cannot be reached on this template in Magic's extraction, whatever the wiring. The
+schematic chain of benches/chain/contacts.sp, which now holds the contacts of the cells as drawn (ten licons on
+VGND and ten on Y in the pull-down strips of rep_hvt_x8, as before in the band), and with its third point the
+gate poly as Magic extracts it (115.7 ohm from a pull-down gate to its bar, 448.3 ohm from a band gate to each
+bar), gives:
+
+| point | resistors in each finger | tplh (ps) | tphl (ps) | tpd (ps) | over none |
+|---|---|---|---|---|---|
+| 0 | none | 114.0 | 105.7 | 109.8 | 1.000 |
+| 1 | diffusion contacts | 121.2 | 111.7 | 116.5 | 1.061 |
+| 2 | diffusion contacts and gate poly | 121.7 | 111.8 | 116.8 | 1.064 |
+
+With no resistance at all in li1, mcon or the poly bars, the contacts and gates alone make the chain 6.4 %
+slower. rep_hvt_x8 loses 20.1 ps on rc, 13.5 ps more than 6.4 % of its 103.3 ps. In its rc netlist the A port
+reaches each band gate through 333 to 435 ohm, most of it the two 448.3 ohm halves of the gate itself, since the
+upper poly bar is fed through the band gates alone.
+The pull-down strips are 0.50 um high and hold one licon in y, so fewer contacts would take a taller strip and
+a lower band, and the band sets every repeater's width.
 
 ### Second computation
 
-The c chain's tphl of rep_hvt_x8 (108.0 ps) is compared with the sizing bench's schematic figure for the same
-cell at Wn 0.50 um and Wp 2.37 um (106.4 ps, in the Results section above). The ratio is 1.01. The script fails
-when the ratio lies outside 0.7 to 1.4, so a factor of 2 either way is caught. The sizing chain's first ramp is
-50 ps rather than 100 ps, which matters little here because a copy of the cell drives the cell under test
-through a hop. A ramp of 80 ps in this bench moved the figures of rep_hvt_x8 by 0.1 ps at most.
+The c chain's tphl of rep_hvt_x8 (103.0 ps, in the run at ff3f6e3) is compared with the sizing bench's
+schematic figure for the same cell at Wn 0.50 um and Wp 2.37 um (106.4 ps, in the Results section above). The
+ratio is 0.97. The script fails when the ratio lies outside 0.7 to 1.4, so a factor of 2 either way is caught.
+The sizing chain's first ramp is 50 ps rather than 100 ps, which matters little here because a copy of the cell
+drives the cell under test through a hop. A ramp of 80 ps in this bench moved the figures of rep_hvt_x8 by 0.1
+ps at most.
 
 Swapped edges are caught by the timing of the input ramp rather than by the sizing sweep's skew, because the
 schematic skew is zero at the equal-edge Wp. The driving copy and the cell under test both invert, so the far
 end of the hop rises after the ramp rises (100 ps) and before it falls (1.1 ns), and falls after 1.1 ns. The
-script fails if any tplh ends outside the first of these windows or any tphl outside the second. In this run
-the c chain of rep_hvt_x8 crosses 50 % rising at 368.9 ps and falling at 1361.6 ps.
+script fails if any tplh ends outside the first of these windows or any tphl outside the second. In the run at
+ff3f6e3 the c chain of rep_hvt_x8 crosses 50 % rising at 363.4 ps and falling at 1354.9 ps.
 
 ### Earlier figures
 
@@ -273,12 +334,16 @@ compare with the sizing bench.
 
 The figures of the cells on two strips come from `python3 benches/chain/run.py rep_hvt_x8 rep_lvt_x8
 sky130_fd_sc_hd__inv_8` at commit a7a423e, and those of the band from the same command with rep_mix30_x8,
-rep_svtup_x8 and rep_svtdn_x8 added, at commit 44de754, with PDK_ROOT set and the cells built by `make cells`.
+rep_svtup_x8 and rep_svtdn_x8 added, at commit 44de754 and again at ff3f6e3, with PDK_ROOT set and the cells
+built by `make cells`.
 The script takes any cells by name, and adds rep_hvt_x8 for the second computation when it is not named. It
 extracts each cell twice through signoff/extract.toml, which lists the repeaters with the paths of
 signoff/envat.toml and gives c, or rc with `-D parasitics=rc`, so the c figures stay the same when the library
 moves to rc. Sessions run two at a time, each in build/chain/CELL with its netlists, deck and log. The script
 exits non-zero when an extraction or a session fails, when the closing line or a measure is missing, and when
 either check fails. The first run took 1 min 28 s of wall time on a machine busy with other runs, and the second
-2 min 24 s, with sessions of 33 to 69 s. The contact figures come from `ngspice -b benches/chain/contacts.sp`,
-run in a folder of its own with the kit's .spiceinit (set ngbehavior=hsa), which prints both points.
+2 min 24 s, with sessions of 33 to 69 s. The run at ff3f6e3 had sessions of 12 to 87 s, beside a run of `make
+test`. The contact figures come from `ngspice -b benches/chain/contacts.sp`,
+run in a folder of its own with the kit's .spiceinit (set ngbehavior=hsa), which prints each point. The 8.3 %
+of the first band cells came from its earlier form at commit 2a12621, with six licons on VGND and six on Y in
+the pull-down strips and the points none and contacts; the table above comes from the form at ff3f6e3.

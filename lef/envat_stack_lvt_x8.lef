@@ -38,47 +38,46 @@ MACRO envat_stack_lvt_x8
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.355 0.385 1.865 0.885 ; 
-                RECT 3.195 0.385 3.705 0.885 ; 
+                RECT 1.295 0.385 1.465 0.885 ; 
+                RECT 3.135 0.385 3.305 0.885 ; 
                 RECT 4.975 0.385 5.145 0.885 ; 
-                RECT 1.355 4.555 1.865 5.055 ; 
-                RECT 3.195 4.555 3.705 5.055 ; 
+                RECT 1.295 4.555 1.465 5.055 ; 
+                RECT 3.135 4.555 3.305 5.055 ; 
                 RECT 4.975 4.555 5.145 5.055 ; 
                 RECT 1.525 1.52 1.695 3.92 ; 
                 RECT 2.905 1.52 3.075 3.92 ; 
                 RECT 4.285 1.52 4.455 3.92 ; 
-                RECT 1.525 0.765 1.695 1.615 ; 
-                RECT 1.755 0.595 1.925 0.765 ; 
+                RECT 1.295 0.765 1.465 1.615 ; 
+                RECT 1.295 1.445 1.695 1.615 ; 
+                RECT 1.525 1.445 1.695 1.615 ; 
                 RECT 2.905 1.445 3.075 1.615 ; 
-                RECT 3.135 0.595 3.305 0.765 ; 
-                RECT 4.285 1.105 4.455 1.275 ; 
-                RECT 4.285 1.105 4.455 1.615 ; 
-                RECT 4.975 0.595 5.145 0.765 ; 
+                RECT 3.135 0.765 3.305 0.935 ; 
+                RECT 4.285 1.445 4.455 1.615 ; 
+                RECT 4.975 0.765 5.145 0.935 ; 
+                RECT 1.295 3.825 1.465 4.675 ; 
+                RECT 1.295 3.825 1.695 3.995 ; 
+                RECT 1.295 4.505 1.465 4.675 ; 
                 RECT 1.525 3.315 1.695 3.485 ; 
-                RECT 1.525 3.825 1.695 4.675 ; 
-                RECT 1.695 4.505 1.755 4.555 ; 
-                RECT 1.755 4.505 1.925 4.675 ; 
                 RECT 2.905 3.315 3.075 3.485 ; 
                 RECT 3.135 4.505 3.305 4.675 ; 
-                RECT 3.165 4.53 3.335 4.7 ; 
                 RECT 4.285 3.315 4.455 3.485 ; 
                 RECT 4.285 3.825 4.455 4.335 ; 
                 RECT 4.285 4.165 5.145 4.335 ; 
                 RECT 4.975 4.165 5.145 4.675 ; 
             LAYER met1 ;
-                RECT 1.695 0.535 1.985 0.825 ; 
-                RECT 1.77 0.61 5.13 0.75 ; 
+                RECT 1.465 1.385 1.755 1.675 ; 
+                RECT 1.54 1.46 4.44 1.6 ; 
                 RECT 2.845 1.385 3.135 1.675 ; 
-                RECT 2.92 0.61 3.06 1.6 ; 
-                RECT 3.06 0.75 3.075 0.825 ; 
-                RECT 3.075 0.535 3.365 0.825 ; 
-                RECT 4.225 1.045 4.515 1.335 ; 
-                RECT 4.3 0.61 4.44 1.26 ; 
-                RECT 4.915 0.535 5.205 0.825 ; 
+                RECT 3.075 0.705 3.365 0.995 ; 
+                RECT 3.135 1.385 3.15 1.46 ; 
+                RECT 3.15 0.78 3.29 1.6 ; 
+                RECT 3.15 0.78 5.13 0.92 ; 
+                RECT 4.225 1.385 4.515 1.675 ; 
+                RECT 4.915 0.705 5.205 0.995 ; 
+                RECT 1.235 4.445 1.525 4.735 ; 
+                RECT 1.31 4.52 3.29 4.66 ; 
                 RECT 1.465 3.255 1.755 3.545 ; 
                 RECT 1.54 3.33 4.44 3.47 ; 
-                RECT 1.695 4.445 1.985 4.735 ; 
-                RECT 1.77 4.52 3.29 4.66 ; 
                 RECT 2.845 3.255 3.135 3.545 ; 
                 RECT 3.075 4.445 3.365 4.735 ; 
                 RECT 4.225 3.255 4.515 3.545 ; 
@@ -89,47 +88,46 @@ MACRO envat_stack_lvt_x8
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 5.955 9.995 6.465 10.495 ; 
-                RECT 7.795 9.995 8.305 10.495 ; 
+                RECT 5.895 9.995 6.065 10.495 ; 
+                RECT 7.735 9.995 7.905 10.495 ; 
                 RECT 9.575 9.995 9.745 10.495 ; 
-                RECT 5.955 5.825 6.465 6.325 ; 
-                RECT 7.795 5.825 8.305 6.325 ; 
+                RECT 5.895 5.825 6.065 6.325 ; 
+                RECT 7.735 5.825 7.905 6.325 ; 
                 RECT 9.575 5.825 9.745 6.325 ; 
                 RECT 6.125 6.96 6.295 9.36 ; 
                 RECT 7.505 6.96 7.675 9.36 ; 
                 RECT 8.885 6.96 9.055 9.36 ; 
-                RECT 6.125 9.265 6.295 10.115 ; 
-                RECT 6.355 10.115 6.525 10.285 ; 
+                RECT 5.895 9.265 6.065 10.115 ; 
+                RECT 5.895 9.265 6.295 9.435 ; 
+                RECT 6.125 9.265 6.295 9.435 ; 
                 RECT 7.505 9.265 7.675 9.435 ; 
-                RECT 7.735 10.115 7.905 10.285 ; 
-                RECT 8.885 9.605 9.055 9.775 ; 
-                RECT 8.885 9.265 9.055 9.775 ; 
-                RECT 9.575 10.115 9.745 10.285 ; 
+                RECT 7.735 9.945 7.905 10.115 ; 
+                RECT 8.885 9.265 9.055 9.435 ; 
+                RECT 9.575 9.945 9.745 10.115 ; 
+                RECT 5.895 6.205 6.065 7.055 ; 
+                RECT 5.895 6.885 6.295 7.055 ; 
+                RECT 5.895 6.205 6.065 6.375 ; 
                 RECT 6.125 7.395 6.295 7.565 ; 
-                RECT 6.125 6.205 6.295 7.055 ; 
-                RECT 6.295 6.325 6.355 6.375 ; 
-                RECT 6.355 6.205 6.525 6.375 ; 
                 RECT 7.505 7.395 7.675 7.565 ; 
                 RECT 7.735 6.205 7.905 6.375 ; 
-                RECT 7.765 6.18 7.935 6.35 ; 
                 RECT 8.885 7.395 9.055 7.565 ; 
                 RECT 8.885 6.545 9.055 7.055 ; 
                 RECT 8.885 6.545 9.745 6.715 ; 
                 RECT 9.575 6.205 9.745 6.715 ; 
             LAYER met1 ;
-                RECT 6.295 10.055 6.585 10.345 ; 
-                RECT 6.37 10.13 9.73 10.27 ; 
+                RECT 6.065 9.205 6.355 9.495 ; 
+                RECT 6.14 9.28 9.04 9.42 ; 
                 RECT 7.445 9.205 7.735 9.495 ; 
-                RECT 7.52 9.28 7.66 10.27 ; 
-                RECT 7.66 10.055 7.675 10.13 ; 
-                RECT 7.675 10.055 7.965 10.345 ; 
-                RECT 8.825 9.545 9.115 9.835 ; 
-                RECT 8.9 9.62 9.04 10.27 ; 
-                RECT 9.515 10.055 9.805 10.345 ; 
+                RECT 7.675 9.885 7.965 10.175 ; 
+                RECT 7.735 9.42 7.75 9.495 ; 
+                RECT 7.75 9.28 7.89 10.1 ; 
+                RECT 7.75 9.96 9.73 10.1 ; 
+                RECT 8.825 9.205 9.115 9.495 ; 
+                RECT 9.515 9.885 9.805 10.175 ; 
+                RECT 5.835 6.145 6.125 6.435 ; 
+                RECT 5.91 6.22 7.89 6.36 ; 
                 RECT 6.065 7.335 6.355 7.625 ; 
                 RECT 6.14 7.41 9.04 7.55 ; 
-                RECT 6.295 6.145 6.585 6.435 ; 
-                RECT 6.37 6.22 7.89 6.36 ; 
                 RECT 7.445 7.335 7.735 7.625 ; 
                 RECT 7.675 6.145 7.965 6.435 ; 
                 RECT 8.825 7.335 9.115 7.625 ; 
@@ -169,21 +167,21 @@ MACRO envat_stack_lvt_x8
             RECT 0.46 -0.085 5.52 0.085 ; 
             RECT 0.46 5.355 5.52 5.525 ; 
             RECT 0.835 0.385 1.005 0.885 ; 
-            RECT 2.275 0.385 2.785 0.885 ; 
-            RECT 4.115 0.385 4.625 0.885 ; 
+            RECT 1.875 0.385 2.725 0.885 ; 
+            RECT 3.715 0.385 4.565 0.885 ; 
             RECT 0.835 4.555 1.005 5.055 ; 
-            RECT 2.275 4.555 2.785 5.055 ; 
-            RECT 4.115 4.555 4.625 5.055 ; 
+            RECT 1.875 4.555 2.725 5.055 ; 
+            RECT 3.715 4.555 4.565 5.055 ; 
             RECT 0.835 1.52 1.005 3.92 ; 
             RECT 2.215 1.52 2.385 3.92 ; 
             RECT 3.595 1.52 3.765 3.92 ; 
             RECT 4.975 1.52 5.145 3.92 ; 
             RECT 0.835 -0.085 1.005 0.595 ; 
-            RECT 2.215 -0.085 2.385 0.595 ; 
-            RECT 4.055 -0.085 4.225 0.595 ; 
+            RECT 1.985 -0.085 2.155 0.595 ; 
+            RECT 3.825 -0.085 3.995 0.595 ; 
             RECT 0.835 4.845 1.005 5.525 ; 
-            RECT 2.215 4.845 2.385 5.525 ; 
-            RECT 4.055 4.845 4.225 5.525 ; 
+            RECT 1.985 4.845 2.155 5.525 ; 
+            RECT 3.825 4.845 3.995 5.525 ; 
             RECT 0.835 2.465 1.005 2.635 ; 
             RECT 2.215 2.465 2.385 2.635 ; 
             RECT 3.595 2.465 3.765 2.635 ; 
@@ -201,21 +199,21 @@ MACRO envat_stack_lvt_x8
             RECT 5.06 10.795 10.12 10.965 ; 
             RECT 5.06 5.355 10.12 5.525 ; 
             RECT 5.435 9.995 5.605 10.495 ; 
-            RECT 6.875 9.995 7.385 10.495 ; 
-            RECT 8.715 9.995 9.225 10.495 ; 
+            RECT 6.475 9.995 7.325 10.495 ; 
+            RECT 8.315 9.995 9.165 10.495 ; 
             RECT 5.435 5.825 5.605 6.325 ; 
-            RECT 6.875 5.825 7.385 6.325 ; 
-            RECT 8.715 5.825 9.225 6.325 ; 
+            RECT 6.475 5.825 7.325 6.325 ; 
+            RECT 8.315 5.825 9.165 6.325 ; 
             RECT 5.435 6.96 5.605 9.36 ; 
             RECT 6.815 6.96 6.985 9.36 ; 
             RECT 8.195 6.96 8.365 9.36 ; 
             RECT 9.575 6.96 9.745 9.36 ; 
             RECT 5.435 10.285 5.605 10.965 ; 
-            RECT 6.815 10.285 6.985 10.965 ; 
-            RECT 8.655 10.285 8.825 10.965 ; 
+            RECT 6.585 10.285 6.755 10.965 ; 
+            RECT 8.425 10.285 8.595 10.965 ; 
             RECT 5.435 5.355 5.605 6.035 ; 
-            RECT 6.815 5.355 6.985 6.035 ; 
-            RECT 8.655 5.355 8.825 6.035 ; 
+            RECT 6.585 5.355 6.755 6.035 ; 
+            RECT 8.425 5.355 8.595 6.035 ; 
             RECT 5.435 8.245 5.605 8.415 ; 
             RECT 6.815 8.245 6.985 8.415 ; 
             RECT 8.195 8.245 8.365 8.415 ; 
@@ -250,13 +248,13 @@ MACRO envat_stack_lvt_x8
             RECT 2.215 2.465 2.385 2.635 ; 
             RECT 3.595 2.465 3.765 2.635 ; 
             RECT 4.975 2.465 5.145 2.635 ; 
-            RECT 1.755 0.595 1.925 0.765 ; 
+            RECT 1.525 1.445 1.695 1.615 ; 
             RECT 2.905 1.445 3.075 1.615 ; 
-            RECT 3.135 0.595 3.305 0.765 ; 
-            RECT 4.285 1.105 4.455 1.275 ; 
-            RECT 4.975 0.595 5.145 0.765 ; 
+            RECT 3.135 0.765 3.305 0.935 ; 
+            RECT 4.285 1.445 4.455 1.615 ; 
+            RECT 4.975 0.765 5.145 0.935 ; 
+            RECT 1.295 4.505 1.465 4.675 ; 
             RECT 1.525 3.315 1.695 3.485 ; 
-            RECT 1.755 4.505 1.925 4.675 ; 
             RECT 2.905 3.315 3.075 3.485 ; 
             RECT 3.135 4.505 3.305 4.675 ; 
             RECT 4.285 3.315 4.455 3.485 ; 
@@ -287,13 +285,13 @@ MACRO envat_stack_lvt_x8
             RECT 6.815 8.245 6.985 8.415 ; 
             RECT 8.195 8.245 8.365 8.415 ; 
             RECT 9.575 8.245 9.745 8.415 ; 
-            RECT 6.355 10.115 6.525 10.285 ; 
+            RECT 6.125 9.265 6.295 9.435 ; 
             RECT 7.505 9.265 7.675 9.435 ; 
-            RECT 7.735 10.115 7.905 10.285 ; 
-            RECT 8.885 9.605 9.055 9.775 ; 
-            RECT 9.575 10.115 9.745 10.285 ; 
+            RECT 7.735 9.945 7.905 10.115 ; 
+            RECT 8.885 9.265 9.055 9.435 ; 
+            RECT 9.575 9.945 9.745 10.115 ; 
+            RECT 5.895 6.205 6.065 6.375 ; 
             RECT 6.125 7.395 6.295 7.565 ; 
-            RECT 6.355 6.205 6.525 6.375 ; 
             RECT 7.505 7.395 7.675 7.565 ; 
             RECT 7.735 6.205 7.905 6.375 ; 
             RECT 8.885 7.395 9.055 7.565 ; 

@@ -23,47 +23,46 @@ MACRO rep_lvt_x8
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.895 0.385 1.405 0.885 ; 
-                RECT 2.735 0.385 3.245 0.885 ; 
+                RECT 0.835 0.385 1.005 0.885 ; 
+                RECT 2.675 0.385 2.845 0.885 ; 
                 RECT 4.515 0.385 4.685 0.885 ; 
-                RECT 0.895 4.555 1.405 5.055 ; 
-                RECT 2.735 4.555 3.245 5.055 ; 
+                RECT 0.835 4.555 1.005 5.055 ; 
+                RECT 2.675 4.555 2.845 5.055 ; 
                 RECT 4.515 4.555 4.685 5.055 ; 
                 RECT 1.065 1.52 1.235 3.92 ; 
                 RECT 2.445 1.52 2.615 3.92 ; 
                 RECT 3.825 1.52 3.995 3.92 ; 
-                RECT 1.065 0.765 1.235 1.615 ; 
-                RECT 1.295 0.595 1.465 0.765 ; 
+                RECT 0.835 0.765 1.005 1.615 ; 
+                RECT 0.835 1.445 1.235 1.615 ; 
+                RECT 1.065 1.445 1.235 1.615 ; 
                 RECT 2.445 1.445 2.615 1.615 ; 
-                RECT 2.675 0.595 2.845 0.765 ; 
-                RECT 3.825 1.105 3.995 1.275 ; 
-                RECT 3.825 1.105 3.995 1.615 ; 
-                RECT 4.515 0.595 4.685 0.765 ; 
+                RECT 2.675 0.765 2.845 0.935 ; 
+                RECT 3.825 1.445 3.995 1.615 ; 
+                RECT 4.515 0.765 4.685 0.935 ; 
+                RECT 0.835 3.825 1.005 4.675 ; 
+                RECT 0.835 3.825 1.235 3.995 ; 
+                RECT 0.835 4.505 1.005 4.675 ; 
                 RECT 1.065 3.315 1.235 3.485 ; 
-                RECT 1.065 3.825 1.235 4.675 ; 
-                RECT 1.235 4.505 1.295 4.555 ; 
-                RECT 1.295 4.505 1.465 4.675 ; 
                 RECT 2.445 3.315 2.615 3.485 ; 
                 RECT 2.675 4.505 2.845 4.675 ; 
-                RECT 2.705 4.53 2.875 4.7 ; 
                 RECT 3.825 3.315 3.995 3.485 ; 
                 RECT 3.825 3.825 3.995 4.335 ; 
                 RECT 3.825 4.165 4.685 4.335 ; 
                 RECT 4.515 4.165 4.685 4.675 ; 
             LAYER met1 ;
-                RECT 1.235 0.535 1.525 0.825 ; 
-                RECT 1.31 0.61 4.67 0.75 ; 
+                RECT 1.005 1.385 1.295 1.675 ; 
+                RECT 1.08 1.46 3.98 1.6 ; 
                 RECT 2.385 1.385 2.675 1.675 ; 
-                RECT 2.46 0.61 2.6 1.6 ; 
-                RECT 2.6 0.75 2.615 0.825 ; 
-                RECT 2.615 0.535 2.905 0.825 ; 
-                RECT 3.765 1.045 4.055 1.335 ; 
-                RECT 3.84 0.61 3.98 1.26 ; 
-                RECT 4.455 0.535 4.745 0.825 ; 
+                RECT 2.615 0.705 2.905 0.995 ; 
+                RECT 2.675 1.385 2.69 1.46 ; 
+                RECT 2.69 0.78 2.83 1.6 ; 
+                RECT 2.69 0.78 4.67 0.92 ; 
+                RECT 3.765 1.385 4.055 1.675 ; 
+                RECT 4.455 0.705 4.745 0.995 ; 
+                RECT 0.775 4.445 1.065 4.735 ; 
+                RECT 0.85 4.52 2.83 4.66 ; 
                 RECT 1.005 3.255 1.295 3.545 ; 
                 RECT 1.08 3.33 3.98 3.47 ; 
-                RECT 1.235 4.445 1.525 4.735 ; 
-                RECT 1.31 4.52 2.83 4.66 ; 
                 RECT 2.385 3.255 2.675 3.545 ; 
                 RECT 2.615 4.445 2.905 4.735 ; 
                 RECT 3.765 3.255 4.055 3.545 ; 
@@ -110,11 +109,11 @@ MACRO rep_lvt_x8
             RECT 0 -0.085 5.06 0.085 ; 
             RECT 0 5.355 5.06 5.525 ; 
             RECT 0.375 0.385 0.545 0.885 ; 
-            RECT 1.815 0.385 2.325 0.885 ; 
-            RECT 3.655 0.385 4.165 0.885 ; 
+            RECT 1.415 0.385 2.265 0.885 ; 
+            RECT 3.255 0.385 4.105 0.885 ; 
             RECT 0.375 4.555 0.545 5.055 ; 
-            RECT 1.815 4.555 2.325 5.055 ; 
-            RECT 3.655 4.555 4.165 5.055 ; 
+            RECT 1.415 4.555 2.265 5.055 ; 
+            RECT 3.255 4.555 4.105 5.055 ; 
             RECT 0.375 1.52 0.545 3.92 ; 
             RECT 1.755 1.52 1.925 3.92 ; 
             RECT 3.135 1.52 3.305 3.92 ; 
@@ -122,11 +121,11 @@ MACRO rep_lvt_x8
             RECT 1.675 4.195 2.005 4.365 ; 
             RECT 3.055 4.195 3.385 4.365 ; 
             RECT 0.375 -0.085 0.545 0.595 ; 
-            RECT 1.755 -0.085 1.925 0.595 ; 
-            RECT 3.595 -0.085 3.765 0.595 ; 
+            RECT 1.525 -0.085 1.695 0.595 ; 
+            RECT 3.365 -0.085 3.535 0.595 ; 
             RECT 0.375 4.845 0.545 5.525 ; 
-            RECT 1.755 4.845 1.925 5.525 ; 
-            RECT 3.595 4.845 3.765 5.525 ; 
+            RECT 1.525 4.845 1.695 5.525 ; 
+            RECT 3.365 4.845 3.535 5.525 ; 
             RECT 0.375 2.465 0.545 2.635 ; 
             RECT 1.755 2.465 1.925 2.635 ; 
             RECT 3.135 2.465 3.305 2.635 ; 
@@ -159,13 +158,13 @@ MACRO rep_lvt_x8
             RECT 1.755 2.465 1.925 2.635 ; 
             RECT 3.135 2.465 3.305 2.635 ; 
             RECT 4.515 2.465 4.685 2.635 ; 
-            RECT 1.295 0.595 1.465 0.765 ; 
+            RECT 1.065 1.445 1.235 1.615 ; 
             RECT 2.445 1.445 2.615 1.615 ; 
-            RECT 2.675 0.595 2.845 0.765 ; 
-            RECT 3.825 1.105 3.995 1.275 ; 
-            RECT 4.515 0.595 4.685 0.765 ; 
+            RECT 2.675 0.765 2.845 0.935 ; 
+            RECT 3.825 1.445 3.995 1.615 ; 
+            RECT 4.515 0.765 4.685 0.935 ; 
+            RECT 0.835 4.505 1.005 4.675 ; 
             RECT 1.065 3.315 1.235 3.485 ; 
-            RECT 1.295 4.505 1.465 4.675 ; 
             RECT 2.445 3.315 2.615 3.485 ; 
             RECT 2.675 4.505 2.845 4.675 ; 
             RECT 3.825 3.315 3.995 3.485 ; 

@@ -25,63 +25,58 @@ MACRO rep_mix30_x8
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.895 0.385 1.405 0.885 ; 
-                RECT 2.735 0.385 3.245 0.885 ; 
+                RECT 0.835 0.385 1.005 0.885 ; 
+                RECT 2.675 0.385 2.845 0.885 ; 
                 RECT 4.515 0.385 4.685 0.885 ; 
-                RECT 0.895 4.555 1.405 5.055 ; 
-                RECT 0.895 4.555 1.405 5.055 ; 
-                RECT 2.735 4.555 3.245 5.055 ; 
+                RECT 0.835 4.555 1.005 5.055 ; 
+                RECT 0.835 4.555 1.005 5.055 ; 
+                RECT 2.675 4.555 2.845 5.055 ; 
                 RECT 4.515 4.555 4.685 5.055 ; 
                 RECT 1.065 1.64 1.235 3.8 ; 
                 RECT 2.675 1.535 2.845 3.905 ; 
                 RECT 3.595 1.535 3.765 3.905 ; 
                 RECT 4.515 1.535 4.685 3.905 ; 
                 RECT 5.435 1.535 5.605 3.905 ; 
-                RECT 1.065 0.765 1.235 1.785 ; 
-                RECT 1.295 0.595 1.465 0.765 ; 
-                RECT 2.675 0.595 2.845 0.765 ; 
+                RECT 0.835 0.765 1.005 1.785 ; 
+                RECT 0.835 1.615 1.235 1.785 ; 
+                RECT 1.065 1.615 1.235 1.785 ; 
+                RECT 2.675 0.765 2.845 0.935 ; 
                 RECT 2.675 1.615 2.845 1.785 ; 
                 RECT 3.595 1.615 3.765 1.785 ; 
-                RECT 4.515 0.595 4.685 0.765 ; 
+                RECT 4.515 0.765 4.685 0.935 ; 
                 RECT 4.515 1.615 4.685 1.785 ; 
-                RECT 5.435 0.595 5.605 0.765 ; 
-                RECT 5.435 0.595 5.605 1.785 ; 
                 RECT 5.435 1.615 5.605 1.785 ; 
-                RECT 1.065 3.655 1.235 4.675 ; 
-                RECT 1.235 4.505 1.295 4.555 ; 
-                RECT 1.295 4.505 1.465 4.675 ; 
-                RECT 2.675 3.655 2.845 3.995 ; 
-                RECT 2.675 3.825 2.845 3.995 ; 
+                RECT 0.835 3.655 1.005 4.675 ; 
+                RECT 0.835 3.655 1.235 3.825 ; 
+                RECT 0.835 4.505 1.005 4.675 ; 
+                RECT 1.065 3.315 1.235 3.485 ; 
+                RECT 2.675 3.315 2.845 3.485 ; 
                 RECT 2.675 4.505 2.845 4.675 ; 
-                RECT 2.705 4.53 2.875 4.7 ; 
-                RECT 3.595 3.655 3.765 3.995 ; 
-                RECT 3.595 3.825 3.765 3.995 ; 
-                RECT 4.515 3.655 4.685 3.995 ; 
-                RECT 4.515 3.825 4.685 3.995 ; 
-                RECT 4.515 4.505 4.685 4.675 ; 
-                RECT 5.435 3.655 5.605 4.675 ; 
-                RECT 5.435 4.505 5.605 4.675 ; 
+                RECT 3.595 3.315 3.765 3.485 ; 
+                RECT 4.515 3.315 4.685 3.485 ; 
+                RECT 4.515 4.675 5.605 4.845 ; 
+                RECT 5.435 3.315 5.605 3.485 ; 
+                RECT 5.435 3.655 5.605 4.845 ; 
             LAYER met1 ;
-                RECT 1.235 0.535 1.525 0.825 ; 
-                RECT 1.31 0.61 5.59 0.75 ; 
-                RECT 2.615 0.535 2.905 0.825 ; 
+                RECT 1.005 1.555 1.295 1.845 ; 
+                RECT 1.08 1.63 5.59 1.77 ; 
+                RECT 2.615 0.705 2.905 0.995 ; 
                 RECT 2.615 1.555 2.905 1.845 ; 
-                RECT 2.69 1.63 5.59 1.77 ; 
+                RECT 2.69 0.78 2.83 1.77 ; 
+                RECT 2.69 0.78 4.67 0.92 ; 
                 RECT 3.535 1.555 3.825 1.845 ; 
-                RECT 4.455 0.535 4.745 0.825 ; 
+                RECT 4.455 0.705 4.745 0.995 ; 
                 RECT 4.455 1.555 4.745 1.845 ; 
-                RECT 5.375 0.535 5.665 0.825 ; 
                 RECT 5.375 1.555 5.665 1.845 ; 
-                RECT 1.235 4.445 1.525 4.735 ; 
-                RECT 1.31 4.52 5.59 4.66 ; 
-                RECT 2.615 3.765 2.905 4.055 ; 
+                RECT 0.775 4.445 1.065 4.735 ; 
+                RECT 0.85 4.52 2.83 4.66 ; 
+                RECT 1.005 3.255 1.295 3.545 ; 
+                RECT 1.08 3.33 5.59 3.47 ; 
+                RECT 2.615 3.255 2.905 3.545 ; 
                 RECT 2.615 4.445 2.905 4.735 ; 
-                RECT 2.69 3.84 2.83 4.66 ; 
-                RECT 2.69 3.84 4.67 3.98 ; 
-                RECT 3.535 3.765 3.825 4.055 ; 
-                RECT 4.455 3.765 4.745 4.055 ; 
-                RECT 4.455 4.445 4.745 4.735 ; 
-                RECT 5.375 4.445 5.665 4.735 ; 
+                RECT 3.535 3.255 3.825 3.545 ; 
+                RECT 4.455 3.255 4.745 3.545 ; 
+                RECT 5.375 3.255 5.665 3.545 ; 
         END 
     END Y 
     PIN VGND 
@@ -125,11 +120,11 @@ MACRO rep_mix30_x8
             RECT 0 -0.085 5.98 0.085 ; 
             RECT 0 5.355 5.98 5.525 ; 
             RECT 0.375 0.385 0.545 0.885 ; 
-            RECT 1.815 0.385 2.325 0.885 ; 
-            RECT 3.655 0.385 4.165 0.885 ; 
+            RECT 1.415 0.385 2.265 0.885 ; 
+            RECT 3.255 0.385 4.105 0.885 ; 
             RECT 0.375 4.555 0.545 5.055 ; 
-            RECT 1.815 4.555 2.325 5.055 ; 
-            RECT 3.655 4.555 4.165 5.055 ; 
+            RECT 1.415 4.555 2.265 5.055 ; 
+            RECT 3.255 4.555 4.105 5.055 ; 
             RECT 0.375 1.64 0.545 3.8 ; 
             RECT 1.755 1.64 1.925 3.8 ; 
             RECT 2.215 1.535 2.385 3.905 ; 
@@ -141,11 +136,11 @@ MACRO rep_mix30_x8
             RECT 3.975 4.195 4.305 4.365 ; 
             RECT 4.895 4.195 5.225 4.365 ; 
             RECT 0.375 -0.085 0.545 0.595 ; 
-            RECT 1.755 -0.085 1.925 0.595 ; 
-            RECT 3.595 -0.085 3.765 0.595 ; 
+            RECT 1.525 -0.085 1.695 0.595 ; 
+            RECT 3.365 -0.085 3.535 0.595 ; 
             RECT 0.375 4.845 0.545 5.525 ; 
-            RECT 1.755 4.845 1.925 5.525 ; 
-            RECT 3.595 4.845 3.765 5.525 ; 
+            RECT 1.525 4.845 1.695 5.525 ; 
+            RECT 3.365 4.845 3.535 5.525 ; 
             RECT 0.375 2.465 0.545 2.635 ; 
             RECT 1.755 1.615 2.385 1.785 ; 
             RECT 1.755 2.465 1.925 2.635 ; 
@@ -185,21 +180,20 @@ MACRO rep_mix30_x8
             RECT 3.135 2.465 3.305 2.635 ; 
             RECT 4.055 2.465 4.225 2.635 ; 
             RECT 4.975 2.465 5.145 2.635 ; 
-            RECT 1.295 0.595 1.465 0.765 ; 
-            RECT 2.675 0.595 2.845 0.765 ; 
+            RECT 1.065 1.615 1.235 1.785 ; 
+            RECT 2.675 0.765 2.845 0.935 ; 
             RECT 2.675 1.615 2.845 1.785 ; 
             RECT 3.595 1.615 3.765 1.785 ; 
-            RECT 4.515 0.595 4.685 0.765 ; 
+            RECT 4.515 0.765 4.685 0.935 ; 
             RECT 4.515 1.615 4.685 1.785 ; 
-            RECT 5.435 0.595 5.605 0.765 ; 
             RECT 5.435 1.615 5.605 1.785 ; 
-            RECT 1.295 4.505 1.465 4.675 ; 
-            RECT 2.675 3.825 2.845 3.995 ; 
+            RECT 0.835 4.505 1.005 4.675 ; 
+            RECT 1.065 3.315 1.235 3.485 ; 
+            RECT 2.675 3.315 2.845 3.485 ; 
             RECT 2.675 4.505 2.845 4.675 ; 
-            RECT 3.595 3.825 3.765 3.995 ; 
-            RECT 4.515 3.825 4.685 3.995 ; 
-            RECT 4.515 4.505 4.685 4.675 ; 
-            RECT 5.435 4.505 5.605 4.675 ; 
+            RECT 3.595 3.315 3.765 3.485 ; 
+            RECT 4.515 3.315 4.685 3.485 ; 
+            RECT 5.435 3.315 5.605 3.485 ; 
         LAYER met1 ;
             RECT 0.315 2.405 0.605 2.695 ; 
             RECT 1.695 2.405 1.985 2.695 ; 

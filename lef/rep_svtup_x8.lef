@@ -29,11 +29,11 @@ MACRO rep_svtup_x8
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.895 0.385 1.405 0.885 ; 
-                RECT 2.735 0.385 3.245 0.885 ; 
+                RECT 0.835 0.385 1.005 0.885 ; 
+                RECT 2.675 0.385 2.845 0.885 ; 
                 RECT 4.515 0.385 4.685 0.885 ; 
-                RECT 0.895 4.555 1.405 5.055 ; 
-                RECT 2.735 4.555 3.245 5.055 ; 
+                RECT 0.835 4.555 1.005 5.055 ; 
+                RECT 2.675 4.555 2.845 5.055 ; 
                 RECT 4.515 4.555 4.685 5.055 ; 
                 RECT 0.835 1.66 1.005 3.785 ; 
                 RECT 1.755 1.66 1.925 3.785 ; 
@@ -46,11 +46,9 @@ MACRO rep_svtup_x8
                 RECT 8.195 1.66 8.365 3.785 ; 
                 RECT 0.835 0.765 1.005 1.785 ; 
                 RECT 0.835 1.615 1.005 1.785 ; 
-                RECT 0.865 0.74 1.035 0.91 ; 
                 RECT 1.755 1.615 1.925 1.785 ; 
                 RECT 2.675 0.765 2.845 0.935 ; 
                 RECT 2.675 1.615 2.845 1.785 ; 
-                RECT 2.705 0.74 2.875 0.91 ; 
                 RECT 3.595 1.615 3.765 1.785 ; 
                 RECT 4.515 0.765 4.685 0.935 ; 
                 RECT 4.515 1.615 4.685 1.785 ; 
@@ -60,14 +58,13 @@ MACRO rep_svtup_x8
                 RECT 8.195 1.615 8.365 1.785 ; 
                 RECT 0.835 3.315 1.005 3.485 ; 
                 RECT 0.835 3.655 1.005 4.675 ; 
-                RECT 0.865 4.53 1.035 4.7 ; 
-                RECT 1.295 4.675 1.465 4.845 ; 
+                RECT 0.835 4.505 1.005 4.675 ; 
                 RECT 1.755 3.315 1.925 3.485 ; 
                 RECT 2.675 3.315 2.845 3.485 ; 
-                RECT 2.675 4.675 2.845 4.845 ; 
+                RECT 2.675 4.505 2.845 4.675 ; 
                 RECT 3.595 3.315 3.765 3.485 ; 
                 RECT 4.515 3.315 4.685 3.485 ; 
-                RECT 4.515 4.675 4.685 4.845 ; 
+                RECT 4.515 4.505 4.685 4.675 ; 
                 RECT 5.435 3.315 5.605 3.485 ; 
                 RECT 6.355 3.315 6.525 3.485 ; 
                 RECT 7.275 3.315 7.445 3.485 ; 
@@ -88,15 +85,15 @@ MACRO rep_svtup_x8
                 RECT 7.215 1.555 7.505 1.845 ; 
                 RECT 8.135 1.555 8.425 1.845 ; 
                 RECT 0.775 3.255 1.065 3.545 ; 
+                RECT 0.775 4.445 1.065 4.735 ; 
                 RECT 0.85 3.33 8.35 3.47 ; 
-                RECT 1.235 4.615 1.525 4.905 ; 
-                RECT 1.31 4.69 4.67 4.83 ; 
+                RECT 0.85 4.52 4.67 4.66 ; 
                 RECT 1.695 3.255 1.985 3.545 ; 
                 RECT 2.615 3.255 2.905 3.545 ; 
-                RECT 2.615 4.615 2.905 4.905 ; 
+                RECT 2.615 4.445 2.905 4.735 ; 
                 RECT 3.535 3.255 3.825 3.545 ; 
                 RECT 4.455 3.255 4.745 3.545 ; 
-                RECT 4.455 4.615 4.745 4.905 ; 
+                RECT 4.455 4.445 4.745 4.735 ; 
                 RECT 5.375 3.255 5.665 3.545 ; 
                 RECT 6.295 3.255 6.585 3.545 ; 
                 RECT 7.215 3.255 7.505 3.545 ; 
@@ -144,11 +141,11 @@ MACRO rep_svtup_x8
             RECT 0 -0.085 8.74 0.085 ; 
             RECT 0 5.355 8.74 5.525 ; 
             RECT 0.375 0.385 0.545 0.885 ; 
-            RECT 1.815 0.385 2.325 0.885 ; 
-            RECT 3.655 0.385 4.165 0.885 ; 
+            RECT 1.415 0.385 2.265 0.885 ; 
+            RECT 3.255 0.385 4.105 0.885 ; 
             RECT 0.375 4.555 0.545 5.055 ; 
-            RECT 1.815 4.555 2.325 5.055 ; 
-            RECT 3.655 4.555 4.165 5.055 ; 
+            RECT 1.415 4.555 2.265 5.055 ; 
+            RECT 3.255 4.555 4.105 5.055 ; 
             RECT 0.375 1.66 0.545 3.785 ; 
             RECT 1.295 1.66 1.465 3.785 ; 
             RECT 2.215 1.66 2.385 3.785 ; 
@@ -167,11 +164,11 @@ MACRO rep_svtup_x8
             RECT 6.735 4.195 7.065 4.365 ; 
             RECT 7.655 4.195 7.985 4.365 ; 
             RECT 0.375 -0.085 0.545 0.595 ; 
-            RECT 1.755 -0.085 1.925 0.595 ; 
-            RECT 3.595 -0.085 3.765 0.595 ; 
+            RECT 1.525 -0.085 1.695 0.595 ; 
+            RECT 3.365 -0.085 3.535 0.595 ; 
             RECT 0.375 4.845 0.545 5.525 ; 
-            RECT 1.755 4.845 1.925 5.525 ; 
-            RECT 3.595 4.845 3.765 5.525 ; 
+            RECT 1.525 4.845 1.695 5.525 ; 
+            RECT 3.365 4.845 3.535 5.525 ; 
             RECT 0.375 2.465 0.545 2.635 ; 
             RECT 1.295 2.465 1.465 2.635 ; 
             RECT 2.215 2.465 2.385 2.635 ; 
@@ -242,13 +239,13 @@ MACRO rep_svtup_x8
             RECT 7.275 1.615 7.445 1.785 ; 
             RECT 8.195 1.615 8.365 1.785 ; 
             RECT 0.835 3.315 1.005 3.485 ; 
-            RECT 1.295 4.675 1.465 4.845 ; 
+            RECT 0.835 4.505 1.005 4.675 ; 
             RECT 1.755 3.315 1.925 3.485 ; 
             RECT 2.675 3.315 2.845 3.485 ; 
-            RECT 2.675 4.675 2.845 4.845 ; 
+            RECT 2.675 4.505 2.845 4.675 ; 
             RECT 3.595 3.315 3.765 3.485 ; 
             RECT 4.515 3.315 4.685 3.485 ; 
-            RECT 4.515 4.675 4.685 4.845 ; 
+            RECT 4.515 4.505 4.685 4.675 ; 
             RECT 5.435 3.315 5.605 3.485 ; 
             RECT 6.355 3.315 6.525 3.485 ; 
             RECT 7.275 3.315 7.445 3.485 ; 

@@ -3,15 +3,15 @@ Envat chain, the diffusion contacts and gate poly of rep_hvt_x8 as resistors in 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * Magic's extraction takes 185 ohm for a licon on n-diffusion and 585 ohm on p-diffusion.
-* rep_hvt_x8 has ten licons on VGND and ten on Y in its 0.50 um pull-down strips (one column at
-* each end of a strip, two in each contact between two gates) for its ten pull-down gates, and
-* seven in each band column, 42 on VPWR and 35 on Y. Each finger takes a tenth of them, so its
-* resistors are ten times the cell's.
+* rep_hvt_x8 has 14 licons on VGND and six on Y in its 0.50 um pull-down strips (one column at
+* each end of a strip, three in each source contact between two gates and one in each drain) for
+* its ten pull-down gates, and seven in each band column, 42 on VPWR and 35 on Y. Each finger takes
+* a tenth of them, so its resistors are ten times the cell's.
 * The same extraction puts 115.7 ohm of poly between a pull-down gate and its bar, and 448.3 ohm
 * between a band gate and each of the two bars, 224 ohm with the two in parallel.
 * Point 0 has no resistor, point 1 the contacts, point 2 the contacts and the gate poly.
 .param wn=0.50 wp=2.37 contacts=1 gates=1
-.param source_n={contacts*1850/10+1m} drain_n={contacts*1850/10+1m}
+.param source_n={contacts*1850/14+1m} drain_n={contacts*1850/6+1m}
 .param source_p={contacts*5850/42+1m} drain_p={contacts*5850/35+1m}
 .param gate_n={gates*115.7+1m} gate_p={gates*448.3/2+1m}
 

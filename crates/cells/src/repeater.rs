@@ -167,17 +167,29 @@ fn diagonal_gap(dy: Nm) -> Option<Nm> {
     Some(enclose + up_to(Nm(run.ceil() as i64), MFG_GRID))
 }
 
+/// Licon columns side by side in a contact between two gates, which carries the current of both:
+/// `supply` in a source contact and `y` in a drain contact.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+struct Across {
+    supply: i64,
+    y: i64,
+}
+
+/// One column in every contact.
+const COMPACT: Across = Across { supply: 1, y: 1 };
+
 /// Places runs left to right in one diffusion. Where two runs of one width meet they share a
 /// contact. Runs of two widths each end in a contact of their own, on the same net a site apart,
 /// with diffusion between. The first gate of a run keeps `gaps[i]` from the run before it, or else
-/// the least gap that their thresholds need. A contact between two gates holds `across` licon
-/// columns side by side, since it carries the current of both; the contacts at the ends of the
-/// diffusion hold one.
-fn place_row(runs: &[Run], gaps: &[Option<Nm>], across: i64) -> Vec<Placed> {
+/// the least gap that their thresholds need. Contacts alternate between the supply and Y from a
+/// supply contact at the left end; a contact between two gates holds the columns that `across`
+/// gives its net, and a contact at an end of a diffusion holds one.
+fn place_row(runs: &[Run], gaps: &[Option<Nm>], across: Across) -> Vec<Placed> {
     let clear = |columns: i64| symbolic::half_span(columns) + rule::LICON_11;
     let mut placed: Vec<Placed> = Vec::new();
     let mut contact = FIRST_CONTACT_X;
     let mut columns = 1;
+    let mut index = 0;
     for (i, run) in runs.iter().enumerate() {
         let pitch = run.device.contacted_pitch();
         let half = run.device.min_length() / 2;
@@ -203,7 +215,12 @@ fn place_row(runs: &[Run], gaps: &[Option<Nm>], across: i64) -> Vec<Placed> {
         };
         for k in 0..run.gates {
             let shared = k + 1 < run.gates || runs.get(i + 1).is_some_and(|next| next.width == run.width);
-            let right = if shared { across } else { 1 };
+            index += 1;
+            let right = match (shared, index % 2 == 0) {
+                (false, _) => 1,
+                (true, true) => across.supply,
+                (true, false) => across.y,
+            };
             let least = (contact + clear(columns) + half).max(if k == 0 { first_gate.unwrap_or(Nm::ZERO) } else { Nm::ZERO });
             let next = up_to((contact + pitch).max(least + half + clear(right)), GRID.step_x);
             let most = next - clear(right) - half;
@@ -312,21 +329,26 @@ struct Plan {
     width: Nm,
 }
 
-/// Licon columns side by side in a pull-down contact between two gates, where the cell's width
-/// leaves room for them.
-const PULLDOWN_ACROSS: i64 = 2;
+/// Licon columns side by side in the pull-down contacts between two gates, in order of preference:
+/// three in a source and one in a drain, or else two and one. Sources come first because a
+/// source's resistance lowers the gate's drive, and drains stay narrow because their diffusion
+/// loads Y.
+const PULLDOWN_ACROSS: [Across; 2] = [Across { supply: 3, y: 1 }, Across { supply: 2, y: 1 }];
 
-/// The compact plan, with one licon column in every contact, and the plan whose shared pull-down
-/// contacts hold `PULLDOWN_ACROSS` columns, where it fits the compact plan's width.
-fn plans(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<(Plan, Option<Plan>), String> {
-    let compact = plan_with(fingers, given, band_gap, 1)?;
-    let spread = plan_with(fingers, given, band_gap, PULLDOWN_ACROSS)
-        .ok()
-        .filter(|spread| spread.width <= compact.width);
+/// The compact plan, with one licon column in every contact, and the plans whose shared pull-down
+/// contacts hold the columns of `PULLDOWN_ACROSS`, in its order, where they fit the compact plan's
+/// width.
+fn plans(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<(Plan, Vec<Plan>), String> {
+    let compact = plan_with(fingers, given, band_gap, COMPACT)?;
+    let spread = PULLDOWN_ACROSS
+        .iter()
+        .filter_map(|&across| plan_with(fingers, given, band_gap, across).ok())
+        .filter(|spread| spread.width <= compact.width)
+        .collect();
     Ok((compact, spread))
 }
 
-fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>, across: i64) -> Result<Plan, String> {
+fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>, across: Across) -> Result<Plan, String> {
     // low-Vt fingers sit at the left end of each strip and of the band
     for half in [Half::Lower, Half::Upper] {
         let mut other = false;
@@ -372,7 +394,7 @@ fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Opti
     for i in 1..runs.len() {
         gaps[i] = band_gap;
     }
-    let mut placed = place_row(&runs, &gaps, 1);
+    let mut placed = place_row(&runs, &gaps, COMPACT);
     if band_gap.is_none() {
         // move each pfet_01v8_hvt run clear of the low-Vt pull-downs, then place the rest again
         for i in 1..runs.len() {
@@ -385,7 +407,7 @@ fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Opti
                 let edge = *before.gates.last().unwrap() + before.device.min_length() / 2;
                 if least > placed[i].gates[0] - runs[i].device.min_length() / 2 {
                     gaps[i] = Some((least - edge).max(threshold_gap(before.device, runs[i].device)));
-                    placed = place_row(&runs, &gaps, 1);
+                    placed = place_row(&runs, &gaps, COMPACT);
                 }
             }
         }
@@ -460,12 +482,12 @@ pub struct Built {
     pub route: RouteStats,
 }
 
-/// Draws the cell with its shared pull-down contacts two licon columns wide where they fit its
-/// width and the rules, and with one column each where they do not.
+/// Draws the cell with the first columns of `PULLDOWN_ACROSS` that fit its width and its rules, or
+/// with one column in every contact where none do.
 pub fn build(name: &str, fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Built, Cause> {
     let (compact, spread) = plans(fingers, given, band_gap)?;
-    if let Some(spread) = spread {
-        if let Ok(built) = draw(name, spread) {
+    for plan in spread {
+        if let Ok(built) = draw(name, plan) {
             return Ok(built);
         }
     }
@@ -666,7 +688,7 @@ mod tests {
     #[test]
     fn shared_contacts_take_two_columns() {
         let runs = [Run { device: Device::Nfet01v8, width: Nm(500), gates: 5 }];
-        let placed = place_row(&runs, &[None], 2);
+        let placed = place_row(&runs, &[None], Across { supply: 2, y: 2 });
         assert_eq!(placed[0].across, vec![1, 2, 2, 2, 2, 1]);
         assert_eq!(placed[0].contacts, [460, 1150, 2070, 2990, 3910, 4600].map(Nm).to_vec());
         for (k, &gate) in placed[0].gates.iter().enumerate() {
@@ -675,9 +697,21 @@ mod tests {
             assert!(gate - Nm(75) - left >= rule::LICON_11, "gate {k}");
             assert!(right - gate - Nm(75) >= rule::LICON_11, "gate {k}");
         }
-        let compact = place_row(&runs, &[None], 1);
+        let compact = place_row(&runs, &[None], COMPACT);
         assert_eq!(compact[0].across, vec![1; 6]);
         assert_eq!(compact[0].contacts.last(), Some(&Nm(2760)));
+    }
+
+    // three columns in each source between two gates and one in each drain: the sources take the
+    // contacts of even index from the supply contact at the left end
+    #[test]
+    fn shared_sources_take_three_columns_and_drains_one() {
+        let runs = [Run { device: Device::Nfet01v8, width: Nm(500), gates: 5 }];
+        let placed = place_row(&runs, &[None], Across { supply: 3, y: 1 });
+        assert_eq!(placed[0].across, vec![1, 1, 3, 1, 3, 1]);
+        assert_eq!(placed[0].contacts.last(), Some(&Nm(4600)));
+        let flipped = place_row(&runs, &[None], Across { supply: 1, y: 3 });
+        assert_eq!(flipped[0].across, vec![1, 3, 1, 3, 1, 1]);
     }
 
     // two runs of two widths each end in a single column, a site apart
@@ -687,7 +721,7 @@ mod tests {
             Run { device: Device::Nfet01v8, width: Nm(500), gates: 2 },
             Run { device: Device::Nfet01v8, width: Nm(420), gates: 2 },
         ];
-        let placed = place_row(&runs, &[None, None], 2);
+        let placed = place_row(&runs, &[None, None], Across { supply: 2, y: 2 });
         assert_eq!(placed[0].across, vec![1, 2, 1]);
         assert_eq!(placed[1].across, vec![1, 2, 1]);
         assert_eq!(placed[1].contacts[0] - *placed[0].contacts.last().unwrap(), SITE_WIDTH);
@@ -699,7 +733,7 @@ mod tests {
             Run { device: Device::Nfet01v8Lvt, width: Nm(500), gates: 3 },
             Run { device: Device::Nfet01v8, width: Nm(500), gates: 2 },
         ];
-        let placed = place_row(&runs, &[None, None], 1);
+        let placed = place_row(&runs, &[None, None], COMPACT);
         let lvt_edge = placed[0].gates[2] + Nm(75);
         let std_edge = placed[1].gates[0] - Nm(75);
         assert!(std_edge - lvt_edge >= Nm(415), "{:?}", placed);

@@ -200,10 +200,11 @@ fn row_cells_are_wired_on_li1_and_met1() {
 }
 
 // licons of the lower pull-down strips, by net: rep_hvt_x8 and rep_lvt_x8 have room in their width
-// for two columns in each contact between two gates, five gates giving 1 + 2 + 2 on VGND and
-// 2 + 2 + 1 on Y; rep_svtdn_x8, eight sites wide, keeps one column in each of its six contacts
+// for three columns in each source contact between two gates, five gates giving 1 + 3 + 3 on VGND
+// and one column in each drain, 1 + 1 + 1 on Y; rep_svtdn_x8, eight sites wide, keeps one column in
+// each of its six contacts
 #[test]
-fn shared_pulldown_contacts_take_two_columns_where_the_width_allows() {
+fn shared_pulldown_sources_take_three_columns_where_the_width_allows() {
     let count = |name: &str, net: &str| {
         library_cell(name)
             .shapes_on(Layer::Licon)
@@ -211,7 +212,7 @@ fn shared_pulldown_contacts_take_two_columns_where_the_width_allows() {
             .count()
     };
     for name in ["rep_hvt_x8", "rep_lvt_x8"] {
-        assert_eq!((count(name, "VGND"), count(name, "Y")), (5, 5), "{name}");
+        assert_eq!((count(name, "VGND"), count(name, "Y")), (7, 3), "{name}");
     }
     assert_eq!((count("rep_svtdn_x8", "VGND"), count("rep_svtdn_x8", "Y")), (3, 3));
 }

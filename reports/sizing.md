@@ -243,73 +243,75 @@ and 35 on Y in its band) put into each finger of the schematic chain made it 8.3
 ps). A router cost that made li1 six times as dear as met1 took the added tpd of rep_hvt_x8 from 24.9 to 22.7
 ps, but its met1 left holes under m1.7 in two cells, so the cells keep the router's costs as they were.
 
-### Wide pull-down contacts, and Y tied in each half row
+### Wide pull-down sources, and Y tied in each half row
 
-Two changes to the cells followed, with their areas and the band as they were, built by `make cells` at commit
-ff3f6e3. A contact between two pull-down gates, which carries the current of both through one licon, now holds
-two licon columns side by side where the cell's width leaves room (report *Template*, Along x): all the
-repeaters but rep_svtdn_x8. And Y is routed as two nets, one in each half row, with each band drain column a
-pin of both, so that every column meets Y at both its ends. Before, the upper pull-down strip reached Y down
-the li1 of one band drain column, 2.4 um of it, and most columns met Y at their lower end alone.
+Two changes to the cells followed, with their areas and the band as they were. Y is routed as two nets, one in
+each half row, with each band drain column a pin of both, so that every column meets Y at both its ends.
+Before, the upper pull-down strip reached Y down the li1 of one band drain column, 2.4 um of it, and most
+columns met Y at their lower end alone. And a source contact between two pull-down gates, which carries the
+current of both through one licon, holds three licon columns side by side where the cell's width leaves room,
+and its drain contacts one (report *Template*, Along x): all the repeaters but rep_svtdn_x8. The cells were
+built by `make cells` at commit 9b866f1.
 
 | cell | extraction | tplh (ps) | tphl (ps) | tpd (ps) | tpd over c |
 |---|---|---|---|---|---|
-| rep_hvt_x8 | c | 103.5 | 103.0 | 103.3 | 1.000 |
-| rep_hvt_x8 | rc | 125.2 | 121.5 | 123.3 | 1.194 |
-| rep_hvt_x8 | rc A only | 108.3 | 107.1 | 107.7 | 1.043 |
-| rep_hvt_x8 | rc Y only | 110.4 | 107.6 | 109.0 | 1.056 |
-| rep_hvt_x8 | rc supplies only | 113.4 | 112.8 | 113.1 | 1.095 |
-| rep_lvt_x8 | c | 104.4 | 103.9 | 104.2 | 1.000 |
-| rep_lvt_x8 | rc | 124.5 | 124.7 | 124.6 | 1.196 |
-| rep_lvt_x8 | rc A only | 109.5 | 110.2 | 109.8 | 1.054 |
-| rep_lvt_x8 | rc Y only | 111.2 | 108.6 | 109.9 | 1.055 |
-| rep_lvt_x8 | rc supplies only | 112.9 | 113.5 | 113.2 | 1.086 |
-| rep_mix30_x8 | c | 104.0 | 103.6 | 103.8 | 1.000 |
-| rep_mix30_x8 | rc | 127.9 | 125.4 | 126.6 | 1.220 |
-| rep_svtup_x8 | c | 92.6 | 92.9 | 92.8 | 1.000 |
-| rep_svtup_x8 | rc | 115.6 | 111.8 | 113.7 | 1.226 |
+| rep_hvt_x8 | c | 103.0 | 102.5 | 102.8 | 1.000 |
+| rep_hvt_x8 | rc | 124.4 | 119.2 | 121.8 | 1.185 |
+| rep_hvt_x8 | rc A only | 107.8 | 106.5 | 107.1 | 1.043 |
+| rep_hvt_x8 | rc Y only | 110.9 | 107.3 | 109.1 | 1.062 |
+| rep_hvt_x8 | rc supplies only | 111.5 | 110.4 | 111.0 | 1.080 |
+| rep_lvt_x8 | c | 104.0 | 103.5 | 103.8 | 1.000 |
+| rep_lvt_x8 | rc | 123.7 | 122.4 | 123.1 | 1.186 |
+| rep_lvt_x8 | rc A only | 109.0 | 109.7 | 109.3 | 1.054 |
+| rep_lvt_x8 | rc Y only | 111.3 | 108.2 | 109.7 | 1.058 |
+| rep_lvt_x8 | rc supplies only | 111.6 | 111.3 | 111.5 | 1.074 |
+| rep_mix30_x8 | c | 103.5 | 103.1 | 103.3 | 1.000 |
+| rep_mix30_x8 | rc | 124.7 | 120.7 | 122.7 | 1.187 |
+| rep_svtup_x8 | c | 92.2 | 92.6 | 92.4 | 1.000 |
+| rep_svtup_x8 | rc | 115.1 | 109.7 | 112.4 | 1.216 |
 | rep_svtdn_x8 | c | 124.8 | 124.0 | 124.4 | 1.000 |
 | rep_svtdn_x8 | rc | 151.0 | 151.8 | 151.4 | 1.217 |
 | sky130_fd_sc_hd__inv_8 | c | 154.0 | 112.9 | 133.4 | 1.000 |
 
 | cell | rc (ps) | A only (ps) | Y only (ps) | supplies only (ps) | sum of the three (ps) |
 |---|---|---|---|---|---|
-| rep_hvt_x8 | 20.1 | 4.4 (22 %) | 5.7 (29 %) | 9.8 (49 %) | 20.0 (100 %) |
-| rep_lvt_x8 | 20.4 | 5.6 (28 %) | 5.7 (28 %) | 9.0 (44 %) | 20.4 (100 %) |
-| rep_mix30_x8 | 22.8 | 4.8 (21 %) | 8.3 (37 %) | 9.6 (42 %) | 22.8 (100 %) |
-| rep_svtup_x8 | 21.0 | 6.0 (29 %) | 6.7 (32 %) | 7.9 (38 %) | 20.6 (98 %) |
+| rep_hvt_x8 | 19.0 | 4.4 (23 %) | 6.3 (33 %) | 8.2 (43 %) | 18.9 (99 %) |
+| rep_lvt_x8 | 19.3 | 5.6 (29 %) | 6.0 (31 %) | 7.7 (40 %) | 19.3 (100 %) |
+| rep_mix30_x8 | 19.3 | 4.8 (25 %) | 6.2 (32 %) | 8.1 (42 %) | 19.2 (99 %) |
+| rep_svtup_x8 | 20.0 | 6.0 (30 %) | 7.2 (36 %) | 6.4 (32 %) | 19.6 (98 %) |
 | rep_svtdn_x8 | 27.0 | 6.7 (25 %) | 7.9 (29 %) | 12.5 (46 %) | 27.1 (100 %) |
 
-Every repeater is faster on rc than before: rep_hvt_x8 takes 123.3 ps against 126.7, rep_lvt_x8 124.6 against
-129.1, rep_mix30_x8 126.6 against 129.2, rep_svtup_x8 113.7 against 117.1, and rep_svtdn_x8 151.4 against
-153.0. Y's resistors cost rep_hvt_x8 5.7 ps in place of 8.9, and rep_lvt_x8 5.7 in place of 10.1. The c figures
-are 0.8 to 1.6 ps slower, because the wide contacts add diffusion and li1. rep_hvt_x8 is 19.4 % slower on rc
-than on c, and rep_lvt_x8 19.6 %.
+Every repeater is faster on rc than before: rep_hvt_x8 takes 121.8 ps against 126.7, rep_lvt_x8 123.1 against
+129.1, rep_mix30_x8 122.7 against 129.2, rep_svtup_x8 112.4 against 117.1, and rep_svtdn_x8 151.4 against
+153.0, which gains from the split of Y alone. rep_hvt_x8 is 18.5 % slower on rc than on c, and rep_lvt_x8 18.6
+%. The c figures moved by under 1 ps. An intermediate step at commit ff3f6e3, with two columns in sources and
+drains alike, gave 123.3, 124.6, 126.6, 113.7 and 151.4 ps on rc, with c figures 0.5 to 1.6 ps slower than
+before, since wide drains load Y.
 
 The 5 % of the plan cannot be reached on this template in Magic's extraction, whatever the wiring. The
-schematic chain of benches/chain/contacts.sp, which now holds the contacts of the cells as drawn (ten licons on
-VGND and ten on Y in the pull-down strips of rep_hvt_x8, as before in the band), and with its third point the
-gate poly as Magic extracts it (115.7 ohm from a pull-down gate to its bar, 448.3 ohm from a band gate to each
-bar), gives:
+schematic chain of benches/chain/contacts.sp holds the contacts of rep_hvt_x8 as drawn at 9b866f1 (14 licons on
+VGND and six on Y in its pull-down strips, 42 on VPWR and 35 on Y in its band), and at its third point the gate
+poly as Magic extracts it (115.7 ohm from a pull-down gate to its bar, 448.3 ohm from a band gate to each bar).
 
 | point | resistors in each finger | tplh (ps) | tphl (ps) | tpd (ps) | over none |
 |---|---|---|---|---|---|
 | 0 | none | 114.0 | 105.7 | 109.8 | 1.000 |
-| 1 | diffusion contacts | 121.2 | 111.7 | 116.5 | 1.061 |
-| 2 | diffusion contacts and gate poly | 121.7 | 111.8 | 116.8 | 1.064 |
+| 1 | diffusion contacts | 121.4 | 111.0 | 116.2 | 1.058 |
+| 2 | diffusion contacts and gate poly | 121.8 | 111.1 | 116.5 | 1.061 |
 
-With no resistance at all in li1, mcon or the poly bars, the contacts and gates alone make the chain 6.4 %
-slower. rep_hvt_x8 loses 20.1 ps on rc, 13.5 ps more than 6.4 % of its 103.3 ps. In its rc netlist the A port
-reaches each band gate through 333 to 435 ohm, most of it the two 448.3 ohm halves of the gate itself, since the
-upper poly bar is fed through the band gates alone.
-The pull-down strips are 0.50 um high and hold one licon in y, so fewer contacts would take a taller strip and
-a lower band, and the band sets every repeater's width.
+With no resistance at all in li1, mcon or the poly bars, the contacts and gates alone make the chain 6.1 %
+slower, and the band's sources on p-diffusion (585 ohm a licon, seven to a column, each column shared by two
+gates) take 2.4 ps (2.2 %) of it in a copy of the deck run once with those resistors alone. Their columns are as
+tall as the band, so more licons would take wider columns and a wider band. rep_hvt_x8 loses 19.0 ps on rc,
+12.7 ps more than 6.1 % of its 102.8 ps. In its rc netlist the A port reaches each band gate through one of
+three or four poly licons of 152 ohm, li1 and the poly bar, and then the two 448.3 ohm halves of the gate
+itself, since the upper poly bar is fed through the band gates alone.
 
 ### Second computation
 
-The c chain's tphl of rep_hvt_x8 (103.0 ps, in the run at ff3f6e3) is compared with the sizing bench's
+The c chain's tphl of rep_hvt_x8 (102.5 ps, in the run at 9b866f1) is compared with the sizing bench's
 schematic figure for the same cell at Wn 0.50 um and Wp 2.37 um (106.4 ps, in the Results section above). The
-ratio is 0.97. The script fails when the ratio lies outside 0.7 to 1.4, so a factor of 2 either way is caught.
+ratio is 0.96. The script fails when the ratio lies outside 0.7 to 1.4, so a factor of 2 either way is caught.
 The sizing chain's first ramp is 50 ps rather than 100 ps, which matters little here because a copy of the cell
 drives the cell under test through a hop. A ramp of 80 ps in this bench moved the figures of rep_hvt_x8 by 0.1
 ps at most.
@@ -318,7 +320,7 @@ Swapped edges are caught by the timing of the input ramp rather than by the sizi
 schematic skew is zero at the equal-edge Wp. The driving copy and the cell under test both invert, so the far
 end of the hop rises after the ramp rises (100 ps) and before it falls (1.1 ns), and falls after 1.1 ns. The
 script fails if any tplh ends outside the first of these windows or any tphl outside the second. In the run at
-ff3f6e3 the c chain of rep_hvt_x8 crosses 50 % rising at 363.4 ps and falling at 1354.9 ps.
+9b866f1 the c chain of rep_hvt_x8 crosses 50 % rising at 362.5 ps and falling at 1354.1 ps.
 
 ### Earlier figures
 
@@ -334,7 +336,7 @@ compare with the sizing bench.
 
 The figures of the cells on two strips come from `python3 benches/chain/run.py rep_hvt_x8 rep_lvt_x8
 sky130_fd_sc_hd__inv_8` at commit a7a423e, and those of the band from the same command with rep_mix30_x8,
-rep_svtup_x8 and rep_svtdn_x8 added, at commit 44de754 and again at ff3f6e3, with PDK_ROOT set and the cells
+rep_svtup_x8 and rep_svtdn_x8 added, at commit 44de754 and again at ff3f6e3 and 9b866f1, with PDK_ROOT set and the cells
 built by `make cells`.
 The script takes any cells by name, and adds rep_hvt_x8 for the second computation when it is not named. It
 extracts each cell twice through signoff/extract.toml, which lists the repeaters with the paths of
@@ -342,8 +344,8 @@ signoff/envat.toml and gives c, or rc with `-D parasitics=rc`, so the c figures 
 moves to rc. Sessions run two at a time, each in build/chain/CELL with its netlists, deck and log. The script
 exits non-zero when an extraction or a session fails, when the closing line or a measure is missing, and when
 either check fails. The first run took 1 min 28 s of wall time on a machine busy with other runs, and the second
-2 min 24 s, with sessions of 33 to 69 s. The run at ff3f6e3 had sessions of 12 to 87 s, beside a run of `make
-test`. The contact figures come from `ngspice -b benches/chain/contacts.sp`,
+2 min 24 s, with sessions of 33 to 69 s. The runs at ff3f6e3 and 9b866f1 had sessions of 12 to 96 s, the first beside
+a run of `make test`. The contact figures come from `ngspice -b benches/chain/contacts.sp`,
 run in a folder of its own with the kit's .spiceinit (set ngbehavior=hsa), which prints each point. The 8.3 %
 of the first band cells came from its earlier form at commit 2a12621, with six licons on VGND and six on Y in
-the pull-down strips and the points none and contacts; the table above comes from the form at ff3f6e3.
+the pull-down strips and the points none and contacts; the table above comes from the form at 9b866f1.

@@ -68,13 +68,18 @@ lvtn.9 to the pfet_01v8_hvt gates of a kit cell beside it.
 
 A 0.50 um pull-down strip holds one licon in y, so a contact shared by two gates carries both gates'
 current through one licon of 185 ohm in Magic's extraction. Where the cell's width, which the band sets,
-leaves room, each contact between two pull-down gates holds two licon columns side by side (0.51 um of
-licon, its gates 0.055 um from it by licon.11), and the contacts at the ends of a strip hold one. Five gates
-then take 0.46 to 4.60 um for their contacts against 0.46 to 2.76 um, which fits the 12 sites of
-rep_hvt_x8 and the 11 of rep_lvt_x8, and rep_mix30_x8 and rep_svtup_x8 as well. rep_svtdn_x8, 8 sites
-wide, keeps one column in each contact. The generator draws the wide contacts only where they leave the
-cell's width as it is and every rule of the cell holds, and otherwise the compact strip; the widths below
-are the same either way.
+leaves room, each source contact between two pull-down gates holds three licon columns side by side (0.85 um
+of licon, its gates 0.055 um from it by licon.11), and each drain contact one; failing that, two and one. The
+contacts at the ends of a strip hold one. A source's resistance lowers its gate's drive, while a drain's
+diffusion loads Y, so the sources are widened and the drains are not: in the chain of the report *Pull-up
+sizing*, two columns in sources and drains alike gave rep_hvt_x8 123.3 ps on its rc extraction (commit
+ff3f6e3), two in sources alone 122.8 ps (a working-tree variant of ff3f6e3, run once and not kept), and three
+in sources 121.8 ps (commit 9b866f1). Four columns in sources would need 13 sites in rep_hvt_x8. Five gates
+with three-column sources take 0.46 to 4.60 um for their contacts against 0.46 to 2.76 um, which fits
+rep_hvt_x8 (12 sites), rep_lvt_x8 (11), rep_mix30_x8 and rep_svtup_x8. rep_svtdn_x8, 8 sites wide, keeps one
+column in each contact. The generator
+draws the wide contacts only where they leave the cell's width as it is and every rule of the cell holds, and
+otherwise the compact strip; the widths below are the same either way.
 
 | neighbours along x | least gap, gate edge to gate edge (um) | rules |
 |---|---|---|

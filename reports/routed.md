@@ -45,8 +45,8 @@ fills what is left of the unithd rows with the kit's fills.
 | rep_svtdn_x8 | 1 |
 | envat_tap | 44 |
 | envat_tie | 1 |
-| envat_fill_1 | 26 |
-| envat_fill_2 | 26 |
+| envat_fill_1 | 28 |
+| envat_fill_2 | 25 |
 | envat_fill_4 | 160 |
 | sky130_fd_sc_hd__buf_4 | 6 |
 | sky130_fd_sc_hd__fill_2 | 4 |
@@ -56,12 +56,13 @@ fills what is left of the unithd rows with the kit's fills.
 |---|---|
 | utilisation, fills left out | 24.2 % |
 | detailed-route violations | 0 |
-| flow run time, two cores | 15 s |
+| flow run time, two cores | 11 s |
 
-The figures were made by `taskset -c 0,1 make blocks` at commit 526ace9, twice, with the same figures and
-time. At commit 6cf79d3 the run took 7 s, with 28, 23 and 161 of the three fills. Since then the repeaters'
-pull-down contacts and Y wiring have changed, and the detailed router's pin access takes 9 s of the 15; which
-cells it spends them on was not measured. Before the pull-up band, whose repeaters need no met2, pin access took most of a run of 32 s.
+The figures were made by `taskset -c 0,1 make blocks` at commit 9b866f1, twice, with the same figures and
+times of 11 s. At commit 6cf79d3 the run took 7 s, with 28, 23 and 161 of the three fills, and at 526ace9 15
+s. The repeaters' pull-down contacts and Y wiring changed between these, and the detailed router's pin access
+takes 5 s of the 11 at 9b866f1; which cells it spends them on was not measured. Before the pull-up band, whose
+repeaters need no met2, pin access took most of a run of 32 s.
 
 ## Sign-off
 

@@ -224,6 +224,10 @@ fn render_strip(strip: &Strip, layout: &mut Layout) -> Result<(), String> {
         ));
     }
 
+    if let Some(contact) = strip.contacts.iter().find(|c| c.across < 1) {
+        return Err(format!("{device} contact at x {} has no licon column", contact.x));
+    }
+
     // contacts and gates alternate, and every contact clears its gates by licon.11
     for (k, gate) in strip.gates.iter().enumerate() {
         let left = &strip.contacts[k];
@@ -249,9 +253,6 @@ fn render_strip(strip: &Strip, layout: &mut Layout) -> Result<(), String> {
     layout.add(Layer::Diff, diff, None);
 
     for contact in &strip.contacts {
-        if contact.across < 1 {
-            return Err(format!("{device} contact at x {} has no licon column", contact.x));
-        }
         let mut licons = Vec::new();
         for k in 0..contact.across {
             let x = contact.x - contact.half_span() + rule::LICON_1 / 2 + LICON_PITCH * k;

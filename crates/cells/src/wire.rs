@@ -158,7 +158,7 @@ mod tests {
     use crate::library::CellError;
 
     // a column across the middle belongs to both halves' nets, each of which wires its pad to the
-    // column's piece in its own half
+    // column's piece in its own half; one net over the whole cell joins the upper pad elsewhere
     #[test]
     fn shape_across_two_regions_is_a_pin_of_each() {
         let mut layout = Layout::new("split_cell", Nm(2300), HEIGHT, "", MacroClass::Core);
@@ -172,8 +172,8 @@ mod tests {
         let before = layout.shapes.len();
         wire(&mut layout, &nets).unwrap();
         let routed: Vec<Rect> = layout.shapes[before..].iter().map(|s| s.rect).collect();
-        let below = routed.iter().any(|r| r.touches(&column) && r.y0 < MIDDLE);
-        let above = routed.iter().any(|r| r.touches(&column) && r.y1 > MIDDLE);
+        let below = routed.iter().any(|r| r.touches(&column) && r.y1 <= MIDDLE);
+        let above = routed.iter().any(|r| r.touches(&column) && r.y0 >= MIDDLE);
         assert!(below && above, "{routed:?}");
     }
 

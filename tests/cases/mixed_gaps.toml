@@ -1,6 +1,7 @@
-# Five LVt pull-downs reach 2.605 um in the lower strip, past the two LVt band gates, which end at
-# 1.67 um. The HVt band gate, 0.60 um above the pull-downs, needs 0.655 um from them in x for the
-# corners of lvtn and hvtp to keep lvtn.9, so a band gap of 1.59 um is the least that passes.
+# Five LVt pull-downs with three-column sources reach 4.31 um in the lower strip, past the two LVt
+# band gates, which end at 1.67 um. The HVt band gate, 0.60 um above the pull-downs, needs 0.655 um
+# from them in x for the corners of lvtn and hvtp to keep lvtn.9, so a band gap of 3.295 um is the
+# least that passes.
 [flavour.lvt]
 pulldown = "nfet_01v8_lvt"
 pullup = "pfet_01v8_lvt"
@@ -12,7 +13,7 @@ pullup = "pfet_01v8_hvt"
 [[cell]]
 name = "rep_diagonal_655"
 kind = "repeater"
-band_gap = 1.59
+band_gap = 3.295
 fingers = [
   { flavour = "lvt", half = "lower", pulldown = [0.50], pullup = 0.50 },
   { flavour = "lvt", half = "lower", pulldown = [0.50], pullup = 0.50 },
@@ -25,7 +26,7 @@ fingers = [
 [[cell]]
 name = "rep_diagonal_650"
 kind = "repeater"
-band_gap = 1.585
+band_gap = 3.29
 fingers = [
   { flavour = "lvt", half = "lower", pulldown = [0.50], pullup = 0.50 },
   { flavour = "lvt", half = "lower", pulldown = [0.50], pullup = 0.50 },

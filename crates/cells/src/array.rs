@@ -40,6 +40,7 @@ impl ArrayPlan {
         let text = std::fs::read_to_string(path).map_err(|e| fail(format!("cannot read: {e}")))?;
         let form: ArrayForm =
             toml::from_str(&text).map_err(|e| fail(format!("malformed: {}", e.message().trim())))?;
+        crate::library::plain_name(&form.name).map_err(fail)?;
         let rows = form
             .row
             .into_iter()
@@ -154,4 +155,22 @@ fn rails(layout: &Layout, net: &str) -> Vec<Rect> {
         }
     }
     joined
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn array_named_with_a_path_is_refused() {
+        let dir = std::env::temp_dir().join(format!("envat-array-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("array.toml");
+        std::fs::write(&path, "name = \"../stack\"\n[[row]]\nx = 0.0\ncells = [\"envat_tap\"]\n").unwrap();
+        let err = ArrayPlan::load(&path).err().unwrap();
+        assert!(err.to_string().contains("the name \"../stack\" is not a plain identifier"), "{err}");
+        std::fs::write(&path, "name = \"stack\"\n[[row]]\nx = 0.0\ncells = [\"envat_tap\"]\n").unwrap();
+        assert!(ArrayPlan::load(&path).is_ok());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
 }

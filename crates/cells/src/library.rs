@@ -4,7 +4,9 @@ use std::path::Path;
 
 use route::RouteError;
 use serde::Deserialize;
-use tech::{Device, Nm};
+use tech::{rule, Device, Nm};
+
+use crate::template::{band_room, most_gates, MOST_SITES, SITE_WIDTH};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct CellError {
@@ -62,6 +64,15 @@ impl std::error::Error for CellError {}
 pub enum Half {
     Lower,
     Upper,
+}
+
+impl fmt::Display for Half {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(match self {
+            Half::Lower => "lower",
+            Half::Upper => "upper",
+        })
+    }
 }
 
 /// One unit of threshold assignment: one or more pull-down gates in its half row's strip and a
@@ -204,7 +215,7 @@ impl Library {
                     cause: "listed twice".into(),
                 });
             }
-            cells.push(plan(cell, &flavours).map_err(|cause| CellError {
+            cells.push(plain_name(&cell.name).and_then(|_| plan(cell, &flavours)).map_err(|cause| CellError {
                 file: file.to_string(),
                 cell: Some(cell.name.clone()),
                 cause: cause.into(),
@@ -215,6 +226,78 @@ impl Library {
             cells,
         })
     }
+}
+
+/// A cell's name, which names its views' files and its GDS and LEF cells, must be an identifier.
+pub fn plain_name(name: &str) -> Result<(), String> {
+    let mut chars = name.chars();
+    let first = chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_');
+    if !first || !chars.all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(format!(
+            "the name {name:?} is not a plain identifier (letters, digits and underscores, not starting with a digit)"
+        ));
+    }
+    Ok(())
+}
+
+/// Least widths of the models, and the most that the widest cell holds, for every finger and
+/// band of a repeater's plan. These bound every loop and allocation of the generator.
+fn within_template(fingers: &[Finger], band: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<(), String> {
+    let least = |device: Device, width: Nm, what: &str| {
+        if width < rule::MODEL_MIN_W {
+            return Err(format!("{what} of {width} um is under the {device} model's least of {} um", rule::MODEL_MIN_W));
+        }
+        Ok(())
+    };
+    for (index, finger) in fingers.iter().enumerate() {
+        for &width in &finger.pulldown_widths {
+            least(finger.pulldown, width, &format!("finger {index}: a pull-down gate"))?;
+        }
+        least(finger.pullup, finger.pullup_width, &format!("finger {index}: a pull-up"))?;
+    }
+
+    for half in [Half::Lower, Half::Upper] {
+        let mut gates = 0;
+        for finger in fingers.iter().filter(|f| f.half == half) {
+            gates += finger.pulldown_widths.len();
+            let most = most_gates(finger.pulldown.contacted_pitch());
+            if gates > most {
+                return Err(format!(
+                    "{gates} pull-down gates in the {half} half row, more than a strip of {MOST_SITES} sites holds ({most})"
+                ));
+            }
+        }
+    }
+
+    let mut totals: Vec<(&str, &Finger, Nm)> = Vec::new();
+    for finger in fingers {
+        match totals.iter_mut().find(|t| t.0 == finger.flavour) {
+            Some(total) => total.2 += finger.pullup_width,
+            None => totals.push((&finger.flavour, finger, finger.pullup_width)),
+        }
+    }
+    for (flavour, finger, total) in totals {
+        let gates = most_gates(finger.pullup.contacted_pitch());
+        let most = band_room(finger.pulldown, finger.pullup) * gates as i64;
+        if total > most {
+            return Err(format!(
+                "the {flavour} pull-up of {total} um is more than {gates} band gates of {} um, the most a cell of {MOST_SITES} sites holds",
+                band_room(finger.pulldown, finger.pullup)
+            ));
+        }
+        if let Some(&given) = band.get(flavour) {
+            if given > gates {
+                return Err(format!("band: {given} {flavour} gates, more than a cell of {MOST_SITES} sites holds ({gates})"));
+            }
+        }
+    }
+    if let Some(gap) = band_gap {
+        let most = SITE_WIDTH * MOST_SITES;
+        if gap > most {
+            return Err(format!("band_gap: {gap} um is wider than a cell of {MOST_SITES} sites, {most} um"));
+        }
+    }
+    Ok(())
 }
 
 fn parse_device(name: &str) -> Result<Device, String> {
@@ -257,8 +340,8 @@ fn plan(cell: &CellForm, flavours: &BTreeMap<String, (Device, Device)>) -> Resul
         "fill" => {
             only_keys(cell, &["sites"])?;
             let sites = cell.sites.ok_or("a fill needs sites")?;
-            if sites < 1 {
-                return Err(format!("a fill of {sites} sites"));
+            if !(1..=MOST_SITES).contains(&sites) {
+                return Err(format!("a fill of {sites} sites, where a cell holds 1 to {MOST_SITES}"));
             }
             Ok(CellPlan::Fill {
                 name: cell.name.clone(),
@@ -322,6 +405,7 @@ fn plan(cell: &CellForm, flavours: &BTreeMap<String, (Device, Device)>) -> Resul
                 }
             }
             let band_gap = cell.band_gap.map(|gap| width(gap).map_err(|e| format!("band_gap: {e}"))).transpose()?;
+            within_template(&fingers, &band, band_gap)?;
             Ok(CellPlan::Repeater {
                 name: cell.name.clone(),
                 fingers,
@@ -468,7 +552,7 @@ pulldown = 0.42
         let lib = Library::parse("cells.toml", &text).unwrap();
         let causes: Vec<String> = lib.cells.iter().map(|c| c.clone().unwrap_err().cause.to_string()).collect();
         assert_eq!(causes[0], "a fill has no pullup");
-        assert_eq!(causes[1], "a fill of 0 sites");
+        assert_eq!(causes[1], "a fill of 0 sites, where a cell holds 1 to 64");
         assert_eq!(causes[2], "a tie needs a pulldown and a pullup width");
     }
 
@@ -494,6 +578,76 @@ fingers = [{{ flavour = "hvt", half = "lower", pulldown = [0.5], pullup = 2.4 }}
             let lib = Library::parse("cells.toml", &cell(band)).unwrap();
             assert_eq!(lib.cells[0].clone().unwrap_err().cause.to_string(), cause);
         }
+    }
+
+    fn repeater(fingers: &str, extra: &str) -> Result<CellPlan, String> {
+        let text = with_cells(&format!("[[cell]]\nname = \"rep_a\"\nkind = \"repeater\"\n{extra}\nfingers = [{fingers}]\n"));
+        let lib = Library::parse("cells.toml", &text).unwrap();
+        lib.cells[0].clone().map_err(|e| e.cause.to_string())
+    }
+
+    fn fingers(count: usize, half: &str, pulldown: &str, pullup: &str) -> String {
+        vec![format!("{{ flavour = \"hvt\", half = \"{half}\", pulldown = [{pulldown}], pullup = {pullup} }}"); count].join(", ")
+    }
+
+    #[test]
+    fn plain_names_only() {
+        for name in ["rep_a", "_x", "A1"] {
+            assert_eq!(plain_name(name), Ok(()), "{name}");
+        }
+        for name in ["../x", "x/y", "1x", "a-b", "a b", "", "x.gds"] {
+            assert!(plain_name(name).is_err(), "{name}");
+        }
+        let text = with_cells("[[cell]]\nname = \"../x\"\nkind = \"tap\"\n");
+        let err = Library::parse("cells.toml", &text).unwrap().cells[0].clone().unwrap_err();
+        assert!(err.to_string().starts_with("cells.toml: ../x: the name \"../x\" is not a plain identifier"), "{err}");
+    }
+
+    #[test]
+    fn finger_widths_under_the_model_least_are_refused() {
+        assert!(repeater(&fingers(1, "lower", "0.42", "0.42"), "").is_ok());
+        let err = repeater(&fingers(1, "lower", "0.42", "0.415"), "").unwrap_err();
+        assert_eq!(err, "finger 0: a pull-up of 0.415 um is under the pfet_01v8_hvt model's least of 0.420 um");
+        let err = repeater(&fingers(1, "lower", "0.415", "0.42"), "").unwrap_err();
+        assert_eq!(err, "finger 0: a pull-down gate of 0.415 um is under the nfet_01v8 model's least of 0.420 um");
+    }
+
+    // 64 sites hold 62 gates at 0.46 um, and 62 band gates of 2.47 um hold 153.14 um
+    #[test]
+    fn plans_just_past_the_widest_cell_are_refused() {
+        let gates = |count: usize| vec!["0.5"; count].join(", ");
+        assert!(repeater(&fingers(1, "upper", &gates(62), "0.5"), "").is_ok());
+        let err = repeater(&fingers(1, "upper", &gates(63), "0.5"), "").unwrap_err();
+        assert_eq!(err, "63 pull-down gates in the upper half row, more than a strip of 64 sites holds (62)");
+        assert!(repeater(&format!("{}, {}", fingers(31, "lower", "0.5", "0.5"), fingers(31, "lower", "0.5", "0.5")), "").is_ok());
+        assert!(repeater(&fingers(63, "lower", "0.5", "0.5"), "").is_err());
+
+        assert!(repeater(&fingers(1, "lower", "0.5", "153.14"), "").is_ok());
+        let err = repeater(&fingers(1, "lower", "0.5", "153.145"), "").unwrap_err();
+        assert_eq!(err, "the hvt pull-up of 153.145 um is more than 62 band gates of 2.470 um, the most a cell of 64 sites holds");
+        let split = format!("{}, {}", fingers(1, "lower", "0.5", "100.0"), fingers(1, "upper", "0.5", "53.145"));
+        assert!(repeater(&split, "").is_err());
+        assert!(repeater(&fingers(1, "lower", "0.5", "1e9"), "").is_err());
+
+        assert!(repeater(&fingers(1, "lower", "0.5", "150.0"), "band = { hvt = 62 }").is_ok());
+        let err = repeater(&fingers(1, "lower", "0.5", "150.0"), "band = { hvt = 63 }").unwrap_err();
+        assert_eq!(err, "band: 63 hvt gates, more than a cell of 64 sites holds (62)");
+
+        assert!(repeater(&fingers(1, "lower", "0.5", "0.5"), "band_gap = 29.44").is_ok());
+        let err = repeater(&fingers(1, "lower", "0.5", "0.5"), "band_gap = 29.445").unwrap_err();
+        assert_eq!(err, "band_gap: 29.445 um is wider than a cell of 64 sites, 29.440 um");
+    }
+
+    #[test]
+    fn fills_of_the_widest_cell_and_one_site_more() {
+        let fill = |sites: i64| {
+            let text = with_cells(&format!("[[cell]]\nname = \"fill\"\nkind = \"fill\"\nsites = {sites}\n"));
+            Library::parse("cells.toml", &text).unwrap().cells[0].clone().map_err(|e| e.cause.to_string())
+        };
+        assert!(fill(64).is_ok());
+        assert_eq!(fill(65).unwrap_err(), "a fill of 65 sites, where a cell holds 1 to 64");
+        assert!(fill(1).is_ok());
+        assert!(fill(0).is_err());
     }
 
     #[test]

@@ -1,4 +1,5 @@
 use std::collections::BTreeMap;
+use std::fmt;
 
 use layout::symbolic::{self, DiffContact, Gate, PolyBar, PolyContact, Strip, Symbolic};
 use layout::{Direction, Layout, MacroClass};
@@ -35,13 +36,30 @@ struct Run {
     gates: usize,
 }
 
-/// A run placed along its row: the contacts at both ends of every gate, the licon columns of each
-/// contact, and the gate centres.
+/// The net of a diffusion contact: the row's supply, or Y.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Side {
+    Supply,
+    Y,
+}
+
+impl Side {
+    fn other(self) -> Side {
+        match self {
+            Side::Supply => Side::Y,
+            Side::Y => Side::Supply,
+        }
+    }
+}
+
+/// A run placed along its row: the contacts at both ends of every gate with the net and licon
+/// columns of each, and the gate centres.
 #[derive(Clone, Debug)]
 struct Placed {
     device: Device,
     width: Nm,
     contacts: Vec<Nm>,
+    sides: Vec<Side>,
     across: Vec<i64>,
     gates: Vec<Nm>,
 }
@@ -70,7 +88,6 @@ fn pulldown_runs(fingers: &[Finger], half: Half) -> Result<Vec<Run>, String> {
     let mut last_flavour: Option<&str> = None;
     for finger in fingers.iter().filter(|f| f.half == half) {
         for &width in &finger.pulldown_widths {
-            least_width(finger.pulldown, width)?;
             let room = PULLDOWN_TOP - pulldown_floor(finger.pulldown);
             if width > room {
                 return Err(misfit(format!(
@@ -167,29 +184,33 @@ fn diagonal_gap(dy: Nm) -> Option<Nm> {
     Some(enclose + up_to(Nm(run.ceil() as i64), MFG_GRID))
 }
 
-/// Licon columns side by side in a contact between two gates, which carries the current of both:
-/// `supply` in a source contact and `y` in a drain contact.
+/// Licon columns side by side in a contact between two gates: `supply` in a source contact and
+/// `y` in a drain contact.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-struct Across {
-    supply: i64,
-    y: i64,
+pub struct Across {
+    pub supply: i64,
+    pub y: i64,
 }
 
-/// One column in every contact.
-const COMPACT: Across = Across { supply: 1, y: 1 };
+impl fmt::Display for Across {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{} and {}", self.supply, self.y)
+    }
+}
 
-/// Places runs left to right in one diffusion. Where two runs of one width meet they share a
-/// contact. Runs of two widths each end in a contact of their own, on the same net a site apart,
-/// with diffusion between. The first gate of a run keeps `gaps[i]` from the run before it, or else
-/// the least gap that their thresholds need. Contacts alternate between the supply and Y from a
-/// supply contact at the left end; a contact between two gates holds the columns that `across`
-/// gives its net, and a contact at an end of a diffusion holds one.
+pub const COMPACT: Across = Across { supply: 1, y: 1 };
+
+/// Places runs left to right in one diffusion. Runs of one width share the contact where they
+/// meet. Runs of two widths each end in a contact of their own, on the same net a site apart. The
+/// first gate of a run keeps `gaps[i]` from the run before it, or else the least gap of their
+/// thresholds. Contacts alternate between the supply and Y from a supply contact at the left end.
+/// A contact between two gates holds the columns that `across` gives its net, one at an end.
 fn place_row(runs: &[Run], gaps: &[Option<Nm>], across: Across) -> Vec<Placed> {
     let clear = |columns: i64| symbolic::half_span(columns) + rule::LICON_11;
     let mut placed: Vec<Placed> = Vec::new();
     let mut contact = FIRST_CONTACT_X;
     let mut columns = 1;
-    let mut index = 0;
+    let mut side = Side::Supply;
     for (i, run) in runs.iter().enumerate() {
         let pitch = run.device.contacted_pitch();
         let half = run.device.min_length() / 2;
@@ -210,16 +231,17 @@ fn place_row(runs: &[Run], gaps: &[Option<Nm>], across: Across) -> Vec<Placed> {
             device: run.device,
             width: run.width,
             contacts: vec![contact],
+            sides: vec![side],
             across: vec![columns],
             gates: Vec::new(),
         };
         for k in 0..run.gates {
             let shared = k + 1 < run.gates || runs.get(i + 1).is_some_and(|next| next.width == run.width);
-            index += 1;
-            let right = match (shared, index % 2 == 0) {
+            side = side.other();
+            let right = match (shared, side) {
                 (false, _) => 1,
-                (true, true) => across.supply,
-                (true, false) => across.y,
+                (true, Side::Supply) => across.supply,
+                (true, Side::Y) => across.y,
             };
             let least = (contact + clear(columns) + half).max(if k == 0 { first_gate.unwrap_or(Nm::ZERO) } else { Nm::ZERO });
             let next = up_to((contact + pitch).max(least + half + clear(right)), GRID.step_x);
@@ -231,6 +253,7 @@ fn place_row(runs: &[Run], gaps: &[Option<Nm>], across: Across) -> Vec<Placed> {
             };
             part.gates.push(gate);
             part.contacts.push(next);
+            part.sides.push(side);
             part.across.push(right);
             contact = next;
             columns = right;
@@ -240,22 +263,25 @@ fn place_row(runs: &[Run], gaps: &[Option<Nm>], across: Across) -> Vec<Placed> {
     placed
 }
 
-/// Symbolic strips of a placed row, contacts alternating between the supply and Y along the row.
+/// Symbolic strips of a placed row, with `supply` on the contacts placed as the supply's.
 fn row_strips(row: &[Placed], y0: impl Fn(&Placed) -> Nm, supply: &str, poly: impl Fn(Nm, Nm) -> (Nm, Nm)) -> Vec<Strip> {
     let mut strips = Vec::new();
-    let mut index = 0;
     for part in row {
         let contacts = part
             .contacts
             .iter()
-            .enumerate()
-            .map(|(k, &x)| DiffContact {
+            .zip(&part.sides)
+            .zip(&part.across)
+            .map(|((&x, side), &across)| DiffContact {
                 x,
-                net: if (index + k) % 2 == 0 { supply } else { "Y" }.to_string(),
-                across: part.across[k],
+                net: match side {
+                    Side::Supply => supply,
+                    Side::Y => "Y",
+                }
+                .to_string(),
+                across,
             })
             .collect();
-        index += part.contacts.len() - 1;
         let gates = part
             .gates
             .iter()
@@ -326,30 +352,46 @@ fn check_implant_gaps(gates: &[(Device, Rect)]) -> Result<(), String> {
 struct Plan {
     pulldowns: Vec<Strip>,
     band: Vec<Strip>,
+    bands: Vec<Band>,
     width: Nm,
+    across: Across,
 }
 
-/// Licon columns side by side in the pull-down contacts between two gates, in order of preference:
-/// three in a source and one in a drain, or else two and one. Sources come first because a
-/// source's resistance lowers the gate's drive, and drains stay narrow because their diffusion
-/// loads Y.
-const PULLDOWN_ACROSS: [Across; 2] = [Across { supply: 3, y: 1 }, Across { supply: 2, y: 1 }];
+/// Pull-down contact plans in order of preference: three licon columns in a source between two
+/// gates and one in a drain, or else two and one. A source's resistance lowers the drive of both
+/// gates beside it, and a drain's diffusion loads Y.
+pub const PULLDOWN_ACROSS: [Across; 2] = [Across { supply: 3, y: 1 }, Across { supply: 2, y: 1 }];
 
-/// The compact plan, with one licon column in every contact, and the plans whose shared pull-down
-/// contacts hold the columns of `PULLDOWN_ACROSS`, in its order, where they fit the compact plan's
-/// width.
-fn plans(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<(Plan, Vec<Plan>), String> {
+/// A wide contact plan that needs more sites than the compact one, so the cell is drawn compact.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Wider {
+    pub across: Across,
+    pub sites: i64,
+    pub compact: i64,
+}
+
+/// The compact plan, and each plan of `PULLDOWN_ACROSS` in its order, or the sites it would take
+/// where it is wider than the compact one.
+fn plans(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<(Plan, Vec<Result<Plan, Wider>>), String> {
     let compact = plan_with(fingers, given, band_gap, COMPACT)?;
-    let spread = PULLDOWN_ACROSS
-        .iter()
-        .filter_map(|&across| plan_with(fingers, given, band_gap, across).ok())
-        .filter(|spread| spread.width <= compact.width)
-        .collect();
+    let mut spread = Vec::new();
+    for across in PULLDOWN_ACROSS {
+        let plan = plan_with(fingers, given, band_gap, across)?;
+        spread.push(if plan.width <= compact.width {
+            Ok(plan)
+        } else {
+            Err(Wider {
+                across,
+                sites: plan.width.0 / SITE_WIDTH.0,
+                compact: compact.width.0 / SITE_WIDTH.0,
+            })
+        });
+    }
     Ok((compact, spread))
 }
 
 fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>, across: Across) -> Result<Plan, String> {
-    // low-Vt fingers sit at the left end of each strip and of the band
+    // low-Vt fingers first
     for half in [Half::Lower, Half::Upper] {
         let mut other = false;
         for (index, finger) in fingers.iter().enumerate().filter(|(_, f)| f.half == half) {
@@ -379,7 +421,7 @@ fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Opti
         }
     }
 
-    // the band is centred on VPWR, where its source columns meet the rail
+    // band centred on VPWR
     let centre = |p: &Placed| MIDDLE - Nm(p.width.0 / 2 - (p.width.0 / 2).rem_euclid(MFG_GRID.0));
     let pulldown_gates = gate_rects(&pulldowns);
     let runs: Vec<Run> = bands
@@ -396,7 +438,7 @@ fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Opti
     }
     let mut placed = place_row(&runs, &gaps, COMPACT);
     if band_gap.is_none() {
-        // move each pfet_01v8_hvt run clear of the low-Vt pull-downs, then place the rest again
+        // pfet_01v8_hvt runs clear of low-Vt pull-downs
         for i in 1..runs.len() {
             if runs[i].device != Device::Pfet01v8Hvt {
                 continue;
@@ -418,16 +460,35 @@ fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Opti
     for s in pulldowns.iter().chain(&band) {
         extent = extent.max(s.contacts.last().unwrap().x + symbolic::DIFF_END + SIDE_MARGIN);
     }
-    for (device, gate) in gate_rects(&pulldowns).iter().chain(&gate_rects(&band)) {
+    let mut gates = gate_rects(&pulldowns);
+    gates.extend(gate_rects(&band));
+    for (device, gate) in &gates {
         if device.is_low_vt() {
-            if gate.x0 < LVT_GATE_TO_SIDE {
-                return Err(format!("a low-Vt gate lies closer than {LVT_GATE_TO_SIDE} um to the left side"));
-            }
             extent = extent.max(gate.x1 + LVT_GATE_TO_SIDE);
         }
     }
     let width = SITE_WIDTH * ((extent.0 + SITE_WIDTH.0 - 1) / SITE_WIDTH.0);
-    Ok(Plan { pulldowns, band, width })
+    if width > SITE_WIDTH * MOST_SITES {
+        return Err(misfit(format!("the cell takes {} sites, more than the {MOST_SITES} a tapless cell may", width.0 / SITE_WIDTH.0)));
+    }
+    low_vt_clear_of_sides(&gates, width)?;
+    Ok(Plan { pulldowns, band, bands, width, across })
+}
+
+/// Every low-Vt gate keeps its lvtn, which encloses it by lvtn.4b, inside the cell sides by the
+/// lvtn inset, so that it clears lvtn.9 to a neighbour's pfet_01v8_hvt.
+fn low_vt_clear_of_sides(gates: &[(Device, Rect)], width: Nm) -> Result<(), String> {
+    for (device, gate) in gates.iter().filter(|(d, _)| d.is_low_vt()) {
+        let (left, right) = (gate.x0, width - gate.x1);
+        if left.min(right) < LVT_GATE_TO_SIDE {
+            let side = if left < right { "left" } else { "right" };
+            return Err(misfit(format!(
+                "the {device} gate at {gate} lies {} um from the {side} side, under the {LVT_GATE_TO_SIDE} um of the lvtn inset and lvtn.4b",
+                left.min(right)
+            )));
+        }
+    }
+    Ok(())
 }
 
 /// A cell's width in the band as drawn, and in two half-row strips over the same pull-downs: 0.46 um,
@@ -477,30 +538,89 @@ fn extent_x(gates: &[(Device, Rect)]) -> (Nm, Nm) {
     (x0, x1)
 }
 
+/// The pull-down contacts a cell is drawn with, and the wider plans passed over for them.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Contacts {
+    pub across: Across,
+    pub wider: Vec<Wider>,
+}
+
+impl fmt::Display for Contacts {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "pull-down sources and drains of {} licon columns", self.across)?;
+        for (k, wider) in self.wider.iter().enumerate() {
+            let lead = if k == 0 { " (" } else { ", " };
+            write!(f, "{lead}{} take {} sites", wider.across, wider.sites)?;
+        }
+        if !self.wider.is_empty() {
+            f.write_str(")")?;
+        }
+        Ok(())
+    }
+}
+
+/// A flavour's pooled pull-up whose share of each band gate was taken to the grid, so that the
+/// gates draw more or less than the plan's width.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Rounding {
+    pub flavour: String,
+    pub planned: Nm,
+    pub gates: usize,
+    pub width: Nm,
+}
+
+impl fmt::Display for Rounding {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(
+            f,
+            "the {} pull-up of {} um is drawn as {} gates of {} um, {} um",
+            self.flavour,
+            self.planned,
+            self.gates,
+            self.width,
+            self.width * self.gates as i64
+        )
+    }
+}
+
 pub struct Built {
     pub layout: Layout,
     pub route: RouteStats,
+    pub contacts: Contacts,
+    pub rounded: Vec<Rounding>,
 }
 
-/// Draws the cell with the first columns of `PULLDOWN_ACROSS` that fit its width and its rules, or
-/// with one column in every contact where none do.
+/// Draws the cell with the first plan of `PULLDOWN_ACROSS` that fits the compact plan's width,
+/// or compact where none does. A plan that fits and fails to draw fails the cell.
 pub fn build(name: &str, fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<Built, Cause> {
     let (compact, spread) = plans(fingers, given, band_gap)?;
+    let mut wider = Vec::new();
     for plan in spread {
-        if let Ok(built) = draw(name, plan) {
-            return Ok(built);
+        match plan {
+            Ok(plan) => return draw(name, plan, wider),
+            Err(too_wide) => wider.push(too_wide),
         }
     }
-    draw(name, compact)
+    draw(name, compact, wider)
 }
 
-fn draw(name: &str, plan: Plan) -> Result<Built, Cause> {
-    let Plan { pulldowns, band, width } = plan;
+fn draw(name: &str, plan: Plan, wider: Vec<Wider>) -> Result<Built, Cause> {
+    let Plan { pulldowns, band, bands, width, across } = plan;
+    let rounded = bands
+        .iter()
+        .filter(|b| b.width * b.gates as i64 != b.total)
+        .map(|b| Rounding {
+            flavour: b.flavour.clone(),
+            planned: b.total,
+            gates: b.gates,
+            width: b.width,
+        })
+        .collect();
     let mut gates = gate_rects(&pulldowns);
     gates.extend(gate_rects(&band));
     check_implant_gaps(&gates)?;
 
-    // one bar under each end of the band gates, holding the pull-downs of its half too
+    // poly bars at both ends of the band
     let band_gates = gate_rects(&band);
     let half_gates = |lower: bool| {
         let mut all: Vec<(Device, Rect)> = gate_rects(&pulldowns)
@@ -517,8 +637,7 @@ fn draw(name: &str, plan: Plan) -> Result<Built, Cause> {
         Rect::new(ux0, upper(POLY_BAR_TOP), ux1, upper(POLY_BAR_BOTTOM)),
     ];
 
-    // poly contacts on the band's supply columns where the bar holds them and their li1 pads keep
-    // li.3, or else one in the middle of a bar widened to hold it
+    // poly contacts over band source columns, or one mid-bar
     let margin = rule::LICON_1 / 2 + rule::LICON_8;
     let pad = rule::LICON_1 + rule::LI_5 * 2 + rule::LI_3;
     let mut symbolic = Symbolic::default();
@@ -547,7 +666,7 @@ fn draw(name: &str, plan: Plan) -> Result<Built, Cause> {
         symbolic.bars.push(PolyBar { rect: bar, net: "A".into() });
     }
 
-    // flavours where runs of one strip meet share a diffusion, with nothing between their contacts
+    // diffusion between runs of one strip
     let mut bridges = Vec::new();
     for row in [&pulldowns, &band] {
         for pair in row.windows(2) {
@@ -566,9 +685,8 @@ fn draw(name: &str, plan: Plan) -> Result<Built, Cause> {
     frame::nwell(&mut layout);
     frame::select_bands(&mut layout);
 
-    // lvtn covers each run of low-Vt gates, out to the side past the cell's last gate of another
-    // threshold; hvtp follows the kit's band in a cell with no low-Vt device, and otherwise hugs the
-    // pfet_01v8_hvt gates, because the band would come within lvtn.9 of the lvtn
+    // implants. hvtp hugs the pfet_01v8_hvt gates in a cell with low-Vt devices, because the kit's
+    // hvtp band would come within lvtn.9 of their lvtn.
     let only_low_vt = gates.iter().all(|(d, _)| d.is_low_vt());
     let mut lvtn = Vec::new();
     let mut hvtp = Vec::new();
@@ -624,18 +742,18 @@ fn draw(name: &str, plan: Plan) -> Result<Built, Cause> {
         layout.add(Layer::Diff, bridge, None);
     }
 
-    // the poly joins the two bars, so each bar's contacts are tied in metal on their own
+    // A in each half row; the band's poly joins the two bars
     let lower = Rect::new(Nm::ZERO, -HEIGHT, width, MIDDLE);
     let upper_half = Rect::new(Nm::ZERO, MIDDLE, width, HEIGHT * 2);
     let mut nets = wire::supply_nets(width);
     nets.push(RouteNet::new("A/lower", "A", Some(lower)));
     nets.push(RouteNet::new("A/upper", "A", Some(upper_half)));
-    // Y is tied in each half on its own, so that every band drain column is fed from both ends
+    // Y in each half row, so band drain columns are fed from both ends
     nets.push(RouteNet::new("Y/lower", "Y", Some(lower)));
     nets.push(RouteNet::new("Y/upper", "Y", Some(upper_half)));
     let route = wire::wire(&mut layout, &nets)?;
 
-    // pins: A on the first poly contact of the lower bar, Y on the first drain column of the band
+    // pins
     let a_rect = layout
         .shapes
         .iter()
@@ -655,7 +773,12 @@ fn draw(name: &str, plan: Plan) -> Result<Built, Cause> {
     ];
     pins.extend(frame::supply_pins(&mut layout, true));
     layout.pins = pins;
-    Ok(Built { layout, route })
+    Ok(Built {
+        layout,
+        route,
+        contacts: Contacts { across, wider },
+        rounded,
+    })
 }
 
 #[cfg(test)]
@@ -683,8 +806,7 @@ mod tests {
         assert!(check_implant_gaps(&[past, lvt]).is_err());
     }
 
-    // five gates: one column at each end of the diffusion, two between gates, every gate 0.055 um
-    // or more from the licons on both sides, and the contacts on the half-site grid
+    // one column at each end, two between gates
     #[test]
     fn shared_contacts_take_two_columns() {
         let runs = [Run { device: Device::Nfet01v8, width: Nm(500), gates: 5 }];
@@ -702,8 +824,7 @@ mod tests {
         assert_eq!(compact[0].contacts.last(), Some(&Nm(2760)));
     }
 
-    // three columns in each source between two gates and one in each drain: the sources take the
-    // contacts of even index from the supply contact at the left end
+    // sources are the even contacts
     #[test]
     fn shared_sources_take_three_columns_and_drains_one() {
         let runs = [Run { device: Device::Nfet01v8, width: Nm(500), gates: 5 }];
@@ -714,7 +835,7 @@ mod tests {
         assert_eq!(flipped[0].across, vec![1, 3, 1, 3, 1, 1]);
     }
 
-    // two runs of two widths each end in a single column, a site apart
+    // runs of two widths, a site apart
     #[test]
     fn runs_of_two_widths_end_in_single_columns() {
         let runs = [
@@ -725,6 +846,55 @@ mod tests {
         assert_eq!(placed[0].across, vec![1, 2, 1]);
         assert_eq!(placed[1].across, vec![1, 2, 1]);
         assert_eq!(placed[1].contacts[0] - *placed[0].contacts.last().unwrap(), SITE_WIDTH);
+    }
+
+    fn finger(pulldown: Device, pullup: Device, width: i64) -> Finger {
+        Finger {
+            flavour: pulldown.to_string(),
+            pulldown,
+            pullup,
+            half: Half::Lower,
+            pulldown_widths: vec![Nm(width)],
+            pullup_width: Nm(2000),
+        }
+    }
+
+    // 0.235 to 0.885 um for nfet_01v8, and 0.37 to 0.885 um for nfet_01v8_lvt
+    #[test]
+    fn pulldown_strips_at_their_room_and_a_grid_step_past() {
+        for (device, room) in [(Device::Nfet01v8, 650), (Device::Nfet01v8Lvt, 515)] {
+            assert!(pulldown_runs(&[finger(device, Device::Pfet01v8Hvt, room)], Half::Lower).is_ok());
+            let err = pulldown_runs(&[finger(device, Device::Pfet01v8Hvt, room + 5)], Half::Lower).unwrap_err();
+            assert!(err.contains(&format!("exceeds its {} um strip", Nm(room))), "{err}");
+        }
+    }
+
+    // lvtn.4b and the lvtn inset put a low-Vt gate 0.56 um or more from either side
+    #[test]
+    fn low_vt_gates_keep_the_lvtn_inset_from_both_sides() {
+        let width = Nm(4600);
+        let gate = |x0: i64, device: Device| (device, Rect::nm(x0, 1535, x0 + 350, 3905));
+        assert!(low_vt_clear_of_sides(&[gate(560, Device::Pfet01v8Lvt)], width).is_ok());
+        assert!(low_vt_clear_of_sides(&[gate(4600 - 560 - 350, Device::Pfet01v8Lvt)], width).is_ok());
+        let err = low_vt_clear_of_sides(&[gate(555, Device::Pfet01v8Lvt)], width).unwrap_err();
+        assert!(err.contains("lies 0.555 um from the left side"), "{err}");
+        let err = low_vt_clear_of_sides(&[gate(4600 - 555 - 350, Device::Pfet01v8Lvt)], width).unwrap_err();
+        assert!(err.contains("lies 0.555 um from the right side"), "{err}");
+        assert!(low_vt_clear_of_sides(&[gate(555, Device::Pfet01v8Hvt)], width).is_ok());
+    }
+
+    #[test]
+    fn contact_plan_names_the_wider_plans() {
+        let drawn = Contacts { across: Across { supply: 3, y: 1 }, wider: Vec::new() };
+        assert_eq!(drawn.to_string(), "pull-down sources and drains of 3 and 1 licon columns");
+        let wider = [(Across { supply: 3, y: 1 }, 11), (Across { supply: 2, y: 1 }, 9)]
+            .map(|(across, sites)| Wider { across, sites, compact: 8 })
+            .to_vec();
+        let compact = Contacts { across: COMPACT, wider };
+        assert_eq!(
+            compact.to_string(),
+            "pull-down sources and drains of 1 and 1 licon columns (3 and 1 take 11 sites, 2 and 1 take 9 sites)"
+        );
     }
 
     #[test]

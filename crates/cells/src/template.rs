@@ -35,6 +35,16 @@ pub const PULLUP_TOP_FACING_OTHER: Nm = Nm(2350);
 /// x of the first contact of every strip, and the least room from the last diffusion to the side.
 pub const FIRST_CONTACT_X: Nm = Nm(460);
 pub const SIDE_MARGIN: Nm = Nm(315);
+
+/// Widest cell, in sites. Cells hold no tap, so every diffusion must lie within the 15 um of LU.2
+/// and LU.3 of a tap beside the cell: the middle of 64 sites is 14.72 um from a side, and envat_tap's
+/// licons are centred 0.23 um past that side.
+pub const MOST_SITES: i64 = 64;
+
+/// Most gates at `pitch` that a strip of the widest cell holds.
+pub fn most_gates(pitch: Nm) -> usize {
+    ((SITE_WIDTH.0 * MOST_SITES - FIRST_CONTACT_X.0 * 2) / pitch.0) as usize
+}
 /// Least distance from a low-Vt gate to a cell side.
 pub const LVT_GATE_TO_SIDE: Nm = Nm(LVTN_SIDE_INSET.0 + rule::LVTN_4B.0);
 

@@ -116,3 +116,18 @@ pub fn build(name: &str, plan: &TiePlan) -> Result<(Layout, RouteStats), Cause> 
     layout.pins = pins;
     Ok((layout, route))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn tie_strips_at_their_room_and_a_grid_step_past() {
+        assert!(device_strip(Device::Nfet01v8, Nm(650), "LO", "HI").is_ok());
+        let err = device_strip(Device::Nfet01v8, Nm(655), "LO", "HI").unwrap_err();
+        assert_eq!(err, "a nfet_01v8 gate of 0.655 um exceeds its 0.650 um strip");
+        assert!(device_strip(Device::Pfet01v8Hvt, Nm(1000), "HI", "DIODE").is_ok());
+        assert!(device_strip(Device::Pfet01v8Hvt, Nm(1005), "HI", "DIODE").is_err());
+        assert!(device_strip(Device::Nfet01v8, Nm(415), "LO", "HI").is_err());
+    }
+}

@@ -1,6 +1,9 @@
 use std::path::Path;
 
+use std::collections::BTreeSet;
+
 use cells::library::Half;
+use cells::template::{HEIGHT, LVTN_EDGE_INSET, LVTN_SIDE_INSET, MIDDLE, PULLDOWN_TOP, SITE_WIDTH};
 use cells::{CellPlan, Library};
 use layout::Layout;
 use tech::{Layer, Rect};
@@ -9,7 +12,7 @@ fn build(case: &str) -> Layout {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases").join(case);
     let library = Library::load(&path).unwrap();
     let plan: &CellPlan = library.cells[0].as_ref().unwrap();
-    cells::build(&library.file, plan).unwrap().0
+    cells::build(&library.file, plan).unwrap().layout
 }
 
 fn gates_over(layout: &Layout, strip: &Rect) -> usize {
@@ -23,17 +26,15 @@ fn gates_over(layout: &Layout, strip: &Rect) -> usize {
 fn finger_of_two_pulldown_gates() {
     let layout = build("two_gate_pulldown.toml");
     let diff: Vec<Rect> = layout.shapes_on(Layer::Diff).map(|s| s.rect).collect();
-    let lower_pulldown = diff.iter().find(|r| r.y1.0 == 885).unwrap();
-    let band = diff.iter().find(|r| r.y0.0 < 2720 && r.y1.0 > 2720).unwrap();
-    // two fingers in the lower half row, and 4 x 3.72 um pooled into seven band gates
+    let lower_pulldown = diff.iter().find(|r| r.y1 == PULLDOWN_TOP).unwrap();
+    let band = diff.iter().find(|r| r.y0 < MIDDLE && r.y1 > MIDDLE).unwrap();
+    // 4 x 3.72 um of pull-up in seven band gates
     assert_eq!(gates_over(&layout, lower_pulldown), 4);
     assert_eq!(gates_over(&layout, band), 7);
 }
 
-// Figures from the kit's rules for nfet_01v8_lvt gates of 0.50 um (0.385 to 0.885 um) under a band
-// of pfet_01v8_hvt gates: lvtn ends lvtn.4b (0.18) above the pull-down, hvtp keeps lvtn.9 (0.38)
-// from it, and the band starts hvtp.3 (0.18) inside the hvtp, at 0.885 + 0.74 = 1.625 um. Its
-// mirror about y = 2.72 um ends it at 3.815 um, so four fingers of 2.19 um fill four band gates.
+// lvtn ends lvtn.4b (0.18) over the 0.885 um pull-down top, hvtp keeps lvtn.9 (0.38) from it, and
+// the band starts hvtp.3 (0.18) inside hvtp, at 1.625 um, and ends at its mirror, 3.815 um
 #[test]
 fn svtup_implants_lie_on_the_kit_rules() {
     let layout = build("svtup.toml");
@@ -58,11 +59,11 @@ fn lvtn_stays_inside_the_outer_edges() {
         .flatten()
         .find(|p| p.name() == "rep_lvt_x8")
         .unwrap();
-    let layout = cells::build(&library.file, plan).unwrap().0;
+    let layout = cells::build(&library.file, plan).unwrap().layout;
     let outline = layout.outline();
     for lvtn in layout.shapes_on(Layer::Lvtn) {
-        assert!(lvtn.rect.y0.0 >= 190 && lvtn.rect.y1.0 <= outline.y1.0 - 190, "{}", lvtn.rect);
-        assert!(lvtn.rect.x0.0 >= 380 && lvtn.rect.x1.0 <= outline.x1.0 - 380, "{}", lvtn.rect);
+        assert!(lvtn.rect.y0 >= LVTN_EDGE_INSET && lvtn.rect.y1 <= outline.y1 - LVTN_EDGE_INSET, "{}", lvtn.rect);
+        assert!(lvtn.rect.x0 >= LVTN_SIDE_INSET && lvtn.rect.x1 <= outline.x1 - LVTN_SIDE_INSET, "{}", lvtn.rect);
     }
 }
 
@@ -70,7 +71,7 @@ fn library_cell(name: &str) -> Layout {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../library/cells.toml");
     let library = Library::load(&path).unwrap();
     let plan = library.cells.iter().flatten().find(|p| p.name() == name).unwrap();
-    cells::build(&library.file, plan).unwrap().0
+    cells::build(&library.file, plan).unwrap().layout
 }
 
 #[test]
@@ -85,14 +86,14 @@ fn tie_gates_sit_on_no_rail() {
     assert_eq!(nets, ["DIODE", "HI"]);
     let pins: Vec<&str> = layout.pins.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(pins, ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]);
-    assert_eq!(layout.width.0, 3 * 460);
+    assert_eq!(layout.width, SITE_WIDTH * 3);
 }
 
 #[test]
 fn fills_hold_no_device() {
     for (name, sites) in [("envat_fill_1", 1), ("envat_fill_2", 2), ("envat_fill_4", 4)] {
         let layout = library_cell(name);
-        assert_eq!(layout.width.0, sites * 460, "{name}");
+        assert_eq!(layout.width, SITE_WIDTH * sites, "{name}");
         for layer in [Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon] {
             assert_eq!(layout.shapes_on(layer).count(), 0, "{name} {layer:?}");
         }
@@ -109,15 +110,47 @@ fn plans(file: &str) -> (String, Vec<CellPlan>) {
     (library.file, plans)
 }
 
-/// The template's width rule, apart from the generator's placement: 0.46 um, the gates of the
-/// widest strip at their pitches, one site where two flavours meet in the band or a half site where
-/// they meet in a pull-down strip, and 0.46 um, rounded up to sites.
+// band gates of every repeater as (gates, width, pitch) in nm, from the pull-ups of the report
+// Pull-up sizing over the band's 2.47 um, or 2.19 um over nfet_01v8_lvt with pfet_01v8_hvt, each
+// share taken to the 5 nm grid: rep_svtup_x8 pools 36.1 um into 17 gates of 2.1235 um
+const BAND_GATES: [(&str, &[(usize, i64, i64)]); 10] = [
+    ("rep_hvt_x8", &[(10, 2370, 460)]),
+    ("rep_lvt_x8", &[(6, 2400, 690)]),
+    ("rep_mix30_x8", &[(2, 2160, 690), (7, 2370, 460)]),
+    ("rep_svtup_x8", &[(17, 2125, 460)]),
+    ("rep_svtdn_x8", &[(4, 2400, 690)]),
+    ("rep_spn_x8", &[(4, 2400, 690)]),
+    ("rep_mix50_x8", &[(3, 2400, 690), (5, 2370, 460)]),
+    ("rep_lvt_x16", &[(12, 2400, 690)]),
+    ("rep_hvt_x16", &[(20, 2370, 460)]),
+    ("rep_mix30_x16", &[(4, 2160, 690), (14, 2370, 460)]),
+];
+
+fn band_gates(name: &str) -> &'static [(usize, i64, i64)] {
+    BAND_GATES.iter().find(|(cell, _)| *cell == name).unwrap_or_else(|| panic!("{name} has no row in BAND_GATES")).1
+}
+
+/// Band runs as drawn, left to right: the gates over each band diffusion and its height.
+fn drawn_band(layout: &Layout) -> Vec<(usize, i64)> {
+    let mut runs: Vec<Rect> = layout
+        .shapes_on(Layer::Diff)
+        .map(|s| s.rect)
+        .filter(|r| r.y0 < MIDDLE && r.y1 > MIDDLE)
+        .collect();
+    runs.sort_by_key(|r| r.x0);
+    runs.iter()
+        .map(|r| (gates_over(layout, r), r.height().0))
+        .filter(|&(gates, _)| gates > 0)
+        .collect()
+}
+
+/// The template's width rule, apart from the generator: 0.46 um, the band gates or the widest
+/// strip's gates at their pitches, a site where two flavours meet in the band or half a site in a
+/// strip, and 0.46 um, rounded up to sites.
 fn sites_by_rule(plan: &CellPlan) -> i64 {
-    let CellPlan::Repeater { fingers, band, .. } = plan else { panic!() };
-    let bands = cells::repeater::band(fingers, band).unwrap();
-    let band_nm: i64 = 920
-        + bands.iter().map(|b| b.gates as i64 * b.pullup.contacted_pitch().0).sum::<i64>()
-        + 460 * (bands.len() as i64 - 1);
+    let CellPlan::Repeater { name, fingers, .. } = plan else { panic!() };
+    let band = band_gates(name);
+    let band_nm: i64 = 920 + band.iter().map(|&(gates, _, pitch)| gates as i64 * pitch).sum::<i64>() + 460 * (band.len() as i64 - 1);
     let mut widest = band_nm;
     for half in [Half::Lower, Half::Upper] {
         let members: Vec<_> = fingers.iter().filter(|f| f.half == half).collect();
@@ -128,29 +161,31 @@ fn sites_by_rule(plan: &CellPlan) -> i64 {
     (widest + 459) / 460
 }
 
-// every repeater of the library and of the plans still to come, drawn at the rule's width and no
-// wider in the band than in two strips
+// every repeater of the library and of the plans still to come: drawn with the band gates of the
+// table, at the rule's width, and no wider in the band than in two strips
 #[test]
 fn band_is_never_wider_than_two_strips() {
-    let mut repeaters = 0;
+    let mut repeaters = BTreeSet::new();
     for file in ["library/cells.toml", "tests/cases/planned_cells.toml"] {
         let (name_of_file, plans) = plans(file);
         for plan in &plans {
             if let CellPlan::Repeater { name, fingers, band, band_gap } = plan {
                 let widths = cells::repeater::widths(fingers, band, *band_gap).unwrap();
                 assert!(widths.band <= widths.strips, "{name}: {widths:?}");
-                let built = cells::build(&name_of_file, plan).unwrap().0;
-                assert_eq!(built.width.0, sites_by_rule(plan) * 460, "{name}");
-                assert_eq!(widths.band * 460, built.width.0, "{name}");
-                repeaters += 1;
+                let built = cells::build(&name_of_file, plan).unwrap().layout;
+                let expected: Vec<(usize, i64)> = band_gates(name).iter().map(|&(gates, width, _)| (gates, width)).collect();
+                assert_eq!(drawn_band(&built), expected, "{name}");
+                assert_eq!(built.width, SITE_WIDTH * sites_by_rule(plan), "{name}");
+                assert_eq!(SITE_WIDTH * widths.band, built.width, "{name}");
+                repeaters.insert(name.clone());
             }
         }
     }
-    assert_eq!(repeaters, 10);
+    let table: BTreeSet<String> = BAND_GATES.iter().map(|(name, _)| name.to_string()).collect();
+    assert_eq!(repeaters, table);
 }
 
-// ten pfet_01v8_hvt gates of 2.37 um at 0.46 um against fifteen of 0.79 um in each half row, and
-// six pfet_01v8_lvt gates of 2.40 um at 0.69 um against ten of 0.72 um
+// band gates against fifteen of 0.79 um and ten of 0.72 um in each half row
 #[test]
 fn widths_of_the_first_repeaters() {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../library/cells.toml");
@@ -167,7 +202,7 @@ fn widths_of_the_first_repeaters() {
     assert_eq!(widths("rep_lvt_x8"), (vec![(6, 2400)], 11, 17));
 }
 
-// the stacked DRC case keeps its one-site overlap whatever width rep_lvt_x8 has
+// one site of overlap whatever the width of rep_lvt_x8
 #[test]
 fn stacked_case_overlaps_by_one_site() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
@@ -183,42 +218,60 @@ fn stacked_case_overlaps_by_one_site() {
         })
         .collect();
     assert_eq!(spans.len(), 2);
-    assert_eq!(spans[0].1 - spans[1].0, 460, "{spans:?}");
+    assert_eq!(spans[0].1 - spans[1].0, SITE_WIDTH.0, "{spans:?}");
 }
 
-// met2 belongs to the block: a cell's met2 over its VPWR rail would meet the via stack of a power
-// strap above that rail
+// a cell's met2 over VPWR would meet a power strap's via stack
 #[test]
 fn row_cells_are_wired_on_li1_and_met1() {
     let (file, plans) = plans("library/cells.toml");
     for plan in &plans {
-        let layout = cells::build(&file, plan).unwrap().0;
+        let layout = cells::build(&file, plan).unwrap().layout;
         for layer in [Layer::Via, Layer::Met2] {
             assert_eq!(layout.shapes_on(layer).count(), 0, "{} {layer:?}", plan.name());
         }
     }
 }
 
-// licons of the lower pull-down strips, by net: rep_hvt_x8 and rep_lvt_x8 have room in their width
-// for three columns in each source contact between two gates, five gates giving 1 + 3 + 3 on VGND
-// and one column in each drain, 1 + 1 + 1 on Y; rep_svtdn_x8, eight sites wide, keeps one column in
-// each of its six contacts
+// distinct licons by net: pull-down VGND and Y, band VPWR and Y, and poly A. A shared pull-down
+// contact holds three columns on VGND and one on Y, and one at each end of a strip, where the
+// cell's width allows, so five gates give 1 + 3 + 3 and 1 + 1 + 1 in each half row; rep_svtdn_x8
+// keeps one column in each contact. A band column holds 7 licons at 2.37 and 2.40 um, 6 at 2.16
+// and 2.125 um, and columns alternate VPWR and Y from VPWR at each end of a run.
+const LICONS: [(&str, [usize; 5]); 5] = [
+    ("rep_hvt_x8", [14, 6, 6 * 7, 5 * 7, 8]),
+    ("rep_lvt_x8", [14, 6, 4 * 7, 3 * 7, 4]),
+    ("rep_mix30_x8", [14, 6, 2 * 6 + 4 * 7, 6 + 4 * 7, 8]),
+    ("rep_svtup_x8", [14, 6, 9 * 6, 9 * 6, 16]),
+    ("rep_svtdn_x8", [6, 6, 3 * 7, 2 * 7, 2]),
+];
+
 #[test]
-fn shared_pulldown_sources_take_three_columns_where_the_width_allows() {
-    let count = |name: &str, net: &str| {
-        library_cell(name)
-            .shapes_on(Layer::Licon)
-            .filter(|s| s.rect.y1.0 <= 885 && s.net.as_deref() == Some(net))
-            .count()
-    };
-    for name in ["rep_hvt_x8", "rep_lvt_x8"] {
-        assert_eq!((count(name, "VGND"), count(name, "Y")), (7, 3), "{name}");
+fn licons_by_net_of_every_repeater() {
+    for (name, expected) in LICONS {
+        let layout = library_cell(name);
+        let mut places = BTreeSet::new();
+        let mut counts = [0; 5];
+        for licon in layout.shapes_on(Layer::Licon) {
+            if !places.insert((licon.rect.x0, licon.rect.y0)) {
+                continue;
+            }
+            let pulldown = licon.rect.y1 <= PULLDOWN_TOP || licon.rect.y0 >= HEIGHT - PULLDOWN_TOP;
+            let slot = match (licon.net.as_deref(), pulldown) {
+                (Some("VGND"), true) => 0,
+                (Some("Y"), true) => 1,
+                (Some("VPWR"), false) => 2,
+                (Some("Y"), false) => 3,
+                (Some("A"), false) => 4,
+                (net, _) => panic!("{name}: licon {} of net {net:?}", licon.rect),
+            };
+            counts[slot] += 1;
+        }
+        assert_eq!(counts, expected, "{name}");
     }
-    assert_eq!((count("rep_svtdn_x8", "VGND"), count("rep_svtdn_x8", "Y")), (3, 3));
 }
 
-// Y is tied in each half row on its own, so that each band drain column is joined to Y in both
-// halves by a shape of its own half row, and not only through its own li1 from the other end
+// each band drain column meets Y in both half rows
 #[test]
 fn band_drain_columns_are_joined_in_both_halves() {
     for name in ["rep_hvt_x8", "rep_lvt_x8"] {
@@ -229,15 +282,16 @@ fn band_drain_columns_are_joined_in_both_halves() {
             .filter(|s| matches!(s.layer, Layer::Li1 | Layer::Mcon) && s.net.as_deref() == Some("Y"))
             .map(|s| s.rect)
             .collect();
-        let columns: Vec<Rect> = y.iter().copied().filter(|r| r.y0.0 < 2720 && r.y1.0 > 2720).collect();
+        let columns: Vec<Rect> = y.iter().copied().filter(|r| r.y0 < MIDDLE && r.y1 > MIDDLE).collect();
         assert!(!columns.is_empty(), "{name}");
         for column in &columns {
             for lower in [true, false] {
                 let joined = y.iter().any(|r| {
-                    r != column && r.overlaps(column) && (r.y1.0 <= 2720 || r.y0.0 >= 2720) && (r.y1.0 <= 2720) == lower
+                    r != column && r.overlaps(column) && (r.y1 <= MIDDLE || r.y0 >= MIDDLE) && (r.y1 <= MIDDLE) == lower
                 });
                 assert!(joined, "{name}: column {column} is not joined in its {} half", if lower { "lower" } else { "upper" });
             }
         }
     }
 }
+

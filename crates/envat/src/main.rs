@@ -51,8 +51,12 @@ fn write_views(out: &Path, layout: &layout::Layout) -> Result<(), String> {
     Ok(())
 }
 
-/// A cell that fails keeps no view, not even one from an earlier build.
+/// A cell that fails keeps no view, not even one from an earlier build. A name that is no plain
+/// identifier never had a view, and could name a file outside `out`.
 fn remove_views(out: &Path, cell: &str) {
+    if cells::library::plain_name(cell).is_err() {
+        return;
+    }
     for path in view_paths(out, cell) {
         let _ = std::fs::remove_file(path);
     }
@@ -106,24 +110,31 @@ fn cells(options: &Options) -> ExitCode {
         if !options.only.is_empty() && !options.only.iter().any(|n| n == plan.name()) {
             continue;
         }
-        let result = cells::build(&library.file, plan).and_then(|(layout, stats)| {
-            write_views(&options.out, &layout).map_err(|cause| cells::CellError {
+        let result = cells::build(&library.file, plan).and_then(|cell| {
+            write_views(&options.out, &cell.layout).map_err(|cause| cells::CellError {
                 file: library.file.clone(),
                 cell: Some(plan.name().to_string()),
                 cause: cause.into(),
             })?;
-            Ok((layout, stats))
+            Ok(cell)
         });
         match result {
-            Ok((layout, stats)) => println!(
-                "{}: {} sites, {:.2} um2, routed in {} ms, {} passes, {} shapes",
-                layout.name,
-                layout.width.0 / cells::template::SITE_WIDTH.0,
-                layout.width.um() * layout.height.um(),
-                stats.elapsed.as_millis(),
-                stats.passes,
-                stats.shapes
-            ),
+            Ok(cell) => {
+                let layout = &cell.layout;
+                let contacts = cell.contacts.as_ref().map(|c| format!(", {c}")).unwrap_or_default();
+                println!(
+                    "{}: {} sites, {:.2} um2{contacts}, routed in {} ms, {} passes, {} shapes",
+                    layout.name,
+                    layout.width.0 / cells::template::SITE_WIDTH.0,
+                    layout.width.um() * layout.height.um(),
+                    cell.route.elapsed.as_millis(),
+                    cell.route.passes,
+                    cell.route.shapes
+                );
+                for rounding in &cell.rounded {
+                    println!("{}: {rounding}", layout.name);
+                }
+            }
             Err(err) => {
                 eprintln!("envat: {err}");
                 remove_views(&options.out, plan.name());
@@ -153,8 +164,8 @@ fn array(options: &Options) -> ExitCode {
             let plan_entry = entry.as_ref().map_err(Clone::clone)?;
             let wanted = plan.rows.iter().any(|(_, cells)| cells.iter().any(|c| c == plan_entry.name()));
             if wanted {
-                let (layout, _) = cells::build(&library.file, plan_entry)?;
-                leaves.insert(layout.name.clone(), layout);
+                let cell = cells::build(&library.file, plan_entry)?;
+                leaves.insert(cell.layout.name.clone(), cell.layout);
             }
         }
         remove_views(&options.out, &plan.name);

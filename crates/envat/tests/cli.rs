@@ -94,7 +94,7 @@ fn flavour_gaps_just_past_the_limit_are_refused() {
     let stderr = String::from_utf8_lossy(&run.stderr);
     assert!(!run.status.success());
     assert!(
-        stderr.contains("mixed_gaps.toml: rep_diagonal_650: finger plan does not fit the template: the nfet_01v8_lvt gate at [2.455 0.385 2.605 0.885] and the pfet_01v8_hvt gate at [3.255 1.485 3.405 3.955] lie 0.650 um apart in x and 0.600 um in y"),
+        stderr.contains("mixed_gaps.toml: rep_diagonal_650: finger plan does not fit the template: the nfet_01v8_lvt gate at [4.160 0.385 4.310 0.885] and the pfet_01v8_hvt gate at [4.960 1.485 5.110 3.955] lie 0.650 um apart in x and 0.600 um in y"),
         "{stderr}"
     );
     assert!(
@@ -184,4 +184,76 @@ fn unknown_option_is_refused() {
         .output()
         .unwrap();
     assert_eq!(run.status.code(), Some(2));
+}
+
+// a wide contact plan that fits the width but breaks lvtn.9 fails the cell; the compact plan
+// would have passed
+#[test]
+fn wide_plan_that_fails_to_draw_fails_the_cell() {
+    let out = scratch("wide");
+    let run = envat("wide_plan_fails.toml", &out);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(
+        stderr.contains("wide_plan_fails.toml: rep_wide_fails: finger plan does not fit the template: the nfet_01v8_lvt gate at [2.530 0.385 2.680 0.885] and the pfet_01v8_hvt gate at [3.260 1.485 3.410 3.955] lie 0.580 um apart"),
+        "{stderr}"
+    );
+    assert_eq!(views(&out), ["envat_site.lef"]);
+}
+
+#[test]
+fn widest_cell_is_drawn_and_one_past_it_refused() {
+    let out = scratch("widest");
+    let run = envat("widest.toml", &out);
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(stdout.contains("rep_widest: 64 sites"), "{stdout}");
+    assert!(
+        stderr.contains("widest.toml: rep_past_widest: finger plan does not fit the template: the cell takes 67 sites, more than the 64 a tapless cell may"),
+        "{stderr}"
+    );
+}
+
+// nothing is written outside the views' folders, and the huge plan stops before it is drawn
+#[test]
+fn path_name_and_huge_pullup_are_refused() {
+    let top = scratch("bad_plans");
+    let out = top.join("out");
+    let run = envat("bad_plans.toml", &out);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(stderr.contains("bad_plans.toml: ../escaped: the name \"../escaped\" is not a plain identifier"), "{stderr}");
+    assert!(
+        stderr.contains("bad_plans.toml: rep_huge: the hvt pull-up of 1000000000.000 um is more than 62 band gates of 2.470 um"),
+        "{stderr}"
+    );
+    assert!(stderr.trim_end().ends_with("failed cells: ../escaped rep_huge"), "{stderr}");
+    assert_eq!(views(&out), ["envat_site.lef", "envat_tap.gds", "envat_tap.lef", "envat_tap.mag"]);
+    let mut top_level: Vec<String> = std::fs::read_dir(&top).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    top_level.sort();
+    assert_eq!(top_level, ["out"]);
+}
+
+// the build names the contacts it drew and every pooled pull-up that the grid rounded
+#[test]
+fn build_names_contacts_and_rounding() {
+    let out = scratch("library");
+    let run = Command::new(env!("CARGO_BIN_EXE_envat"))
+        .args(["cells", "--library"])
+        .arg(root().join("library/cells.toml"))
+        .arg("--out")
+        .arg(&out)
+        .args(["rep_hvt_x8", "rep_svtup_x8", "rep_svtdn_x8"])
+        .output()
+        .expect("envat runs");
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    assert!(stdout.contains("rep_hvt_x8: 12 sites, 30.03 um2, pull-down sources and drains of 3 and 1 licon columns,"), "{stdout}");
+    assert!(
+        stdout.contains("rep_svtdn_x8: 8 sites, 20.02 um2, pull-down sources and drains of 1 and 1 licon columns (3 and 1 take 11 sites, 2 and 1 take 9 sites),"),
+        "{stdout}"
+    );
+    assert!(stdout.contains("rep_svtup_x8: the svtup pull-up of 36.100 um is drawn as 17 gates of 2.125 um, 36.125 um"), "{stdout}");
+    assert_eq!(stdout.matches(" is drawn as ").count(), 1, "{stdout}");
 }

@@ -1,0 +1,17 @@
+# a name that is a path, and a pull-up a billion microns wide, beside a good cell
+[flavour.hvt]
+pulldown = "nfet_01v8"
+pullup = "pfet_01v8_hvt"
+
+[[cell]]
+name = "../escaped"
+kind = "tap"
+
+[[cell]]
+name = "rep_huge"
+kind = "repeater"
+fingers = [{ flavour = "hvt", half = "lower", pulldown = [0.50], pullup = 1e9 }]
+
+[[cell]]
+name = "envat_tap"
+kind = "tap"

@@ -1,0 +1,13 @@
+* rep_case: finger 1's second pull-down gate 0.05 um wider than the plan
+.subckt rep_case A Y VGND VNB VPB VPWR
+* finger 0
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35
+* finger 1
+XN1a Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XN1b Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.37 l=0.15
+* finger 2
+XN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35
+.ends

@@ -73,15 +73,16 @@ impl Tile {
     }
 }
 
-/// Implants and npc that Magic grows again from the devices and contacts on GDS output. The drawn
-/// rectangles go in as mask hints, which Magic adds to what it grows, so a .mag keeps the implant
-/// edges of the GDS.
-const HINTS: [(Layer, &str); 5] = [
+/// Implants and npc, which Magic grows again from the devices and contacts on GDS output, and
+/// areaid.sc, which it writes only from its standard-cell device types. The drawn rectangles go in
+/// as mask hints, which Magic adds to what it grows, so a .mag keeps these layers of the GDS.
+const HINTS: [(Layer, &str); 6] = [
     (Layer::Nsdm, "NSDM"),
     (Layer::Psdm, "PSDM"),
     (Layer::Lvtn, "LVTN"),
     (Layer::Hvtp, "HVTP"),
     (Layer::Npc, "NPC"),
+    (Layer::AreaidSc, "STDCELL"),
 ];
 
 #[derive(Copy, Clone, PartialEq, Eq)]

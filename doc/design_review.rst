@@ -9,6 +9,10 @@ of ``signoff/pending`` that stands for the missing part.
 The plan
 --------
 
+Finding 11 of this review, that the first step of the order of work held several issues' worth of
+work, is not listed. It changed how the work was divided into issues and nothing in the design, so
+no test or run can cover it.
+
 .. list-table::
    :header-rows: 1
    :widths: 3 7 30 30 30
@@ -36,7 +40,12 @@ The plan
        sky130_fd_sc_hd__inv_1, at its least value and a step below, through Magic's full deck,
        sky130A_mr.drc and sky130A.lydrc with its front-end rules. It finds that sky130A_mr.drc checks
        none of these gaps, and that the diagonal at 0.650 um and the side at 0.555 um pass Magic too, so
-       the generator's own check of the implant rectangles is what stops them inside a cell.
+       the generator's own check of the implant rectangles is what stops them inside a cell. Signoff
+       cannot make that check for this design, so the row ``library:drc:lvtn_9`` of
+       ``signoff/pending`` stays open with a reason that starts with 'tool:'. The repeater tests
+       ``implant_gap_just_past_the_limit_is_refused_either_way`` (0.655 um drawn, 0.650 um refused)
+       and ``low_vt_gates_keep_the_lvtn_inset_from_both_sides`` (a low-Vt gate 0.560 um from either
+       side drawn, 0.555 um refused) stand in.
    * - 2
      - high
      - The rebuilt check could not fail, because ``make`` wrote lef/ directly and CI overwrote the
@@ -107,11 +116,6 @@ The plan
      - One ngspice session for each cell and corner loops over its grid with alterparam and reset.
      - The sizing sweep (benches/sizing) runs one session for each flavour. Characterisation: nothing
        yet (``library:view:liberty``).
-   * - 11
-     - medium
-     - The first step of the order of work held several issues' worth of work.
-     - The order of work is cut into issues of about three hours, each with its own gate.
-     - No test. It governs how the work is divided, not the design.
    * - 12
      - medium
      - "Moves one finger to the standard device" read as pfet_01v8, which the library does not use, so
@@ -145,7 +149,14 @@ The middle pull-up band
      - The cells test ``band_is_never_wider_than_two_strips`` computes every repeater of
        library/cells.toml and tests/cases/planned_cells.toml both ways from the template's rule and
        fails where the band is the wider, and checks the drawn width against the rule worked out apart
-       from the generator (finding 24). ``widths_of_the_first_repeaters`` compares
+       from the generator (finding 24). The test holds its own table of every repeater's band gates,
+       worked from the pull-up widths of the report *Pull-up sizing* over the band heights of 2.47 um
+       (2.19 um in rep_svtup_x8) and taken to the 5 nm grid: 10 gates for rep_hvt_x8, 6 for
+       rep_lvt_x8, 2 and 7 for rep_mix30_x8, 17 for rep_svtup_x8 and 4 for rep_svtdn_x8, and the
+       planned cells likewise. It compares the gate count and height of each drawn band run with the
+       table and takes the band's width from the table, never from the generator's pooling. The
+       pull-down gate counts of each half row still come from the plan in the library file, which the
+       generator reads too. ``widths_of_the_first_repeaters`` compares
        rep_hvt_x8 and rep_lvt_x8 with the figures of the rule (12 and 11 sites, against 17). The envat
        test ``band_gate_just_past_the_band_is_refused`` (tests/cases/band_limit.toml) draws a band gate
        of 2.47 um and refuses one of 2.475 um, naming the cell.

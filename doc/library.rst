@@ -44,9 +44,18 @@ pull-down gates and its pull-up width:
 
 A cell may state a flavour's band gates, as ``band = { hvt = 10 }``, and the generator refuses a count
 that is not the fewest. Fingers are placed left to right in their half row in the order listed. A file
-that cannot be read stops the build. A cell with an unknown flavour, a gate under 0.42 um (the least
-width of every model), a pull-down gate wider than its strip or a band gate wider than its band fails
-alone, with a message naming the file, the cell and the cause, and leaves no view.
+that cannot be read stops the build. A cell name must be an identifier (letters, digits and
+underscores, not starting with a digit), because it names the cell's files and its GDS and LEF cells.
+A cell with such a name, an unknown flavour, a finger whose pull-down gate or pull-up is under 0.42 um
+(the least width of every model), a pull-down gate wider than its strip or a band gate wider than its
+band fails alone, with a message naming the file, the cell and the cause, and leaves no view.
+
+A cell is at most 64 sites (29.44 um) wide. Cells hold no tap, and LU.2 and LU.3 keep every diffusion
+within 15 um of a tap, so a cell tapped from both sides can be no wider. The plan is held to that width
+before anything is drawn: a half row holds at most 62 pull-down gates at 0.46 um, a flavour's pull-up
+at most as many band gates as 64 sites hold at its pitch (62 of 2.47 um of pfet_01v8_hvt, 153.14 um),
+a stated band count and a band gap likewise, and a fill at most 64 sites. A drawn cell wider than 64
+sites fails too.
 
 Mixed cells
 -----------
@@ -133,8 +142,13 @@ Generator
 ---------
 
 The ``cells`` crate places devices, contacts, rails and pins in a symbolic form. Contacts lie on the
-routing grid (0.23 um in x, 0.17 um in y) and gates lie between them. A pull-down contact between two
-gates holds two licon columns side by side where the cell's width leaves room for them. The ``layout`` crate renders
+routing grid (0.23 um in x, 0.17 um in y) and gates lie between them. A pull-down source contact
+between two gates holds three licon columns side by side and a drain contact one, or else two and
+one, where the cell keeps the width it has with one column in every contact. Otherwise every contact
+holds one column. A wide plan that keeps the width and breaks a rule or fails to route fails the cell
+rather than falling back. ``envat cells`` prints the contact plan of each repeater, and names every
+pooled pull-up whose share of a band gate was taken to the 5 nm grid (rep_svtup_x8 draws 17 gates of
+2.125 um for its 36.1 um). The ``layout`` crate renders
 the devices to rectangles once, the ``route`` crate wires every net of the cell on li1 and met1,
 and GDS, .mag and LEF are written from the same rectangles. met2 is left to the block, because a
 cell's met2 over its VPWR rail would meet the via stack of a power strap above that rail. The router

@@ -78,8 +78,9 @@ in sources 121.8 ps (commit 9b866f1). Four columns in sources would need 13 site
 with three-column sources take 0.46 to 4.60 um for their contacts against 0.46 to 2.76 um, which fits
 rep_hvt_x8 (12 sites), rep_lvt_x8 (11), rep_mix30_x8 and rep_svtup_x8. rep_svtdn_x8, 8 sites wide, keeps one
 column in each contact. The generator
-draws the wide contacts only where they leave the cell's width as it is and every rule of the cell holds, and
-otherwise the compact strip; the widths below are the same either way.
+draws the wide contacts only where they leave the cell's width as it is, and otherwise the compact strip. A
+wide plan that keeps the width and then breaks a rule or fails to route fails the cell. The widths below are
+the same either way.
 
 | neighbours along x | least gap, gate edge to gate edge (um) | rules |
 |---|---|---|

@@ -83,21 +83,19 @@ pub fn wire(layout: &mut Layout, nets: &[RouteNet]) -> Result<RouteStats, Cause>
             .filter(|o| o.net.as_deref() == Some(net.name.as_str()))
             .map(|o| (o.layer, o.rect))
             .collect();
-        let pins: Vec<PinSpec> = route::pieces(&shapes, route::joined)
-            .into_iter()
-            .map(|group| {
-                let metal: Vec<(Layer, Rect)> = group
-                    .iter()
-                    .map(|&i| shapes[i])
-                    .filter(|(layer, _)| layer.is_metal())
-                    .collect();
-                let (layer, rect) = metal[0];
-                PinSpec {
-                    name: format!("{} {} {}", net.net, layer, rect),
-                    shapes: metal,
-                }
-            })
-            .collect();
+        let mut pins = Vec::new();
+        for group in route::pieces(&shapes, route::joined) {
+            let metal: Vec<(Layer, Rect)> =
+                group.iter().map(|&i| shapes[i]).filter(|(layer, _)| layer.is_metal()).collect();
+            let Some(&(layer, rect)) = metal.first() else {
+                let (layer, rect) = shapes[group[0]];
+                return Err(format!("net {}: the {layer} at {rect} lands on no metal of the net", net.name).into());
+            };
+            pins.push(PinSpec {
+                name: format!("{} {} {}", net.net, layer, rect),
+                shapes: metal,
+            });
+        }
         if pins.len() > 1 {
             specs.push(NetSpec {
                 name: net.name.clone(),
@@ -175,6 +173,20 @@ mod tests {
         let below = routed.iter().any(|r| r.touches(&column) && r.y1 <= MIDDLE);
         let above = routed.iter().any(|r| r.touches(&column) && r.y0 >= MIDDLE);
         assert!(below && above, "{routed:?}");
+    }
+
+    #[test]
+    fn pin_of_cuts_only_is_refused() {
+        let mut layout = Layout::new("cut_cell", Nm(2300), Nm(1700), "", MacroClass::Core);
+        layout.add(Layer::Li1, Rect::nm(145, 765, 315, 935), Some("A"));
+        layout.add(Layer::Li1, Rect::nm(1985, 765, 2155, 935), Some("A"));
+        layout.add(Layer::Mcon, Rect::nm(1065, 765, 1235, 935), Some("A"));
+
+        let cause = wire(&mut layout, &[RouteNet::new("A", "A", None)]).unwrap_err();
+        assert_eq!(
+            cause,
+            Cause::Text("net A: the mcon at [1.065 0.765 1.235 0.935] lands on no metal of the net".into())
+        );
     }
 
     #[test]

@@ -144,7 +144,8 @@ pub enum RouteError {
         at: Rect,
         defect: Defect,
     },
-    /// The problem is malformed, or the routed result breaks a spacing rule in the final check.
+    /// The problem is malformed, or the routed result fails the final check: a spacing rule is
+    /// broken, or a net is missing, in more than one piece or without a result.
     Input { cell: String, what: String },
 }
 
@@ -372,6 +373,37 @@ fn crowded(model: &Model, pass: &Pass, net: usize, flaw: &Flaw) -> Vec<usize> {
         .collect()
 }
 
+/// The nets of a pass in which no net failed, in the order of the model. A net without a result
+/// is refused by name rather than passed on with no shapes.
+fn routed_nets(
+    model: &Model,
+    done: Vec<Option<(Drawn, u64)>>,
+) -> Result<Vec<RoutedNet>, RouteError> {
+    done.into_iter()
+        .zip(&model.nets)
+        .map(|(result, spec)| {
+            let (shapes, cost) = result.ok_or_else(|| RouteError::Input {
+                cell: model.cell.to_string(),
+                what: format!(
+                    "net {} has no result from a pass in which no net failed",
+                    spec.name
+                ),
+            })?;
+            let mut shapes: Vec<(Layer, Rect)> = shapes
+                .into_iter()
+                .map(|(on, rect)| (model.layer(on), rect))
+                .collect();
+            shapes.sort();
+            shapes.dedup();
+            Ok(RoutedNet {
+                name: spec.name.clone(),
+                shapes,
+                cost,
+            })
+        })
+        .collect()
+}
+
 /// Wires every net of the problem, or names the first net that failed in the last pass.
 pub fn route(problem: &Problem) -> Result<Solution, RouteError> {
     let model = model::build(problem)?;
@@ -382,27 +414,15 @@ pub fn route(problem: &Problem) -> Result<Solution, RouteError> {
         let pass = run_pass(&model, &order, &history);
 
         if pass.failed.is_empty() {
-            let nets: Vec<RoutedNet> = pass
-                .done
-                .into_iter()
-                .zip(&model.nets)
-                .map(|(result, spec)| {
-                    let (shapes, cost) = result.unwrap_or_default();
-                    let mut shapes: Vec<(Layer, Rect)> = shapes
-                        .into_iter()
-                        .map(|(on, rect)| (model.layer(on), rect))
-                        .collect();
-                    shapes.sort();
-                    shapes.dedup();
-                    RoutedNet {
-                        name: spec.name.clone(),
-                        shapes,
-                        cost,
-                    }
-                })
-                .collect();
-            let fixed = fixed_shapes(problem);
-            check(&problem.cell, problem.metals, problem.cuts, &fixed, &nets)?;
+            let nets = routed_nets(&model, pass.done)?;
+            check(
+                &problem.cell,
+                problem.metals,
+                problem.cuts,
+                &problem.obstacles,
+                &problem.nets,
+                &nets,
+            )?;
             return Ok(Solution { nets, passes_used });
         }
         if passes_used == problem.passes {
@@ -475,23 +495,6 @@ pub fn pieces<T>(items: &[T], joined: impl Fn(&T, &T) -> bool) -> Vec<Vec<usize>
         }
     }
     groups
-}
-
-/// Obstacles with the pin shapes added as their nets' own.
-fn fixed_shapes(problem: &Problem) -> Vec<Obstacle> {
-    let mut shapes = problem.obstacles.clone();
-    for net in &problem.nets {
-        for pin in &net.pins {
-            for &(layer, rect) in &pin.shapes {
-                shapes.push(Obstacle {
-                    layer,
-                    rect,
-                    net: Some(net.name.clone()),
-                });
-            }
-        }
-    }
-    shapes
 }
 
 #[cfg(test)]
@@ -567,6 +570,52 @@ mod tests {
             assert_eq!(error.detail().to_string(), detail);
             assert_eq!(error.to_string(), format!("cell: {detail}"));
         }
+    }
+
+    #[test]
+    fn net_without_result_is_named() {
+        let grid = Grid {
+            origin: Point::new(Nm(0), Nm(0)),
+            step_x: Nm(230),
+            step_y: Nm(340),
+            nx: 4,
+            ny: 3,
+        };
+        let net = |name: &str, i: usize| NetSpec {
+            name: name.into(),
+            pins: vec![PinSpec {
+                name: format!("{name}.a"),
+                shapes: vec![(
+                    Layer::Li1,
+                    Rect::centred(grid.point(i, 1), Nm(170), Nm(170)),
+                )],
+            }],
+        };
+        let problem = Problem {
+            cell: "test_cell".into(),
+            grid,
+            area: Rect::nm(-230, -340, 920, 1020),
+            metals: &tech::stack::METALS[..1],
+            cuts: &[],
+            obstacles: Vec::new(),
+            nets: vec![net("A", 0), net("B", 3)],
+            costs: Costs::default(),
+            search: Search::AStar,
+            passes: 1,
+        };
+        let model = model::build(&problem).unwrap();
+        let done = || Some((Vec::new(), 0));
+
+        let error = routed_nets(&model, vec![done(), None]).unwrap_err();
+        assert_eq!(
+            error.to_string(),
+            "test_cell: net B has no result from a pass in which no net failed"
+        );
+        let error = routed_nets(&model, vec![None, done()]).unwrap_err();
+        assert!(error.to_string().contains("net A has no result"), "{error}");
+        let nets = routed_nets(&model, vec![done(), done()]).unwrap();
+        assert_eq!(nets.len(), 2);
+        assert_eq!(route(&problem).unwrap().nets, nets);
     }
 
     #[test]

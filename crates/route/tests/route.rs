@@ -1,5 +1,7 @@
 mod common;
 
+use std::slice;
+
 use common::{blockage, grid, net, one_piece, pad, pin, problem, three_stages};
 use route::{
     check, route, Defect, Grid, NetSpec, Obstacle, PinSpec, RouteError, RoutedNet, Search,
@@ -352,43 +354,216 @@ fn lee_and_astar_costs_agree() {
     }
 }
 
+fn routed(name: &str, shapes: Vec<(Layer, Rect)>) -> RoutedNet {
+    RoutedNet {
+        name: name.into(),
+        shapes,
+        cost: 0,
+    }
+}
+
 #[test]
 fn check_catches_spacing() {
-    let shape = |name: &str, rect: Rect| RoutedNet {
-        name: name.into(),
-        shapes: vec![(Layer::Met1, rect)],
-        cost: 0,
+    let run = |fixed: &[Obstacle], specs: &[NetSpec], nets: &[RoutedNet]| {
+        check("test_cell", &METALS, &CUTS, fixed, specs, nets)
     };
+    let shape = |name: &str, rect: Rect| routed(name, vec![(Layer::Met1, rect)]);
+    let spec =
+        |name: &str, rect: Rect| net(name, vec![pin(&format!("{name}.a"), Layer::Met1, rect)]);
     let a = shape("A", Rect::nm(0, 0, 140, 1000));
     let near = shape("B", Rect::nm(240, 0, 380, 1000));
     let far = shape("B", Rect::nm(280, 0, 420, 1000));
-    for nets in [vec![a.clone(), near.clone()], vec![near.clone(), a.clone()]] {
-        let error = check("test_cell", &METALS, &CUTS, &[], &nets).unwrap_err();
+    let spec_a = spec("A", Rect::nm(0, 0, 140, 140));
+    let specs = [spec_a.clone(), spec("B", Rect::nm(240, 0, 380, 140))];
+    for nets in [[a.clone(), near.clone()], [near.clone(), a.clone()]] {
+        let error = run(&[], &specs, &nets).unwrap_err();
         assert!(matches!(error, RouteError::Input { .. }), "{error}");
     }
-    assert!(check("test_cell", &METALS, &CUTS, &[], &[a.clone(), far.clone()]).is_ok());
+    let specs = [spec_a.clone(), spec("B", Rect::nm(280, 0, 420, 140))];
+    assert!(run(&[], &specs, &[a.clone(), far]).is_ok());
 
+    // a fixed shape, given as an obstacle or as a pin of a net
+    let b = Rect::nm(240, 0, 380, 1000);
     let fixed = [Obstacle {
         layer: Layer::Met1,
-        rect: Rect::nm(240, 0, 380, 1000),
+        rect: b,
         net: Some("B".into()),
     }];
-    assert!(check(
+    let error = run(&fixed, slice::from_ref(&spec_a), slice::from_ref(&a)).unwrap_err();
+    let with = "the fixed shape of net B";
+    assert!(error.to_string().contains(with), "{error}");
+    let pinned = [spec_a, net("B", vec![pin("B.a", Layer::Met1, b)])];
+    let error = run(&[], &pinned, &[a, routed("B", vec![])]).unwrap_err();
+    assert!(error.to_string().contains(with), "{error}");
+    let own = [spec("B", Rect::nm(0, 0, 140, 140))];
+    assert!(run(&fixed, &own, &[shape("B", Rect::nm(0, 0, 140, 1000))]).is_ok());
+}
+
+/// Net A with li1 pins at x = 0 and x = 1000 and a met1 pin at x = 2000, each 170 nm square.
+fn three_pins(order: [usize; 3]) -> NetSpec {
+    let pins = [
+        pin("A.a", Layer::Li1, Rect::nm(0, 0, 170, 170)),
+        pin("A.b", Layer::Li1, Rect::nm(1000, 0, 1170, 170)),
+        pin("A.c", Layer::Met1, Rect::nm(2000, 0, 2170, 170)),
+    ];
+    net("A", order.iter().map(|&p| pins[p].clone()).collect())
+}
+
+fn check_one(spec: NetSpec, shapes: Vec<(Layer, Rect)>) -> Result<(), RouteError> {
+    check(
         "test_cell",
         &METALS,
         &CUTS,
-        &fixed,
-        std::slice::from_ref(&a)
+        &[],
+        &[spec],
+        &[routed("A", shapes)],
     )
-    .is_err());
-    assert!(check(
+}
+
+#[test]
+fn check_passes_a_net_in_one_piece() {
+    // li1 across the first two pins, then up an mcon to met1
+    let shapes = vec![
+        (Layer::Li1, Rect::nm(0, 0, 1700, 170)),
+        (Layer::Mcon, Rect::nm(1530, 0, 1700, 170)),
+        (Layer::Met1, Rect::nm(1500, -30, 2170, 200)),
+    ];
+    assert_eq!(check_one(three_pins([0, 1, 2]), shapes), Ok(()));
+}
+
+#[test]
+fn check_finds_a_net_in_two_pieces() {
+    // the mcon is missing, so the met1 pin is left apart
+    let shapes = vec![
+        (Layer::Li1, Rect::nm(0, 0, 1700, 170)),
+        (Layer::Met1, Rect::nm(1500, -30, 2170, 200)),
+    ];
+    let cases = [
+        (
+            [0, 1, 2],
+            "net A is in 2 pieces, pins not joined to A.a: A.c",
+        ),
+        (
+            [2, 0, 1],
+            "net A is in 2 pieces, pins not joined to A.c: A.a, A.b",
+        ),
+    ];
+    for (order, what) in cases {
+        assert_eq!(
+            check_one(three_pins(order), shapes.clone()),
+            Err(RouteError::Input {
+                cell: "test_cell".into(),
+                what: what.into()
+            })
+        );
+    }
+
+    // no routed shapes at all
+    let error = check_one(three_pins([1, 0, 2]), vec![]).unwrap_err();
+    assert_eq!(
+        error.to_string(),
+        "test_cell: net A is in 3 pieces, pins not joined to A.b: A.a, A.c"
+    );
+}
+
+#[test]
+fn check_finds_a_stray_piece() {
+    let mut shapes = vec![
+        (Layer::Li1, Rect::nm(0, 0, 1700, 170)),
+        (Layer::Mcon, Rect::nm(1530, 0, 1700, 170)),
+        (Layer::Met1, Rect::nm(1500, -30, 2170, 200)),
+    ];
+    shapes.push((Layer::Met1, Rect::nm(0, 600, 500, 770)));
+    let error = check_one(three_pins([0, 1, 2]), shapes).unwrap_err();
+    assert_eq!(
+        error.detail().to_string(),
+        "net A is in 2 pieces, its met1 shape at [0.000 0.600 0.500 0.770] joins none of its pins"
+    );
+}
+
+#[test]
+fn check_takes_a_pin_as_joined() {
+    // pin A.a is two squares apart, and the wire to A.b leaves from the far one
+    let spec = net(
+        "A",
+        vec![
+            PinSpec {
+                name: "A.a".into(),
+                shapes: vec![
+                    (Layer::Li1, Rect::nm(0, 0, 170, 170)),
+                    (Layer::Li1, Rect::nm(0, 1000, 170, 1170)),
+                ],
+            },
+            pin("A.b", Layer::Li1, Rect::nm(1000, 1000, 1170, 1170)),
+        ],
+    );
+    let wire = (Layer::Li1, Rect::nm(0, 1000, 1170, 1170));
+    assert_eq!(check_one(spec.clone(), vec![wire]), Ok(()));
+    let low = (Layer::Li1, Rect::nm(0, 0, 1170, 170));
+    let error = check_one(spec, vec![low]).unwrap_err();
+    assert!(
+        error.to_string().contains("not joined to A.a: A.b"),
+        "{error}"
+    );
+}
+
+#[test]
+fn check_pairs_every_net_with_its_result() {
+    let spec = |name: &str| {
+        net(
+            name,
+            vec![pin(
+                &format!("{name}.a"),
+                Layer::Li1,
+                Rect::nm(0, 0, 170, 170),
+            )],
+        )
+    };
+    let specs = [spec("A")];
+    let none = check("test_cell", &METALS, &CUTS, &[], &specs, &[]).unwrap_err();
+    assert_eq!(none.to_string(), "test_cell: net A has no routed result");
+    let twice = [routed("A", vec![]), routed("A", vec![])];
+    let error = check("test_cell", &METALS, &CUTS, &[], &specs, &twice).unwrap_err();
+    assert_eq!(
+        error.to_string(),
+        "test_cell: net A is routed more than once"
+    );
+    let other = [routed("A", vec![]), routed("B", vec![])];
+    let error = check("test_cell", &METALS, &CUTS, &[], &specs, &other).unwrap_err();
+    assert_eq!(
+        error.to_string(),
+        "test_cell: routed net B is not in the problem"
+    );
+
+    let bare = [net("A", vec![])];
+    let error = check(
         "test_cell",
         &METALS,
         &CUTS,
-        &fixed,
-        &[shape("B", Rect::nm(0, 0, 140, 1000))]
-    )
-    .is_ok());
+        &[],
+        &bare,
+        &[routed("A", vec![])],
+    );
+    assert!(error.is_err());
+    let empty = [net(
+        "A",
+        vec![PinSpec {
+            name: "A.a".into(),
+            shapes: vec![],
+        }],
+    )];
+    let error = check(
+        "test_cell",
+        &METALS,
+        &CUTS,
+        &[],
+        &empty,
+        &[routed("A", vec![])],
+    );
+    assert_eq!(
+        error.unwrap_err().to_string(),
+        "test_cell: pin A.a of net A has no shapes"
+    );
 }
 
 #[test]

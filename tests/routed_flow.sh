@@ -31,9 +31,25 @@ END COMPONENTS
 END DESIGN
 END
 
+# the row, tap and fill procedures on blocks built from build/lef
+for tool in openroad "${PYTHON_EXE:-}"; do
+    [ -n "$tool" ] && command -v "$tool" > /dev/null || { echo "routed_flow: missing tool ${tool:-PYTHON_EXE}"; exit 1; }
+done
+if ! ROUTED_PROCS=$root/flow/routed/procs.tcl ROUTED_VIEWS=$root/build ROUTED_CASE=$root/tests/cases/routed_empty.v \
+    openroad -no_init -no_splash -exit "$root/tests/routed/procs_test.tcl" > "$scratch/procs.out" 2>&1 \
+    || ! tail -n 1 "$scratch/procs.out" | grep -q '^routed_procs: [0-9]* cases$'; then
+    grep -v -E '^\[INFO|^\[WARNING|LEFPARS|NOWIREEXTENSIONATPIN|^$' "$scratch/procs.out"
+    echo "routed_flow: the row, tap and fill procedures failed their cases"
+    failed=1
+fi
+
+mkdir "$scratch/no_views"
+refused no_views "missing input $scratch/no_views/lef/envat_site.lef" env ROUTED_PROCS=flow/routed/procs.tcl \
+    ROUTED_VIEWS="$scratch/no_views" ROUTED_CASE=tests/cases/routed_empty.v \
+    openroad -no_init -no_splash -exit tests/routed/procs_test.tcl
 refused no_lef rep_nolef_x8 flow/routed/run.sh tests/cases/routed_no_lef.v "$scratch/no_lef"
 refused no_netlist tests/cases/routed_missing.v flow/routed/run.sh tests/cases/routed_missing.v "$scratch/no_netlist"
 refused no_gds rep_nogds_x8 "$PYTHON_EXE" flow/routed/merge.py "$scratch/no_gds.def" "$scratch/no_gds.gds"
 
 [ "$failed" -eq 0 ] || exit 1
-echo "routed_flow: a cell without LEF or GDS and a missing netlist are named"
+echo "routed_flow: the row, tap and fill cases pass, and missing views, a cell without LEF or GDS and a missing netlist are named"

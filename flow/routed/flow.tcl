@@ -7,7 +7,13 @@ set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set envat_cells {rep_hvt_x8 rep_lvt_x8 rep_mix30_x8 rep_svtup_x8 rep_svtdn_x8 envat_tap envat_tie envat_fill_1 envat_fill_2 envat_fill_4}
 set envat_fills {envat_fill_4 envat_fill_2 envat_fill_1}
 set kit_fills {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
-set tap_reach 14.0
+
+# LU.2 and LU.3 of the kit's Magic rules (SkyWater SKY130: Open Source rules and DRC, drc section,
+# latch-up rules) flag diffusion more than 15 um from the centre of the nearest contact on a tap of its
+# well or substrate.
+set tap_reach 15.0
+
+source [file join [file dirname [info script]] procs.tcl]
 
 proc step {name body} {
     puts "flow: $name"
@@ -17,129 +23,6 @@ proc step {name body} {
         exit 1
     }
     puts "flow: $name took [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
-}
-
-proc microns {value} {
-    return [format %.2f [expr {$value / double([[ord::get_db_block] getDbUnitsPerMicron])}]]
-}
-
-# row handling
-
-proc rows_of {site} {
-    set found {}
-    foreach row [[ord::get_db_block] getRows] {
-        if {[[$row getSite] getName] eq $site} {
-            lappend found $row
-        }
-    }
-    return $found
-}
-
-proc hide_rows {site} {
-    set kept {}
-    foreach row [rows_of $site] {
-        lassign [$row getOrigin] x y
-        lappend kept [list [$row getName] [$row getSite] $x $y [$row getOrient] \
-            [$row getDirection] [$row getSiteCount] [$row getSpacing]]
-        odb::dbRow_destroy $row
-    }
-    return $kept
-}
-
-proc restore_rows {kept} {
-    foreach spec $kept {
-        odb::dbRow_create [ord::get_db_block] {*}$spec
-    }
-}
-
-# A double row is tapped by its own taps only, so the reach is measured along each double row.
-proc check_taps {tap reach} {
-    set block [ord::get_db_block]
-    set limit [expr {round($reach * [$block getDbUnitsPerMicron])}]
-    set farthest 0
-    foreach row [rows_of envat_dbl] {
-        set box [$row getBBox]
-        set y [$box yMin]
-        if {![info exists ends($y)]} {
-            set ends($y) [list [$box xMin] [$box xMax]]
-            set taps($y) {}
-        }
-        lassign $ends($y) left right
-        set ends($y) [list [expr {min($left, [$box xMin])}] [expr {max($right, [$box xMax])}]]
-    }
-    foreach inst [$block getInsts] {
-        set cell [$inst getBBox]
-        if {[[$inst getMaster] getName] eq $tap && [info exists taps([$cell yMin])]} {
-            lappend taps([$cell yMin]) [list [$cell xMin] [$cell xMax]]
-        }
-    }
-    foreach y [lsort -integer [array names ends]] {
-        if {![llength $taps($y)]} {
-            error "the double row at y = [microns $y] um has no $tap"
-        }
-        lassign $ends($y) left right
-        set placed [lsort -integer -index 0 $taps($y)]
-        set worst [expr {max([lindex $placed 0 0] - $left, $right - [lindex $placed end 1])}]
-        foreach before [lrange $placed 0 end-1] after [lrange $placed 1 end] {
-            set worst [expr {max($worst, ([lindex $after 0] - [lindex $before 1] + 1) / 2)}]
-        }
-        if {$worst > $limit} {
-            error "the double row at y = [microns $y] um has a point [microns $worst] um from its nearest $tap"
-        }
-        set farthest [expr {max($farthest, $worst)}]
-    }
-    return [microns $farthest]
-}
-
-# filler_placement cannot put a double-height fill beside single-height cells, so the double rows are
-# filled here, where no cell of either height covers them.
-proc fill_double_rows {fills} {
-    set block [ord::get_db_block]
-    set masters {}
-    foreach name $fills {
-        set master [[ord::get_db] findMaster $name]
-        lappend masters [list $master [expr {[$master getWidth] / [[$master getSite] getWidth]}]]
-    }
-    set masters [lsort -integer -decreasing -index 1 $masters]
-    set count 0
-    foreach row [rows_of envat_dbl] {
-        set box [$row getBBox]
-        set spacing [$row getSpacing]
-        set taken {}
-        foreach inst [$block getInsts] {
-            set cell [$inst getBBox]
-            if {[$cell yMin] < [$box yMax] && [$cell yMax] > [$box yMin]
-                && [$cell xMin] < [$box xMax] && [$cell xMax] > [$box xMin]} {
-                lappend taken [list [$cell xMin] [$cell xMax]]
-            }
-        }
-        set x [$box xMin]
-        foreach span [concat [lsort -integer -index 0 $taken] [list [list [$box xMax] [$box xMax]]]] {
-            lassign $span left right
-            while {$x < $left} {
-                set sites [expr {($left - $x) / $spacing}]
-                if {$sites == 0} {
-                    break
-                }
-                foreach pair $masters {
-                    lassign $pair master width
-                    if {$width <= $sites} {
-                        break
-                    }
-                }
-                if {$width > $sites} {
-                    error "no fill of $sites sites or fewer for [$row getName]"
-                }
-                set inst [odb::dbInst_create $block $master "DOUBLE_FILL_[incr count]"]
-                $inst setOrient [$row getOrient]
-                $inst setLocation $x [$box yMin]
-                $inst setPlacementStatus PLACED
-                set x [expr {$x + $width * $spacing}]
-            }
-            set x [expr {max($x, $right)}]
-        }
-    }
-    return $count
 }
 
 # The GDS is read only by the merge after the flow, and is looked for here so that a missing one
@@ -177,6 +60,7 @@ step floorplan {
     make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
     make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
     make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
+    puts "flow: [check_double_rows] double rows, each on an upright unithd row"
 }
 
 # pdngen takes a double row for one pair of rails and would put VPWR on the outer rails of double
@@ -198,12 +82,13 @@ step power {
 }
 
 # Taps go in before placement and only into double rows. A kit tap in a unithd row would land on an
-# envat_tap, because both kinds of row cover the same area. tapcell's checkerboard puts a tap every two
-# distances in a row and starts every other row up to two distances in, so it is given less than
-# half the reach and the reach is checked afterwards.
+# envat_tap, because both kinds of row cover the same area. The kit's flow gives tapcell 14 um and
+# leans on the taps of the neighbouring rows, with which each row shares its n-well and its substrate.
+# A double row shares its n-well with no other row, so tapcell is given a distance that keeps the reach
+# within each double row, and the reach is checked afterwards.
 step taps {
     set single [hide_rows unithd]
-    tapcell -tapcell_master envat_tap -distance 6
+    tapcell -tapcell_master envat_tap -distance [tap_distance envat_tap $tap_reach]
     restore_rows $single
     puts "flow: farthest point from a tap [check_taps envat_tap $tap_reach] um"
 }

@@ -1,0 +1,2 @@
+module routed_empty ();
+endmodule

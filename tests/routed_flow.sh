@@ -43,6 +43,22 @@ if ! ROUTED_PROCS=$root/flow/routed/procs.tcl ROUTED_VIEWS=$root/build ROUTED_CA
     failed=1
 fi
 
+# each planted fault in a copy of the procedures must fail the case its header names first
+for patch in "$root"/tests/routed/*.patch; do
+    name=$(basename "$patch" .patch)
+    case=$(grep -o -m 1 '"[^"]*"' "$patch" | head -n 1 | tr -d '"')
+    mkdir -p "$scratch/$name/flow/routed"
+    cp "$root/flow/routed/procs.tcl" "$scratch/$name/flow/routed/"
+    if [ -z "$case" ] || ! patch -s -p1 -d "$scratch/$name" < "$patch"; then
+        echo "routed_flow: $name: the patch names no case or does not apply"
+        failed=1
+        continue
+    fi
+    refused "$name" "routed_procs: failed: $case:" env ROUTED_PROCS="$scratch/$name/flow/routed/procs.tcl" \
+        ROUTED_VIEWS="$root/build" ROUTED_CASE=tests/cases/routed_empty.v \
+        openroad -no_init -no_splash -exit tests/routed/procs_test.tcl
+done
+
 mkdir "$scratch/no_views"
 refused no_views "missing input $scratch/no_views/lef/envat_site.lef" env ROUTED_PROCS=flow/routed/procs.tcl \
     ROUTED_VIEWS="$scratch/no_views" ROUTED_CASE=tests/cases/routed_empty.v \
@@ -52,4 +68,4 @@ refused no_netlist tests/cases/routed_missing.v flow/routed/run.sh tests/cases/r
 refused no_gds rep_nogds_x8 "$PYTHON_EXE" flow/routed/merge.py "$scratch/no_gds.def" "$scratch/no_gds.gds"
 
 [ "$failed" -eq 0 ] || exit 1
-echo "routed_flow: the row, tap and fill cases pass, and missing views, a cell without LEF or GDS and a missing netlist are named"
+echo "routed_flow: the row, tap and fill cases pass, each planted fault fails its case, and missing views, a cell without LEF or GDS and a missing netlist are named"

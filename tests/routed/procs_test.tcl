@@ -34,10 +34,10 @@ proc passes {name script expected} {
     global failed count
     incr count
     if {[catch {uplevel #0 $script} result]} {
-        puts "routed_procs: $name: refused: $result"
+        puts "routed_procs: failed: $name: refused: $result"
         incr failed
     } elseif {$result ne $expected} {
-        puts "routed_procs: $name: gave $result, not $expected"
+        puts "routed_procs: failed: $name: gave $result, not $expected"
         incr failed
     } else {
         puts "routed_procs: $name: $result"
@@ -48,10 +48,10 @@ proc refused {name script named} {
     global failed count
     incr count
     if {![catch {uplevel #0 $script} result]} {
-        puts "routed_procs: $name: passed with $result"
+        puts "routed_procs: failed: $name: passed with $result"
         incr failed
     } elseif {[string first $named $result] < 0} {
-        puts "routed_procs: $name: refused without naming $named: $result"
+        puts "routed_procs: failed: $name: refused without naming $named: $result"
         incr failed
     } else {
         puts "routed_procs: $name: refused: $result"

@@ -186,13 +186,15 @@ side, the area from which Magic cuts one via again. Every cut must be the kit's 
 0.15 um for a via) and lie wholly on both layers that it joins. Labels carry their ports, numbered in
 the LEF's pin order, and FIXED_BBOX gives the outline from which Magic writes prBoundary.
 
-Magic grows nsdm, psdm, lvtn, hvtp and npc again when it writes GDS. The drawn rectangles of those
-layers go into the .mag as mask hints (MASKHINTS_NSDM and the like), which Magic adds to what it
-grows, so the implants keep the kit's lines and stop where the GDS stops them. On reading any .mag
+Magic grows nsdm, psdm, lvtn, hvtp and npc again when it writes GDS, and writes areaid.sc only for
+its own standard-cell device types. The drawn rectangles of those layers go into the .mag as mask
+hints (MASKHINTS_NSDM, MASKHINTS_STDCELL and the like), which Magic adds to what it grows, so the
+implants keep the kit's lines and stop where the GDS stops them. On reading any .mag
 with mask hints, the kit's own tap cell among them, Magic prints "Mask-hint property number of values
 is not divisible by four", and the hints are still read whole.
 
 The writer refuses a gate partly under lvtn or hvtp, a diffusion under neither or both select
 implants, a cut of another size, a pin with no label and a coordinate off the 5 nm grid of the
 file, and names the file and the cell. The GDS that Magic writes from a .mag equals gds21's on every
-layer but areaid.sc, which Magic writes only for its own standard-cell device types.
+layer and label. tests/mag_views.sh compares them, and refuses copies of a .mag with a met1
+rectangle more, an mcon dropped, the lvtn hints dropped and a label renamed.

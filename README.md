@@ -66,8 +66,9 @@ the kit's startup file:
     cd build/mag
     magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc rep_lvt_x8
 
-`make test` compares the GDS that Magic writes from every .mag with gds21's by an XOR on diff, poly,
-li1, met1 and met2 (tests/mag_views.sh), and judges the view in a second sign-off run,
+`make test` compares the GDS that Magic writes from every .mag with gds21's by an XOR on every layer
+that either holds, cuts, implants and areaid.sc included, and by their labels (tests/mag_views.sh). It
+judges the view in a second sign-off run,
 `signoff run signoff/envat.toml -D view=mag --only drc,lvs,abutment`, whose logs are in
 build/signoff/envat-mag. That run must end SIGNOFF PARTIAL with every check in it passed. The
 section *Magic view* of the manual *Envat library* says how each Magic type is chosen.

@@ -26,9 +26,14 @@ a strap. A cell's met2 across that rail would touch the stack's met2 pad, which 
 report as a violation.
 
 tapcell runs before placement with the unithd rows removed, so only envat_tap is placed, and in double rows
-only. Its checkerboard starts every other row up to two distances in, so it is given a distance of 6 um.
-The flow then measures each double row on its own and stops if any point lies more than 14 um from a tap.
-The farthest point is 11.96 um from one.
+only. The reach is 15 um from the centre of a tap's licons, by LU.2 and LU.3 of the kit's Magic rules, and
+envat_tap holds its licons in one column on its centre line. A double row shares its wells with no other
+row, so each is measured on its own. tapcell's checkerboard puts a tap every two distances in most rows and
+starts every other row two distances in, so a row end can lie two distances and half a tap from a tap's
+centre, and the flow gives tapcell (15 - 0.23) / 2 = 7.385 um. It then measures each double row and stops
+if any point lies more than 15 um from a tap's centre. The farthest point is 14.95 um from one. The flow
+also stops, naming the rows, where a double row does not start on an upright unithd row that covers it,
+because pdngen's rails and the cells' flips rely on it.
 
 filler_placement cannot put a double-height fill beside single-height cells. The flow fills every gap of a
 double row that no cell covers with envat_fill_4, envat_fill_2 and envat_fill_1, and filler_placement then
@@ -43,31 +48,31 @@ fills what is left of the unithd rows with the kit's fills.
 | rep_mix30_x8 | 2 |
 | rep_svtup_x8 | 1 |
 | rep_svtdn_x8 | 1 |
-| envat_tap | 44 |
+| envat_tap | 33 |
 | envat_tie | 1 |
-| envat_fill_1 | 28 |
-| envat_fill_2 | 25 |
-| envat_fill_4 | 160 |
+| envat_fill_1 | 23 |
+| envat_fill_2 | 36 |
+| envat_fill_4 | 157 |
 | sky130_fd_sc_hd__buf_4 | 6 |
-| sky130_fd_sc_hd__fill_2 | 4 |
-| sky130_fd_sc_hd__fill_4 | 4 |
+| sky130_fd_sc_hd__fill_2 | 6 |
+| sky130_fd_sc_hd__fill_4 | 6 |
 
 | figure | value |
 |---|---|
-| utilisation, fills left out | 24.2 % |
+| utilisation, fills left out | 23.1 % |
 | detailed-route violations | 0 |
-| flow run time, two cores | 11 s |
+| flow run time, two cores | 6 s |
 
-The figures were made by `taskset -c 0,1 make blocks` at commit 9b866f1, twice, with the same figures and
-times of 11 s. At commit 6cf79d3 the run took 7 s, with 28, 23 and 161 of the three fills, and at 526ace9 15
-s. The repeaters' pull-down contacts and Y wiring changed between these, and the detailed router's pin access
-takes 5 s of the 11 at 9b866f1; which cells it spends them on was not measured. Before the pull-up band, whose
+The figures were made by `taskset -c 0,1 make blocks` at commit 121d0f6, twice, with the same figures and
+times of 15 s and then 6 s, of which the detailed route took 4.3 s. At commit 9b866f1, with a tap distance of
+6 um and a reach of 14 um measured from the taps' edges, the block held 44 envat_tap at a utilisation of
+24.2 %, its farthest point 11.96 um from a tap, and the run took 11 s. Before the pull-up band, whose
 repeaters need no met2, pin access took most of a run of 32 s.
 
 ## Sign-off
 
-`signoff run signoff/envat.toml` finds all ten row cells in the block as now drawn, LVS matches 343
-devices, and both DRC decks find nothing. The cells' LEF carries their mcon and via cuts as obstructions.
+`signoff run signoff/envat.toml` at commit 121d0f6 finds all ten row cells in the block as now drawn, LVS
+matches 343 devices, and both DRC decks find nothing. The cells' LEF carries their mcon and via cuts as obstructions.
 Without them the detailed router put a via from met1 to met2 on the A pin of a rep_hvt_x8 0.08 um from the
 cell's own via, which KLayout's deck reported as via.2, and in another placement an mcon too close to a
 rep_lvt_x8's own, reported as mcon.2.

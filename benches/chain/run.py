@@ -41,6 +41,58 @@ SIZING_TPHL = 106.4e-12
 # a factor of 2 either way falls outside
 CHECK_LIMITS = (0.7, 1.4)
 
+# schematic chain of rep_hvt_x8 with its contacts as lumped resistors in each finger
+CONTACTS = "contacts"
+CONTACT_CELL = "rep_hvt_x8"
+FINGERS = 10
+
+# the sizing bench's widths, and the band draws each finger's pull-up as one gate
+WN = 0.50
+WP = 2.37
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+# Magic's sky130A.tech, ohms a licon
+LICON_N = 185.0
+LICON_P = 585.0
+
+# licons by net in build/gds/rep_hvt_x8.gds at f077ba3: each 0.50 um pull-down strip holds 1 + 3 + 3 on
+# VGND and 1 + 1 + 1 on Y, and the band six columns of seven on VPWR and five on Y
+SOURCE_N = 14
+DRAIN_N = 6
+SOURCE_P = 42
+DRAIN_P = 35
+
+# not drawn: the two drains between gates in each strip with three columns as well, 3 + 3 + 1
+DRAIN_N_WIDE = 14
+
+# poly of the rc extraction of rep_hvt_x8 at f077ba3, from a pull-down gate to its bar and from a band
+# gate to each of its two bars
+GATE_N = 115.68
+GATE_P = 448.26 / 2
+
+CONTACT_DIFFUSION = {
+    "sn": FINGERS * LICON_N / SOURCE_N,
+    "dn": FINGERS * LICON_N / DRAIN_N,
+    "sp": FINGERS * LICON_P / SOURCE_P,
+    "dp": FINGERS * LICON_P / DRAIN_P,
+}
+
+# name in the table, suffix, resistors in each finger by device terminal
+CONTACT_POINTS = (
+    ("none", "none", {}),
+    ("diffusion contacts", "diffusion", CONTACT_DIFFUSION),
+    ("diffusion contacts and gate poly", "gates", {**CONTACT_DIFFUSION, "gn": GATE_N, "gp": GATE_P}),
+    ("band p-diffusion sources alone", "band_sources", {"sp": CONTACT_DIFFUSION["sp"]}),
+    ("diffusion contacts, three-column pull-down drains", "wide_drains",
+     {**CONTACT_DIFFUSION, "dn": FINGERS * LICON_N / DRAIN_N_WIDE}),
+)
+
+# point none against the sizing bench's rep_hvt_x8, edge by edge: one pull-up gate a finger in place of
+# two puts it up to 1.5 % under, and Wp 1.8 um in place of 2.37 um puts its tplh 7 % over
+SIZING_TPLH = 106.4e-12
+CONTACT_LIMITS = (0.97, 1.03)
+
 NODE = re.compile(r"^(.+?)__label\d+x[nt]\d+$")
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+targ=\s*(\S+)\s+trig=\s*(\S+))?")
 FAILED = re.compile(r"^\.meas\s+\w+\s+(\w+)\s.*failed!$", re.IGNORECASE)
@@ -254,6 +306,75 @@ def edges_in_order(cell, results):
             raise ChainError(f"{cell}: tphl_{suffix} ends at {result['tphl_at']:.3e} s, outside the falling half of the ramp")
 
 
+def finger(name, resistors):
+    """A finger of the contact chain, with a resistor between a device terminal and its net where one is given."""
+    terminals = (("gn", "A"), ("dn", "Y"), ("sn", "VGND"), ("gp", "A"), ("dp", "Y"), ("sp", "VPWR"))
+    unknown = set(resistors) - {terminal for terminal, _ in terminals}
+    if unknown:
+        raise ChainError(f"no terminal {' '.join(sorted(unknown))} in a finger")
+
+    def node(terminal, net):
+        return terminal if terminal in resistors else net
+
+    def device(label, model, width, drain, gate, source, body):
+        # diffusion of one unshared gate, as in the kit's xschem symbols
+        return (f"x{label} {drain} {gate} {source} {body} {model} w={width} l=0.15 "
+                f"ad={0.29 * width:.6g} as={0.29 * width:.6g} pd={2 * (width + 0.29):.6g} ps={2 * (width + 0.29):.6g} "
+                f"nrd={0.29 / width:.6g} nrs={0.29 / width:.6g}")
+
+    lines = [f".subckt {name} A VGND VNB VPB VPWR Y"]
+    lines += [f"r{terminal} {terminal} {net} {resistors[terminal]:.6g}" for terminal, net in terminals if terminal in resistors]
+    lines.append(device("n", NFET, WN, node("dn", "Y"), node("gn", "A"), node("sn", "VGND"), "VNB"))
+    lines.append(device("p", PFET, WP, node("dp", "Y"), node("gp", "A"), node("sp", "VPWR"), "VPB"))
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def contact_deck(hop):
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    parts = [
+        f"Envat chain, the contacts of {CONTACT_CELL} as resistors in each finger of its schematic",
+        "",
+        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        "",
+        f".param vdd={VDD}",
+        ".temp 25",
+        "",
+        hop,
+        "",
+    ]
+    for _, suffix, resistors in CONTACT_POINTS:
+        parts += [
+            finger(f"finger_{suffix}", resistors),
+            f".subckt cell_{suffix} {' '.join(ports)}",
+            *[f"x{index} {' '.join(ports)} finger_{suffix}" for index in range(FINGERS)],
+            ".ends",
+            chain(f"cell_{suffix}", ports, suffix),
+            "",
+        ]
+    parts += [
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {STOP:g}",
+        f'echo "{SENTINEL}"',
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def check_contacts(results):
+    none = results["none"]
+    for edge, sizing in (("tplh", SIZING_TPLH), ("tphl", SIZING_TPHL)):
+        ratio = none[edge] / sizing
+        print(f"contacts, point none, {edge} {none[edge] * 1e12:.1f} ps against {sizing * 1e12:.1f} ps "
+              f"from the sizing chain: ratio {ratio:.3f}")
+        if not CONTACT_LIMITS[0] <= ratio <= CONTACT_LIMITS[1]:
+            raise ChainError(f"{CONTACTS}: {edge} of point none over the sizing figure is {ratio:.3f}, "
+                             f"outside {CONTACT_LIMITS[0]} to {CONTACT_LIMITS[1]}")
+
+
 def extract(cell, parasitics, folder):
     netlist = folder / parasitics / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
@@ -301,11 +422,8 @@ def prepare(cell, folder):
     return variants
 
 
-def session(cell, hop):
-    folder = RUNS / cell
-    folder.mkdir(parents=True, exist_ok=True)
-    variants = prepare(cell, folder)
-    (folder / "chain.sp").write_text(deck(cell, variants, hop))
+def simulate(name, folder, text, suffixes):
+    (folder / "chain.sp").write_text(text)
 
     # the kit wants hsa compatibility before the deck is read, so it cannot go in the deck
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -316,20 +434,40 @@ def session(cell, hop):
         result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     elapsed = time.monotonic() - start
     if result.returncode != 0:
-        raise ChainError(f"{cell}: ngspice exited with {result.returncode}, see {log.relative_to(ROOT)}")
-    results = parse(cell, log.read_text(), log.relative_to(ROOT), [suffix for suffix, *_ in variants])
-    edges_in_order(cell, results)
+        raise ChainError(f"{name}: ngspice exited with {result.returncode}, see {log.relative_to(ROOT)}")
+    results = parse(name, log.read_text(), log.relative_to(ROOT), suffixes)
+    edges_in_order(name, results)
     return results, elapsed
+
+
+def session(cell, hop):
+    folder = RUNS / cell
+    folder.mkdir(parents=True, exist_ok=True)
+    if cell == CONTACTS:
+        return simulate(cell, folder, contact_deck(hop), [suffix for _, suffix, _ in CONTACT_POINTS])
+    variants = prepare(cell, folder)
+    return simulate(cell, folder, deck(cell, variants, hop), [suffix for suffix, *_ in variants])
 
 
 def check(results):
     tphl = results[CHECK_CELL]["c"]["tphl"]
     ratio = tphl / SIZING_TPHL
-    print(f"\n{CHECK_CELL}, c extraction, tphl {tphl * 1e12:.1f} ps against {SIZING_TPHL * 1e12:.1f} ps "
+    print(f"{CHECK_CELL}, c extraction, tphl {tphl * 1e12:.1f} ps against {SIZING_TPHL * 1e12:.1f} ps "
           f"from the schematic in the sizing chain: ratio {ratio:.2f}")
     if not CHECK_LIMITS[0] <= ratio <= CHECK_LIMITS[1]:
         raise ChainError(f"{CHECK_CELL}: c tphl over the sizing figure is {ratio:.2f}, "
                          f"outside {CHECK_LIMITS[0]} to {CHECK_LIMITS[1]}")
+
+
+def report_contacts(results):
+    base = (results["none"]["tplh"] + results["none"]["tphl"]) / 2
+    print(f"| point | resistors in each finger of {CONTACT_CELL} | tplh (ps) | tphl (ps) | tpd (ps) | over none |")
+    print("|---|---|---|---|---|---|")
+    for label, suffix, _ in CONTACT_POINTS:
+        result = results[suffix]
+        tpd = (result["tplh"] + result["tphl"]) / 2
+        print(f"| {suffix} | {label} | {result['tplh'] * 1e12:.1f} | {result['tphl'] * 1e12:.1f} | "
+              f"{tpd * 1e12:.1f} | {tpd / base:.3f} |")
 
 
 def report(cells, results):
@@ -362,22 +500,27 @@ def main(argv):
     if "PDK_ROOT" not in os.environ:
         print("error: PDK_ROOT is not set, and the decks read the kit's models through it", file=sys.stderr)
         return 1
-    for tool in ("signoff", "ngspice"):
-        if shutil.which(tool) is None:
-            print(f"error: {tool} is not on PATH", file=sys.stderr)
-            return 1
     if not argv:
-        print("usage: run.py CELL ...", file=sys.stderr)
+        print(f"usage: run.py [{CONTACTS}] CELL ...", file=sys.stderr)
         return 1
     bad = [cell for cell in argv if not CELL_NAME.match(cell)]
     if bad:
         print(f"error: not a cell name: {' '.join(bad)}", file=sys.stderr)
         return 1
 
-    cells = list(dict.fromkeys(argv))
-    if CHECK_CELL not in cells:
+    # the contact chain alone needs no extraction, so rep_hvt_x8 is added only beside other cells
+    names = list(dict.fromkeys(argv))
+    cells = [name for name in names if name != CONTACTS]
+    if cells and CHECK_CELL not in cells:
         print(f"{CHECK_CELL} is added for the check against the sizing bench")
         cells.insert(0, CHECK_CELL)
+    sessions = cells + [name for name in names if name == CONTACTS]
+
+    tools = ["signoff", "ngspice"] if cells else ["ngspice"]
+    for tool in tools:
+        if shutil.which(tool) is None:
+            print(f"error: {tool} is not on PATH", file=sys.stderr)
+            return 1
 
     try:
         hop = hop_subcircuit(SIZING_CHAIN.read_text())
@@ -389,25 +532,34 @@ def main(argv):
     elapsed = {}
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=SESSIONS) as pool:
-        jobs = {pool.submit(session, cell, hop): cell for cell in cells}
+        jobs = {pool.submit(session, name, hop): name for name in sessions}
         for job in concurrent.futures.as_completed(jobs):
-            cell = jobs[job]
+            name = jobs[job]
             try:
-                results[cell], elapsed[cell] = job.result()
+                results[name], elapsed[name] = job.result()
             except (ChainError, OSError) as error:
                 message = str(error)
-                if not message.startswith(f"{cell}:"):
-                    message = f"{cell}: {message}"
+                if not message.startswith(f"{name}:"):
+                    message = f"{name}: {message}"
                 failures.append(message)
     if failures:
         for failure in failures:
             print(f"error: {failure}", file=sys.stderr)
         return 1
 
-    report(cells, results)
-    print("\nsession times: " + ", ".join(f"{cell} {elapsed[cell]:.0f} s" for cell in cells))
+    if cells:
+        report(cells, results)
+    if CONTACTS in results:
+        if cells:
+            print()
+        report_contacts(results[CONTACTS])
+    print("\nsession times: " + ", ".join(f"{name} {elapsed[name]:.0f} s" for name in sessions))
+    print()
     try:
-        check(results)
+        if cells:
+            check(results)
+        if CONTACTS in results:
+            check_contacts(results[CONTACTS])
     except ChainError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

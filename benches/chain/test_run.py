@@ -160,5 +160,141 @@ class Deck(unittest.TestCase):
         self.assertEqual(sum(line.startswith("r") for line in hop.splitlines()), 10)
 
 
+CONTACT_SUFFIXES = [suffix for _, suffix, _ in run.CONTACT_POINTS]
+
+
+def contact_log(drop=(), replace=None):
+    values = []
+    for suffix in CONTACT_SUFFIXES:
+        values += [(f"tplh_{suffix}", "1.12e-10", "3.3e-10"), (f"tphl_{suffix}", "1.1e-10", "1.32e-09")]
+    values = [value for value in values if value[0] not in drop]
+    if replace:
+        values = [replace.get(value[0], value) for value in values]
+    return log(values)
+
+
+class Contacts(unittest.TestCase):
+    def parse(self, text):
+        results = run.parse(run.CONTACTS, text, "log", CONTACT_SUFFIXES)
+        run.edges_in_order(run.CONTACTS, results)
+        return results
+
+    def test_every_point_read(self):
+        results = self.parse(contact_log())
+        self.assertEqual(sorted(results), sorted(CONTACT_SUFFIXES))
+        self.assertEqual(len(CONTACT_SUFFIXES), 5)
+
+    def test_missing_measure_fails(self):
+        for name in ("tplh_none", "tphl_wide_drains"):
+            with self.subTest(name=name), self.assertRaises(run.ChainError) as caught:
+                self.parse(contact_log(drop={name}))
+            self.assertIn(f"{name} is missing", str(caught.exception))
+
+    def test_failed_measure_fails(self):
+        reported = contact_log(drop={"tphl_band_sources"}).replace(
+            run.SENTINEL, " .meas tran tphl_band_sources trig v(dut_in_band_sources) val=0.9 rise=1 "
+                          "targ v(dut_far_band_sources) val=0.9 fall=1 failed!\n" + run.SENTINEL)
+        valued = contact_log(replace={"tphl_band_sources": ("tphl_band_sources", "failed", "1.32e-09")})
+        for text in (reported, valued):
+            with self.subTest(text=text[-200:]), self.assertRaises(run.ChainError) as caught:
+                self.parse(text)
+            self.assertIn("tphl_band_sources failed", str(caught.exception))
+
+    def test_missing_point_fails(self):
+        with self.assertRaises(run.ChainError) as caught:
+            self.parse(contact_log(drop={"tplh_gates", "tphl_gates"}))
+        self.assertIn("_gates is missing", str(caught.exception))
+
+    def test_missing_sentinel_fails(self):
+        with self.assertRaises(run.ChainError):
+            self.parse(contact_log().replace(run.SENTINEL, ""))
+
+    def test_swapped_edges_fail(self):
+        swapped = {"tplh_diffusion": ("tplh_diffusion", "1.1e-10", "1.32e-09"),
+                   "tphl_diffusion": ("tphl_diffusion", "1.12e-10", "3.3e-10")}
+        with self.assertRaises(run.ChainError) as caught:
+            self.parse(contact_log(replace=swapped))
+        self.assertIn("tplh_diffusion ends at", str(caught.exception))
+
+        late = {"tphl_wide_drains": ("tphl_wide_drains", "1.1e-10", "2.3e-09")}
+        with self.assertRaises(run.ChainError) as caught:
+            self.parse(contact_log(replace=late))
+        self.assertIn("tphl_wide_drains ends at", str(caught.exception))
+
+
+class ContactDeck(unittest.TestCase):
+    def setUp(self):
+        self.text = run.contact_deck(run.hop_subcircuit(run.SIZING_CHAIN.read_text()))
+
+    def finger(self, suffix):
+        lines = self.text.splitlines()
+        start = lines.index(f".subckt finger_{suffix} A VGND VNB VPB VPWR Y")
+        return lines[start + 1:lines.index(".ends", start)]
+
+    def test_every_point_measured_once(self):
+        for suffix in CONTACT_SUFFIXES:
+            for edge in ("tplh", "tphl"):
+                with self.subTest(suffix=suffix, edge=edge):
+                    self.assertEqual(self.text.count(f".meas tran {edge}_{suffix} "), 1)
+        self.assertEqual(self.text.count("tran 1p"), 1)
+        self.assertEqual(self.text.count(".lib "), 1)
+        self.assertIn("set num_threads=1", self.text)
+
+    def test_resistors_of_each_point(self):
+        resistors = {suffix: {line.split()[0]: float(line.split()[3]) for line in self.finger(suffix) if line.startswith("r")}
+                     for suffix in CONTACT_SUFFIXES}
+        self.assertEqual(resistors["none"], {})
+        self.assertAlmostEqual(resistors["diffusion"]["rsn"], 1850 / 14, places=3)
+        self.assertAlmostEqual(resistors["diffusion"]["rdn"], 1850 / 6, places=3)
+        self.assertAlmostEqual(resistors["diffusion"]["rsp"], 5850 / 42, places=3)
+        self.assertAlmostEqual(resistors["diffusion"]["rdp"], 5850 / 35, places=3)
+        self.assertEqual(sorted(resistors["gates"]), ["rdn", "rdp", "rgn", "rgp", "rsn", "rsp"])
+        self.assertAlmostEqual(resistors["gates"]["rgp"], 224.13, places=3)
+        self.assertEqual(resistors["band_sources"], {"rsp": resistors["diffusion"]["rsp"]})
+        self.assertAlmostEqual(resistors["wide_drains"]["rdn"], 1850 / 14, places=3)
+        self.assertEqual({k: v for k, v in resistors["wide_drains"].items() if k != "rdn"},
+                         {k: v for k, v in resistors["diffusion"].items() if k != "rdn"})
+
+    def test_devices_at_the_drawn_widths(self):
+        for suffix in CONTACT_SUFFIXES:
+            devices = [line for line in self.finger(suffix) if line.startswith("x")]
+            with self.subTest(suffix=suffix):
+                self.assertEqual(len(devices), 2)
+                self.assertIn(" sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ", devices[0])
+                self.assertIn(" sky130_fd_pr__pfet_01v8_hvt w=2.37 l=0.15 ", devices[1])
+        self.assertEqual(self.finger("none")[0].split()[1:5], ["Y", "A", "VGND", "VNB"])
+        self.assertEqual(self.finger("gates")[-2].split()[1:5], ["dn", "gn", "sn", "VNB"])
+
+    def test_widths_not_left_to_a_parameter(self):
+        self.assertNotIn("wp", self.text)
+        self.assertNotIn("wn", self.text)
+
+    def test_unknown_terminal_fails(self):
+        with self.assertRaises(run.ChainError):
+            run.finger("finger_x", {"bn": 10.0})
+
+
+class CheckContacts(unittest.TestCase):
+    def results(self, tplh, tphl):
+        return {"none": {"tplh": run.SIZING_TPLH * tplh, "tphl": run.SIZING_TPHL * tphl}}
+
+    def test_band_edges(self):
+        for ratio, passes in ((0.969, False), (0.971, True), (1.029, True), (1.031, False)):
+            for tplh, tphl in ((ratio, 1.0), (1.0, ratio)):
+                with self.subTest(tplh=tplh, tphl=tphl), contextlib.redirect_stdout(io.StringIO()):
+                    if passes:
+                        run.check_contacts(self.results(tplh, tphl))
+                    else:
+                        with self.assertRaises(run.ChainError):
+                            run.check_contacts(self.results(tplh, tphl))
+
+    def test_one_edge_out_in_either_order(self):
+        for tplh, tphl, edge in ((1.07, 0.99, "tplh"), (0.99, 1.07, "tphl")):
+            with self.subTest(edge=edge), contextlib.redirect_stdout(io.StringIO()):
+                with self.assertRaises(run.ChainError) as caught:
+                    run.check_contacts(self.results(tplh, tphl))
+                self.assertIn(f"{edge} of point none", str(caught.exception))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -237,10 +237,11 @@ the sizing on extracted netlists has to choose its pull-up for both speed and sk
 The rc chain is not within 5 % of the c chain, which the band was meant to reach: rep_hvt_x8 is 24 % slower on
 rc and rep_lvt_x8 25 %, against 19 and 23 % on two strips. Much of the difference is in the diffusion contacts,
 which no routing can shorten. Magic's extraction takes 185 ohm for a licon on n-diffusion and 585 ohm on
-p-diffusion, and a 0.50 um pull-down strip holds one licon a contact. A run of benches/chain/contacts.sp with
+p-diffusion, and a 0.50 um pull-down strip holds one licon a contact. The contact deck of commit 2a12621, with
 the contacts of these cells (six licons on VGND and six on Y in the pull-down strips of rep_hvt_x8, 42 on VPWR
-and 35 on Y in its band) put into each finger of the schematic chain made it 8.3 % slower (tpd 109.8 to 118.9
-ps). A router cost that made li1 six times as dear as met1 took the added tpd of rep_hvt_x8 from 24.9 to 22.7
+and 35 on Y in its band) put into each finger of the schematic chain, made it 8.3 % slower (tpd 109.8 to 118.9
+ps). That deck ran its pull-ups at Wp 1.8 um rather than 2.37 um (see Contacts in the schematic chain below),
+so the figure is of that width. A router cost that made li1 six times as dear as met1 took the added tpd of rep_hvt_x8 from 24.9 to 22.7
 ps, but its met1 left holes under m1.7 in two cells, so the cells keep the router's costs as they were.
 
 ### Wide pull-down sources, and Y tied in each half row
@@ -288,24 +289,79 @@ Every repeater is faster on rc than before: rep_hvt_x8 takes 121.8 ps against 12
 drains alike, gave 123.3, 124.6, 126.6, 113.7 and 151.4 ps on rc, with c figures 0.5 to 1.6 ps slower than
 before, since wide drains load Y.
 
-The 5 % of the plan cannot be reached on this template in Magic's extraction, whatever the wiring. The
-schematic chain of benches/chain/contacts.sp holds the contacts of rep_hvt_x8 as drawn at 9b866f1 (14 licons on
-VGND and six on Y in its pull-down strips, 42 on VPWR and 35 on Y in its band), and at its third point the gate
-poly as Magic extracts it (115.7 ohm from a pull-down gate to its bar, 448.3 ohm from a band gate to each bar).
+The 5 % of the plan cannot be reached on this template in Magic's extraction, whatever the wiring, because
+the contacts alone cost more than that (see Contacts in the schematic chain).
+
+### Contacts in the schematic chain
+
+The case `contacts` of the chain bench runs the schematic rep_hvt_x8 in the chain of this section, with the
+contacts of the cell as drawn at commit f077ba3 put into each finger as lumped resistors. A finger is one
+nfet_01v8 gate of 0.50 um and one pfet_01v8_hvt gate of 2.37 um, as the band draws it, with the diffusion of
+one unshared gate from the kit's xschem symbols. Each finger takes a tenth of the cell's licons in parallel,
+at Magic's 185 ohm a licon on n-diffusion and 585 ohm on p-diffusion. The licons were counted by net in
+build/gds/rep_hvt_x8.gds, built by `make cells` at f077ba3, with a klayout.db script that gave each licon the
+net of the li1 it lands on, joined through mcon and met1 to the labels.
+
+| diffusion | net | licons | columns |
+|---|---|---|---|
+| each 0.50 um pull-down strip | VGND | 7 | 1 + 3 + 3, one licon each |
+| each 0.50 um pull-down strip | Y | 3 | 1 + 1 + 1, one licon each |
+| band | VPWR | 42 | six of seven |
+| band | Y | 35 | five of seven |
+
+The gate poly is that of the rc extraction of rep_hvt_x8 at f077ba3: 115.68 ohm from a pull-down gate to its
+bar, and 448.26 ohm from a band gate to each of its two bars, 224.13 ohm with the two in parallel. The point of
+three-column drains is not drawn. It gives the two drain contacts between gates in each strip three columns, 14
+licons on Y in all, and changes only the resistance, with the drain diffusion as before. All five points are
+chains of their own in one transient of one ngspice session. The figures are from `python3
+benches/chain/run.py contacts` at commit 0496664.
 
 | point | resistors in each finger | tplh (ps) | tphl (ps) | tpd (ps) | over none |
 |---|---|---|---|---|---|
-| 0 | none | 114.0 | 105.7 | 109.8 | 1.000 |
-| 1 | diffusion contacts | 121.4 | 111.0 | 116.2 | 1.058 |
-| 2 | diffusion contacts and gate poly | 121.8 | 111.1 | 116.5 | 1.061 |
+| none | none | 105.8 | 104.8 | 105.3 | 1.000 |
+| diffusion | diffusion contacts | 113.5 | 110.8 | 112.1 | 1.065 |
+| gates | diffusion contacts and gate poly | 114.1 | 110.9 | 112.5 | 1.068 |
+| band_sources | band p-diffusion sources alone | 109.2 | 106.8 | 108.0 | 1.026 |
+| wide_drains | diffusion contacts, three-column pull-down drains | 112.3 | 110.4 | 111.4 | 1.058 |
 
-With no resistance at all in li1, mcon or the poly bars, the contacts and gates alone make the chain 6.1 %
-slower, and the band's sources on p-diffusion (585 ohm a licon, seven to a column, each column shared by two
-gates) take 2.4 ps (2.2 %) of it in a copy of the deck run once with those resistors alone. Their columns are as
-tall as the band, so more licons would take wider columns and a wider band. rep_hvt_x8 loses 19.0 ps on rc,
-12.7 ps more than 6.1 % of its 102.8 ps. In its rc netlist the A port reaches each band gate through one of
-three or four poly licons of 152 ohm, li1 and the poly bar, and then the two 448.3 ohm halves of the gate
-itself, since the upper poly bar is fed through the band gates alone.
+With no resistance in li1, mcon or the poly bars, the contacts of rep_hvt_x8 as drawn at f077ba3 make the
+schematic chain 6.5 % slower (6.8 ps), and 6.8 % with the gate poly (7.2 ps). The band's sources on
+p-diffusion (585 ohm a licon, seven to a column, each column shared by two gates) add 2.7 ps (2.6 %) when they
+are the only resistors. Their columns are as tall as the band, so more licons would take wider columns and a
+wider band. Three columns in the pull-down drains would take 0.8 ps off the 6.8 ps of the diffusion contacts,
+before the load that their wider diffusion puts on Y, which the point leaves out. rep_hvt_x8 loses 19.0 ps on
+rc, 12.0 ps more than 6.8 % of its 102.8 ps on c. In its rc netlist the A port reaches each band gate through
+one of three or four poly licons of 152 ohm, li1 and the poly bar, and then the two 448.3 ohm halves of the
+gate itself, since the upper poly bar is fed through the band gates alone.
+
+The deck that held these points before, at commit f077ba3, gave 114.0 and 105.7 ps at its point with no
+resistance, against 106.4 and 106.4 ps for the same cell in the sizing bench and 103.0 and 102.5 ps on the c
+extraction. It set Wp to 2.37 um and then included the sizing chain, whose own parameter line sets Wp to 1.8
+um, and ngspice kept the later value, so every point of that deck ran at Wp 1.8 um. That deck run with `ngspice
+-b` and the line `.param wn=0.50 wp=2.37` added after the include gave 105.8 and 105.0 ps at that point. A copy
+of run.py at 0496664 with WP set to 1.8 gave 113.9 and 105.6 ps at point none, a tpd of 116.4 ps (6.1 %) at
+point gates and 2.4 ps for the band's sources alone, which are the figures of the old deck within 0.1 ps. Its
+6.1 % and 2.4 ps were therefore of a pull-up 24 % narrower than drawn. The runs below separate what is left.
+The two copies of run.py fail the check of point none (see Second computation), after printing their tables.
+
+| run | tplh (ps) | tphl (ps) |
+|---|---|---|
+| benches/sizing/hvt.sp of f077ba3, at Wn 0.50 and Wp 2.37 um alone | 106.4 | 106.3 |
+| the same, with each finger's pull-up one gate of Wp with the diffusion of one unshared gate | 105.8 | 105.0 |
+| the contact deck of f077ba3 with Wp 2.37 um after the include, its point with no resistance | 105.8 | 105.0 |
+| `run.py contacts` at 0496664, point none | 105.8 | 104.8 |
+| the same, with nrd and nrs left out of the finger's devices | 99.2 | 98.9 |
+| the c chain deck that `run.py rep_hvt_x8` wrote at f077ba3, with the 20 capacitors of the c netlist deleted | 96.8 | 96.0 |
+| `run.py rep_hvt_x8` at f077ba3, c chain | 103.0 | 102.5 |
+
+Against the sizing bench, one pull-up gate of 2.37 um in place of two of 1.185 um, with the smaller perimeter
+of one unshared gate, takes 0.6 and 1.4 ps off (first two rows). The 1 mohm resistors of the old deck's first
+point changed nothing (second and third rows agree to 0.01 ps), and the 100 ps ramp of this section in place of
+the sizing chain's 50 ps moved the figures by 0.2 ps at most (third and fourth rows). Against the c extraction,
+point none is 2.8 and 2.3 ps slower, the sum of three larger parts. The nrd and nrs of the kit's xschem symbols,
+which Magic's netlist does not carry, cost 6.5 and 5.9 ps. The devices as drawn save 2.4 and 2.9 ps more,
+since each band column is shared by two gates, which halves the band's diffusion area and perimeter. The
+wiring capacitance of the c netlist, 2.4 fF of it from Y to VPWR, adds 6.2 and 6.5 ps back.
 
 ### Second computation
 
@@ -321,6 +377,13 @@ schematic skew is zero at the equal-edge Wp. The driving copy and the cell under
 end of the hop rises after the ramp rises (100 ps) and before it falls (1.1 ns), and falls after 1.1 ns. The
 script fails if any tplh ends outside the first of these windows or any tphl outside the second. In the run at
 9b866f1 the c chain of rep_hvt_x8 crosses 50 % rising at 362.5 ps and falling at 1354.1 ps.
+
+The case `contacts` uses the same ramp, windows and parser, and fails when a measure of any of its points is
+missing or failed. It has a check of its own as well, which the deck of f077ba3 would have failed: the tplh and
+tphl of point none must each lie within 3 % of the sizing bench's 106.4 ps. One pull-up gate a finger in place
+of two puts them up to 1.5 % under, and the Wp of 1.8 um that the old deck ran at puts tplh 7 % over. In the
+run at 0496664 the ratios are 0.994 and 0.985, and the far end of point none crosses 50 % rising at 366.6 ps
+and falling at 1357.4 ps.
 
 ### Earlier figures
 
@@ -338,14 +401,17 @@ The figures of the cells on two strips come from `python3 benches/chain/run.py r
 sky130_fd_sc_hd__inv_8` at commit a7a423e, and those of the band from the same command with rep_mix30_x8,
 rep_svtup_x8 and rep_svtdn_x8 added, at commit 44de754 and again at ff3f6e3 and 9b866f1, with PDK_ROOT set and the cells
 built by `make cells`.
-The script takes any cells by name, and adds rep_hvt_x8 for the second computation when it is not named. It
-extracts each cell twice through signoff/extract.toml, which lists the repeaters with the paths of
+The script takes any cells by name, and adds rep_hvt_x8 for the second computation when it is not named and
+another cell is. It extracts each cell twice through signoff/extract.toml, which lists the repeaters with the paths of
 signoff/envat.toml and gives c, or rc with `-D parasitics=rc`, so the c figures stay the same when the library
 moves to rc. Sessions run two at a time, each in build/chain/CELL with its netlists, deck and log. The script
 exits non-zero when an extraction or a session fails, when the closing line or a measure is missing, and when
 either check fails. The first run took 1 min 28 s of wall time on a machine busy with other runs, and the second
 2 min 24 s, with sessions of 33 to 69 s. The runs at ff3f6e3 and 9b866f1 had sessions of 12 to 96 s, the first beside
-a run of `make test`. The contact figures come from `ngspice -b benches/chain/contacts.sp`,
-run in a folder of its own with the kit's .spiceinit (set ngbehavior=hsa), which prints each point. The 8.3 %
-of the first band cells came from its earlier form at commit 2a12621, with six licons on VGND and six on Y in
-the pull-down strips and the points none and contacts; the table above comes from the form at 9b866f1.
+a run of `make test`. The contact figures come from `python3 benches/chain/run.py contacts` at commit
+0496664, with PDK_ROOT set. The case needs neither signoff nor `make cells`, writes its deck and log to
+build/chain/contacts, and prints the table of its points and its check. It exits non-zero when the session
+fails, when the closing line or a measure of any point is missing or failed, when an edge ends outside its
+window, and when the check fails. It took 14 s alone and a session of 11 s beside rep_hvt_x8. The 8.3 % of the
+first band cells came from the deck of commit 2a12621, with six licons on VGND and six on Y in the pull-down
+strips and the points none and contacts, run by `ngspice -b` at Wp 1.8 um.

@@ -251,8 +251,20 @@ each half row, with each band drain column a pin of both, so that every column m
 Before, the upper pull-down strip reached Y down the li1 of one band drain column, 2.4 um of it, and most
 columns met Y at their lower end alone. And a source contact between two pull-down gates, which carries the
 current of both through one licon, holds three licon columns side by side where the cell's width leaves room,
-and its drain contacts one (report *Template*, Along x): all the repeaters but rep_svtdn_x8. The cells were
-built by `make cells` at commit 9b866f1.
+and its drain contacts one (report *Template*, Along x). The cells were built by `make cells` at commit
+9b866f1.
+
+| cell | pull-down contacts, sources and drains | pull-down licons, VGND and Y | band licons, VPWR and Y |
+|---|---|---|---|
+| rep_hvt_x8 | 3 and 1 columns | 14 and 6 | 42 and 35 |
+| rep_lvt_x8 | 3 and 1 columns | 14 and 6 | 28 and 21 |
+| rep_mix30_x8 | 3 and 1 columns | 14 and 6 | 40 and 34 |
+| rep_svtup_x8 | 3 and 1 columns | 14 and 6 | 54 and 54 |
+| rep_svtdn_x8 | 1 and 1 columns | 6 and 6 | 21 and 14 |
+
+rep_svtdn_x8 keeps one column in every contact, because three and one would take it from 8 sites to 11, and
+two and one to 9. The cells test `licons_by_net_of_every_repeater` holds these counts, and `envat cells`
+prints the plan that each cell takes.
 
 | cell | extraction | tplh (ps) | tphl (ps) | tpd (ps) | tpd over c |
 |---|---|---|---|---|---|

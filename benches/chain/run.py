@@ -231,6 +231,19 @@ def chain(name, ports, suffix):
     ])
 
 
+CONTROL = [
+    ".control",
+    "set num_threads=1",
+    f"tran 1p {STOP:g}",
+    f'echo "{SENTINEL}"',
+    "",
+    "* quit here, or batch mode measures the transient a second time after the sentinel",
+    "quit",
+    ".endc",
+    ".end",
+]
+
+
 def deck(cell, variants, hop):
     """variants: (suffix, subcircuit name, ports, netlist file) for every chain of the session."""
     parts = [
@@ -245,15 +258,7 @@ def deck(cell, variants, hop):
         hop,
         "",
         *[chain(name, ports, suffix) + "\n" for suffix, name, ports, _ in variants],
-        ".control",
-        "set num_threads=1",
-        f"tran 1p {STOP:g}",
-        f'echo "{SENTINEL}"',
-        "",
-        "* quit here, or batch mode measures the transient a second time after the sentinel",
-        "quit",
-        ".endc",
-        ".end",
+        *CONTROL,
     ]
     return "\n".join(parts) + "\n"
 
@@ -352,15 +357,7 @@ def contact_deck(hop):
             chain(f"cell_{suffix}", ports, suffix),
             "",
         ]
-    parts += [
-        ".control",
-        "set num_threads=1",
-        f"tran 1p {STOP:g}",
-        f'echo "{SENTINEL}"',
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    parts += CONTROL
     return "\n".join(parts) + "\n"
 
 

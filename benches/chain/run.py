@@ -244,19 +244,25 @@ CONTROL = [
 ]
 
 
-def deck(cell, variants, hop):
-    """variants: (suffix, subcircuit name, ports, netlist file) for every chain of the session."""
-    parts = [
-        f"Envat chain, {cell} on its extractions",
+def head(title, netlists, hop):
+    return [
+        title,
         "",
         ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        *[f".include {netlist}" for _, _, _, netlist in variants],
+        *[f".include {netlist}" for netlist in netlists],
         "",
         f".param vdd={VDD}",
         ".temp 25",
         "",
         hop,
         "",
+    ]
+
+
+def deck(cell, variants, hop):
+    """variants: (suffix, subcircuit name, ports, netlist file) for every chain of the session."""
+    parts = [
+        *head(f"Envat chain, {cell} on its extractions", [netlist for *_, netlist in variants], hop),
         *[chain(name, ports, suffix) + "\n" for suffix, name, ports, _ in variants],
         *CONTROL,
     ]
@@ -337,17 +343,7 @@ def finger(name, resistors):
 
 def contact_deck(hop):
     ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    parts = [
-        f"Envat chain, the contacts of {CONTACT_CELL} as resistors in each finger of its schematic",
-        "",
-        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        "",
-        f".param vdd={VDD}",
-        ".temp 25",
-        "",
-        hop,
-        "",
-    ]
+    parts = head(f"Envat chain, the contacts of {CONTACT_CELL} as resistors in each finger of its schematic", [], hop)
     for _, suffix, resistors in CONTACT_POINTS:
         parts += [
             finger(f"finger_{suffix}", resistors),

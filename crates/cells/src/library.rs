@@ -240,20 +240,21 @@ pub fn plain_name(name: &str) -> Result<(), String> {
     Ok(())
 }
 
+pub(crate) fn least_width(device: Device, width: Nm, what: &str) -> Result<(), String> {
+    if width < rule::MODEL_MIN_W {
+        return Err(format!("{what} of {width} um is under the {device} model's least of {} um", rule::MODEL_MIN_W));
+    }
+    Ok(())
+}
+
 /// Least widths of the models, and the most that the widest cell holds, for every finger and
 /// band of a repeater's plan. These bound every loop and allocation of the generator.
 fn within_template(fingers: &[Finger], band: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<(), String> {
-    let least = |device: Device, width: Nm, what: &str| {
-        if width < rule::MODEL_MIN_W {
-            return Err(format!("{what} of {width} um is under the {device} model's least of {} um", rule::MODEL_MIN_W));
-        }
-        Ok(())
-    };
     for (index, finger) in fingers.iter().enumerate() {
         for &width in &finger.pulldown_widths {
-            least(finger.pulldown, width, &format!("finger {index}: a pull-down gate"))?;
+            least_width(finger.pulldown, width, &format!("finger {index}: a pull-down gate"))?;
         }
-        least(finger.pullup, finger.pullup_width, &format!("finger {index}: a pull-up"))?;
+        least_width(finger.pullup, finger.pullup_width, &format!("finger {index}: a pull-up"))?;
     }
 
     for half in [Half::Lower, Half::Upper] {

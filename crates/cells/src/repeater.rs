@@ -6,7 +6,7 @@ use layout::{Direction, Layout, MacroClass};
 use tech::{rule, Device, Layer, Nm, Point, Rect, GRID, MFG_GRID};
 
 use crate::frame;
-use crate::library::{Cause, Finger, Half};
+use crate::library::{least_width, Cause, Finger, Half};
 use crate::template::*;
 use crate::wire::{self, RouteNet, RouteStats};
 
@@ -66,16 +66,6 @@ struct Placed {
 
 fn misfit(what: String) -> String {
     format!("finger plan does not fit the template: {what}")
-}
-
-fn least_width(device: Device, width: Nm) -> Result<(), String> {
-    if width < rule::MODEL_MIN_W {
-        return Err(format!(
-            "{device} gate of {width} um is under the models' least of {} um",
-            rule::MODEL_MIN_W
-        ));
-    }
-    Ok(())
 }
 
 fn up_to(value: Nm, step: Nm) -> Nm {
@@ -147,7 +137,7 @@ pub fn band(fingers: &[Finger], given: &BTreeMap<String, usize>) -> Result<Vec<B
                 band.pullup, band.width, room
             )));
         }
-        least_width(band.pullup, band.width)?;
+        least_width(band.pullup, band.width, &format!("a {} band gate", band.flavour))?;
         if band.gates != fewest {
             return Err(format!(
                 "band: the {} pull-up of {} um takes {fewest} band gates, not {}",

@@ -3,7 +3,7 @@ use layout::{Direction, Layout, MacroClass};
 use tech::{rule, Device, Layer, Nm, Point, Rect};
 
 use crate::frame;
-use crate::library::{Cause, TiePlan};
+use crate::library::{least_width, Cause, TiePlan};
 use crate::repeater::mirror_strip;
 use crate::template::*;
 use crate::wire::{self, RouteNet, RouteStats};
@@ -18,9 +18,7 @@ fn device_strip(device: Device, width: Nm, output: &str, gate: &str) -> Result<S
     if device.contacted_pitch() > SITE_WIDTH {
         return Err(format!("{device} does not fit a tie's contacted pitch of one site"));
     }
-    if width < rule::MODEL_MIN_W {
-        return Err(format!("{device} gate of {width} um is under the models' least of {} um", rule::MODEL_MIN_W));
-    }
+    least_width(device, width, &format!("the {output} gate"))?;
     let (y0, y1, bar_edge, room, supply) = if device.is_pmos() {
         let room = PULLUP_TOP_SAME - PULLUP_BOTTOM;
         (PULLUP_BOTTOM, PULLUP_BOTTOM + width, POLY_BAR_TOP, room, "VPWR")

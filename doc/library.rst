@@ -51,11 +51,16 @@ A cell with such a name, an unknown flavour, a finger whose pull-down gate or pu
 band fails alone, with a message naming the file, the cell and the cause, and leaves no view.
 
 A cell is at most 64 sites (29.44 um) wide. Cells hold no tap, and LU.2 and LU.3 keep every diffusion
-within 15 um of a tap, so a cell tapped from both sides can be no wider. The plan is held to that width
-before anything is drawn: a half row holds at most 62 pull-down gates at 0.46 um, a flavour's pull-up
-at most as many band gates as 64 sites hold at its pitch (62 of 2.47 um of pfet_01v8_hvt, 153.14 um),
-a stated band count and a band gap likewise, and a fill at most 64 sites. A drawn cell wider than 64
-sites fails too.
+within 15 um of the centre of a tap's licons. envat_tap centres its licons 0.23 um from its side, so a
+cell tapped from both sides may be 2 x (15 - 0.23) = 29.54 um wide, and 64 whole sites fit. The plan is
+held to that width before anything is drawn: a half row holds at most 62 pull-down gates at 0.46 um,
+each finger's pull-up and each flavour's pooled pull-up at most as many band gates as 64 sites hold at
+its pitch (62 of 2.47 um of pfet_01v8_hvt, 153.14 um), a stated band count and a band gap likewise,
+and a fill at most 64 sites. A pull-down gate wider than its strip is refused as the file is read.
+Widths are summed with checked arithmetic, so no sum can wrap. With one licon column in every contact
+the generator draws those 62 gates in a half row of 64 sites (the case rep_most_gates of
+tests/cases/compact_only.toml). A cell whose compact plan is wider than 64 sites fails, while a wider
+contact plan past that width is passed over like any other that is wider than the compact one.
 
 Mixed cells
 -----------

@@ -6,7 +6,7 @@ use route::RouteError;
 use serde::Deserialize;
 use tech::{rule, Device, Nm};
 
-use crate::template::{band_room, most_gates, MOST_SITES, SITE_WIDTH};
+use crate::template::{band_room, most_gates, pulldown_floor, MOST_SITES, PULLDOWN_TOP, SITE_WIDTH};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct CellError {
@@ -251,10 +251,24 @@ pub(crate) fn least_width(device: Device, width: Nm, what: &str) -> Result<(), S
 /// band of a repeater's plan. These bound every loop and allocation of the generator.
 fn within_template(fingers: &[Finger], band: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<(), String> {
     for (index, finger) in fingers.iter().enumerate() {
+        let strip = PULLDOWN_TOP - pulldown_floor(finger.pulldown);
         for &width in &finger.pulldown_widths {
             least_width(finger.pulldown, width, &format!("finger {index}: a pull-down gate"))?;
+            if width > strip {
+                return Err(format!(
+                    "finger {index}: a {} pull-down gate of {width} um exceeds its {strip} um strip; split the finger's pull-down into more gates",
+                    finger.pulldown
+                ));
+            }
         }
         least_width(finger.pullup, finger.pullup_width, &format!("finger {index}: a pull-up"))?;
+        let (gates, room) = widest_band(finger);
+        if finger.pullup_width > room * gates as i64 {
+            return Err(format!(
+                "finger {index}: a pull-up of {} um is more than {gates} band gates of {room} um, the most a cell of {MOST_SITES} sites holds",
+                finger.pullup_width
+            ));
+        }
     }
 
     for half in [Half::Lower, Half::Upper] {
@@ -273,17 +287,15 @@ fn within_template(fingers: &[Finger], band: &BTreeMap<String, usize>, band_gap:
     let mut totals: Vec<(&str, &Finger, Nm)> = Vec::new();
     for finger in fingers {
         match totals.iter_mut().find(|t| t.0 == finger.flavour) {
-            Some(total) => total.2 += finger.pullup_width,
+            Some(total) => total.2 = total.2.checked_add(finger.pullup_width).ok_or_else(|| format!("the {} pull-up overflows", finger.flavour))?,
             None => totals.push((&finger.flavour, finger, finger.pullup_width)),
         }
     }
     for (flavour, finger, total) in totals {
-        let gates = most_gates(finger.pullup.contacted_pitch());
-        let most = band_room(finger.pulldown, finger.pullup) * gates as i64;
-        if total > most {
+        let (gates, room) = widest_band(finger);
+        if total > room * gates as i64 {
             return Err(format!(
-                "the {flavour} pull-up of {total} um is more than {gates} band gates of {} um, the most a cell of {MOST_SITES} sites holds",
-                band_room(finger.pulldown, finger.pullup)
+                "the {flavour} pull-up of {total} um is more than {gates} band gates of {room} um, the most a cell of {MOST_SITES} sites holds"
             ));
         }
         if let Some(&given) = band.get(flavour) {
@@ -299,6 +311,11 @@ fn within_template(fingers: &[Finger], band: &BTreeMap<String, usize>, band_gap:
         }
     }
     Ok(())
+}
+
+/// Band gates of a finger's pull-up that the widest cell holds, and their height.
+fn widest_band(finger: &Finger) -> (usize, Nm) {
+    (most_gates(finger.pullup.contacted_pitch()), band_room(finger.pulldown, finger.pullup))
 }
 
 fn parse_device(name: &str) -> Result<Device, String> {
@@ -625,9 +642,12 @@ fingers = [{{ flavour = "hvt", half = "lower", pulldown = [0.5], pullup = 2.4 }}
 
         assert!(repeater(&fingers(1, "lower", "0.5", "153.14"), "").is_ok());
         let err = repeater(&fingers(1, "lower", "0.5", "153.145"), "").unwrap_err();
-        assert_eq!(err, "the hvt pull-up of 153.145 um is more than 62 band gates of 2.470 um, the most a cell of 64 sites holds");
+        assert_eq!(err, "finger 0: a pull-up of 153.145 um is more than 62 band gates of 2.470 um, the most a cell of 64 sites holds");
+        let split = format!("{}, {}", fingers(1, "lower", "0.5", "100.0"), fingers(1, "upper", "0.5", "53.14"));
+        assert!(repeater(&split, "").is_ok());
         let split = format!("{}, {}", fingers(1, "lower", "0.5", "100.0"), fingers(1, "upper", "0.5", "53.145"));
-        assert!(repeater(&split, "").is_err());
+        let err = repeater(&split, "").unwrap_err();
+        assert_eq!(err, "the hvt pull-up of 153.145 um is more than 62 band gates of 2.470 um, the most a cell of 64 sites holds");
         assert!(repeater(&fingers(1, "lower", "0.5", "1e9"), "").is_err());
 
         assert!(repeater(&fingers(1, "lower", "0.5", "150.0"), "band = { hvt = 62 }").is_ok());
@@ -637,6 +657,23 @@ fingers = [{{ flavour = "hvt", half = "lower", pulldown = [0.5], pullup = 2.4 }}
         assert!(repeater(&fingers(1, "lower", "0.5", "0.5"), "band_gap = 29.44").is_ok());
         let err = repeater(&fingers(1, "lower", "0.5", "0.5"), "band_gap = 29.445").unwrap_err();
         assert_eq!(err, "band_gap: 29.445 um is wider than a cell of 64 sites, 29.440 um");
+    }
+
+    // three of these sum to 2^64 nm and 26.384 um more, which an unchecked sum wraps to
+    #[test]
+    fn widths_that_would_wrap_a_sum_are_refused_by_name() {
+        let err = repeater(&fingers(3, "lower", "0.5", "6148914691236526.0"), "").unwrap_err();
+        assert_eq!(
+            err,
+            "finger 0: a pull-up of 6148914691236526.000 um is more than 62 band gates of 2.470 um, the most a cell of 64 sites holds"
+        );
+        let err = repeater(&fingers(1, "lower", "6148914691236526.0", "1.0"), "").unwrap_err();
+        assert_eq!(
+            err,
+            "finger 0: a nfet_01v8 pull-down gate of 6148914691236526.000 um exceeds its 0.650 um strip; split the finger's pull-down into more gates"
+        );
+        assert!(repeater(&fingers(1, "lower", "0.65", "1.0"), "").is_ok());
+        assert!(repeater(&fingers(1, "lower", "0.655", "1.0"), "").is_err());
     }
 
     #[test]

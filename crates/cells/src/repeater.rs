@@ -114,7 +114,12 @@ pub fn band(fingers: &[Finger], given: &BTreeMap<String, usize>) -> Result<Vec<B
     let mut bands: Vec<Band> = Vec::new();
     for finger in fingers {
         match bands.iter_mut().find(|b| b.flavour == finger.flavour) {
-            Some(band) => band.total += finger.pullup_width,
+            Some(band) => {
+                band.total = band
+                    .total
+                    .checked_add(finger.pullup_width)
+                    .ok_or_else(|| format!("band: the {} pull-up overflows", finger.flavour))?
+            }
             None => bands.push(Band {
                 flavour: finger.flavour.clone(),
                 pulldown: finger.pulldown,
@@ -361,9 +366,14 @@ pub struct Wider {
 }
 
 /// The compact plan, and each plan of `PULLDOWN_ACROSS` in its order, or the sites it would take
-/// where it is wider than the compact one.
+/// where it is wider than the compact one. Only a compact plan past the widest cell fails the cell,
+/// because a wider plan is passed over like any other.
 fn plans(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Option<Nm>) -> Result<(Plan, Vec<Result<Plan, Wider>>), String> {
     let compact = plan_with(fingers, given, band_gap, COMPACT)?;
+    let sites = compact.width.0 / SITE_WIDTH.0;
+    if sites > MOST_SITES {
+        return Err(misfit(format!("the cell takes {sites} sites, more than the {MOST_SITES} a tapless cell may")));
+    }
     let mut spread = Vec::new();
     for across in PULLDOWN_ACROSS {
         let plan = plan_with(fingers, given, band_gap, across)?;
@@ -458,9 +468,6 @@ fn plan_with(fingers: &[Finger], given: &BTreeMap<String, usize>, band_gap: Opti
         }
     }
     let width = SITE_WIDTH * ((extent.0 + SITE_WIDTH.0 - 1) / SITE_WIDTH.0);
-    if width > SITE_WIDTH * MOST_SITES {
-        return Err(misfit(format!("the cell takes {} sites, more than the {MOST_SITES} a tapless cell may", width.0 / SITE_WIDTH.0)));
-    }
     low_vt_clear_of_sides(&gates, width)?;
     Ok(Plan { pulldowns, band, bands, width, across })
 }
@@ -847,6 +854,14 @@ mod tests {
             pulldown_widths: vec![Nm(width)],
             pullup_width: Nm(2000),
         }
+    }
+
+    #[test]
+    fn pooled_pullup_that_overflows_is_refused() {
+        let mut half = finger(Device::Nfet01v8, Device::Pfet01v8Hvt, 500);
+        half.pullup_width = Nm(i64::MAX / 2 + 1);
+        let err = band(&[half.clone(), half], &BTreeMap::new()).unwrap_err();
+        assert_eq!(err, "band: the nfet_01v8 pull-up overflows");
     }
 
     // 0.235 to 0.885 um for nfet_01v8, and 0.37 to 0.885 um for nfet_01v8_lvt

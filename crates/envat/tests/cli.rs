@@ -215,6 +215,29 @@ fn widest_cell_is_drawn_and_one_past_it_refused() {
     );
 }
 
+// a wider contact plan past the widest cell is passed over; only a compact plan past it fails the cell
+#[test]
+fn compact_plan_is_drawn_where_only_it_fits() {
+    let out = scratch("compact_only");
+    let run = envat("compact_only.toml", &out);
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(
+        stdout.contains("rep_compact_only: 35 sites, 87.58 um2, pull-down sources and drains of 1 and 1 licon columns (3 and 1 take 67 sites, 2 and 1 take 51 sites)"),
+        "{stdout}"
+    );
+    assert!(stdout.contains("rep_most_gates: 64 sites, 160.15 um2, pull-down sources and drains of 1 and 1 licon columns ("), "{stdout}");
+    assert!(
+        stderr.contains("compact_only.toml: rep_no_plan: finger plan does not fit the template: the cell takes 65 sites, more than the 64 a tapless cell may"),
+        "{stderr}"
+    );
+    assert!(stderr.trim_end().ends_with("failed cells: rep_no_plan"), "{stderr}");
+    let built = views(&out);
+    assert!(built.contains(&"rep_compact_only.gds".to_string()) && built.contains(&"rep_most_gates.lef".to_string()), "{built:?}");
+    assert!(!built.iter().any(|v| v.starts_with("rep_no_plan")), "{built:?}");
+}
+
 // nothing is written outside the views' folders, and the huge plan stops before it is drawn
 #[test]
 fn path_name_and_huge_pullup_are_refused() {
@@ -225,10 +248,14 @@ fn path_name_and_huge_pullup_are_refused() {
     assert!(!run.status.success());
     assert!(stderr.contains("bad_plans.toml: ../escaped: the name \"../escaped\" is not a plain identifier"), "{stderr}");
     assert!(
-        stderr.contains("bad_plans.toml: rep_huge: the hvt pull-up of 1000000000.000 um is more than 62 band gates of 2.470 um"),
+        stderr.contains("bad_plans.toml: rep_huge: finger 0: a pull-up of 1000000000.000 um is more than 62 band gates of 2.470 um"),
         "{stderr}"
     );
-    assert!(stderr.trim_end().ends_with("failed cells: ../escaped rep_huge"), "{stderr}");
+    assert!(
+        stderr.contains("bad_plans.toml: rep_wrapping: finger 0: a pull-up of 6148914691236526.000 um is more than 62 band gates of 2.470 um"),
+        "{stderr}"
+    );
+    assert!(stderr.trim_end().ends_with("failed cells: ../escaped rep_huge rep_wrapping"), "{stderr}");
     assert_eq!(views(&out), ["envat_site.lef", "envat_tap.gds", "envat_tap.lef", "envat_tap.mag"]);
     let mut top_level: Vec<String> = std::fs::read_dir(&top).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
     top_level.sort();

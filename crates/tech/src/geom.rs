@@ -21,6 +21,10 @@ impl Nm {
         Nm((um * 1000.0).round() as i64)
     }
 
+    pub fn checked_add(self, other: Nm) -> Option<Nm> {
+        self.0.checked_add(other.0).map(Nm)
+    }
+
     pub fn abs(self) -> Nm {
         Nm(self.0.abs())
     }

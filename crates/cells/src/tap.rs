@@ -1,13 +1,13 @@
 use layout::symbolic::{self, Symbolic, Tap};
 use layout::{Layout, MacroClass};
-use tech::{Layer, Nm, Rect};
+use tech::{rule, Layer, Nm, Rect};
 
 use crate::frame;
 use crate::library::Cause;
 use crate::template::*;
 use crate::wire::{self, RouteStats};
 
-const TAP_X: (Nm, Nm) = (Nm(145), Nm(315));
+const TAP_X: (Nm, Nm) = (Nm(TAP_CENTRE.0 - rule::LICON_1.0 / 2), Nm(TAP_CENTRE.0 + rule::LICON_1.0 / 2));
 const PTAP: (Nm, Nm) = (Nm(320), Nm(845));
 const NTAP: (Nm, Nm) = (Nm(1525), Nm(2440));
 

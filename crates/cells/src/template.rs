@@ -1,3 +1,4 @@
+use layout::symbolic::DIFF_END;
 use tech::{rule, Device, Nm};
 
 pub const SITE: &str = "envat_dbl";
@@ -36,14 +37,17 @@ pub const PULLUP_TOP_FACING_OTHER: Nm = Nm(2350);
 pub const FIRST_CONTACT_X: Nm = Nm(460);
 pub const SIDE_MARGIN: Nm = Nm(315);
 
-/// Widest cell, in sites. Cells hold no tap, so every diffusion must lie within the 15 um of LU.2
-/// and LU.3 of a tap beside the cell: the middle of 64 sites is 14.72 um from a side, and envat_tap's
-/// licons are centred 0.23 um past that side.
-pub const MOST_SITES: i64 = 64;
+/// x of envat_tap's licon column, from its left side.
+pub const TAP_CENTRE: Nm = Nm(230);
 
-/// Most gates at `pitch` that a strip of the widest cell holds.
+/// Widest cell, in sites. Cells hold no tap, so every diffusion must lie within LU.2 of a tap's
+/// licons beside the cell, and the middle of a cell tapped from both sides is farthest.
+pub const MOST_SITES: i64 = (rule::LU_2.0 - TAP_CENTRE.0) * 2 / SITE_WIDTH.0;
+
+/// Most gates at `pitch` that a strip of the widest cell holds: the first contact, the gates, and
+/// the last contact's diffusion end and side margin.
 pub fn most_gates(pitch: Nm) -> usize {
-    ((SITE_WIDTH.0 * MOST_SITES - FIRST_CONTACT_X.0 * 2) / pitch.0) as usize
+    ((SITE_WIDTH.0 * MOST_SITES - FIRST_CONTACT_X.0 - DIFF_END.0 - SIDE_MARGIN.0) / pitch.0) as usize
 }
 /// Least distance from a low-Vt gate to a cell side.
 pub const LVT_GATE_TO_SIDE: Nm = Nm(LVTN_SIDE_INSET.0 + rule::LVTN_4B.0);
@@ -142,6 +146,28 @@ mod tests {
         let same = (MIDDLE - PULLUP_TOP_SAME - rule::POLY_8) * 2;
         assert!(same >= rule::POLY_2);
         assert!((MIDDLE - PULLUP_TOP_FACING_OTHER) * 2 >= rule::LVT_GATE_TO_HVT_GATE);
+    }
+
+    // 2 x (15 - 0.23) = 29.54 um holds 64 sites, and 62 gates at 0.46 um between 0.46 um at each end
+    #[test]
+    fn widest_cell_from_the_tap_reach() {
+        assert_eq!(MOST_SITES, 64);
+        assert_eq!(most_gates(Nm(460)), 62);
+        assert_eq!(most_gates(Nm(690)), 41);
+    }
+
+    // the routed flow measures every double row against the same reach
+    #[test]
+    fn routed_flow_takes_the_same_tap_reach() {
+        let flow = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../flow/routed/flow.tcl");
+        let text = std::fs::read_to_string(&flow).unwrap();
+        let reach: Vec<&str> = text
+            .lines()
+            .filter_map(|line| line.trim().strip_prefix("set tap_reach "))
+            .collect();
+        assert_eq!(reach.len(), 1, "{}: tap_reach set {} times", flow.display(), reach.len());
+        let um: f64 = reach[0].trim().parse().unwrap_or_else(|_| panic!("tap_reach {:?} is not a number", reach[0]));
+        assert_eq!(Nm::from_um(um), rule::LU_2, "flow.tcl sets tap_reach {um}, LU.2 is {} um", rule::LU_2);
     }
 
     #[test]

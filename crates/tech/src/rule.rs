@@ -6,6 +6,10 @@ pub const DIFFTAP_8: Nm = Nm(180);
 /// n-diffusion spacing to nwell
 pub const DIFFTAP_9: Nm = Nm(340);
 
+// latch-up
+/// most distance from diffusion to the centre of a tap contact of its well or substrate (LU.2, LU.3)
+pub const LU_2: Nm = Nm(15_000);
+
 // poly
 pub const POLY_1A: Nm = Nm(150);
 /// Least gate length of pfet_01v8_lvt.

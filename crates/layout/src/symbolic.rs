@@ -428,13 +428,22 @@ mod tests {
         assert!(err.what.contains("no licon column"), "{err}");
     }
 
+    // the strip runs from 0.385 to 0.885 um; a gate ending on either edge is refused, a grid step
+    // past it drawn
     #[test]
     fn gate_that_stops_on_its_strip_is_refused() {
-        let mut layout = empty();
-        let mut s = strip(Device::Nfet01v8, 500, &[690]);
-        s.poly.0 = Nm(385);
-        let err = render(&Symbolic { strips: vec![s], ..Default::default() }, &mut layout).unwrap_err();
-        assert!(err.what.contains("do not cross the strip"), "{err}");
+        let render_with = |poly: (i64, i64)| {
+            let mut s = strip(Device::Nfet01v8, 500, &[690]);
+            s.poly = (Nm(poly.0), Nm(poly.1));
+            render(&Symbolic { strips: vec![s], ..Default::default() }, &mut empty())
+        };
+        for poly in [(385, 995), (255, 885)] {
+            let err = render_with(poly).unwrap_err();
+            assert!(err.what.contains("do not cross the strip"), "{poly:?}: {err}");
+        }
+        for poly in [(380, 995), (255, 890)] {
+            assert!(render_with(poly).is_ok(), "{poly:?}");
+        }
     }
 
     #[test]

@@ -1,6 +1,6 @@
 * included by the sizing decks, each of which defines the subcircuit cell
 
-.param vdd=1.8 wn=0.50 wp=1.8
+.param vdd=1.8
 .temp 25
 
 * supply and input ramp

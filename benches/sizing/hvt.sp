@@ -2,6 +2,9 @@ Envat sizing, hvt fingers (nfet_01v8 and pfet_01v8_hvt)
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
+* the sweep moves both
+.param wn=0.50 wp=2.37
+
 * diffusion areas follow the kit's xschem symbols for one unshared gate
 .subckt finger a vgnd vnb vpb vpwr y
 xn y a vgnd vnb sky130_fd_pr__nfet_01v8 w={wn} l=0.15

@@ -2,6 +2,9 @@ Envat sizing, lvt fingers (nfet_01v8_lvt and pfet_01v8_lvt)
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
+* the sweep moves both
+.param wn=0.50 wp=1.44
+
 * diffusion areas follow the kit's xschem symbols for one unshared gate
 .subckt finger a vgnd vnb vpb vpwr y
 xn y a vgnd vnb sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15

@@ -2,7 +2,7 @@ Envat sizing, rep_mix30_x8 (three lvt fingers and seven hvt fingers at the equal
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-.param wp_lvt=1.44 wp_hvt=2.37
+.param wn=0.50 wp_lvt=1.44 wp_hvt=2.37
 
 * diffusion areas follow the kit's xschem symbols for one unshared gate
 .subckt finger_lvt a vgnd vnb vpb vpwr y

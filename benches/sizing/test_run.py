@@ -1,4 +1,5 @@
 import contextlib
+import re
 import io
 import unittest
 
@@ -141,3 +142,21 @@ class HandCheck(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Decks(unittest.TestCase):
+    # a width set on an included file's .param line would override the deck's own, as it once did
+    def test_widths_have_one_definition(self):
+        folder = run.BENCH
+        params = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+        defined = {}
+        for path in sorted(folder.glob("*.sp")):
+            names = []
+            for line in params.findall(path.read_text()):
+                names += [item.split("=")[0].strip().lower() for item in line.split() if "=" in item]
+            defined[path.name] = names
+        for shared in ("chain.sp", "cell.sp", "sweep.sp"):
+            self.assertFalse({"wn", "wp"} & set(defined[shared]), f"{shared} defines {defined[shared]}")
+        for deck in ("hvt.sp", "lvt.sp", "svtup.sp", "svtdn.sp"):
+            self.assertEqual(sorted(n for n in defined[deck] if n in ("wn", "wp")), ["wn", "wp"], deck)
+        self.assertEqual(defined["mix30.sp"].count("wn"), 1)

@@ -444,8 +444,12 @@ pub fn route(problem: &Problem) -> Result<Solution, RouteError> {
 
 /// Two shapes of one net are joined when they share area or an edge of some length on one layer,
 /// or when one is a cut of the kit's stack overlapping the other on the metal below or above it.
-/// A common corner joins nothing.
+/// A common corner joins nothing, and neither does a shape of no area.
 pub fn joined(a: &(Layer, Rect), b: &(Layer, Rect)) -> bool {
+    let solid = |r: &Rect| r.width() > Nm::ZERO && r.height() > Nm::ZERO;
+    if !solid(&a.1) || !solid(&b.1) {
+        return false;
+    }
     if a.0 == b.0 {
         return a
             .1
@@ -505,6 +509,26 @@ mod tests {
         let forward = joined(&a, &b);
         assert_eq!(forward, joined(&b, &a), "{a:?} {b:?}");
         forward
+    }
+
+    // a line inside a shape or along its edge, and a point, share no area and no edge of their own
+    #[test]
+    fn shape_of_no_area_joins_nothing() {
+        let a = (Layer::Li1, Rect::nm(0, 0, 100, 100));
+        for empty in [
+            Rect::nm(50, -50, 50, 150),
+            Rect::nm(100, 0, 100, 100),
+            Rect::nm(-50, 50, 150, 50),
+            Rect::nm(50, 50, 50, 50),
+        ] {
+            assert!(!both_ways(a, (Layer::Li1, empty)), "{empty}");
+            assert!(
+                !both_ways((Layer::Mcon, empty), (Layer::Li1, a.1)),
+                "{empty}"
+            );
+        }
+        assert!(both_ways(a, (Layer::Li1, Rect::nm(50, -50, 51, 150))));
+        assert!(both_ways((Layer::Mcon, Rect::nm(50, 50, 51, 51)), a));
     }
 
     #[test]

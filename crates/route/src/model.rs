@@ -86,7 +86,7 @@ pub(crate) fn build<'p>(problem: &'p Problem) -> Result<Model<'p>, RouteError> {
     if grid.step_x.0 <= 0 || grid.step_y.0 <= 0 || !in_limit(grid.step_x) || !in_limit(grid.step_y)
     {
         return Err(input(format!(
-            "grid steps {} and {} must be positive",
+            "grid steps {} and {} must be positive and at most 10 cm",
             grid.step_x, grid.step_y
         )));
     }

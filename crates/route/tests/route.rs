@@ -466,6 +466,26 @@ fn check_finds_a_net_in_two_pieces() {
     );
 }
 
+// a wire of no width over both li1 pins joins neither
+#[test]
+fn check_refuses_a_wire_of_no_width() {
+    let spec = net(
+        "A",
+        vec![
+            pin("A.a", Layer::Li1, Rect::nm(0, 0, 170, 170)),
+            pin("A.b", Layer::Li1, Rect::nm(1000, 0, 1170, 170)),
+        ],
+    );
+    let line = (Layer::Li1, Rect::nm(0, 85, 1170, 85));
+    let error = check_one(spec.clone(), vec![line]).unwrap_err();
+    assert_eq!(
+        error.detail().to_string(),
+        "net A is in 3 pieces, pins not joined to A.a: A.b"
+    );
+    let wire = (Layer::Li1, Rect::nm(0, 0, 1170, 170));
+    assert_eq!(check_one(spec, vec![wire]), Ok(()));
+}
+
 #[test]
 fn check_finds_a_stray_piece() {
     let mut shapes = vec![

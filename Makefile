@@ -26,8 +26,9 @@ views:
 	cp build/lef/*.lef lef/
 
 # studies write build/ and print the figures of reports/, never run by CI
-studies:
+studies: cells
 	python3 studies/implant_edge/run.py
+	python3 benches/sizing/extracted.py
 
 cargo-test:
 	$(CARGO) test --release --locked --workspace

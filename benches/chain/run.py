@@ -28,8 +28,13 @@ RUNS = ROOT / "build" / "chain"
 CONFIG = "signoff/extract.toml"
 SIZING_CHAIN = ROOT / "benches" / "sizing" / "chain.sp"
 
+# kit section, supply and temperature
+CORNERS = {
+    "tt": ("tt", 1.8, 25),
+    "ss": ("ss", 1.6, 100),
+}
+
 # ramp into the first copy, 100 ps from 10 to 90 %
-VDD = 1.8
 RISE_AT = 100e-12
 FALL_AT = 1.1e-9
 EDGE = 100e-12 / 0.8
@@ -244,25 +249,28 @@ CONTROL = [
 ]
 
 
-def head(title, netlists, hop):
+def head(title, netlists, hop, corner="tt"):
+    if corner not in CORNERS:
+        raise ChainError(f"no corner {corner}")
+    section, vdd, temperature = CORNERS[corner]
     return [
         title,
         "",
-        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {section}",
         *[f".include {netlist}" for netlist in netlists],
         "",
-        f".param vdd={VDD}",
-        ".temp 25",
+        f".param vdd={vdd}",
+        f".temp {temperature}",
         "",
         hop,
         "",
     ]
 
 
-def deck(cell, variants, hop):
+def deck(cell, variants, hop, corner="tt"):
     """variants: (suffix, subcircuit name, ports, netlist file) for every chain of the session."""
     parts = [
-        *head(f"Envat chain, {cell} on its extractions", [netlist for *_, netlist in variants], hop),
+        *head(f"Envat chain, {cell} on its extractions", [netlist for *_, netlist in variants], hop, corner),
         *[chain(name, ports, suffix) + "\n" for suffix, name, ports, _ in variants],
         *CONTROL,
     ]
@@ -368,10 +376,10 @@ def check_contacts(results):
                              f"outside {CONTACT_LIMITS[0]} to {CONTACT_LIMITS[1]}")
 
 
-def extract(cell, parasitics, folder):
+def extract(cell, parasitics, folder, config=CONFIG):
     netlist = folder / parasitics / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
-    command = ["signoff", "extract", CONFIG, cell, "-D", f"parasitics={parasitics}",
+    command = ["signoff", "extract", str(config), cell, "-D", f"parasitics={parasitics}",
                "--to", str(netlist.parent.relative_to(ROOT)), "--out", str((folder / f"extract_{parasitics}").relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:

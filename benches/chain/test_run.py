@@ -154,6 +154,16 @@ class Deck(unittest.TestCase):
         with self.assertRaises(run.ChainError):
             run.chain("cell_c", ["A", "Y", "VGND", "VGND_1"], "c")
 
+    def test_corner_sets_section_supply_and_temperature(self):
+        tt = "\n".join(run.head("title", [], ".subckt hop near far\n.ends"))
+        self.assertIn("sky130.lib.spice tt\n", tt)
+        self.assertIn(".param vdd=1.8\n.temp 25\n", tt)
+        ss = run.deck("cell", [("rc", "cell_rc", ["A", "Y"], "cell_rc.spice")], ".subckt hop near far\n.ends", "ss")
+        self.assertIn("sky130.lib.spice ss\n", ss)
+        self.assertIn(".param vdd=1.6\n.temp 100\n", ss)
+        with self.assertRaises(run.ChainError):
+            run.head("title", [], "", "ff")
+
     def test_hop_read_from_the_sizing_chain(self):
         hop = run.hop_subcircuit(run.SIZING_CHAIN.read_text())
         self.assertTrue(hop.startswith(".subckt hop near far"))

@@ -189,10 +189,16 @@ def gates(wp, band):
     return count if drawn / count >= MIN_GATE else None
 
 
-def hand_delays(wn, wp):
-    pull_down = 0.8 * VDD / (FINGERS * wn * IDSAT_NFET)
-    pull_up = 0.8 * VDD / (FINGERS * wp * IDSAT_PFET_HVT)
-    gate = FINGERS * (wn * CGATE_NFET + wp * CGATE_PFET_HVT)
+TT_DEVICES = {"vdd": VDD, "idsat_nfet": IDSAT_NFET, "idsat_pfet": IDSAT_PFET_HVT,
+              "cgate_nfet": CGATE_NFET, "cgate_pfet": CGATE_PFET_HVT}
+
+
+def hand_delays(wn, wp, devices=TT_DEVICES):
+    """nfet_01v8 and pfet_01v8_hvt fingers, with the device figures of one corner."""
+    vdd = devices["vdd"]
+    pull_down = 0.8 * vdd / (FINGERS * wn * devices["idsat_nfet"])
+    pull_up = 0.8 * vdd / (FINGERS * wp * devices["idsat_pfet"])
+    gate = FINGERS * (wn * devices["cgate_nfet"] + wp * devices["cgate_pfet"])
 
     def step(drive):
         return 0.69 * drive * (gate + WIRE_C) + 0.69 * WIRE_R * gate + 0.38 * WIRE_R * WIRE_C

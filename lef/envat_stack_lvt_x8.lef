@@ -44,9 +44,9 @@ MACRO envat_stack_lvt_x8
                 RECT 1.295 4.555 1.465 5.055 ; 
                 RECT 3.135 4.555 3.305 5.055 ; 
                 RECT 4.975 4.555 5.145 5.055 ; 
-                RECT 1.525 1.52 1.695 3.92 ; 
-                RECT 2.905 1.52 3.075 3.92 ; 
-                RECT 4.285 1.52 4.455 3.92 ; 
+                RECT 1.525 1.49 1.695 3.955 ; 
+                RECT 2.905 1.49 3.075 3.955 ; 
+                RECT 4.285 1.49 4.455 3.955 ; 
                 RECT 1.295 0.765 1.465 1.615 ; 
                 RECT 1.295 1.445 1.695 1.615 ; 
                 RECT 1.525 1.445 1.695 1.615 ; 
@@ -94,9 +94,9 @@ MACRO envat_stack_lvt_x8
                 RECT 5.895 5.825 6.065 6.325 ; 
                 RECT 7.735 5.825 7.905 6.325 ; 
                 RECT 9.575 5.825 9.745 6.325 ; 
-                RECT 6.125 6.96 6.295 9.36 ; 
-                RECT 7.505 6.96 7.675 9.36 ; 
-                RECT 8.885 6.96 9.055 9.36 ; 
+                RECT 6.125 6.925 6.295 9.39 ; 
+                RECT 7.505 6.925 7.675 9.39 ; 
+                RECT 8.885 6.925 9.055 9.39 ; 
                 RECT 5.895 9.265 6.065 10.115 ; 
                 RECT 5.895 9.265 6.295 9.435 ; 
                 RECT 6.125 9.265 6.295 9.435 ; 
@@ -172,10 +172,10 @@ MACRO envat_stack_lvt_x8
             RECT 0.835 4.555 1.005 5.055 ; 
             RECT 1.875 4.555 2.725 5.055 ; 
             RECT 3.715 4.555 4.565 5.055 ; 
-            RECT 0.835 1.52 1.005 3.92 ; 
-            RECT 2.215 1.52 2.385 3.92 ; 
-            RECT 3.595 1.52 3.765 3.92 ; 
-            RECT 4.975 1.52 5.145 3.92 ; 
+            RECT 0.835 1.49 1.005 3.955 ; 
+            RECT 2.215 1.49 2.385 3.955 ; 
+            RECT 3.595 1.49 3.765 3.955 ; 
+            RECT 4.975 1.49 5.145 3.955 ; 
             RECT 0.835 -0.085 1.005 0.595 ; 
             RECT 1.985 -0.085 2.155 0.595 ; 
             RECT 3.825 -0.085 3.995 0.595 ; 
@@ -204,10 +204,10 @@ MACRO envat_stack_lvt_x8
             RECT 5.435 5.825 5.605 6.325 ; 
             RECT 6.475 5.825 7.325 6.325 ; 
             RECT 8.315 5.825 9.165 6.325 ; 
-            RECT 5.435 6.96 5.605 9.36 ; 
-            RECT 6.815 6.96 6.985 9.36 ; 
-            RECT 8.195 6.96 8.365 9.36 ; 
-            RECT 9.575 6.96 9.745 9.36 ; 
+            RECT 5.435 6.925 5.605 9.39 ; 
+            RECT 6.815 6.925 6.985 9.39 ; 
+            RECT 8.195 6.925 8.365 9.39 ; 
+            RECT 9.575 6.925 9.745 9.39 ; 
             RECT 5.435 10.285 5.605 10.965 ; 
             RECT 6.585 10.285 6.755 10.965 ; 
             RECT 8.425 10.285 8.595 10.965 ; 

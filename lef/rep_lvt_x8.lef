@@ -29,9 +29,9 @@ MACRO rep_lvt_x8
                 RECT 0.835 4.555 1.005 5.055 ; 
                 RECT 2.675 4.555 2.845 5.055 ; 
                 RECT 4.515 4.555 4.685 5.055 ; 
-                RECT 1.065 1.52 1.235 3.92 ; 
-                RECT 2.445 1.52 2.615 3.92 ; 
-                RECT 3.825 1.52 3.995 3.92 ; 
+                RECT 1.065 1.49 1.235 3.955 ; 
+                RECT 2.445 1.49 2.615 3.955 ; 
+                RECT 3.825 1.49 3.995 3.955 ; 
                 RECT 0.835 0.765 1.005 1.615 ; 
                 RECT 0.835 1.445 1.235 1.615 ; 
                 RECT 1.065 1.445 1.235 1.615 ; 
@@ -114,10 +114,10 @@ MACRO rep_lvt_x8
             RECT 0.375 4.555 0.545 5.055 ; 
             RECT 1.415 4.555 2.265 5.055 ; 
             RECT 3.255 4.555 4.105 5.055 ; 
-            RECT 0.375 1.52 0.545 3.92 ; 
-            RECT 1.755 1.52 1.925 3.92 ; 
-            RECT 3.135 1.52 3.305 3.92 ; 
-            RECT 4.515 1.52 4.685 3.92 ; 
+            RECT 0.375 1.49 0.545 3.955 ; 
+            RECT 1.755 1.49 1.925 3.955 ; 
+            RECT 3.135 1.49 3.305 3.955 ; 
+            RECT 4.515 1.49 4.685 3.955 ; 
             RECT 1.675 4.195 2.005 4.365 ; 
             RECT 3.055 4.195 3.385 4.365 ; 
             RECT 0.375 -0.085 0.545 0.595 ; 

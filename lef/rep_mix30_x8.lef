@@ -32,13 +32,14 @@ MACRO rep_mix30_x8
                 RECT 0.835 4.555 1.005 5.055 ; 
                 RECT 2.675 4.555 2.845 5.055 ; 
                 RECT 4.515 4.555 4.685 5.055 ; 
-                RECT 1.065 1.64 1.235 3.8 ; 
+                RECT 1.065 1.61 1.235 3.83 ; 
                 RECT 2.675 1.535 2.845 3.905 ; 
                 RECT 3.595 1.535 3.765 3.905 ; 
                 RECT 4.515 1.535 4.685 3.905 ; 
                 RECT 5.435 1.535 5.605 3.905 ; 
                 RECT 0.835 0.765 1.005 1.785 ; 
                 RECT 0.835 1.615 1.235 1.785 ; 
+                RECT 1.005 1.61 1.065 1.615 ; 
                 RECT 1.065 1.615 1.235 1.785 ; 
                 RECT 2.675 0.765 2.845 0.935 ; 
                 RECT 2.675 1.615 2.845 1.785 ; 
@@ -49,6 +50,7 @@ MACRO rep_mix30_x8
                 RECT 0.835 3.655 1.005 4.675 ; 
                 RECT 0.835 3.655 1.235 3.825 ; 
                 RECT 0.835 4.505 1.005 4.675 ; 
+                RECT 1.005 3.825 1.065 3.83 ; 
                 RECT 1.065 3.315 1.235 3.485 ; 
                 RECT 2.675 3.315 2.845 3.485 ; 
                 RECT 2.675 4.505 2.845 4.675 ; 
@@ -125,8 +127,8 @@ MACRO rep_mix30_x8
             RECT 0.375 4.555 0.545 5.055 ; 
             RECT 1.415 4.555 2.265 5.055 ; 
             RECT 3.255 4.555 4.105 5.055 ; 
-            RECT 0.375 1.64 0.545 3.8 ; 
-            RECT 1.755 1.64 1.925 3.8 ; 
+            RECT 0.375 1.61 0.545 3.83 ; 
+            RECT 1.755 1.61 1.925 3.83 ; 
             RECT 2.215 1.535 2.385 3.905 ; 
             RECT 3.135 1.535 3.305 3.905 ; 
             RECT 4.055 1.535 4.225 3.905 ; 

@@ -27,15 +27,17 @@ MACRO rep_svtdn_x8
                 RECT 0.835 4.555 1.005 5.055 ; 
                 RECT 1.755 4.555 1.925 5.055 ; 
                 RECT 2.675 4.555 2.845 5.055 ; 
-                RECT 1.065 1.52 1.235 3.92 ; 
-                RECT 2.445 1.52 2.615 3.92 ; 
+                RECT 1.065 1.535 1.235 3.91 ; 
+                RECT 2.445 1.535 2.615 3.91 ; 
                 RECT 0.835 0.595 1.005 0.765 ; 
-                RECT 0.835 0.765 1.005 1.615 ; 
-                RECT 0.835 1.445 1.235 1.615 ; 
+                RECT 0.835 0.765 1.005 1.785 ; 
+                RECT 0.835 1.615 1.235 1.785 ; 
+                RECT 1.005 1.535 1.065 1.615 ; 
                 RECT 1.755 0.595 1.925 0.765 ; 
-                RECT 2.445 1.445 2.845 1.615 ; 
+                RECT 2.445 1.615 2.845 1.785 ; 
+                RECT 2.615 1.535 2.675 1.615 ; 
                 RECT 2.675 0.595 2.845 0.765 ; 
-                RECT 2.675 0.765 2.845 1.615 ; 
+                RECT 2.675 0.765 2.845 1.785 ; 
                 RECT 0.835 3.825 1.005 4.675 ; 
                 RECT 0.835 3.825 1.235 3.995 ; 
                 RECT 0.835 4.675 1.005 4.845 ; 
@@ -100,9 +102,9 @@ MACRO rep_svtdn_x8
             RECT 0.375 4.555 0.545 5.055 ; 
             RECT 1.295 4.555 1.465 5.055 ; 
             RECT 2.215 4.555 2.385 5.055 ; 
-            RECT 0.375 1.52 0.545 3.92 ; 
-            RECT 1.755 1.52 1.925 3.92 ; 
-            RECT 3.135 1.52 3.305 3.92 ; 
+            RECT 0.375 1.535 0.545 3.91 ; 
+            RECT 1.755 1.535 1.925 3.91 ; 
+            RECT 3.135 1.535 3.305 3.91 ; 
             RECT 1.675 4.195 2.005 4.365 ; 
             RECT 0.375 -0.085 0.545 0.595 ; 
             RECT 1.295 -0.085 1.465 0.595 ; 

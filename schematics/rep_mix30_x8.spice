@@ -1,11 +1,11 @@
-* rep_mix30_x8: inverting repeater, three low-Vt fingers (nfet_01v8_lvt and a 1.44 um pfet_01v8_lvt pull-up) and seven high-Vt fingers (nfet_01v8 and a 2.37 um pfet_01v8_hvt pull-up)
+* rep_mix30_x8: inverting repeater, three low-Vt fingers (nfet_01v8_lvt and a 1.48 um pfet_01v8_lvt pull-up) and seven high-Vt fingers (nfet_01v8 and a 2.37 um pfet_01v8_hvt pull-up)
 .subckt rep_mix30_x8 A Y VGND VNB VPB VPWR
 * finger 0
 XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.44 l=0.35
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.48 l=0.35
 * finger 1
 XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.44 l=0.35
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.48 l=0.35
 * finger 2
 XN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.37 l=0.15
@@ -17,7 +17,7 @@ XN4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.37 l=0.15
 * finger 5
 XN5 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XP5 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.44 l=0.35
+XP5 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.48 l=0.35
 * finger 6
 XN6 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XP6 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.37 l=0.15

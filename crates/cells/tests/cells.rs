@@ -111,14 +111,16 @@ fn plans(file: &str) -> (String, Vec<CellPlan>) {
 }
 
 // band gates of every repeater as (gates, width, pitch) in nm, from the pull-ups of the report
-// Pull-up sizing over the band's 2.47 um, or 2.19 um over nfet_01v8_lvt with pfet_01v8_hvt, each
-// share taken to the 5 nm grid: rep_svtup_x8 pools 36.1 um into 17 gates of 2.1235 um
+// Pull-up sizing (the library's chosen on rc extractions, the planned cells' from the first sizing)
+// over the band's 2.47 um, or 2.19 um over nfet_01v8_lvt with pfet_01v8_hvt, each share taken to
+// the 5 nm grid: rep_svtup_x8 pools 36.1 um into 17 gates of 2.1235 um, rep_lvt_x8 14.8 um into
+// six of 2.4667 um
 const BAND_GATES: [(&str, &[(usize, i64, i64)]); 10] = [
     ("rep_hvt_x8", &[(10, 2370, 460)]),
-    ("rep_lvt_x8", &[(6, 2400, 690)]),
-    ("rep_mix30_x8", &[(2, 2160, 690), (7, 2370, 460)]),
+    ("rep_lvt_x8", &[(6, 2465, 690)]),
+    ("rep_mix30_x8", &[(2, 2220, 690), (7, 2370, 460)]),
     ("rep_svtup_x8", &[(17, 2125, 460)]),
-    ("rep_svtdn_x8", &[(4, 2400, 690)]),
+    ("rep_svtdn_x8", &[(4, 2375, 690)]),
     ("rep_spn_x8", &[(4, 2400, 690)]),
     ("rep_mix50_x8", &[(3, 2400, 690), (5, 2370, 460)]),
     ("rep_lvt_x16", &[(12, 2400, 690)]),
@@ -199,7 +201,7 @@ fn widths_of_the_first_repeaters() {
         (gates, sites.band, sites.strips)
     };
     assert_eq!(widths("rep_hvt_x8"), (vec![(10, 2370)], 12, 17));
-    assert_eq!(widths("rep_lvt_x8"), (vec![(6, 2400)], 11, 17));
+    assert_eq!(widths("rep_lvt_x8"), (vec![(6, 2465)], 11, 17));
 }
 
 // one site of overlap whatever the width of rep_lvt_x8
@@ -236,8 +238,8 @@ fn row_cells_are_wired_on_li1_and_met1() {
 // distinct licons by net: pull-down VGND and Y, band VPWR and Y, and poly A. A shared pull-down
 // contact holds three columns on VGND and one on Y, and one at each end of a strip, where the
 // cell's width allows, so five gates give 1 + 3 + 3 and 1 + 1 + 1 in each half row; rep_svtdn_x8
-// keeps one column in each contact. A band column holds 7 licons at 2.37 and 2.40 um, 6 at 2.16
-// and 2.125 um, and columns alternate VPWR and Y from VPWR at each end of a run.
+// keeps one column in each contact. A band column holds 7 licons at 2.37, 2.375 and 2.465 um, 6 at
+// 2.22 and 2.125 um, and columns alternate VPWR and Y from VPWR at each end of a run.
 const LICONS: [(&str, [usize; 5]); 5] = [
     ("rep_hvt_x8", [14, 6, 6 * 7, 5 * 7, 8]),
     ("rep_lvt_x8", [14, 6, 4 * 7, 3 * 7, 4]),

@@ -278,7 +278,11 @@ every cell still to come in a copy of the project, and reported five faults.
        commit ff3f6e3, and the schematic sizing already gives 132.5 against 125.8 ps.
      - The sizing on extracted netlists chooses the pull-up of rep_svtdn_x8 for speed and skew together,
        not for equal edges alone. The report *Pull-up sizing* says so.
-     - Nothing yet (``library:study:sizing``, and the speed rows under ``envat:spec:*``).
+     - The sizing study on rc extractions (``benches/sizing/extracted.py``, report *Pull-up sizing*,
+       section *Sizing on rc extractions*) runs rep_svtdn_x8 beside sky130_fd_sc_hd__inv_8, both
+       extracted with resistance, in every session. At its equal-edge pull-up of 0.95 um it takes 0.955
+       of the kit inverter's hop delay at tt, with a skew of 0.2 %, in the run at commit 7ca0071. The
+       speed rows: nothing yet (``envat:spec:*``).
    * - 21
      - medium
      - envat_tie carried HI on met2 across the VPWR rail. Placed under a power strap, whose via stack has

@@ -22,9 +22,9 @@ pull-down gate of 0.50 um, and an x16 finger, which needs 0.84 to 1.04 um, as tw
 The pull-ups of all of a cell's fingers of one flavour are pooled and drawn as the fewest equal gates of
 the band across VPWR that hold them, so a finger's pull-up is a share of its flavour's band gates. A band
 gate is at most 2.47 um wide, or 2.19 um where nfet_01v8_lvt pull-downs lie under pfet_01v8_hvt gates.
-With the pull-ups of the first sizing (report *Pull-up sizing*), rep_hvt_x8 pools ten fingers of 2.37 um
-into ten band gates of 2.37 um, and rep_lvt_x8 ten of 1.44 um into six of 2.40 um. The schematic keeps one
-pull-up device for each finger, and LVS merges the parallel devices of both.
+With the pull-ups of the report *Pull-up sizing*, rep_hvt_x8 pools ten fingers of 2.37 um into ten band
+gates of 2.37 um, and rep_lvt_x8 ten of 1.48 um into six of 2.465 um. The schematic keeps one pull-up
+device for each finger, and LVS merges the parallel devices of both.
 
 ``library/cells.toml`` lists every finger with its flavour, its half row, the width of each of its
 pull-down gates and its pull-up width:

@@ -19,23 +19,25 @@ round trip.
 | cell | pull-down | pull-up | width (sites) | area (um2) | gate width (um) | area per um of gate (um2) |
 |---|---|---|---|---|---|---|
 | rep_hvt_x8 | ten nfet_01v8 gates of 0.50 um | ten pfet_01v8_hvt band gates of 2.37 um | 12 | 30.03 | 28.7 | 1.05 |
-| rep_lvt_x8 | ten nfet_01v8_lvt gates of 0.50 um | six pfet_01v8_lvt band gates of 2.40 um, L 0.35 um | 11 | 27.53 | 19.4 | 1.42 |
-| rep_mix30_x8 | three nfet_01v8_lvt and seven nfet_01v8 gates of 0.50 um | two pfet_01v8_lvt band gates of 2.16 um, L 0.35 um, and seven pfet_01v8_hvt of 2.37 um | 13 | 32.53 | 25.9 | 1.26 |
+| rep_lvt_x8 | ten nfet_01v8_lvt gates of 0.50 um | six pfet_01v8_lvt band gates of 2.465 um, L 0.35 um | 11 | 27.53 | 19.8 | 1.39 |
+| rep_mix30_x8 | three nfet_01v8_lvt and seven nfet_01v8 gates of 0.50 um | two pfet_01v8_lvt band gates of 2.22 um, L 0.35 um, and seven pfet_01v8_hvt of 2.37 um | 13 | 32.53 | 26.0 | 1.25 |
 | rep_svtup_x8 | ten nfet_01v8_lvt gates of 0.50 um | seventeen pfet_01v8_hvt band gates of 2.125 um | 19 | 47.55 | 41.1 | 1.16 |
-| rep_svtdn_x8 | ten nfet_01v8 gates of 0.50 um | four pfet_01v8_lvt band gates of 2.40 um, L 0.35 um | 8 | 20.02 | 14.6 | 1.37 |
+| rep_svtdn_x8 | ten nfet_01v8 gates of 0.50 um | four pfet_01v8_lvt band gates of 2.375 um, L 0.35 um | 8 | 20.02 | 14.5 | 1.38 |
 | sky130_fd_sc_hd__inv_8, for comparison | eight nfet_01v8 gates of 0.65 um | eight pfet_01v8_hvt gates of 1.0 um | 9 of unithd | 11.26 | 13.2 | 0.85 |
 | envat_tap | | well and substrate ties | 1 | 2.50 | | |
 | envat_tie | nfet_01v8 for LO, a diode nfet_01v8 | pfet_01v8_hvt for HI | 3 | 7.51 | | |
 | envat_fill_1, _2, _4 | | rails and wells only | 1, 2, 4 | 2.50, 5.00, 10.01 | | |
 
 Areas are the figures CELL.area_um2 of `signoff run signoff/envat.toml`, and the kit cell's is its LEF
-size. The pull-up widths come from the first sizing (report *Pull-up sizing*). The pull-ups of all of a
-cell's fingers of one flavour are pooled into the fewest gates of a band across VPWR, as the report
-*Double-height template* sets out with the width of every cell of the library. A pfet_01v8_lvt gate is
-0.35 um long, which is why rep_lvt_x8 and rep_svtdn_x8 take more area per um of gate. rep_svtup_x8 is the
-widest, because its pfet_01v8_hvt band keeps 0.74 um from the nfet_01v8_lvt pull-downs above and below
-and holds gates of 2.19 um at most. rep_mix30_x8 mixes whole fingers, its low-Vt ones at the left end of
-the strips and of the band.
+size. The pull-up widths are those of the report *Pull-up sizing*. rep_lvt_x8, rep_svtdn_x8 and the
+low-Vt fingers of rep_mix30_x8 have equal edges on their rc extractions at tt, while rep_hvt_x8,
+rep_svtup_x8 and the high-Vt fingers keep the first, schematic sizing, because equal edges on rc would
+make them wider. The pull-ups of all of a cell's fingers of one flavour are pooled into the fewest gates
+of a band across VPWR, as the report *Double-height template* sets out with the width of every cell of
+the library. A pfet_01v8_lvt gate is 0.35 um long, which is why rep_lvt_x8 and rep_svtdn_x8 take more
+area per um of gate. rep_svtup_x8 is the widest, because its pfet_01v8_hvt band keeps 0.74 um from the
+nfet_01v8_lvt pull-downs above and below and holds gates of 2.19 um at most. rep_mix30_x8 mixes whole
+fingers, its low-Vt ones at the left end of the strips and of the band.
 envat_stack_lvt_x8, two rep_lvt_x8 stacked in neighbouring rows at a one-site overlap, is a DRC case
 that signoff judges as a block. The cells still to come, and every figure not met yet, are listed in
 `signoff/pending`.

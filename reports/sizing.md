@@ -3,8 +3,8 @@
 Each Envat flavour has its pull-up width per finger (Wp) sized for equal rising and falling delay into the
 reference hop, and the width that minimises the mean of the two delays is given beside it. The flavours follow
 *A New Threshold Voltage Assignment Scheme for Runtime Leakage Reduction in On-Chip Repeaters* (sections 2.2
-and 3). These are first figures, from schematic netlists at tt. The sizing on extracted netlists comes with
-characterisation.
+and 3). The first figures are from schematic netlists at tt. The section *Sizing on rc extractions* repeats
+the sizing on the netlists that `signoff extract` writes with resistance, and sets the library's widths.
 
 | flavour | pull-down | pull-up |
 |---|---|---|
@@ -81,10 +81,11 @@ Each flavour is sized for equal edges, so the mix of three lvt and seven hvt fin
 
 ## Choice for the library
 
-The x8 cells use Wn 0.50 um and the equal-edge Wp of that case. rep_lvt_x8 pools ten fingers of 1.44 um into
-six pfet_01v8_lvt band gates of 2.40 um, rep_hvt_x8 ten of 2.37 um into ten pfet_01v8_hvt gates of 2.37 um,
-rep_svtup_x8 ten of 3.61 um into seventeen gates of 2.125 um, and rep_svtdn_x8 ten of 0.96 um into four
-pfet_01v8_lvt gates of 2.40 um. rep_mix30_x8 takes the lvt and hvt widths for its fingers. Wn 0.42 um would
+This was the first choice, which the section *Sizing on rc extractions* revises for rep_lvt_x8, the low-Vt
+fingers of rep_mix30_x8 and rep_svtdn_x8. The x8 cells use Wn 0.50 um and the equal-edge Wp of that case.
+rep_lvt_x8 pools ten fingers of 1.44 um into six pfet_01v8_lvt band gates of 2.40 um, rep_hvt_x8 ten of
+2.37 um into ten pfet_01v8_hvt gates of 2.37 um, rep_svtup_x8 ten of 3.61 um into seventeen gates of
+2.125 um, and rep_svtdn_x8 ten of 0.96 um into four pfet_01v8_lvt gates of 2.40 um. rep_mix30_x8 takes the lvt and hvt widths for its fingers. Wn 0.42 um would
 save two band gates in rep_hvt_x8, but it is 11 % slower. In the
 same chain the kit's sky130_fd_sc_hd__inv_8 gives tplh 145.4 ps and tphl 106.2 ps (mean 125.8 ps, from a
 deck of this chain with the kit cell's schematic), so both x8 cells at Wn 0.50 um lie near 0.85 of its
@@ -156,8 +157,10 @@ The chain is that of the Bench section above, built from the extracted netlists 
 ramp. The three copies in a chain are the same netlist. Every variant of a cell has a chain of its own on its
 own supplies, and all of them run in one transient of one ngspice session, so the models load once. Magic gives
 each repeater a single VGND port, tied to each of its two rail pieces by 0.34 ohm, and the bench ties that port
-to the chain's ground as a row's rails would. The extraction of sky130_fd_sc_hd__inv_8 holds no resistor in
-either form, so the kit's figure is its c chain alone.
+to the chain's ground as a row's rails would. The extraction of sky130_fd_sc_hd__inv_8 held no resistor in
+either form in the runs of this section, so the kit's figure is its c chain alone. From commit 453a8bc the
+configuration names the kit inverter, which then has an rc extraction too (section *Sizing on rc
+extractions*).
 
 ### Cells on two half-row pull-up strips
 
@@ -427,3 +430,194 @@ fails, when the closing line or a measure of any point is missing or failed, whe
 window, and when the check fails. It took 14 s alone and a session of 11 s beside rep_hvt_x8. The 8.3 % of the
 first band cells came from the deck of commit 2a12621, with six licons on VGND and six on Y in the pull-down
 strips and the points none and contacts, run by `ngspice -b` at Wp 1.8 um.
+
+## Sizing on rc extractions
+
+The chain of the section *Delay on extracted netlists* gave unequal edges on the rc extractions, which the
+schematic sizing does not see: rep_hvt_x8 rises in 124.4 ps and falls in 119.2 ps (4.2 %), against 103.0
+and 102.5 ps on its c extraction, so the resistance of contacts, li1 and poly costs the rising edge more.
+Each flavour's pull-up is therefore sized again on its own rc extraction, at tt, and the skew left is given
+at tt and ss.
+
+### Bench
+
+For each flavour, the cell of that flavour is drawn again at every Wp of a sweep around its present width.
+The study writes a library file with one variant cell for each width, whose fingers are those of
+library/cells.toml with the pull-up set to that width, and a schematic of each made from the cell's
+committed one with the same widths, so that the LVS match of `signoff extract` passes. `envat cells`
+builds the variants, which pool their pull-ups as the library does, and each is extracted with
+parasitics "rc" through a configuration written beside them. A width past what the present band gates
+hold takes more gates and more sites. The cells as drawn and sky130_fd_sc_hd__inv_8 are extracted through
+signoff/extract.toml with `-D parasitics=rc`. That configuration names the kit inverter in a `[[cell]]`
+entry of its own, because signoff gives a kit cell "c" otherwise, so the kit's figure is like the
+repeaters' with resistance.
+
+The chain is that of the section *Delay on extracted netlists*, on the rc netlist alone. All widths of a
+flavour run as chains of their own in one transient of one ngspice session at each corner, with a chain of
+the kit inverter in the same session, and the cells as drawn run likewise with the kit inverter. tt is the
+section tt of the kit's combined library at 1.80 V and 25 C, and ss the section ss at 1.60 V and 100 C.
+The hop and the extracted netlists are the same at both corners.
+
+The equal-edge Wp is interpolated linearly where tplh - tphl changes sign at tt, and the least-mean Wp is
+the vertex of the parabola through the least mean delay and its two neighbours. The sites of each width are
+those that `envat template` gives, and an area is its sites times 2.5024 um2.
+
+A cell is drawn at its equal-edge Wp, to 0.01 um, where it keeps its sites at that width. Otherwise it keeps
+the first sizing, and the cost of equal edges is given. rep_svtdn_x8 is sized for speed and skew together,
+because its speed row allows 1.05 of sky130_fd_sc_hd__inv_8's hop delay in the same bench. It takes its
+equal-edge Wp where that row holds there, and otherwise the narrowest width that meets the row, provided
+its skew row (10 % at tt) holds there too.
+
+### Widths and their area
+
+| flavour | equal-edge Wp, schematic (um) | equal-edge Wp, rc (um) | least-mean Wp, schematic (um) | least-mean Wp, rc (um) | sites at rc equal edges | sites at rc least mean | drawn Wp (um) | sites drawn |
+|---|---|---|---|---|---|---|---|---|
+| lvt | 1.44 | 1.481 | 2.40 | 1.818 | 11 (27.53 um2) | 14 (35.03 um2) | 1.48 | 11 (27.53 um2) |
+| hvt | 2.37 | 2.796 | 3.19 | 2.774 | 14 (35.03 um2) | 14 (35.03 um2) | 2.37 | 12 (30.03 um2) |
+| svtup | 3.61 | 4.290 | 3.22 | 2.938 | 22 (55.05 um2) | 16 (40.04 um2) | 3.61 | 19 (47.55 um2) |
+| svtdn | 0.96 | 0.948 | 2.45 | 2.047 | 8 (20.02 um2) | 16 (40.04 um2) | 0.95 | 8 (20.02 um2) |
+
+On rc, equal edges need 18 % more pull-up than on the schematic in hvt and 19 % more in svtup, 3 % more in
+lvt and 1 % less in svtdn. The mean delay of lvt, hvt and svtup hardly depends on Wp: it stays within 122.1
+to 124.8 ps, 121.6 to 123.9 ps and 110.4 to 116.9 ps over their sweeps, so their least-mean widths are
+loosely defined. Their least means lie about 1 ps below the mean at equal edges in lvt, 0.2 ps in hvt and
+4 ps in svtup. svtdn is the exception, with 134.4 ps at 1.80 um against 151.4 ps at 0.96 um.
+
+The library is drawn as follows.
+
+| cell | pull-up | sites | change |
+|---|---|---|---|
+| rep_lvt_x8 | 1.48 um a finger, six pfet_01v8_lvt band gates of 2.465 um | 11 | from 1.44 um, equal edges in the same six gates |
+| rep_mix30_x8 | 1.48 um in its three low-Vt fingers (two gates of 2.22 um) and 2.37 um in its seven high-Vt fingers | 13 | low-Vt fingers from 1.44 um |
+| rep_svtdn_x8 | 0.95 um a finger, four pfet_01v8_lvt band gates of 2.375 um | 8 | from 0.96 um, equal edges, speed row held |
+| rep_hvt_x8 | 2.37 um a finger, ten band gates of 2.37 um | 12 | none |
+| rep_svtup_x8 | 3.61 um a finger, seventeen band gates of 2.125 um | 19 | none |
+
+Equal edges would cost rep_hvt_x8 two sites (14 sites, 35.03 um2, 17 % more), with 2.80 um a finger in
+twelve band gates, and rep_svtup_x8 three (22 sites, 55.05 um2, 16 % more), with 4.29 um in twenty gates.
+rep_mix30_x8 at the rc equal edges of both its flavours (1.48 and 2.80 um) takes 14 sites (35.03 um2), one
+more than drawn. Filling the present band gates instead, rep_hvt_x8 at 2.47 um and rep_svtup_x8 at 3.72 um,
+keeps their sites and takes their skew at tt from 4.2 to 3.3 % and from 4.8 to 4.0 %. That is left open.
+
+rep_svtdn_x8 at its equal-edge Wp takes 0.958 of the kit inverter's hop delay on rc at tt (158.7 ps), so
+its speed row holds there and the equal-edge width is drawn. Against the kit inverter's c extraction
+(133.4 ps) it would take 1.139, which is the comparison that gave the 1.13 to 1.15 of design-review finding
+20. In that comparison the row is met from 1.262 um, with a skew of 8.5 % at tt, and 1.27 um takes 11 sites
+(27.53 um2, 38 % more than drawn).
+
+### Skew left in the cells as drawn
+
+| cell | sites | area (um2) | tt tplh (ps) | tt tphl (ps) | tt skew (%) | tt tpd (ps) | tpd over the kit's | ss tplh (ps) | ss tphl (ps) | ss skew (%) | ss tpd (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| rep_lvt_x8 | 11 | 27.53 | 122.8 | 122.7 | 0.0 | 122.7 | 0.774 | 166.4 | 184.6 | 10.3 | 175.5 |
+| rep_hvt_x8 | 12 | 30.03 | 124.4 | 119.2 | 4.2 | 121.8 | 0.768 | 173.7 | 177.1 | 1.9 | 175.4 |
+| rep_svtup_x8 | 19 | 47.55 | 115.1 | 109.7 | 4.8 | 112.4 | 0.708 | 159.8 | 161.3 | 0.9 | 160.5 |
+| rep_svtdn_x8 | 8 | 20.02 | 151.4 | 151.6 | 0.2 | 151.5 | 0.955 | 205.6 | 228.1 | 10.3 | 216.8 |
+| rep_mix30_x8 | 13 | 32.53 | 124.4 | 120.8 | 2.9 | 122.6 | 0.773 | 172.5 | 179.7 | 4.1 | 176.1 |
+| sky130_fd_sc_hd__inv_8 | 9 of unithd | 11.26 | 184.7 | 132.7 | 32.8 | 158.7 | 1.000 | 257.6 | 200.5 | 25.0 | 229.1 |
+
+Every repeater is within the 10 % of its skew row at tt, which is judged at tt only. At ss each cell's
+falling edge loses more than its rising edge, so rep_hvt_x8 and rep_svtup_x8, whose rising edge is the
+slower at tt, are nearer equal at ss, while rep_lvt_x8 and rep_svtdn_x8, equal at tt, fall 10.3 % slower
+than they rise. rep_mix30_x8 moved from 3.3 to 2.9 % at tt, since its seven high-Vt fingers keep their
+width. The kit inverter on its rc extraction is 19 % slower than on its c one (133.4 ps), as the repeaters
+are, and its rising edge is 52 ps slower than its falling one at tt. The chain bench,
+`python3 benches/chain/run.py sky130_fd_sc_hd__inv_8` at commit 7ca0071, gives it the same tplh and tphl on
+rc and splits its 25.2 ps of resistance into 1.1 ps for A, 5.6 ps for Y and 18.6 ps for the supplies.
+
+### Sweeps
+
+The kit inverter's chain in each of these sessions gives 184.7 and 132.7 ps at tt, as in the cells' own.
+
+lvt, nfet_01v8_lvt under pfet_01v8_lvt, band 2.47 um:
+
+| Wp (um) | sites | tt tplh (ps) | tt tphl (ps) | tt skew (%) | tt tpd (ps) | tpd over the kit's | ss tplh (ps) | ss tphl (ps) | ss skew (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.32 | 11 | 127.7 | 121.9 | 4.7 | 124.8 | 0.787 | 173.5 | 184.8 | 6.3 |
+| 1.44 | 11 | 123.7 | 122.4 | 1.1 | 123.1 | 0.776 | 167.9 | 184.5 | 9.4 |
+| 1.48 | 11 | 122.8 | 122.7 | 0.0 | 122.7 | 0.774 | 166.4 | 184.6 | 10.3 |
+| 1.56 | 13 | 121.9 | 124.3 | 1.9 | 123.1 | 0.776 | 165.3 | 186.8 | 12.2 |
+| 1.68 | 13 | 119.1 | 125.2 | 5.0 | 122.1 | 0.770 | 161.3 | 187.1 | 14.8 |
+| 2.00 | 16 | 115.1 | 129.7 | 11.9 | 122.4 | 0.772 | 155.2 | 191.9 | 21.2 |
+| 2.40 | 17 | 110.3 | 134.4 | 19.7 | 122.3 | 0.771 | 147.8 | 196.6 | 28.3 |
+| 2.80 | 20 | 107.9 | 140.2 | 26.1 | 124.1 | 0.782 | 143.9 | 203.6 | 34.3 |
+
+hvt, nfet_01v8 under pfet_01v8_hvt, band 2.47 um:
+
+| Wp (um) | sites | tt tplh (ps) | tt tphl (ps) | tt skew (%) | tt tpd (ps) | tpd over the kit's | ss tplh (ps) | ss tphl (ps) | ss skew (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 2.25 | 12 | 126.6 | 119.7 | 5.7 | 123.1 | 0.776 | 176.7 | 177.9 | 0.7 |
+| 2.37 | 12 | 124.4 | 119.2 | 4.2 | 121.8 | 0.768 | 173.7 | 177.1 | 1.9 |
+| 2.47 | 12 | 123.8 | 119.7 | 3.3 | 121.7 | 0.767 | 172.6 | 177.6 | 2.8 |
+| 2.61 | 13 | 123.1 | 121.1 | 1.6 | 122.1 | 0.770 | 172.3 | 179.7 | 4.2 |
+| 2.75 | 14 | 121.8 | 121.3 | 0.4 | 121.6 | 0.766 | 170.5 | 179.8 | 5.3 |
+| 3.00 | 15 | 121.7 | 123.6 | 1.6 | 122.7 | 0.773 | 170.3 | 182.8 | 7.0 |
+| 3.25 | 16 | 120.3 | 124.7 | 3.6 | 122.5 | 0.772 | 168.3 | 183.9 | 8.9 |
+| 3.50 | 17 | 120.5 | 127.3 | 5.5 | 123.9 | 0.781 | 168.6 | 187.5 | 10.6 |
+
+svtup, nfet_01v8_lvt under pfet_01v8_hvt, band 2.19 um:
+
+| Wp (um) | sites | tt tplh (ps) | tt tphl (ps) | tt skew (%) | tt tpd (ps) | tpd over the kit's | ss tplh (ps) | ss tphl (ps) | ss skew (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 2.10 | 12 | 122.4 | 100.1 | 20.0 | 111.3 | 0.701 | 169.7 | 150.4 | 12.1 |
+| 2.40 | 13 | 119.6 | 101.8 | 16.0 | 110.7 | 0.698 | 166.0 | 152.1 | 8.7 |
+| 2.70 | 15 | 117.9 | 103.6 | 12.9 | 110.7 | 0.698 | 163.8 | 154.0 | 6.2 |
+| 3.00 | 16 | 115.9 | 104.9 | 10.0 | 110.4 | 0.696 | 160.9 | 155.2 | 3.6 |
+| 3.30 | 18 | 115.2 | 107.2 | 7.2 | 111.2 | 0.701 | 159.9 | 158.0 | 1.2 |
+| 3.61 | 19 | 115.1 | 109.7 | 4.8 | 112.4 | 0.708 | 159.8 | 161.2 | 0.9 |
+| 3.72 | 19 | 114.9 | 110.4 | 4.0 | 112.7 | 0.710 | 159.4 | 162.0 | 1.7 |
+| 3.90 | 20 | 114.2 | 111.4 | 2.5 | 112.8 | 0.711 | 158.3 | 163.2 | 3.0 |
+| 4.20 | 22 | 114.5 | 113.9 | 0.5 | 114.2 | 0.720 | 158.6 | 166.4 | 4.8 |
+| 4.50 | 23 | 115.2 | 116.6 | 1.2 | 115.9 | 0.730 | 159.3 | 170.0 | 6.5 |
+| 4.80 | 24 | 115.2 | 118.6 | 2.9 | 116.9 | 0.737 | 159.1 | 172.5 | 8.1 |
+
+svtdn, nfet_01v8 under pfet_01v8_lvt, band 2.47 um:
+
+| Wp (um) | sites | tt tplh (ps) | tt tphl (ps) | tt skew (%) | tt tpd (ps) | tpd over the kit's | ss tplh (ps) | ss tphl (ps) | ss skew (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.84 | 8 | 160.4 | 153.3 | 4.5 | 156.9 | 0.989 | 218.1 | 232.3 | 6.3 |
+| 0.90 | 8 | 155.7 | 152.7 | 1.9 | 154.2 | 0.972 | 211.5 | 230.3 | 8.5 |
+| 0.96 | 8 | 151.0 | 151.8 | 0.5 | 151.4 | 0.954 | 205.0 | 228.0 | 10.6 |
+| 0.98 | 8 | 149.8 | 151.7 | 1.2 | 150.8 | 0.950 | 203.3 | 227.6 | 11.3 |
+| 1.10 | 10 | 141.5 | 147.1 | 3.9 | 144.3 | 0.909 | 193.4 | 222.6 | 14.0 |
+| 1.40 | 11 | 127.9 | 145.2 | 12.7 | 136.5 | 0.860 | 174.9 | 217.6 | 21.8 |
+| 1.80 | 14 | 119.8 | 149.0 | 21.8 | 134.4 | 0.847 | 163.2 | 221.1 | 30.1 |
+| 2.40 | 17 | 112.7 | 156.9 | 32.8 | 134.8 | 0.849 | 152.3 | 229.8 | 40.6 |
+| 3.00 | 22 | 109.8 | 167.5 | 41.6 | 138.6 | 0.874 | 147.4 | 243.2 | 49.1 |
+
+In rep_svtup_x8 the rising edge gains little from more pull-up (115.9 to 114.5 ps from 3.00 to 4.20 um),
+while the falling edge carries the growing gate load, which is why its equal edges lie so far out. The
+variants at 0.96 um (svtdn) and 2.37 um (hvt) give exactly the figures of the cells drawn at those widths
+in the section *Delay on extracted netlists*, and the variant at 1.48 um those of rep_lvt_x8 as drawn now.
+
+### Second computation
+
+Each kind of figure above that signoff does not simulate again is compared once with a second
+computation, and the study fails when a ratio lies outside 0.7 to 1.4, so a factor of 2 either way is
+caught.
+
+| figure | second computation | in the run at 7ca0071 |
+|---|---|---|
+| delay on rc at tt | the schematic sizing bench: rep_hvt_x8 as drawn, tphl against 106.4 ps (section *Results*) | 119.2 ps, ratio 1.12 |
+| delay at ss | the hand check (section *Hand check*), with the device figures measured earlier at W = 1 um at ss (Idsat 281 uA/um for nfet_01v8 and 85 uA/um for pfet_01v8_hvt, gate capacitance 1.21 and 0.99 fF/um, 1.60 V): rep_hvt_x8's tphl at ss over its tphl at tt | 1.49 simulated, 1.38 by hand (138.8 over 100.5 ps), ratio 1.07 |
+| equal-edge and least-mean Wp | the schematic sizing bench's widths of each flavour (section *Results*) | ratios 0.76 (lvt least mean) to 1.19 (svtup equal edges) |
+| sites of a width | the template's rule worked out apart from the generator: the pooled pull-up in the fewest band gates at its pitch, or five pull-down gates at 0.46 um, with 0.46 um at either side | rep_hvt_x8 at 2.80 um, 14 sites by both |
+
+The ss check takes the ratio of the two corners, because the resistance of the rc extraction puts the
+simulated tphl over the hand figure at either corner (1.19 times at tt and 1.28 at ss). Swapped edges are caught by the ramp
+windows of the chain bench at both corners (section *Second computation* above). The areas of the cells as
+drawn agree with signoff's CELL.area_um2.
+
+### Reproduction
+
+The figures come from `python3 benches/sizing/extracted.py` at commit 7ca0071, with PDK_ROOT set and the
+cells built by `make cells`, and `make studies` runs it after the implant-edge study. The script first
+builds the five repeaters of library/cells.toml afresh and fails unless build/gds holds the same GDS. It
+writes its library file, schematics, views, extraction configuration, netlists and decks under
+build/sizing_rc, with each cell's extraction and each session in a folder of its own. Extractions run three
+at a time, and then sessions three at a time, each on one thread. It exits non-zero when an extraction fails
+or holds no resistor, when a session fails, stops before its closing line or leaves a measure missing or
+failed, when an edge ends outside its window, when a flavour's skew does not change sign within its sweep
+or changes sign more than once, and when a check fails. The run took 646 s of wall time, with sessions of 64
+to 382 s, on a machine shared with other runs. At the same commit, `signoff run signoff/envat.toml --only
+drc,lvs,pex,lef,abutment,original,rebuilt` ended SIGNOFF PARTIAL with all seven checks passed.

@@ -128,5 +128,9 @@ mixed cells split their low-Vt fingers between the half rows as rep_mix30_x8 doe
 `band_is_never_wider_than_two_strips` draws all of them and checks each against the rule worked out apart
 from the generator. No repeater is wider in the band than in two strips.
 
+The library has since taken the pull-ups of the sizing on rc extractions (report *Pull-up sizing*) at the
+same sites: rep_lvt_x8 draws six gates of 2.465 um, rep_mix30_x8 two low-Vt gates of 2.22 um and
+rep_svtdn_x8 four of 2.375 um. The planned cells keep the first sizing.
+
 rep_hvt_x8 is 12 sites (30.03 um2) against 17 (42.54 um2) in two strips, and rep_lvt_x8 11 sites
 (27.53 um2) against 17, the figures CELL.area_um2 of `signoff run signoff/envat.toml`.

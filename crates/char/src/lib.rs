@@ -1,0 +1,20 @@
+pub mod cell;
+pub mod corner;
+pub mod deck;
+mod error;
+pub mod grid;
+pub mod liberty;
+pub mod library;
+pub mod measure;
+pub mod models;
+pub mod plan;
+pub mod session;
+pub mod verilog;
+mod write;
+
+pub use cell::{CellSpec, Direction, Logic, Pin, PinUse, Stage};
+pub use corner::Corner;
+pub use error::{Cause, CharError};
+pub use grid::{Grid, Table};
+pub use session::{Job, Ngspice, Simulator};
+pub use write::{build, Built, Request};

@@ -2,19 +2,35 @@ CARGO ?= cargo
 ENVAT := target/release/envat
 SIGNOFF ?= signoff
 
-.PHONY: all cells blocks views studies test cargo-test mag-signoff clean
+.PHONY: all cells lib lib-figures blocks views studies test cargo-test mag-signoff clean
 
-all: cells blocks
+all: cells lib blocks
 
 $(ENVAT): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 	$(CARGO) build --release --locked -p envat
 
 ARRAYS := tests/cases/stack_lvt_x8.toml
+LIB_ARRAYS := $(foreach array,$(ARRAYS),--array $(array))
 
 # layout only: GDS, .mag and LEF of every leaf cell into build/, cell by cell, then the DRC-case arrays
 cells: $(ENVAT)
 	$(ENVAT) cells --library library/cells.toml --out build
 	for array in $(ARRAYS); do $(ENVAT) array $$array --library library/cells.toml --out build || exit 1; done
+
+# extraction, then Liberty at every corner and Verilog models into build/. A cell that fails keeps no
+# Verilog and its corner no Liberty, the other cells' files are still written, and the target fails at
+# the end. No planted fault calls it.
+lib: $(ENVAT)
+	@cells="$$($(ENVAT) lib --list $(LIB_ARRAYS))" || exit 2; \
+	mkdir -p build/extracted; \
+	for cell in $$cells; do rm -f build/extracted/$$cell.spice; done; \
+	$(SIGNOFF) extract signoff/envat.toml $$cells; extracted=$$?; \
+	$(ENVAT) lib $(LIB_ARRAYS) --out build; characterised=$$?; \
+	[ $$extracted -eq 0 ] && [ $$characterised -eq 0 ]
+
+# the Liberty figures that signoff does not simulate again, each against a second computation
+lib-figures:
+	python3 tests/lib/figures.py
 
 # OpenROAD block of every row cell beside kit cells, from build/lef, build/gds and the kit
 blocks:
@@ -22,8 +38,10 @@ blocks:
 
 # committed views are refreshed by hand, never by CI
 views:
-	mkdir -p lef
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # studies write build/ and print the figures of reports/, never run by CI
 studies:
@@ -34,6 +52,7 @@ cargo-test:
 	python3 -m unittest discover -s benches/sizing -p 'test_*.py'
 	python3 -m unittest discover -s benches/chain -p 'test_*.py'
 	python3 -m unittest discover -s studies/implant_edge -p 'test_*.py'
+	python3 -m unittest discover -s tests/lib -p 'test_*.py'
 	tests/make_cells.sh
 	tests/mag_views.sh
 	tests/routed_flow.sh
@@ -54,6 +73,8 @@ stage = start=$$(date +%s); $(1); status=$$?; echo "== $(2): $$(( $$(date +%s) -
 test:
 	@$(call stage,$(MAKE) --no-print-directory cargo-test,unit tests)
 	@$(call stage,$(MAKE) --no-print-directory cells,build)
+	@$(call stage,$(MAKE) --no-print-directory lib,lib)
+	@$(call stage,$(MAKE) --no-print-directory lib-figures,second computations of the Liberty)
 	@$(call stage,$(MAKE) --no-print-directory mag-signoff,signoff of the .mag view)
 	@$(call stage,$(MAKE) --no-print-directory blocks,blocks)
 	@$(call stage,$(SIGNOFF) run signoff/envat.toml,signoff); \

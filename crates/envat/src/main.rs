@@ -4,7 +4,9 @@ use std::process::ExitCode;
 use cells::Library;
 use layout::{gds, lef, mag};
 
-const USAGE: &str = "usage: envat cells [--library FILE] [--out DIR] [CELL ...]\n       envat array FILE [--library FILE] [--out DIR]\n       envat template [--library FILE]";
+mod lib_command;
+
+const USAGE: &str = "usage: envat cells [--library FILE] [--out DIR] [CELL ...]\n       envat array FILE [--library FILE] [--out DIR]\n       envat template [--library FILE]\n       envat lib [--library FILE] [--array FILE ...] [--limits FILE] [--out DIR] [--sessions N] [--list]";
 
 struct Options {
     library: PathBuf,
@@ -251,6 +253,7 @@ fn main() -> ExitCode {
                 ExitCode::from(2)
             }
         },
+        Some("lib") => lib_command::run(&args[1..]),
         Some(command @ ("cells" | "array")) => match parse(&args[1..]) {
             Ok(options) if command == "cells" => cells(&options),
             Ok(options) => array(&options),

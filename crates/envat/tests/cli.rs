@@ -257,3 +257,59 @@ fn build_names_contacts_and_rounding() {
     assert!(stdout.contains("rep_svtup_x8: the svtup pull-up of 36.100 um is drawn as 17 gates of 2.125 um, 36.125 um"), "{stdout}");
     assert_eq!(stdout.matches(" is drawn as ").count(), 1, "{stdout}");
 }
+
+fn lib(args: &[&str], pdk: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_envat"))
+        .arg("lib")
+        .args(args)
+        .current_dir(root())
+        .env("PDK_ROOT", pdk)
+        .output()
+        .expect("envat runs")
+}
+
+/// A kit whose combined library holds empty tt and ss sections, so no test reads the real models.
+fn kit(out: &Path) -> PathBuf {
+    let library = out.join("pdk/sky130A/libs.tech/combined");
+    std::fs::create_dir_all(&library).unwrap();
+    std::fs::write(library.join("sky130.lib.spice"), ".lib tt\n.param mc_mm_switch=0\n.endl tt\n.lib ss\n.param mc_mm_switch=0\n.endl ss\n").unwrap();
+    out.join("pdk")
+}
+
+#[test]
+fn lib_lists_every_cell_with_a_transistor() {
+    let out = scratch("lib-list");
+    let run = lib(&["--list", "--array", "tests/cases/stack_lvt_x8.toml"], &kit(&out));
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let listed = String::from_utf8_lossy(&run.stdout).split_whitespace().map(str::to_string).collect::<Vec<_>>();
+    assert_eq!(listed, ["rep_hvt_x8", "rep_lvt_x8", "rep_mix30_x8", "rep_svtup_x8", "rep_svtdn_x8", "envat_tie", "envat_stack_lvt_x8"]);
+}
+
+#[test]
+fn lib_without_views_fails_naming_every_cell_and_writes_no_liberty() {
+    let out = scratch("lib-no-views");
+    std::fs::create_dir_all(out.join("lib")).unwrap();
+    std::fs::write(out.join("lib/envat__tt_025C_1v80.lib"), "library (old) { }\n").unwrap();
+    let run = lib(&["--out", out.to_str().unwrap()], &kit(&out));
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert_eq!(run.status.code(), Some(1), "{stderr}");
+    let last = stderr.lines().last().unwrap_or_default();
+    assert_eq!(
+        last,
+        "envat: failed cells: envat_fill_1 envat_fill_2 envat_fill_4 envat_tap envat_tie rep_hvt_x8 rep_lvt_x8 rep_mix30_x8 rep_svtdn_x8 rep_svtup_x8"
+    );
+    assert!(stderr.contains("envat: rep_hvt_x8: ") && stderr.contains("rep_hvt_x8.lef"), "{stderr}");
+    assert!(!out.join("lib/envat__tt_025C_1v80.lib").exists());
+}
+
+#[test]
+fn lib_refuses_a_bad_option_and_a_session_count_of_zero() {
+    let out = scratch("lib-options");
+    for args in [&["--sessions", "0"][..], &["--sessions"][..], &["--bogus"][..]] {
+        let run = lib(args, &kit(&out));
+        assert_eq!(run.status.code(), Some(2), "{args:?}");
+    }
+    let run = lib(&["--limits", "tests/cases/garbled.toml"], &kit(&out));
+    assert_eq!(run.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&run.stderr).contains("garbled.toml"));
+}

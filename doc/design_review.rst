@@ -55,7 +55,11 @@ no test or run can cover it.
      - A copy of the project whose lef/rep_hvt_x8.lef had one pin rectangle of A moved by 0.01 um
        failed ``signoff run signoff/envat.toml --only rebuilt`` with "lef/rep_hvt_x8.lef: differs from
        build/lef/rep_hvt_x8.lef" (run by hand once). Every whole run compares the committed LEF of every
-       cell. Liberty: nothing yet (``library:view:liberty``).
+       cell. The Liberty files and Verilog models are compared in the same way: with rep_hvt_x8's first
+       cell_rise entry in lib/envat__tt_025C_1v80.lib set to 0.0203409 ns in place of 0.0193409 ns,
+       and with its fall delay in verilog/rep_hvt_x8.v set to 0.12689 ns in place of 0.12688 ns, the
+       same command failed naming the entry and the file (each run by hand once). The macro's Liberty:
+       nothing yet (``library:view:liberty``).
    * - 3
      - high
      - CI was budgeted at 120 minutes, but the requirement is 60.
@@ -87,7 +91,9 @@ no test or run can cover it.
        configuration gets its own hop deck with its reference cells.
      - The envat test ``failed_cell_leaves_the_others_built`` (tests/cases/one_bad_cell.toml): the good
        cells' GDS and LEF are written, the bad cell leaves none, and the command fails naming it. The
-       hop decks: nothing yet (``library:bench:hop``).
+       char test ``a_failed_cell_leaves_no_liberty_and_the_others_are_written``: a session that stops
+       early fails its cell at its corner, that corner keeps no Liberty file, and the other cells'
+       Verilog models are written. The hop decks: nothing yet (``library:bench:hop``).
    * - 7
      - medium
      - The energy hand check compared the mean of rise and fall, about half of C x vdd^2, with the
@@ -114,8 +120,10 @@ no test or run can cover it.
      - high
      - One ngspice process for each of 980 grid points loaded the kit's models 980 times.
      - One ngspice session for each cell and corner loops over its grid with alterparam and reset.
-     - The sizing sweep (benches/sizing) runs one session for each flavour. Characterisation: nothing
-       yet (``library:view:liberty``).
+     - The sizing sweep (benches/sizing) runs one session for each flavour. ``envat lib`` runs one
+       session for each cell and corner in build/char/CELL/CORNER, and the char test
+       ``a_complete_log_gives_every_table`` holds its deck to one copy of the models and to foreach
+       loops of alterparam and reset. The macro: nothing yet (``library:view:liberty``).
    * - 12
      - medium
      - "Moves one finger to the standard device" read as pfet_01v8, which the library does not use, so

@@ -198,3 +198,83 @@ implants, a cut of another size, a pin with no label and a coordinate off the 5 
 file, and names the file and the cell. The GDS that Magic writes from a .mag equals gds21's on every
 layer and label. tests/mag_views.sh compares them, and refuses copies of a .mag with a met1
 rectangle more, an mcon dropped, the lvtn hints dropped and a label renamed.
+
+Timing models
+-------------
+
+Each cell with a transistor is characterised at every corner of ``signoff/envat.limits.toml`` on the
+netlist that ``signoff extract`` writes for it, "rc" for the repeaters and the tie, which is the netlist
+that the sign-off's arcs check simulates. ``envat lib`` runs one ngspice session for each cell and
+corner in build/char/CELL/CORNER, two sessions at a time and one thread each. A session loads the
+models and the netlist once and steps through its runs with alterparam and reset. The models are the
+section of the kit's combined library for the corner's process, written out as its own includes,
+because a deck that names the section with ``.lib`` makes ngspice read every section of the file, ten
+times slower.
+
+Every table has the same axes, indexed by input transition first:
+
+=====================================  ===================================
+axis                                   index values
+=====================================  ===================================
+input transition (ns, 20 to 80 %)      0.01, 0.05, 0.12, 0.25, 0.5
+output load (pF)                       0.001, 0.03, 0.08, 0.13, 0.25
+=====================================  ===================================
+
+The last load is 2 mm of minimum-width met3 (0.0857 pF a mm) and the heaviest receiver of the library,
+and the last transition is the far end of such a hop at ss, driven by the slowest repeater. These are
+each input's max_transition and each output's max_capacitance. An input ramps rail to rail in its
+transition over 0.6, the kit's ramp, which the header states as its normalized_driver_waveform. Delay
+runs from 50 % to 50 %, and transition from 20 % to 80 % of vdd on either edge.
+
+========================  ==========================================================================
+figure                    measurement
+========================  ==========================================================================
+delay, transition         one transient a point, run 1 ns past the ramp and 10 ns more a pF of load;
+                          the output must reach 1 % or 99 % of vdd before the end
+pin capacitance           the input's charge from the start of a 0.05 ns ramp into 0.001 pF to the
+                          end of the run, over vdd; ``capacitance`` is the mean of the two edges
+leakage                   an operating point for every state of the inputs at gmin 1e-15 S (ngspice's
+                          default adds tens of pW), from every source; ``cell_leakage_power`` is the
+                          mean, and a figure within 1 fW of zero is written as 0
+internal energy           the energy from VPWR and VPB over the run, less the leakage of the state
+                          after the edge over the run and half the load's C vdd\ :sup:`2`
+========================  ==========================================================================
+
+A delay, transition or capacitance is the largest over the states of the other inputs, and an energy
+their mean. envat_stack_lvt_x8 is characterised as its two stages on its "c" netlist, because its "rc"
+netlist holds its three VGND rails as one net with kilohm paths between them. envat_tie holds HI and
+LO with ``function`` "1" and "0", and envat_tap and the fills hold their area and supply pins only. For
+those four the bench ``no_logic`` stands in for the logic and arcs checks: each cell draws at most 1 pA
+from vdd on rails of its own.
+
+Every result line of a session starts with ``char:`` and the last is ``char: end CELL CORNER``. A
+measure that ngspice did not print or printed empty, an unreadable line, a point off the grid, a
+session without its closing line, ngspice exiting with an error and a missing netlist each fail the
+cell at that corner, with a message naming the cell, the corner and the point. The other cells are
+still written, a corner with a failed cell keeps no Liberty file, and ``make lib`` fails at the end
+naming every failed cell and corner.
+
+Each Verilog model says in its first line that it is generated, and from which file and at which
+point. Its ``specify`` delays are the typical Liberty's cell_rise and cell_fall at 0.12 ns and 0.13 pF, a
+repeater driving 1 mm of met3 into another.
+
+``make lib-figures`` (tests/lib/figures.py) compares each figure that the sign-off does not simulate
+again with a second computation of its own, with the kit's models named by ``.lib``:
+
+===============================  ==================================================  ================
+figure                           second computation                                  bound
+===============================  ==================================================  ================
+max_capacitance                  2 mm of met3 and the largest input capacitance      1 to 1.3 times
+max_transition                   the far-end transition of 2 mm of met3 at ss, the   1 to 1.5 times
+                                 worst repeater and edge into the heaviest receiver
+rise_power, fall_power           rep_hvt_x8 at 0.5 ns and 0.25 pF at tt              3 % of C vdd\ :sup:`2`/2
+Verilog delays                   the table entry at the point stated, and a second   equal, and 1 %
+                                 transient of every repeater there
+``rise_transition``,             the same transients                                 2 %
+``fall_transition``
+``rise_capacitance``,            rep_hvt_x8's charge over swing at 0.05 ns           2 %
+``fall_capacitance``
+envat_tie leakage                an operating point at tt and at ss                  1 fW
+envat_stack_lvt_x8 leakage       rep_lvt_x8's two states, for each state with one    1 %
+                                 input high
+===============================  ==================================================  ================

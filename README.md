@@ -37,8 +37,17 @@ widest, because its pfet_01v8_hvt band keeps 0.74 um from the nfet_01v8_lvt pull
 and holds gates of 2.19 um at most. rep_mix30_x8 mixes whole fingers, its low-Vt ones at the left end of
 the strips and of the band.
 envat_stack_lvt_x8, two rep_lvt_x8 stacked in neighbouring rows at a one-site overlap, is a DRC case
-that signoff judges as a block. The cells still to come, and every figure not met yet, are listed in
-`signoff/pending`.
+that signoff judges as a block, with its two stages characterised on its "c" netlist. The cells still
+to come, and every figure not met yet, are listed in `signoff/pending`.
+
+## Timing models
+
+lib/envat__tt_025C_1v80.lib and lib/envat__ss_100C_1v60.lib hold every cell at the two corners of the
+specification, and verilog/ holds a model of each cell whose `specify` delays are the typical Liberty's
+at one point. `make lib` extracts each cell with a transistor by `signoff extract` and characterises it
+with `envat lib` (the `char` crate) on that netlist, one ngspice session for each cell and corner. The
+grid, the measurements and the checks of the figures that sign-off does not simulate again are in the
+section *Timing models* of the manual *Envat library*.
 
 ## Routed block
 
@@ -51,11 +60,11 @@ the report *Routed block*.
 
 ## Commands
 
-    make          # builds the layout of every cell, and the routed block, into build/
+    make          # builds the layout, Liberty and Verilog of every cell, and the routed block, into build/
     make test     # unit and integration tests, the build, and a whole sign-off run
 
-`make views` copies the built LEF into lef/ after a change that moves a cell; CI never runs it, so a
-stale committed view fails the sign-off's rebuilt check.
+`make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change
+that moves a cell; CI never runs it, so a stale committed view fails the sign-off's rebuilt check.
 
 ## Magic view
 

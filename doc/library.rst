@@ -241,8 +241,9 @@ internal energy           the energy from VPWR and VPB over the run, less the le
 ========================  ==========================================================================
 
 A delay, transition or capacitance is the largest over the states of the other inputs, and an energy
-their mean. envat_stack_lvt_x8 is characterised as its two stages on its "c" netlist, because its "rc"
-netlist holds its three VGND rails as one net with kilohm paths between them. envat_tie holds HI and
+their mean. envat_stack_lvt_x8 is characterised as its two stages on its "c" netlist, because on its
+"rc" netlist Y1 falls 3 to 5.5 times slower into 1 fF with A0 low than with A0 high and does not
+settle within a run. envat_tie holds HI and
 LO with ``function`` "1" and "0", and envat_tap and the fills hold their area and supply pins only. For
 those four the bench ``no_logic`` stands in for the logic and arcs checks: each cell draws at most 1 pA
 from vdd on rails of its own.

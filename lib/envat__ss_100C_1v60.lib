@@ -174,15 +174,15 @@ library ("envat__ss_100C_1v60") {
     }
     cell ("rep_lvt_x8") {
         leakage_power () {
-            value : 0.136479;
+            value : 0.136477;
             when : "!A";
         }
         leakage_power () {
-            value : 307.678;
+            value : 317.606;
             when : "A";
         }
         area : 27.5264;
-        cell_leakage_power : 153.907;
+        cell_leakage_power : 158.871;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -207,9 +207,9 @@ library ("envat__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0437012;
-            rise_capacitance : 0.0437372;
-            fall_capacitance : 0.0436652;
+            capacitance : 0.0445647;
+            rise_capacitance : 0.0446018;
+            fall_capacitance : 0.0445276;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -224,20 +224,20 @@ library ("envat__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.102982, 0.145041, 0.209967, 0.274076, 0.427475", \
-                        "0.104377, 0.143333, 0.2087, 0.273168, 0.426919", \
-                        "0.109106, 0.145277, 0.209306, 0.273389, 0.427008", \
-                        "0.119713, 0.152738, 0.214321, 0.277154, 0.429154", \
-                        "0.142317, 0.171226, 0.229021, 0.28953, 0.438334");
+                    values ("0.105043, 0.147192, 0.212154, 0.276271, 0.429638", \
+                        "0.106528, 0.145493, 0.210889, 0.275364, 0.429178", \
+                        "0.111363, 0.147513, 0.211528, 0.275638, 0.429239", \
+                        "0.122171, 0.155134, 0.216632, 0.279486, 0.431543", \
+                        "0.145179, 0.17398, 0.231668, 0.292137, 0.440806");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0473508, -0.0772083, -0.138262, -0.20138, -0.354271", \
-                        "-0.0550719, -0.0853786, -0.14386, -0.205434, -0.356664", \
-                        "-0.0553131, -0.0894786, -0.14866, -0.209649, -0.359582", \
-                        "-0.0477985, -0.0868455, -0.149622, -0.211769, -0.361972", \
-                        "-0.0276099, -0.0718937, -0.140506, -0.205965, -0.359649");
+                    values ("-0.0486514, -0.0783399, -0.139262, -0.202342, -0.355199", \
+                        "-0.0565428, -0.0867614, -0.145089, -0.206572, -0.3577", \
+                        "-0.0568158, -0.0909461, -0.150055, -0.210957, -0.360757", \
+                        "-0.0491949, -0.0882578, -0.151053, -0.213162, -0.36327", \
+                        "-0.0286607, -0.0730248, -0.141713, -0.207207, -0.360931");
                 }
             }
             timing () {
@@ -247,38 +247,38 @@ library ("envat__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0258527, 0.0470912, 0.0790486, 0.110519, 0.185562", \
-                        "0.0357493, 0.058847, 0.0908413, 0.122396, 0.197588", \
-                        "0.0377736, 0.075442, 0.113785, 0.145053, 0.220092", \
-                        "0.035321, 0.0863409, 0.143223, 0.185041, 0.262842", \
-                        "0.0254063, 0.0898091, 0.167187, 0.226807, 0.33574");
+                    values ("0.0257563, 0.04652, 0.0777009, 0.108377, 0.181615", \
+                        "0.0355368, 0.0582766, 0.0894982, 0.120248, 0.193592", \
+                        "0.0373338, 0.0744966, 0.112424, 0.142943, 0.21607", \
+                        "0.0345586, 0.0848471, 0.140998, 0.182395, 0.258879", \
+                        "0.0240226, 0.0874931, 0.16385, 0.222797, 0.330431");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0165809, 0.0452322, 0.0947521, 0.143734, 0.260682", \
-                        "0.0265622, 0.0472438, 0.094937, 0.143757, 0.26072", \
-                        "0.0406136, 0.0691856, 0.104684, 0.147219, 0.260666", \
-                        "0.0549492, 0.0984022, 0.143863, 0.177119, 0.272965", \
-                        "0.0808345, 0.135675, 0.200996, 0.24873, 0.335027");
+                    values ("0.0163156, 0.0442949, 0.0927176, 0.140663, 0.254748", \
+                        "0.0264555, 0.0464548, 0.0929119, 0.140655, 0.254751", \
+                        "0.0403175, 0.0687047, 0.102959, 0.144366, 0.254668", \
+                        "0.0547096, 0.0974652, 0.142599, 0.174817, 0.267918", \
+                        "0.0807906, 0.134601, 0.199021, 0.246194, 0.331011");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0326989, 0.0541229, 0.0861958, 0.117205, 0.190754", \
-                        "0.0435303, 0.0647519, 0.097784, 0.129389, 0.203606", \
-                        "0.0594882, 0.0885682, 0.122595, 0.154368, 0.229075", \
-                        "0.0795844, 0.120854, 0.167828, 0.20388, 0.278533", \
-                        "0.109581, 0.166156, 0.230845, 0.280698, 0.374551");
+                    values ("0.033169, 0.0546345, 0.086773, 0.117775, 0.191357", \
+                        "0.0439047, 0.0651291, 0.0982272, 0.129869, 0.204128", \
+                        "0.0600582, 0.0889526, 0.122942, 0.154763, 0.229554", \
+                        "0.0804345, 0.121452, 0.168257, 0.204245, 0.278922", \
+                        "0.111034, 0.167181, 0.231538, 0.281307, 0.375003");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.01122, 0.0361046, 0.079163, 0.122235, 0.225227", \
-                        "0.0120905, 0.0360306, 0.0791181, 0.122173, 0.225252", \
-                        "0.0223229, 0.0440973, 0.0809068, 0.122083, 0.225084", \
-                        "0.0380888, 0.0678595, 0.103252, 0.136668, 0.22847", \
-                        "0.0651249, 0.105325, 0.151002, 0.187847, 0.265659");
+                    values ("0.011365, 0.0362168, 0.0793372, 0.122255, 0.225368", \
+                        "0.0121362, 0.0361734, 0.0792712, 0.122344, 0.225374", \
+                        "0.0223569, 0.0440616, 0.0809482, 0.122281, 0.225378", \
+                        "0.0381225, 0.0677879, 0.103176, 0.136652, 0.228683", \
+                        "0.065168, 0.105252, 0.150911, 0.187757, 0.265649");
                 }
             }
             related_ground_pin : "VGND";
@@ -287,15 +287,15 @@ library ("envat__ss_100C_1v60") {
     }
     cell ("rep_mix30_x8") {
         leakage_power () {
-            value : 0.0586204;
+            value : 0.0586169;
             when : "!A";
         }
         leakage_power () {
-            value : 90.3669;
+            value : 93.4222;
             when : "A";
         }
         area : 32.5312;
-        cell_leakage_power : 45.2128;
+        cell_leakage_power : 46.7404;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -320,9 +320,9 @@ library ("envat__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0392524;
-            rise_capacitance : 0.0392806;
-            fall_capacitance : 0.0392243;
+            capacitance : 0.0395123;
+            rise_capacitance : 0.0395397;
+            fall_capacitance : 0.0394849;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -337,20 +337,20 @@ library ("envat__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0935072, 0.13409, 0.19879, 0.262915, 0.41637", \
-                        "0.0916391, 0.131409, 0.197079, 0.261673, 0.415639", \
-                        "0.0927877, 0.130858, 0.196037, 0.260701, 0.414963", \
-                        "0.0961793, 0.132653, 0.196641, 0.26077, 0.414604", \
-                        "0.103991, 0.138555, 0.200799, 0.263947, 0.416359");
+                    values ("0.0941433, 0.134748, 0.199452, 0.263562, 0.417036", \
+                        "0.0922972, 0.132064, 0.197744, 0.262336, 0.416338", \
+                        "0.0934795, 0.13153, 0.196712, 0.261371, 0.415625", \
+                        "0.0969416, 0.133386, 0.197357, 0.261481, 0.415298", \
+                        "0.104908, 0.13942, 0.201603, 0.264757, 0.417096");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0283626, -0.0599709, -0.122067, -0.185486, -0.338609", \
-                        "-0.0353811, -0.0669368, -0.126637, -0.188785, -0.340574", \
-                        "-0.0372623, -0.0711423, -0.131081, -0.192624, -0.343233", \
-                        "-0.0357504, -0.072131, -0.133929, -0.195947, -0.346321", \
-                        "-0.0293432, -0.0684261, -0.132898, -0.196417, -0.348249");
+                    values ("-0.0287365, -0.0602924, -0.12236, -0.185766, -0.338882", \
+                        "-0.0358143, -0.0673364, -0.126997, -0.189117, -0.340878", \
+                        "-0.0377035, -0.0715775, -0.131488, -0.193009, -0.34358", \
+                        "-0.0361514, -0.0725496, -0.134349, -0.196355, -0.3467", \
+                        "-0.029617, -0.0687494, -0.133256, -0.196789, -0.348626");
                 }
             }
             timing () {
@@ -360,38 +360,38 @@ library ("envat__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0249239, 0.0412356, 0.0666306, 0.0918071, 0.152015", \
-                        "0.0410905, 0.0581631, 0.0839906, 0.109364, 0.169762", \
-                        "0.0592236, 0.0871846, 0.115911, 0.141202, 0.201656", \
-                        "0.0783363, 0.122823, 0.167763, 0.199766, 0.260854", \
-                        "0.096813, 0.165273, 0.235402, 0.284696, 0.370537");
+                    values ("0.0249139, 0.0411413, 0.0663687, 0.0913863, 0.151198", \
+                        "0.0410202, 0.0580296, 0.083691, 0.108901, 0.16889", \
+                        "0.0589782, 0.0868905, 0.115548, 0.140678, 0.200737", \
+                        "0.0777455, 0.122185, 0.167073, 0.199035, 0.259833", \
+                        "0.095609, 0.163962, 0.234032, 0.283262, 0.368987");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.014091, 0.0355408, 0.0731219, 0.11039, 0.198856", \
-                        "0.0194732, 0.0368891, 0.073577, 0.110722, 0.198973", \
-                        "0.036349, 0.0517715, 0.079364, 0.112394, 0.199031", \
-                        "0.0611734, 0.0837012, 0.109474, 0.133676, 0.2061", \
-                        "0.0984859, 0.134709, 0.17051, 0.197596, 0.253826");
+                    values ("0.0140722, 0.035371, 0.0727579, 0.109814, 0.197716", \
+                        "0.0194915, 0.0367602, 0.0731628, 0.110126, 0.197964", \
+                        "0.0363983, 0.051773, 0.0791168, 0.111884, 0.197901", \
+                        "0.0612785, 0.0837689, 0.109452, 0.133451, 0.205258", \
+                        "0.0985504, 0.134872, 0.170818, 0.197641, 0.253667");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0344721, 0.0579429, 0.0937256, 0.12857, 0.211438", \
-                        "0.0468794, 0.070242, 0.107052, 0.142478, 0.225975", \
-                        "0.0671915, 0.0972156, 0.134034, 0.169664, 0.253648", \
-                        "0.0917616, 0.135662, 0.185243, 0.222718, 0.306544", \
-                        "0.124117, 0.186989, 0.258244, 0.311928, 0.410715");
+                    values ("0.0346438, 0.0581374, 0.0939354, 0.128773, 0.211658", \
+                        "0.0470037, 0.0703813, 0.107219, 0.142662, 0.226167", \
+                        "0.0673824, 0.0973568, 0.134173, 0.169796, 0.253841", \
+                        "0.0920724, 0.135913, 0.185376, 0.222852, 0.30667", \
+                        "0.124664, 0.187337, 0.258349, 0.312141, 0.410848");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0169886, 0.0448668, 0.0928886, 0.140631, 0.255272", \
-                        "0.0178682, 0.0447924, 0.0928208, 0.140646, 0.255288", \
-                        "0.0303811, 0.0519169, 0.0938968, 0.140564, 0.255206", \
-                        "0.0493374, 0.0781898, 0.113911, 0.151943, 0.256367", \
-                        "0.0795842, 0.119369, 0.16582, 0.202955, 0.287806");
+                    values ("0.017029, 0.0449187, 0.0929219, 0.14068, 0.255295", \
+                        "0.0178674, 0.0448256, 0.0928858, 0.140722, 0.255202", \
+                        "0.0303554, 0.0518919, 0.0938782, 0.140606, 0.255246", \
+                        "0.0493193, 0.0781186, 0.113774, 0.151932, 0.256581", \
+                        "0.0795749, 0.119312, 0.165778, 0.202885, 0.287575");
                 }
             }
             related_ground_pin : "VGND";
@@ -513,15 +513,15 @@ library ("envat__ss_100C_1v60") {
     }
     cell ("rep_svtdn_x8") {
         leakage_power () {
-            value : 0.0203691;
+            value : 0.0203689;
             when : "!A";
         }
         leakage_power () {
-            value : 205.124;
+            value : 202.578;
             when : "A";
         }
         area : 20.0192;
-        cell_leakage_power : 102.572;
+        cell_leakage_power : 101.299;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -546,9 +546,9 @@ library ("envat__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0318353;
-            rise_capacitance : 0.0318553;
-            fall_capacitance : 0.0318154;
+            capacitance : 0.0316051;
+            rise_capacitance : 0.0316245;
+            fall_capacitance : 0.0315857;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -563,20 +563,20 @@ library ("envat__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.074095, 0.115055, 0.179591, 0.243625, 0.397001", \
-                        "0.074485, 0.113497, 0.178618, 0.242931, 0.396661", \
-                        "0.0770837, 0.114086, 0.178465, 0.242675, 0.396387", \
-                        "0.0830552, 0.117897, 0.18075, 0.2442, 0.397114", \
-                        "0.0960238, 0.128004, 0.188579, 0.250618, 0.401464");
+                    values ("0.0735362, 0.114487, 0.179028, 0.243068, 0.396453", \
+                        "0.0739085, 0.112924, 0.178025, 0.242365, 0.3961", \
+                        "0.076487, 0.113496, 0.177852, 0.242077, 0.395828", \
+                        "0.0824119, 0.117286, 0.180126, 0.24354, 0.396562", \
+                        "0.0952872, 0.127312, 0.187904, 0.249926, 0.400794");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0324967, -0.0641799, -0.126591, -0.190156, -0.343419", \
-                        "-0.0382274, -0.0692029, -0.129542, -0.192195, -0.344589", \
-                        "-0.0392705, -0.0727696, -0.132699, -0.194664, -0.346117", \
-                        "-0.0355914, -0.0729039, -0.134629, -0.196755, -0.347773", \
-                        "-0.0243477, -0.0661513, -0.131781, -0.195622, -0.347905");
+                    values ("-0.0321346, -0.0638662, -0.126295, -0.189868, -0.343134", \
+                        "-0.0378245, -0.0688338, -0.12921, -0.19188, -0.344289", \
+                        "-0.038859, -0.0723675, -0.132327, -0.194319, -0.345797", \
+                        "-0.0351997, -0.072516, -0.134246, -0.196388, -0.347431", \
+                        "-0.0240314, -0.0658149, -0.13143, -0.195271, -0.347567");
                 }
             }
             timing () {
@@ -586,38 +586,38 @@ library ("envat__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0294189, 0.0606326, 0.108084, 0.154849, 0.26676", \
-                        "0.0402523, 0.0717289, 0.119375, 0.166353, 0.278395", \
-                        "0.0437101, 0.0922801, 0.141754, 0.188624, 0.300681", \
-                        "0.0402796, 0.109639, 0.18035, 0.231332, 0.343019", \
-                        "0.0265444, 0.117768, 0.218653, 0.29275, 0.425555");
+                    values ("0.029474, 0.0609255, 0.108801, 0.156058, 0.269072", \
+                        "0.0403505, 0.0720188, 0.120107, 0.16754, 0.280612", \
+                        "0.0439073, 0.0926805, 0.142479, 0.189797, 0.302904", \
+                        "0.040613, 0.110306, 0.181309, 0.232506, 0.345229", \
+                        "0.0271205, 0.118788, 0.220154, 0.294502, 0.427875");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0198767, 0.0619337, 0.135013, 0.207889, 0.382022", \
-                        "0.0269752, 0.0625088, 0.134944, 0.207751, 0.382084", \
-                        "0.043599, 0.0786455, 0.138845, 0.208049, 0.382383", \
-                        "0.058692, 0.115208, 0.170219, 0.227285, 0.385172", \
-                        "0.0831963, 0.160169, 0.241049, 0.298068, 0.428076");
+                    values ("0.0199445, 0.0623645, 0.13607, 0.209478, 0.385711", \
+                        "0.0269894, 0.0629743, 0.136104, 0.209476, 0.385191", \
+                        "0.0437028, 0.0788928, 0.139784, 0.209655, 0.385535", \
+                        "0.0588013, 0.115833, 0.170939, 0.22845, 0.388121", \
+                        "0.083263, 0.160566, 0.241857, 0.298983, 0.430913");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0335896, 0.0594025, 0.0986715, 0.137163, 0.229133", \
-                        "0.0454774, 0.0717993, 0.112043, 0.150978, 0.24337", \
-                        "0.0649255, 0.0993066, 0.139969, 0.179238, 0.272055", \
-                        "0.0902492, 0.140754, 0.193928, 0.234165, 0.327054", \
-                        "0.128637, 0.200119, 0.275892, 0.332266, 0.435289");
+                    values ("0.0333979, 0.0591464, 0.0983737, 0.136902, 0.228905", \
+                        "0.0453317, 0.0716046, 0.1118, 0.150736, 0.243024", \
+                        "0.0647128, 0.0991301, 0.139751, 0.178974, 0.271681", \
+                        "0.0899142, 0.140555, 0.193729, 0.233928, 0.326644", \
+                        "0.128134, 0.199743, 0.275712, 0.331925, 0.434992");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0113817, 0.041907, 0.0951024, 0.148326, 0.276125", \
-                        "0.0119251, 0.0418725, 0.0949932, 0.148202, 0.27613", \
-                        "0.0217595, 0.0473775, 0.0954803, 0.148242, 0.275966", \
-                        "0.0375858, 0.0716192, 0.112092, 0.156236, 0.276256", \
-                        "0.0647265, 0.11142, 0.161917, 0.202074, 0.300231");
+                    values ("0.011334, 0.0418115, 0.0948739, 0.148054, 0.275564", \
+                        "0.0119018, 0.0418023, 0.0948778, 0.147987, 0.275551", \
+                        "0.0217624, 0.0473075, 0.0952874, 0.147924, 0.275473", \
+                        "0.0375988, 0.0716145, 0.112012, 0.155999, 0.275449", \
+                        "0.0647359, 0.111453, 0.161817, 0.201979, 0.299856");
                 }
             }
             related_ground_pin : "VGND";
@@ -744,23 +744,23 @@ library ("envat__ss_100C_1v60") {
     }
     cell ("envat_stack_lvt_x8") {
         leakage_power () {
-            value : 0.272953;
+            value : 0.272954;
             when : "!A0&!A1";
         }
         leakage_power () {
-            value : 307.862;
+            value : 317.793;
             when : "!A0&A1";
         }
         leakage_power () {
-            value : 307.862;
+            value : 317.793;
             when : "A0&!A1";
         }
         leakage_power () {
-            value : 615.452;
+            value : 635.314;
             when : "A0&A1";
         }
         area : 110.106;
-        cell_leakage_power : 307.862;
+        cell_leakage_power : 317.793;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -773,18 +773,18 @@ library ("envat__ss_100C_1v60") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0436985;
-            rise_capacitance : 0.0437142;
-            fall_capacitance : 0.0436828;
+            capacitance : 0.0445625;
+            rise_capacitance : 0.0445785;
+            fall_capacitance : 0.0445464;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0436972;
-            rise_capacitance : 0.0437126;
-            fall_capacitance : 0.0436819;
+            capacitance : 0.0445615;
+            rise_capacitance : 0.0445776;
+            fall_capacitance : 0.0445454;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -799,20 +799,20 @@ library ("envat__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.104413, 0.146061, 0.211049, 0.275235, 0.428821", \
-                        "0.104769, 0.143737, 0.209305, 0.273922, 0.428006", \
-                        "0.109091, 0.145472, 0.209484, 0.273647, 0.427712", \
-                        "0.119573, 0.152964, 0.214526, 0.277289, 0.429454", \
-                        "0.142402, 0.171857, 0.229746, 0.290224, 0.438842");
+                    values ("0.106535, 0.148247, 0.213243, 0.277441, 0.431027", \
+                        "0.106939, 0.145914, 0.211483, 0.276112, 0.430215", \
+                        "0.111342, 0.147686, 0.211716, 0.275882, 0.429842", \
+                        "0.122028, 0.155372, 0.216876, 0.279615, 0.431674", \
+                        "0.14528, 0.174624, 0.232405, 0.292816, 0.44132");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0449813, -0.0759816, -0.137197, -0.200313, -0.353203", \
-                        "-0.055137, -0.0856455, -0.143939, -0.205267, -0.356161", \
-                        "-0.0556186, -0.0898116, -0.149128, -0.210043, -0.359666", \
-                        "-0.047804, -0.0868574, -0.149971, -0.212283, -0.362513", \
-                        "-0.0266856, -0.0712018, -0.140192, -0.205962, -0.360216");
+                    values ("-0.0461842, -0.077041, -0.138138, -0.201214, -0.354069", \
+                        "-0.0566119, -0.0870457, -0.145183, -0.206406, -0.357178", \
+                        "-0.0571366, -0.0913054, -0.150559, -0.211376, -0.360857", \
+                        "-0.04919, -0.0882648, -0.151402, -0.213678, -0.363837", \
+                        "-0.0277112, -0.0722897, -0.141383, -0.207207, -0.361516");
                 }
             }
             timing () {
@@ -822,38 +822,38 @@ library ("envat__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0195826, 0.0381963, 0.0671999, 0.0957101, 0.164035", \
-                        "0.029792, 0.0508497, 0.079817, 0.108506, 0.177002", \
-                        "0.0316059, 0.0669701, 0.103335, 0.131743, 0.200105", \
-                        "0.0284579, 0.077311, 0.131718, 0.171492, 0.243958", \
-                        "0.0175822, 0.0801075, 0.154822, 0.212061, 0.316187");
+                    values ("0.019386, 0.0375083, 0.0657332, 0.0935846, 0.159989", \
+                        "0.0294879, 0.0502034, 0.0784407, 0.106316, 0.172962", \
+                        "0.0310854, 0.0659364, 0.10195, 0.129523, 0.196029", \
+                        "0.0276126, 0.0757141, 0.129441, 0.168729, 0.239868", \
+                        "0.0161129, 0.0776828, 0.151365, 0.207892, 0.310678");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0155866, 0.0405999, 0.0836924, 0.126648, 0.229899", \
-                        "0.0261658, 0.042795, 0.083618, 0.126707, 0.229681", \
-                        "0.0384326, 0.0656983, 0.0945683, 0.130979, 0.229731", \
-                        "0.0523074, 0.0933269, 0.134621, 0.162933, 0.244604", \
-                        "0.0766331, 0.129935, 0.191098, 0.234482, 0.310631");
+                    values ("0.015402, 0.0397213, 0.081629, 0.123555, 0.223953", \
+                        "0.0261613, 0.0420926, 0.0816671, 0.12336, 0.22395", \
+                        "0.0381868, 0.0653398, 0.0929466, 0.128096, 0.2238", \
+                        "0.0521609, 0.0924578, 0.133135, 0.160837, 0.239628", \
+                        "0.0766675, 0.128896, 0.189081, 0.231938, 0.306816");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0251186, 0.0443383, 0.0740429, 0.102834, 0.171248", \
-                        "0.0363133, 0.0561497, 0.0869163, 0.116451, 0.185657", \
-                        "0.0509535, 0.0796132, 0.112342, 0.141926, 0.211631", \
-                        "0.0698853, 0.110369, 0.156439, 0.191489, 0.261516", \
-                        "0.0983628, 0.154045, 0.217146, 0.265814, 0.356689");
+                    values ("0.0254687, 0.0447466, 0.0744956, 0.10335, 0.171779", \
+                        "0.0366103, 0.0564202, 0.0872813, 0.11683, 0.18615", \
+                        "0.0514139, 0.0799207, 0.112639, 0.142237, 0.211992", \
+                        "0.0706037, 0.11091, 0.156781, 0.191792, 0.261844", \
+                        "0.0996819, 0.15494, 0.217874, 0.266211, 0.357031");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00981996, 0.0319179, 0.0700145, 0.108124, 0.199562", \
-                        "0.0121602, 0.0319071, 0.0700388, 0.108159, 0.199644", \
-                        "0.0217627, 0.0424885, 0.0731884, 0.108641, 0.199634", \
-                        "0.0370028, 0.065874, 0.0980808, 0.125976, 0.204478", \
-                        "0.0636233, 0.10277, 0.145675, 0.179189, 0.245806");
+                    values ("0.00991761, 0.0320168, 0.070153, 0.108258, 0.19975", \
+                        "0.0121573, 0.0320083, 0.0701157, 0.108231, 0.199823", \
+                        "0.02179, 0.0424578, 0.0732237, 0.108703, 0.199778", \
+                        "0.0370435, 0.0657791, 0.0980029, 0.125953, 0.204505", \
+                        "0.0637158, 0.102688, 0.145536, 0.178966, 0.245552");
                 }
             }
             related_ground_pin : "VGND";
@@ -869,20 +869,20 @@ library ("envat__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.104407, 0.146054, 0.211042, 0.275228, 0.428814", \
-                        "0.104762, 0.14373, 0.209298, 0.273915, 0.428", \
-                        "0.109085, 0.145465, 0.209478, 0.27364, 0.427706", \
-                        "0.119566, 0.152957, 0.21452, 0.277283, 0.429448", \
-                        "0.142396, 0.171851, 0.229739, 0.290218, 0.438835");
+                    values ("0.10653, 0.14824, 0.213237, 0.277435, 0.43102", \
+                        "0.106933, 0.145907, 0.211477, 0.276106, 0.430209", \
+                        "0.111336, 0.147679, 0.21171, 0.275875, 0.429835", \
+                        "0.122021, 0.155365, 0.216869, 0.279609, 0.431667", \
+                        "0.145274, 0.174618, 0.232398, 0.292809, 0.441314");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0449747, -0.0759751, -0.13719, -0.200307, -0.353197", \
-                        "-0.0551288, -0.0856392, -0.143933, -0.20526, -0.356155", \
-                        "-0.055612, -0.089805, -0.149121, -0.210037, -0.359659", \
-                        "-0.0477973, -0.0868553, -0.149964, -0.212277, -0.362507", \
-                        "-0.0266791, -0.0711958, -0.140185, -0.205957, -0.360209");
+                    values ("-0.0461777, -0.0770345, -0.138132, -0.201208, -0.354062", \
+                        "-0.0566053, -0.0870393, -0.145177, -0.206399, -0.357172", \
+                        "-0.05713, -0.0912987, -0.150552, -0.211367, -0.360851", \
+                        "-0.0491824, -0.0882582, -0.151396, -0.213671, -0.363831", \
+                        "-0.0277047, -0.0722834, -0.141376, -0.2072, -0.36151");
                 }
             }
             timing () {
@@ -892,38 +892,38 @@ library ("envat__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0195824, 0.0381961, 0.0671998, 0.0957132, 0.164037", \
-                        "0.029792, 0.0508496, 0.0798165, 0.108506, 0.177001", \
-                        "0.0316059, 0.0669701, 0.103335, 0.131743, 0.200104", \
-                        "0.0284579, 0.077311, 0.131718, 0.171492, 0.243957", \
-                        "0.0175822, 0.0801075, 0.154822, 0.212061, 0.316187");
+                    values ("0.0193955, 0.0375071, 0.0657317, 0.0935846, 0.159994", \
+                        "0.0294879, 0.0502034, 0.0784407, 0.106316, 0.172962", \
+                        "0.0310854, 0.0659364, 0.10195, 0.129525, 0.196028", \
+                        "0.0276126, 0.0757141, 0.129441, 0.168729, 0.239867", \
+                        "0.0161129, 0.0776828, 0.151365, 0.207892, 0.310678");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0155866, 0.0405998, 0.0836925, 0.126652, 0.229898", \
-                        "0.0261658, 0.0427951, 0.0836159, 0.126707, 0.229683", \
-                        "0.0384326, 0.0656983, 0.0945686, 0.130979, 0.22973", \
-                        "0.0523074, 0.0933269, 0.134621, 0.162932, 0.2446", \
-                        "0.0766331, 0.129935, 0.191098, 0.234482, 0.310633");
+                    values ("0.0154028, 0.0397214, 0.0816225, 0.123555, 0.22395", \
+                        "0.0261612, 0.0420926, 0.0816673, 0.123362, 0.22395", \
+                        "0.0381868, 0.0653398, 0.0929468, 0.1281, 0.2238", \
+                        "0.0521609, 0.0924578, 0.133135, 0.160836, 0.239629", \
+                        "0.0766675, 0.128896, 0.189081, 0.231938, 0.306817");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0251184, 0.0443388, 0.0740431, 0.102834, 0.171248", \
-                        "0.0363138, 0.0561497, 0.0869078, 0.116453, 0.185645", \
-                        "0.0509536, 0.0796132, 0.112342, 0.141932, 0.21163", \
-                        "0.0698853, 0.110387, 0.156438, 0.191489, 0.26152", \
-                        "0.0983631, 0.154085, 0.217145, 0.265844, 0.35669");
+                    values ("0.0254687, 0.0447466, 0.0744956, 0.10335, 0.171779", \
+                        "0.0366103, 0.0564351, 0.0872631, 0.116826, 0.186109", \
+                        "0.0514138, 0.079919, 0.112641, 0.142244, 0.211996", \
+                        "0.0706032, 0.110909, 0.156781, 0.191792, 0.261844", \
+                        "0.0996818, 0.154939, 0.217875, 0.266212, 0.357031");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00981933, 0.0319177, 0.0700146, 0.108124, 0.199562", \
-                        "0.0121608, 0.0319176, 0.0700379, 0.108165, 0.199721", \
-                        "0.0217627, 0.0424885, 0.0731878, 0.108623, 0.199634", \
-                        "0.0370028, 0.0658314, 0.0980808, 0.125977, 0.204475", \
-                        "0.063624, 0.102736, 0.145675, 0.179193, 0.245837");
+                    values ("0.00991761, 0.0320168, 0.070153, 0.108258, 0.19975", \
+                        "0.0121575, 0.0320156, 0.0701167, 0.108229, 0.199696", \
+                        "0.0217902, 0.0424575, 0.0732426, 0.108751, 0.199752", \
+                        "0.0370436, 0.0657792, 0.0980082, 0.125944, 0.204506", \
+                        "0.063716, 0.102688, 0.145536, 0.178965, 0.245553");
                 }
             }
             related_ground_pin : "VGND";

@@ -174,15 +174,15 @@ library ("envat__tt_025C_1v80") {
     }
     cell ("rep_lvt_x8") {
         leakage_power () {
-            value : 0.0199654;
+            value : 0.0199591;
             when : "!A";
         }
         leakage_power () {
-            value : 100.368;
+            value : 103.549;
             when : "A";
         }
         area : 27.5264;
-        cell_leakage_power : 50.194;
+        cell_leakage_power : 51.7845;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -207,9 +207,9 @@ library ("envat__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0446633;
-            rise_capacitance : 0.0447001;
-            fall_capacitance : 0.0446266;
+            capacitance : 0.0455429;
+            rise_capacitance : 0.0455809;
+            fall_capacitance : 0.0455049;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -224,20 +224,20 @@ library ("envat__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.129586, 0.182897, 0.265779, 0.347149, 0.541435", \
-                        "0.135382, 0.182641, 0.264792, 0.346371, 0.541122", \
-                        "0.149649, 0.191785, 0.270309, 0.350257, 0.543481", \
-                        "0.179207, 0.215399, 0.288784, 0.365544, 0.554411", \
-                        "0.238485, 0.268046, 0.333885, 0.405864, 0.586923");
+                    values ("0.132251, 0.185649, 0.268595, 0.349992, 0.544301", \
+                        "0.138221, 0.185466, 0.267642, 0.349256, 0.543937", \
+                        "0.152778, 0.194844, 0.273315, 0.353264, 0.54646", \
+                        "0.182881, 0.218915, 0.29217, 0.368877, 0.55758", \
+                        "0.243166, 0.272594, 0.338136, 0.409982, 0.590891");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0646093, -0.10236, -0.178996, -0.258565, -0.451741", \
-                        "-0.0703724, -0.111574, -0.186251, -0.264062, -0.455054", \
-                        "-0.0619041, -0.110277, -0.18855, -0.266913, -0.457417", \
-                        "-0.0367781, -0.0924778, -0.1784, -0.260463, -0.454344", \
-                        "0.0190444, -0.0442951, -0.140283, -0.229506, -0.433101");
+                    values ("-0.0663956, -0.103932, -0.180395, -0.259899, -0.453018", \
+                        "-0.0722939, -0.113424, -0.187941, -0.265645, -0.456497", \
+                        "-0.0637133, -0.112104, -0.190346, -0.268637, -0.459005", \
+                        "-0.0381801, -0.0939768, -0.179963, -0.262077, -0.45593", \
+                        "0.0185673, -0.0448917, -0.141057, -0.230454, -0.434231");
                 }
             }
             timing () {
@@ -247,38 +247,38 @@ library ("envat__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0203855, 0.0364816, 0.0601676, 0.0834029, 0.138747", \
-                        "0.0276289, 0.0479719, 0.0717177, 0.0949262, 0.150344", \
-                        "0.0316361, 0.060302, 0.0928173, 0.117312, 0.172266", \
-                        "0.0365969, 0.0722716, 0.115858, 0.150062, 0.214383", \
-                        "0.0414727, 0.0867453, 0.141299, 0.186011, 0.273064");
+                    values ("0.0203442, 0.0361052, 0.0592351, 0.0819015, 0.135928", \
+                        "0.0274749, 0.0475603, 0.0708009, 0.0934242, 0.14749", \
+                        "0.0313044, 0.0595471, 0.0916461, 0.115814, 0.169459", \
+                        "0.0359074, 0.0710765, 0.114067, 0.147862, 0.211401", \
+                        "0.0400144, 0.0848108, 0.138573, 0.182702, 0.268666");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0122414, 0.0330568, 0.0697511, 0.106233, 0.193058", \
-                        "0.023949, 0.0380602, 0.0705823, 0.106375, 0.192948", \
-                        "0.029517, 0.0566878, 0.0849176, 0.114538, 0.194062", \
-                        "0.043905, 0.0755713, 0.116296, 0.146935, 0.214769", \
-                        "0.0701317, 0.106658, 0.156472, 0.197836, 0.276823");
+                    values ("0.0120799, 0.0324135, 0.0682904, 0.103991, 0.188825", \
+                        "0.0237971, 0.0375347, 0.0692108, 0.104106, 0.188748", \
+                        "0.0293303, 0.0560149, 0.083831, 0.112677, 0.190034", \
+                        "0.0438301, 0.0749122, 0.115055, 0.145408, 0.211309", \
+                        "0.070272, 0.106141, 0.15513, 0.195753, 0.273651");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0239263, 0.0381411, 0.0592901, 0.0796457, 0.127846", \
-                        "0.0328253, 0.0481508, 0.0695981, 0.0902842, 0.138921", \
-                        "0.0400483, 0.0639716, 0.0910712, 0.112386, 0.161051", \
-                        "0.046952, 0.0802258, 0.118464, 0.148079, 0.204357", \
-                        "0.0545162, 0.0990998, 0.151018, 0.19137, 0.268186");
+                    values ("0.0242713, 0.0384986, 0.0596742, 0.080046, 0.128273", \
+                        "0.0332107, 0.0484228, 0.0699008, 0.0906087, 0.139287", \
+                        "0.0406352, 0.0643824, 0.0913742, 0.112665, 0.16136", \
+                        "0.0478603, 0.0809127, 0.119005, 0.148484, 0.204679", \
+                        "0.0560881, 0.100395, 0.151921, 0.192217, 0.268813");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00712525, 0.0233058, 0.0517217, 0.0801055, 0.1484", \
-                        "0.0106486, 0.0242056, 0.0516958, 0.0801619, 0.148351", \
-                        "0.0201501, 0.0376194, 0.0601814, 0.0843608, 0.14861", \
-                        "0.035025, 0.059714, 0.0876642, 0.110978, 0.164625", \
-                        "0.0618799, 0.0954192, 0.132221, 0.161051, 0.219437");
+                    values ("0.00721239, 0.0233953, 0.0518478, 0.0802095, 0.148461", \
+                        "0.0106532, 0.024216, 0.0518283, 0.0801819, 0.148504", \
+                        "0.020176, 0.0375697, 0.0601557, 0.0843796, 0.148679", \
+                        "0.0350795, 0.0596736, 0.0875775, 0.110955, 0.164622", \
+                        "0.0619996, 0.0953614, 0.132088, 0.160842, 0.219344");
                 }
             }
             related_ground_pin : "VGND";
@@ -287,15 +287,15 @@ library ("envat__tt_025C_1v80") {
     }
     cell ("rep_mix30_x8") {
         leakage_power () {
-            value : 0.00676183;
+            value : 0.00675;
             when : "!A";
         }
         leakage_power () {
-            value : 29.5613;
+            value : 30.5381;
             when : "A";
         }
         area : 32.5312;
-        cell_leakage_power : 14.784;
+        cell_leakage_power : 15.2724;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -320,9 +320,9 @@ library ("envat__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0400403;
-            rise_capacitance : 0.0400705;
-            fall_capacitance : 0.0400101;
+            capacitance : 0.0403056;
+            rise_capacitance : 0.040336;
+            fall_capacitance : 0.0402751;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -337,20 +337,20 @@ library ("envat__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.116318, 0.168562, 0.251075, 0.332422, 0.526876", \
-                        "0.115834, 0.165152, 0.24834, 0.330344, 0.525575", \
-                        "0.120239, 0.166796, 0.248298, 0.329857, 0.525018", \
-                        "0.130214, 0.173996, 0.253121, 0.333276, 0.526828", \
-                        "0.151683, 0.191747, 0.26741, 0.345476, 0.535734");
+                    values ("0.117138, 0.169408, 0.251924, 0.333295, 0.527698", \
+                        "0.116699, 0.166011, 0.249195, 0.331197, 0.526484", \
+                        "0.121188, 0.167723, 0.249199, 0.330731, 0.525914", \
+                        "0.13136, 0.175076, 0.254142, 0.334246, 0.527748", \
+                        "0.153217, 0.193173, 0.268741, 0.346705, 0.536858");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0411133, -0.0806032, -0.158533, -0.238544, -0.432092", \
-                        "-0.0483161, -0.0897047, -0.165269, -0.243611, -0.435214", \
-                        "-0.0472817, -0.0926259, -0.169975, -0.248206, -0.438763", \
-                        "-0.0394088, -0.0886868, -0.169682, -0.249576, -0.441216", \
-                        "-0.0196597, -0.0734031, -0.159311, -0.242361, -0.437993");
+                    values ("-0.0416253, -0.0810553, -0.158942, -0.238933, -0.432471", \
+                        "-0.0488806, -0.0902467, -0.165766, -0.244078, -0.435642", \
+                        "-0.047804, -0.0931641, -0.170501, -0.248717, -0.439236", \
+                        "-0.0397765, -0.089116, -0.170149, -0.250056, -0.441693", \
+                        "-0.0196788, -0.0735252, -0.159536, -0.242645, -0.438343");
                 }
             }
             timing () {
@@ -360,38 +360,38 @@ library ("envat__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0201243, 0.0329106, 0.0521703, 0.071136, 0.116566", \
-                        "0.0335861, 0.0488542, 0.0684165, 0.0875414, 0.133127", \
-                        "0.0472717, 0.0720261, 0.098137, 0.11773, 0.163145", \
-                        "0.0635638, 0.0999751, 0.139152, 0.167721, 0.219492", \
-                        "0.085244, 0.135998, 0.192986, 0.235118, 0.310689");
+                    values ("0.0201215, 0.0328475, 0.0519733, 0.0708327, 0.11593", \
+                        "0.0335154, 0.0487436, 0.0681879, 0.0871772, 0.132462", \
+                        "0.0470686, 0.071757, 0.0978055, 0.117319, 0.162454", \
+                        "0.0631189, 0.099412, 0.138483, 0.167014, 0.218671", \
+                        "0.084368, 0.134913, 0.191796, 0.233811, 0.309252");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0105854, 0.0266249, 0.0551625, 0.0836684, 0.151526", \
-                        "0.0185005, 0.0299942, 0.0559398, 0.0840108, 0.151743", \
-                        "0.0312931, 0.0468836, 0.0666638, 0.0895693, 0.152128", \
-                        "0.0492476, 0.0721602, 0.0975184, 0.117411, 0.167787", \
-                        "0.0760907, 0.109537, 0.14628, 0.173324, 0.224536");
+                    values ("0.0105709, 0.0265168, 0.0548844, 0.0832355, 0.150744", \
+                        "0.0185143, 0.0299307, 0.0556798, 0.0835334, 0.150866", \
+                        "0.0313056, 0.0468586, 0.0664558, 0.0892609, 0.151267", \
+                        "0.0492891, 0.072129, 0.0973172, 0.117253, 0.167191", \
+                        "0.0761419, 0.109541, 0.146117, 0.173158, 0.224153");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0243156, 0.0399269, 0.0634578, 0.0862486, 0.140412", \
-                        "0.0347898, 0.0513239, 0.0752707, 0.0984363, 0.153046", \
-                        "0.0449869, 0.0703671, 0.0993569, 0.122564, 0.177264", \
-                        "0.0541851, 0.0906657, 0.132444, 0.164309, 0.223984", \
-                        "0.061348, 0.112061, 0.17089, 0.215917, 0.299751");
+                    values ("0.0244372, 0.040064, 0.0635981, 0.0864152, 0.140567", \
+                        "0.0349146, 0.0514245, 0.0753873, 0.0985639, 0.153155", \
+                        "0.0451796, 0.070506, 0.0994619, 0.122669, 0.177372", \
+                        "0.054513, 0.090927, 0.132576, 0.164443, 0.224093", \
+                        "0.0619396, 0.112472, 0.171225, 0.216205, 0.299941");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0106566, 0.0288644, 0.0605419, 0.0921819, 0.16796", \
-                        "0.0149575, 0.0298524, 0.0605232, 0.0921205, 0.167843", \
-                        "0.026278, 0.043986, 0.0681974, 0.0954456, 0.167924", \
-                        "0.0430518, 0.0675709, 0.0968116, 0.120944, 0.181027", \
-                        "0.0696072, 0.103986, 0.143097, 0.173803, 0.235214");
+                    values ("0.010681, 0.0288881, 0.0605626, 0.0921597, 0.168005", \
+                        "0.0149354, 0.0298322, 0.0605328, 0.0921684, 0.167938", \
+                        "0.0262617, 0.0439558, 0.0681649, 0.0953878, 0.16787", \
+                        "0.043051, 0.0675291, 0.0967777, 0.12085, 0.180979", \
+                        "0.0696598, 0.103947, 0.14304, 0.173734, 0.23506");
                 }
             }
             related_ground_pin : "VGND";
@@ -513,15 +513,15 @@ library ("envat__tt_025C_1v80") {
     }
     cell ("rep_svtdn_x8") {
         leakage_power () {
-            value : 0.00109484;
+            value : 0.00109466;
             when : "!A";
         }
         leakage_power () {
-            value : 66.9126;
+            value : 66.0972;
             when : "A";
         }
         area : 20.0192;
-        cell_leakage_power : 33.4568;
+        cell_leakage_power : 33.0491;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -546,9 +546,9 @@ library ("envat__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0325859;
-            rise_capacitance : 0.0326059;
-            fall_capacitance : 0.0325658;
+            capacitance : 0.0323516;
+            rise_capacitance : 0.0323714;
+            fall_capacitance : 0.0323318;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -563,20 +563,20 @@ library ("envat__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0930701, 0.145151, 0.227283, 0.308439, 0.502579", \
-                        "0.0957715, 0.143875, 0.226157, 0.307619, 0.502184", \
-                        "0.10291, 0.147683, 0.227943, 0.308796, 0.502918", \
-                        "0.118373, 0.159063, 0.236279, 0.315378, 0.507101", \
-                        "0.15044, 0.185583, 0.258364, 0.334741, 0.522021");
+                    values ("0.0923501, 0.144448, 0.226556, 0.307706, 0.501854", \
+                        "0.0950165, 0.143128, 0.225412, 0.306908, 0.501343", \
+                        "0.102101, 0.146893, 0.227165, 0.307931, 0.502034", \
+                        "0.117444, 0.158187, 0.235424, 0.314506, 0.506372", \
+                        "0.149282, 0.184498, 0.257366, 0.333731, 0.521045");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0444646, -0.0842904, -0.162825, -0.243096, -0.4369", \
-                        "-0.0497699, -0.0907049, -0.166993, -0.246044, -0.438581", \
-                        "-0.0464275, -0.09243, -0.169798, -0.248496, -0.44015", \
-                        "-0.0334809, -0.0855058, -0.167349, -0.247553, -0.440008", \
-                        "-0.00333883, -0.0619472, -0.151131, -0.235512, -0.432541");
+                    values ("-0.0439794, -0.0838546, -0.162412, -0.242695, -0.436509", \
+                        "-0.049244, -0.0902072, -0.166538, -0.245608, -0.438164", \
+                        "-0.0459228, -0.0919244, -0.169317, -0.248038, -0.439725", \
+                        "-0.0330607, -0.0850633, -0.166903, -0.247114, -0.439596", \
+                        "-0.00311064, -0.0616881, -0.150837, -0.2352, -0.432212");
                 }
             }
             timing () {
@@ -586,38 +586,38 @@ library ("envat__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0230839, 0.0467108, 0.0818596, 0.116394, 0.198828", \
-                        "0.031249, 0.057722, 0.0928764, 0.127492, 0.209962", \
-                        "0.0338822, 0.0736335, 0.11476, 0.149153, 0.231563", \
-                        "0.0345287, 0.0866608, 0.14481, 0.188402, 0.272706", \
-                        "0.0308704, 0.0966972, 0.17405, 0.234228, 0.345833");
+                    values ("0.02311, 0.0468962, 0.0823511, 0.117195, 0.200345", \
+                        "0.0313231, 0.0579141, 0.0933724, 0.128292, 0.211567", \
+                        "0.0340342, 0.0739607, 0.115275, 0.149964, 0.233066", \
+                        "0.0347983, 0.0871989, 0.145602, 0.189386, 0.274286", \
+                        "0.0313947, 0.0975419, 0.175303, 0.235728, 0.347812");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.014461, 0.0455065, 0.0996194, 0.153639, 0.282676", \
-                        "0.0243813, 0.0479027, 0.0997346, 0.153584, 0.282953", \
-                        "0.0323739, 0.0670884, 0.108588, 0.156749, 0.282639", \
-                        "0.0455162, 0.0916766, 0.142828, 0.182818, 0.293091", \
-                        "0.0693517, 0.124793, 0.193858, 0.246289, 0.347489");
+                    values ("0.0145113, 0.0457851, 0.100348, 0.154706, 0.28484", \
+                        "0.0243966, 0.0481562, 0.100474, 0.154707, 0.28509", \
+                        "0.0324441, 0.0672662, 0.109115, 0.157703, 0.285062", \
+                        "0.0455574, 0.0919899, 0.143113, 0.183522, 0.294805", \
+                        "0.0693498, 0.125161, 0.1947, 0.247174, 0.348974");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0250012, 0.0425398, 0.0686985, 0.0942227, 0.155037", \
-                        "0.0354977, 0.0541163, 0.0807849, 0.106601, 0.167718", \
-                        "0.046591, 0.0753434, 0.106016, 0.131861, 0.193141", \
-                        "0.0596441, 0.100909, 0.145202, 0.178536, 0.242253", \
-                        "0.0779219, 0.134746, 0.196464, 0.243114, 0.329827");
+                    values ("0.0248572, 0.0423434, 0.0684585, 0.093948, 0.154685", \
+                        "0.0353519, 0.0539555, 0.0805805, 0.106373, 0.167398", \
+                        "0.0463788, 0.0751637, 0.105835, 0.131644, 0.192827", \
+                        "0.0593222, 0.100662, 0.144952, 0.178302, 0.241977", \
+                        "0.0773779, 0.134265, 0.19615, 0.24277, 0.329495");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00755633, 0.0279091, 0.0637742, 0.0998591, 0.186141", \
-                        "0.010563, 0.0283014, 0.0638598, 0.0998687, 0.186301", \
-                        "0.0199277, 0.0402979, 0.0690549, 0.101607, 0.186333", \
-                        "0.0347342, 0.0632211, 0.0953531, 0.122675, 0.19468", \
-                        "0.0611492, 0.100297, 0.141664, 0.174497, 0.241867");
+                    values ("0.00752583, 0.0277999, 0.0635854, 0.0995187, 0.185431", \
+                        "0.0105683, 0.0282196, 0.0636276, 0.0995146, 0.185648", \
+                        "0.0199296, 0.0402891, 0.0688849, 0.101285, 0.185667", \
+                        "0.0347375, 0.063224, 0.0952908, 0.122418, 0.194155", \
+                        "0.0611373, 0.100289, 0.141661, 0.174391, 0.241364");
                 }
             }
             related_ground_pin : "VGND";
@@ -744,23 +744,23 @@ library ("envat__tt_025C_1v80") {
     }
     cell ("envat_stack_lvt_x8") {
         leakage_power () {
-            value : 0.0399211;
+            value : 0.0399213;
             when : "!A0&!A1";
         }
         leakage_power () {
-            value : 100.394;
+            value : 103.575;
             when : "!A0&A1";
         }
         leakage_power () {
-            value : 100.394;
+            value : 103.575;
             when : "A0&!A1";
         }
         leakage_power () {
-            value : 200.748;
+            value : 207.11;
             when : "A0&A1";
         }
         area : 110.106;
-        cell_leakage_power : 100.394;
+        cell_leakage_power : 103.575;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -773,18 +773,18 @@ library ("envat__tt_025C_1v80") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0446731;
-            rise_capacitance : 0.0446824;
-            fall_capacitance : 0.0446639;
+            capacitance : 0.0455537;
+            rise_capacitance : 0.0455636;
+            fall_capacitance : 0.0455439;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0446721;
-            rise_capacitance : 0.0446814;
-            fall_capacitance : 0.0446629;
+            capacitance : 0.0455528;
+            rise_capacitance : 0.0455627;
+            fall_capacitance : 0.0455429;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -799,20 +799,20 @@ library ("envat__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.13095, 0.184292, 0.267546, 0.349172, 0.544003", \
-                        "0.135681, 0.182996, 0.265199, 0.347106, 0.542434", \
-                        "0.14968, 0.192433, 0.270778, 0.350588, 0.543941", \
-                        "0.179666, 0.217048, 0.290578, 0.367138, 0.555641", \
-                        "0.240974, 0.2718, 0.338227, 0.410187, 0.590846");
+                    values ("0.133684, 0.187083, 0.270374, 0.35201, 0.546796", \
+                        "0.138536, 0.185852, 0.268035, 0.349954, 0.545323", \
+                        "0.152807, 0.195494, 0.273774, 0.353571, 0.546863", \
+                        "0.183363, 0.220599, 0.293932, 0.37044, 0.558745", \
+                        "0.245785, 0.276447, 0.342591, 0.414383, 0.594851");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.062345, -0.100859, -0.177449, -0.256928, -0.45002", \
-                        "-0.0712024, -0.112367, -0.186838, -0.264307, -0.454725", \
-                        "-0.062192, -0.110649, -0.189443, -0.267944, -0.458255", \
-                        "-0.0349216, -0.0912388, -0.178052, -0.260791, -0.455444", \
-                        "0.024822, -0.0396155, -0.136921, -0.227199, -0.432662");
+                    values ("-0.0640144, -0.102356, -0.178772, -0.258177, -0.451204", \
+                        "-0.073141, -0.114237, -0.188562, -0.265912, -0.456153", \
+                        "-0.0639976, -0.112478, -0.191259, -0.269688, -0.459868", \
+                        "-0.0362569, -0.0926763, -0.179564, -0.262381, -0.457073", \
+                        "0.0245407, -0.0400496, -0.137592, -0.228054, -0.433754");
                 }
             }
             timing () {
@@ -822,38 +822,38 @@ library ("envat__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0142623, 0.0277409, 0.0488241, 0.0694882, 0.118741", \
-                        "0.0212517, 0.0400678, 0.0609669, 0.0816077, 0.130874", \
-                        "0.0247986, 0.0515146, 0.0818221, 0.104533, 0.153297", \
-                        "0.0290319, 0.0629803, 0.104079, 0.136167, 0.196088", \
-                        "0.0329704, 0.0767577, 0.12877, 0.171008, 0.252876");
+                    values ("0.0141394, 0.027261, 0.0477979, 0.0679065, 0.115831", \
+                        "0.021001, 0.039528, 0.0599598, 0.0800241, 0.128071", \
+                        "0.0243645, 0.0506445, 0.0805317, 0.102992, 0.150354", \
+                        "0.0282277, 0.0616789, 0.102173, 0.133829, 0.192894", \
+                        "0.0314118, 0.0746665, 0.125954, 0.167554, 0.248239");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0107801, 0.0286197, 0.0594529, 0.090189, 0.163976", \
-                        "0.021764, 0.0341864, 0.0603267, 0.0902138, 0.163957", \
-                        "0.0275551, 0.0517756, 0.0759665, 0.0998909, 0.165758", \
-                        "0.0405648, 0.0703502, 0.106591, 0.1338, 0.1892", \
-                        "0.0647194, 0.0998, 0.145803, 0.183219, 0.252691");
+                    values ("0.0106603, 0.0280121, 0.0580212, 0.0879335, 0.159724", \
+                        "0.0215957, 0.0337778, 0.0590383, 0.0879302, 0.159744", \
+                        "0.0274314, 0.0512355, 0.0750447, 0.0981236, 0.161805", \
+                        "0.040566, 0.069687, 0.105395, 0.132218, 0.185827", \
+                        "0.0648706, 0.0993328, 0.144514, 0.181112, 0.249331");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0163466, 0.0287492, 0.0478622, 0.0663034, 0.10999", \
-                        "0.024266, 0.0397042, 0.0592188, 0.0780535, 0.122268", \
-                        "0.03016, 0.053669, 0.0802909, 0.100749, 0.144851", \
-                        "0.035667, 0.0683068, 0.105498, 0.134121, 0.188112", \
-                        "0.042011, 0.0854694, 0.135537, 0.174378, 0.248067");
+                    values ("0.0165582, 0.028994, 0.0481441, 0.0666026, 0.110318", \
+                        "0.024524, 0.0398799, 0.0594216, 0.0782811, 0.122544", \
+                        "0.0306126, 0.0539427, 0.0805216, 0.100943, 0.145072", \
+                        "0.0364504, 0.0689351, 0.105886, 0.134451, 0.18836", \
+                        "0.0434916, 0.0866764, 0.136407, 0.175115, 0.248505");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00581171, 0.0196611, 0.0435444, 0.0674351, 0.124729", \
-                        "0.0101788, 0.0219828, 0.0436945, 0.0674446, 0.124764", \
-                        "0.019287, 0.0361666, 0.05521, 0.07397, 0.125827", \
-                        "0.0340645, 0.0578765, 0.0832998, 0.103294, 0.145596", \
-                        "0.0607522, 0.0928308, 0.127218, 0.1534, 0.204081");
+                    values ("0.00586835, 0.0197161, 0.0436025, 0.0674929, 0.124823", \
+                        "0.0101793, 0.0219764, 0.0437609, 0.0675016, 0.124841", \
+                        "0.0193104, 0.0361071, 0.0551828, 0.0739038, 0.125799", \
+                        "0.0341261, 0.0578244, 0.0831986, 0.103192, 0.145508", \
+                        "0.0609221, 0.0928376, 0.127078, 0.153243, 0.203926");
                 }
             }
             related_ground_pin : "VGND";
@@ -869,20 +869,20 @@ library ("envat__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.130942, 0.184284, 0.267538, 0.349163, 0.543995", \
-                        "0.135672, 0.182988, 0.26519, 0.347097, 0.542426", \
-                        "0.149672, 0.192425, 0.27077, 0.350579, 0.543933", \
-                        "0.179658, 0.21704, 0.29057, 0.36713, 0.555633", \
-                        "0.240965, 0.271792, 0.338218, 0.410178, 0.590838");
+                    values ("0.133675, 0.187074, 0.270365, 0.352002, 0.546788", \
+                        "0.138527, 0.185844, 0.268027, 0.349945, 0.545314", \
+                        "0.152799, 0.195486, 0.273765, 0.353563, 0.546854", \
+                        "0.183354, 0.220591, 0.293923, 0.370432, 0.558737", \
+                        "0.245777, 0.276439, 0.342582, 0.414375, 0.594841");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0623367, -0.100851, -0.177441, -0.25692, -0.450011", \
-                        "-0.071194, -0.112358, -0.18683, -0.264299, -0.454717", \
-                        "-0.0621854, -0.110641, -0.189435, -0.267935, -0.458247", \
-                        "-0.0349133, -0.0912306, -0.178043, -0.260783, -0.455437", \
-                        "0.0248422, -0.0396071, -0.136912, -0.227191, -0.432653");
+                    values ("-0.0640061, -0.102347, -0.178763, -0.258168, -0.451196", \
+                        "-0.0731327, -0.114229, -0.188553, -0.265903, -0.456145", \
+                        "-0.0639898, -0.11247, -0.191251, -0.26968, -0.459859", \
+                        "-0.0362486, -0.092668, -0.179556, -0.262373, -0.457065", \
+                        "0.0245501, -0.0400413, -0.137583, -0.228045, -0.433749");
                 }
             }
             timing () {
@@ -892,38 +892,38 @@ library ("envat__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0142624, 0.027741, 0.0488241, 0.0694883, 0.11874", \
-                        "0.0212517, 0.0400678, 0.060967, 0.0816081, 0.130875", \
-                        "0.0247986, 0.0515146, 0.0818221, 0.104533, 0.153297", \
-                        "0.0290319, 0.0629803, 0.104079, 0.136167, 0.196088", \
-                        "0.0329704, 0.0767577, 0.12877, 0.171008, 0.252876");
+                    values ("0.0141394, 0.0272611, 0.0477979, 0.0679064, 0.115831", \
+                        "0.021001, 0.039528, 0.0599598, 0.0800234, 0.128071", \
+                        "0.0243645, 0.0506445, 0.0805317, 0.102992, 0.150353", \
+                        "0.0282277, 0.0616789, 0.102173, 0.133829, 0.192894", \
+                        "0.0314118, 0.0746665, 0.125954, 0.167554, 0.248239");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0107768, 0.0286201, 0.0594529, 0.0901892, 0.163977", \
-                        "0.021764, 0.0341866, 0.0603267, 0.0902134, 0.163957", \
-                        "0.0275551, 0.0517756, 0.075966, 0.0998916, 0.165759", \
-                        "0.0405648, 0.0703502, 0.106591, 0.1338, 0.189199", \
-                        "0.0647194, 0.0998, 0.145803, 0.183219, 0.252691");
+                    values ("0.0106603, 0.0280121, 0.0580211, 0.0879335, 0.159725", \
+                        "0.0215957, 0.033778, 0.0590383, 0.087931, 0.159747", \
+                        "0.0274314, 0.0512355, 0.075045, 0.0981236, 0.161805", \
+                        "0.040566, 0.069687, 0.105395, 0.132218, 0.185826", \
+                        "0.0648706, 0.0993328, 0.144514, 0.181112, 0.249331");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0163466, 0.0287492, 0.0478622, 0.0663036, 0.10999", \
-                        "0.024266, 0.0397043, 0.0592189, 0.0780535, 0.122267", \
-                        "0.0301605, 0.053671, 0.0802908, 0.100749, 0.144853", \
-                        "0.035667, 0.0683075, 0.105498, 0.134121, 0.188112", \
-                        "0.0420175, 0.0854687, 0.135536, 0.174377, 0.248067");
+                    values ("0.0165582, 0.028994, 0.0481441, 0.0666026, 0.110318", \
+                        "0.024524, 0.0398799, 0.0594216, 0.0782806, 0.122544", \
+                        "0.0306143, 0.0539426, 0.0805218, 0.100943, 0.145073", \
+                        "0.0364505, 0.0689352, 0.105887, 0.134451, 0.18836", \
+                        "0.0434915, 0.086676, 0.136407, 0.175113, 0.248503");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00581169, 0.0196611, 0.0435444, 0.0674354, 0.124733", \
-                        "0.0101788, 0.0219828, 0.0436971, 0.0674453, 0.124766", \
-                        "0.0192857, 0.0361663, 0.0552096, 0.0739688, 0.125812", \
-                        "0.0340645, 0.0578767, 0.0832998, 0.103295, 0.145623", \
-                        "0.0607845, 0.0928321, 0.127217, 0.1534, 0.204081");
+                    values ("0.00586829, 0.0197161, 0.0436025, 0.0674929, 0.124822", \
+                        "0.0101794, 0.0219765, 0.0437605, 0.0674969, 0.124846", \
+                        "0.0193113, 0.0361071, 0.0551815, 0.0739467, 0.125838", \
+                        "0.0341261, 0.0578244, 0.0831992, 0.103193, 0.145508", \
+                        "0.0609216, 0.0928376, 0.127078, 0.153248, 0.203926");
                 }
             }
             related_ground_pin : "VGND";

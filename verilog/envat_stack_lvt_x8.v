@@ -25,8 +25,8 @@ module envat_stack_lvt_x8 (
     not (Y1, A1);
 
     specify
-        (A0 -=> Y0) = (0.104533, 0.100749);
-        (A1 -=> Y1) = (0.104533, 0.100749);
+        (A0 -=> Y0) = (0.102992, 0.100943);
+        (A1 -=> Y1) = (0.102992, 0.100943);
     endspecify
 endmodule
 `endcelldefine

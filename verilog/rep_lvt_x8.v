@@ -24,7 +24,7 @@ module rep_lvt_x8 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.117312, 0.112386);
+        (A -=> Y) = (0.115814, 0.112665);
     endspecify
 endmodule
 `endcelldefine

@@ -24,7 +24,7 @@ module rep_mix30_x8 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.11773, 0.122564);
+        (A -=> Y) = (0.117319, 0.122669);
     endspecify
 endmodule
 `endcelldefine

@@ -24,7 +24,7 @@ module rep_svtdn_x8 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.149153, 0.131861);
+        (A -=> Y) = (0.149964, 0.131644);
     endspecify
 endmodule
 `endcelldefine

@@ -66,6 +66,10 @@ refused no_views "missing input $scratch/no_views/lef/envat_site.lef" env ROUTED
 refused no_lef rep_nolef_x8 flow/routed/run.sh tests/cases/routed_no_lef.v "$scratch/no_lef"
 refused no_netlist tests/cases/routed_missing.v flow/routed/run.sh tests/cases/routed_missing.v "$scratch/no_netlist"
 refused no_gds rep_nogds_x8 "$PYTHON_EXE" flow/routed/merge.py "$scratch/no_gds.def" "$scratch/no_gds.gds"
+mkdir "$scratch/no_liberty"
+touch "$scratch/no_liberty/envat_routed.odb"
+refused no_liberty "sta: inputs failed: missing input $scratch/missing.lib" env ROUTED_RESULTS="$scratch/no_liberty" \
+    ROUTED_LIBERTY="$scratch/missing.lib" openroad -no_init -no_splash -exit flow/routed/sta.tcl
 
 [ "$failed" -eq 0 ] || exit 1
-echo "routed_flow: the row, tap and fill cases pass, each planted fault fails its case, and missing views, a cell without LEF or GDS and a missing netlist are named"
+echo "routed_flow: the row, tap and fill cases pass, each planted fault fails its case, and missing views, a cell without LEF or GDS, a missing netlist and a missing Liberty are named"

@@ -4,6 +4,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 netlist=${1:-$here/envat_routed.v}
 results=${2:-build/flow/routed}
 views=${ROUTED_VIEWS:-build}
+liberty=${ROUTED_LIBERTY:-lib/envat__tt_025C_1v80.lib}
 design=envat_routed
 
 fail() {
@@ -34,7 +35,7 @@ done
 [ -r "$netlist" ] || fail "missing input $netlist"
 
 mkdir -p "$results"
-rm -f "$results/$design".{odb,def,gds,md} "$results"/{flow,merge}.log "$results/drt.rpt"
+rm -f "$results/$design".{odb,def,gds,md,spef,sta.md} "$results"/{flow,merge,sta}.log "$results/drt.rpt"
 start=$(date +%s)
 
 ROUTED_NETLIST=$netlist ROUTED_RESULTS=$results ROUTED_VIEWS=$views \
@@ -47,6 +48,13 @@ finished "$results/flow.log" flow $status || exit 1
 status=$?
 cat "$results/merge.log"
 finished "$results/merge.log" merge $status || exit 1
+
+# static timing of one bus bit through two repeaters, on the committed Liberty and the routed parasitics
+ROUTED_RESULTS=$results ROUTED_LIBERTY=$liberty \
+    openroad -no_init -no_splash -exit -threads 2 "$here/sta.tcl" > "$results/sta.log" 2>&1
+status=$?
+grep '^sta: ' "$results/sta.log" | grep -v -E '^sta: [a-z_]+$'
+finished "$results/sta.log" sta $status || exit 1
 
 seconds=$(( $(date +%s) - start ))
 printf '\n| flow run time | %d s |\n' "$seconds" >> "$results/$design.md"

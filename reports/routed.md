@@ -69,6 +69,30 @@ times of 15 s and then 6 s, of which the detailed route took 4.3 s. At commit 9b
 24.2 %, its farthest point 11.96 um from a tap, and the run took 11 s. Before the pull-up band, whose
 repeaters need no met2, pin access took most of a run of 32 s.
 
+## Static timing
+
+After the merge, the flow reads the routed block into OpenROAD with the kit's tt Liberty and the committed
+lib/envat__tt_025C_1v80.lib, extracts the routes with OpenRCX on the kit's nominal rules
+(rules.openrcx.sky130A.nom.calibre), and reads the parasitics back as SPEF for the timer. The block has no
+clock, so the path from a[0] to y[0] is reported unconstrained, with 0.1 ns at the input and 0.01 pF on the
+output. The flow stops if no such path is found or if it does not pass both repeaters of bit 0.
+
+| pin | cell | edge | arrival (ps) |
+|---|---|---|---|
+| a[0] | | rise | 0.0 |
+| drive_0/X | sky130_fd_sc_hd__buf_4 | rise | 182.3 |
+| first_0/A | | rise | 183.6 |
+| first_0/Y | rep_hvt_x8 | fall | 263.2 |
+| second_0/A | | fall | 265.3 |
+| second_0/Y | rep_lvt_x8 | rise | 301.8 |
+| y[0] | | rise | 302.1 |
+
+rep_hvt_x8 falls in 79.6 ps from a 0.112 ns input transition into 0.048 pF, where the bilinear value of
+its cell_fall table at that point is 80.9 ps, and rep_lvt_x8 rises in 36.5 ps from 0.052 ns into 0.014 pF,
+against 36.7 ps in its table. The timer works with the slew at the pin and the effective capacitance of the
+RC load, which the tables' lumped load does not see, so a difference of a few percent is expected. These
+figures come from a run of `taskset -c 0,1 .ci/run` on a clean clone of commit 33847db.
+
 ## Sign-off
 
 `signoff run signoff/envat.toml` at commit 121d0f6 finds all ten row cells in the block as now drawn, LVS

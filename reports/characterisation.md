@@ -1,0 +1,96 @@
+# Characterisation
+
+The Liberty files lib/envat__tt_025C_1v80.lib and lib/envat__ss_100C_1v60.lib are written by `make lib`
+from the netlists that `signoff extract signoff/envat.toml` gives each cell, with resistance ("rc") for the
+repeaters and the tie. `envat lib` runs one ngspice session for each cell and corner in
+build/char/CELL/CORNER, one thread each and two sessions at a time, and each session loads the kit's models
+once and steps through its points with alterparam and reset. The section *Timing models* of the manual
+*Envat library* gives the measurements and the checks of every figure that the sign-off does not simulate
+again.
+
+## Grid and thresholds
+
+| corner | process | vdd (V) | temperature (C) |
+|---|---|---|---|
+| tt | tt | 1.80 | 25 |
+| ss | ss | 1.60 | 100 |
+
+| axis | index values |
+|---|---|
+| input transition, 20 to 80 % (ns) | 0.01, 0.05, 0.12, 0.25, 0.5 |
+| output load (pF) | 0.001, 0.03, 0.08, 0.13, 0.25 |
+
+Delay runs from 50 % of vdd at the input to 50 % at the output, and transition from 20 % to 80 % of vdd on
+either edge, as in the kit's Liberty. The input ramps rail to rail in the indexed transition over 0.6, the
+kit's ramp. 0.25 pF is 2 mm of minimum-width met3 (0.1714 pF) and the heaviest receiver of the library
+(rep_svtup_x8, 0.0527 pF at tt) with 12 % to spare, and 0.5 ns is 1.2 times the slowest far end of such a
+hop at ss (rep_svtdn_x8 rising into rep_svtup_x8, 0.41 ns). These are every input's max_transition and
+every output's max_capacitance.
+
+## Repeaters at the middle point
+
+Each figure is at an input transition of 0.12 ns and a load of 0.08 pF, a little less than 1 mm of met3. The kit's sky130_fd_sc_hd__inv_8 is interpolated in its own Liberty of the same corner at the same
+point. Capacitance is that of A, and energies are the internal energies of the Liberty tables, from which half
+the load's C vdd^2 has been taken for each output edge (129.6 fJ at tt, 102.4 fJ at ss).
+
+tt, 1.80 V, 25 C:
+
+| cell | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | A rise / fall capacitance (fF) | leakage, A low (pW) | leakage, A high (pW) | rise_power (fJ) | fall_power (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| rep_lvt_x8 | 91.7 | 91.4 | 83.8 | 60.2 | 45.6 / 45.5 | 20.0 | 103 500 | 273.3 | -190.3 |
+| rep_hvt_x8 | 99.4 | 102.6 | 59.9 | 71.3 | 37.3 / 37.2 | 1.1 | 20.8 | 236.7 | -163.3 |
+| rep_mix30_x8 | 97.8 | 99.5 | 66.5 | 68.2 | 40.3 / 40.3 | 6.8 | 30 540 | 249.2 | -170.5 |
+| rep_svtup_x8 | 88.5 | 93.7 | 50.9 | 68.4 | 52.7 / 52.6 | 20.0 | 37.3 | 282.3 | -181.3 |
+| rep_svtdn_x8 | 115.3 | 105.8 | 109.1 | 68.9 | 32.4 / 32.3 | 1.1 | 66 100 | 227.2 | -169.3 |
+| sky130_fd_sc_hd__inv_8 | 151.5 | 87.3 | 126.1 | 63.8 | 18.5 / 16.8 | 3.8 | 8.3 | 179.1 | -143.1 |
+
+ss, 1.60 V, 100 C:
+
+| cell | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | A rise / fall capacitance (fF) | leakage, A low (pW) | leakage, A high (pW) | rise_power (fJ) | fall_power (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| rep_lvt_x8 | 112.4 | 122.9 | 103.0 | 81.0 | 44.6 / 44.5 | 136.5 | 317 600 | 211.5 | -150.1 |
+| rep_hvt_x8 | 115.9 | 138.5 | 70.8 | 98.9 | 36.6 / 36.5 | 25.2 | 22.5 | 188.2 | -125.2 |
+| rep_mix30_x8 | 115.5 | 134.2 | 79.1 | 93.9 | 39.5 / 39.5 | 58.6 | 93 420 | 196.7 | -131.5 |
+| rep_svtup_x8 | 103.5 | 128.4 | 56.9 | 91.8 | 51.8 / 51.7 | 136.5 | 40.4 | 223.7 | -138.3 |
+| rep_svtdn_x8 | 142.5 | 139.8 | 139.8 | 95.3 | 31.6 / 31.6 | 20.4 | 202 600 | 177.9 | -132.3 |
+| sky130_fd_sc_hd__inv_8 | 213.1 | 131.6 | 199.3 | 99.5 | 18.3 / 16.9 | 6 983 | 12 110 | 144.4 | -112.9 |
+
+At tt every repeater rises faster than the kit's inverter, by a third or more and rep_svtdn_x8 by a quarter,
+and falls 4 to 19 ps slower, for 1.8 to 3 times its input capacitance. The Envat cells pool ten
+fingers of 5.0 um of pull-down against the kit's 5.2 um, and their pull-ups are sized for equal edges, while
+the kit's inv_8 falls in about 0.6 of the time it takes to rise. Leakage follows the off devices of each
+state. A high turns the pull-up off, so the cells with pfet_01v8_lvt pull-ups (rep_lvt_x8, rep_svtdn_x8 and
+the three low-Vt fingers of rep_mix30_x8) leak 30 to 100 nW at tt, and those with pfet_01v8_hvt pull-ups leak
+tens of pW. A low turns the pull-down off, and the nfet_01v8_lvt pull-downs leak about 20 pW against about 1 pW
+for nfet_01v8. The kit's Liberty gives inv_8 several hundred times the leakage of rep_hvt_x8 at ss, where the
+models give the HVt devices 2.0 pA/um (nfet_01v8) and 0.43 pA/um (pfet_01v8_hvt). The kit's file does not say
+how its figures were made, so that comparison is of magnitude only.
+
+## Time
+
+One run of `taskset -c 0,1 .ci/run` on a clean clone of commit 33847db, with every other session of the
+machine idle, took 52 s for the `make lib` stage, with `signoff extract` of the seven cells with a
+transistor. The sessions below ran two at a time.
+
+| cell | tt (s) | ss (s) |
+|---|---|---|
+| rep_lvt_x8 | 4.1 | 4.1 |
+| rep_hvt_x8 | 5.1 | 4.7 |
+| rep_mix30_x8 | 4.6 | 5.1 |
+| rep_svtup_x8 | 6.5 | 7.4 |
+| rep_svtdn_x8 | 3.4 | 4.3 |
+| envat_tie | 0.3 | 0.3 |
+| envat_stack_lvt_x8 | 19.5 | 20.2 |
+
+envat_stack_lvt_x8 holds two stages, and each is timed with the other input low and high, so it runs four
+times the transients of a repeater. The second computations of `make lib-figures` took 28 s, and the
+sign-off's logic, liberty and arcs checks 30, 3 and 36 s of the whole run's 55 s, with checks running side by
+side.
+
+## Reproduction
+
+`make cells lib` writes build/lib and build/verilog, and `make views` copies them into lib/ and verilog/.
+The tables above are printed by `python3 tests/lib/kit_point.py` from the committed Liberty and the kit's,
+which interpolates each table bilinearly between the four entries around the point and refuses a point
+outside a table. The committed files are those that `make lib` wrote at commit 35ad452, and the sign-off's
+rebuilt check of the run at 33847db found the rebuilt ones equal.

@@ -49,7 +49,8 @@ specification, and verilog/ holds a model of each cell whose `specify` delays ar
 at one point. `make lib` extracts each cell with a transistor by `signoff extract` and characterises it
 with `envat lib` (the `char` crate) on that netlist, one ngspice session for each cell and corner. The
 grid, the measurements and the checks of the figures that sign-off does not simulate again are in the
-section *Timing models* of the manual *Envat library*.
+section *Timing models* of the manual *Envat library*, and each repeater's figures beside
+sky130_fd_sc_hd__inv_8's are in the report *Characterisation*.
 
 ## Routed block
 

@@ -222,11 +222,14 @@ Every table has the same axes, indexed by input transition first:
 axis                                   index values
 =====================================  ===================================
 input transition (ns, 20 to 80 %)      0.01, 0.05, 0.12, 0.25, 0.5
-output load (pF)                       0.001, 0.03, 0.08, 0.13, 0.25
+output load (pF)                       0.001, 0.015, 0.05, 0.13, 0.25
 =====================================  ===================================
 
 The last load is 2 mm of minimum-width met3 (0.0857 pF a mm) and the heaviest receiver of the library,
-and the last transition is the far end of such a hop at ss, driven by the slowest repeater. These are
+and the last transition is the far end of such a hop at ss, driven by the slowest repeater. Delay bends
+most at light loads and long transitions, so the loads crowd under 0.05 pF. Between points the timer's
+bilinear interpolation gives a few percent less than ngspice, 5.2 % on rep_svtdn_x8's rising edge at
+ss, 0.35 ns and 0.03 pF (``make lib-figures``). These are
 each input's max_transition and each output's max_capacitance. An input ramps rail to rail in its
 transition over 0.6, the kit's ramp, which the header states as its normalized_driver_waveform. Delay
 runs from 50 % to 50 %, and transition from 20 % to 80 % of vdd on either edge.
@@ -286,6 +289,8 @@ Verilog delays                   the table entry at the point stated, and a seco
 ``rise_capacitance``,            rep_hvt_x8's charge over swing at 0.05 ns           2 %
 ``fall_capacitance``
 envat_tie leakage                an operating point at tt and at ss                  1 fW
+cell_rise, cell_fall between     rep_svtdn_x8 at ss, 0.35 ns and 0.03 pF, against    6 %
+grid points                      a transient there
 envat_stack_lvt_x8 leakage       rep_lvt_x8's two states, for each state with one    1 %
                                  input high
 ===============================  ==================================================  ================

@@ -51,13 +51,13 @@ library ("envat__ss_100C_1v60") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-        index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
+        index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
     }
     power_lut_template ("energy_template") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-        index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
+        index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
     }
     cell ("rep_hvt_x8") {
         leakage_power () {
@@ -110,21 +110,21 @@ library ("envat__ss_100C_1v60") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0868109, 0.126912, 0.191488, 0.255561, 0.409093", \
-                        "0.084039, 0.124078, 0.189751, 0.254336, 0.40837", \
-                        "0.0835695, 0.122541, 0.18815, 0.252982, 0.407389", \
-                        "0.0838737, 0.12192, 0.187094, 0.251759, 0.406169", \
-                        "0.0852389, 0.122262, 0.186803, 0.251316, 0.405498");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0868109, 0.106969, 0.152885, 0.255561, 0.409093", \
+                        "0.084039, 0.103715, 0.150597, 0.254336, 0.40837", \
+                        "0.0835695, 0.102505, 0.148913, 0.252982, 0.407389", \
+                        "0.0838737, 0.102225, 0.14809, 0.251759, 0.406169", \
+                        "0.0852389, 0.103015, 0.148064, 0.251316, 0.405498");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0222811, -0.0546437, -0.117081, -0.180603, -0.333797", \
-                        "-0.0286055, -0.0608018, -0.121088, -0.183495, -0.335541", \
-                        "-0.030868, -0.0647949, -0.125151, -0.186987, -0.337954", \
-                        "-0.0315062, -0.0668897, -0.128401, -0.190465, -0.341037", \
-                        "-0.0306966, -0.0673128, -0.130079, -0.192885, -0.344089");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0222811, -0.0369005, -0.0793267, -0.180603, -0.333797", \
+                        "-0.0286055, -0.0437382, -0.0844672, -0.183495, -0.335541", \
+                        "-0.030868, -0.0471126, -0.0886926, -0.186987, -0.337954", \
+                        "-0.0315062, -0.0485665, -0.0914188, -0.190465, -0.341037", \
+                        "-0.0306966, -0.0484314, -0.092421, -0.192885, -0.344089");
                 }
             }
             timing () {
@@ -133,39 +133,39 @@ library ("envat__ss_100C_1v60") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0237482, 0.038678, 0.062043, 0.0852158, 0.140608", \
-                        "0.0416488, 0.0573348, 0.0811867, 0.104563, 0.160168", \
-                        "0.0649545, 0.0898503, 0.115919, 0.139271, 0.194956", \
-                        "0.0954524, 0.134628, 0.174739, 0.203496, 0.259539", \
-                        "0.136515, 0.197724, 0.259886, 0.303695, 0.380893");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0237482, 0.0313749, 0.0480917, 0.0852158, 0.140608", \
+                        "0.0416488, 0.0497971, 0.0669948, 0.104563, 0.160168", \
+                        "0.0649545, 0.0788833, 0.101517, 0.139271, 0.194956", \
+                        "0.0954524, 0.117332, 0.152892, 0.203496, 0.259539", \
+                        "0.136515, 0.170774, 0.225996, 0.303695, 0.380893");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0126614, 0.0320108, 0.0659301, 0.099623, 0.179762", \
-                        "0.0170047, 0.0331575, 0.0663951, 0.0999492, 0.179902", \
-                        "0.0309753, 0.0452764, 0.0708434, 0.10112, 0.179762", \
-                        "0.0517916, 0.0716389, 0.0957209, 0.118325, 0.18498", \
-                        "0.0852603, 0.114123, 0.14665, 0.171772, 0.224537");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0126614, 0.0218872, 0.045554, 0.099623, 0.179762", \
+                        "0.0170047, 0.0241202, 0.0462982, 0.0999492, 0.179902", \
+                        "0.0309753, 0.0387392, 0.0545552, 0.10112, 0.179762", \
+                        "0.0517916, 0.0624092, 0.082337, 0.118325, 0.18498", \
+                        "0.0852603, 0.101135, 0.128421, 0.171772, 0.224537");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0340034, 0.058431, 0.0960658, 0.13283, 0.220421", \
-                        "0.0473987, 0.0717529, 0.110371, 0.147686, 0.235826", \
-                        "0.0693142, 0.100141, 0.138539, 0.176043, 0.264663", \
-                        "0.0955915, 0.141557, 0.192335, 0.230903, 0.319426", \
-                        "0.128071, 0.195916, 0.270743, 0.326173, 0.426998");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0340034, 0.0464556, 0.0737112, 0.13283, 0.220421", \
+                        "0.0473987, 0.059499, 0.0874775, 0.147686, 0.235826", \
+                        "0.0693142, 0.0861383, 0.115713, 0.176043, 0.264663", \
+                        "0.0955915, 0.120656, 0.164249, 0.230903, 0.319426", \
+                        "0.128071, 0.16534, 0.229501, 0.326173, 0.426998");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0186529, 0.0479284, 0.0982946, 0.148562, 0.26892", \
-                        "0.0196478, 0.0478607, 0.0982929, 0.148532, 0.268902", \
-                        "0.0326602, 0.0545827, 0.0989126, 0.148309, 0.268669", \
-                        "0.0523448, 0.0813537, 0.117769, 0.158243, 0.269346", \
-                        "0.0829139, 0.123816, 0.170762, 0.207932, 0.297108");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0186529, 0.0327842, 0.0681204, 0.148562, 0.26892", \
+                        "0.0196478, 0.0327092, 0.0680613, 0.148532, 0.268902", \
+                        "0.0326602, 0.0435856, 0.0714064, 0.148309, 0.268669", \
+                        "0.0523448, 0.0679263, 0.0966884, 0.158243, 0.269346", \
+                        "0.0829139, 0.105183, 0.144528, 0.207932, 0.297108");
                 }
             }
             related_ground_pin : "VGND";
@@ -223,21 +223,21 @@ library ("envat__ss_100C_1v60") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.105043, 0.147192, 0.212154, 0.276271, 0.429638", \
-                        "0.106528, 0.145493, 0.210889, 0.275364, 0.429178", \
-                        "0.111363, 0.147513, 0.211528, 0.275638, 0.429239", \
-                        "0.122171, 0.155134, 0.216632, 0.279486, 0.431543", \
-                        "0.145179, 0.17398, 0.231668, 0.292137, 0.440806");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.105043, 0.126745, 0.17342, 0.276271, 0.429638", \
+                        "0.106528, 0.125445, 0.171852, 0.275364, 0.429178", \
+                        "0.111363, 0.128519, 0.173118, 0.275638, 0.429239", \
+                        "0.122171, 0.137478, 0.179449, 0.279486, 0.431543", \
+                        "0.145179, 0.158152, 0.196471, 0.292137, 0.440806");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0486514, -0.0783399, -0.139262, -0.202342, -0.355199", \
-                        "-0.0565428, -0.0867614, -0.145089, -0.206572, -0.3577", \
-                        "-0.0568158, -0.0909461, -0.150055, -0.210957, -0.360757", \
-                        "-0.0491949, -0.0882578, -0.151053, -0.213162, -0.36327", \
-                        "-0.0286607, -0.0730248, -0.141713, -0.207207, -0.360931");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0486514, -0.0617852, -0.10214, -0.202342, -0.355199", \
+                        "-0.0565428, -0.0706762, -0.109447, -0.206572, -0.3577", \
+                        "-0.0568158, -0.0734818, -0.114348, -0.210957, -0.360757", \
+                        "-0.0491949, -0.0686168, -0.113634, -0.213162, -0.36327", \
+                        "-0.0286607, -0.0508758, -0.101162, -0.207207, -0.360931");
                 }
             }
             timing () {
@@ -246,39 +246,39 @@ library ("envat__ss_100C_1v60") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0257563, 0.04652, 0.0777009, 0.108377, 0.181615", \
-                        "0.0355368, 0.0582766, 0.0894982, 0.120248, 0.193592", \
-                        "0.0373338, 0.0744966, 0.112424, 0.142943, 0.21607", \
-                        "0.0345586, 0.0848471, 0.140998, 0.182395, 0.258879", \
-                        "0.0240226, 0.0874931, 0.16385, 0.222797, 0.330431");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0257563, 0.0366109, 0.0591203, 0.108377, 0.181615", \
+                        "0.0355368, 0.0483073, 0.070877, 0.120248, 0.193592", \
+                        "0.0373338, 0.0581557, 0.0918837, 0.142943, 0.21607", \
+                        "0.0345586, 0.0618429, 0.110073, 0.182395, 0.258879", \
+                        "0.0240226, 0.0581078, 0.121087, 0.222797, 0.330431");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0163156, 0.0442949, 0.0927176, 0.140663, 0.254748", \
-                        "0.0264555, 0.0464548, 0.0929119, 0.140655, 0.254751", \
-                        "0.0403175, 0.0687047, 0.102959, 0.144366, 0.254668", \
-                        "0.0547096, 0.0974652, 0.142599, 0.174817, 0.267918", \
-                        "0.0807906, 0.134601, 0.199021, 0.246194, 0.331011");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0163156, 0.0296122, 0.0637578, 0.140663, 0.254748", \
+                        "0.0264555, 0.0345519, 0.064477, 0.140655, 0.254751", \
+                        "0.0403175, 0.0573239, 0.0810201, 0.144366, 0.254668", \
+                        "0.0547096, 0.0781348, 0.118049, 0.174817, 0.267918", \
+                        "0.0807906, 0.109235, 0.163314, 0.246194, 0.331011");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.033169, 0.0546345, 0.086773, 0.117775, 0.191357", \
-                        "0.0439047, 0.0651291, 0.0982272, 0.129869, 0.204128", \
-                        "0.0600582, 0.0889526, 0.122942, 0.154763, 0.229554", \
-                        "0.0804345, 0.121452, 0.168257, 0.204245, 0.278922", \
-                        "0.111034, 0.167181, 0.231538, 0.281307, 0.375003");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.033169, 0.0441464, 0.0677765, 0.117775, 0.191357", \
+                        "0.0439047, 0.054516, 0.0786627, 0.129869, 0.204128", \
+                        "0.0600582, 0.0758088, 0.103496, 0.154763, 0.229554", \
+                        "0.0804345, 0.102791, 0.142134, 0.204245, 0.278922", \
+                        "0.111034, 0.141623, 0.195634, 0.281307, 0.375003");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.011365, 0.0362168, 0.0793372, 0.122255, 0.225368", \
-                        "0.0121362, 0.0361734, 0.0792712, 0.122344, 0.225374", \
-                        "0.0223569, 0.0440616, 0.0809482, 0.122281, 0.225378", \
-                        "0.0381225, 0.0677879, 0.103176, 0.136652, 0.228683", \
-                        "0.065168, 0.105252, 0.150911, 0.187757, 0.265649");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.011365, 0.0233247, 0.0535001, 0.122255, 0.225368", \
+                        "0.0121362, 0.0232563, 0.0534196, 0.122344, 0.225374", \
+                        "0.0223569, 0.0340236, 0.0579333, 0.122281, 0.225378", \
+                        "0.0381225, 0.0542775, 0.0831841, 0.136652, 0.228683", \
+                        "0.065168, 0.0872096, 0.12529, 0.187757, 0.265649");
                 }
             }
             related_ground_pin : "VGND";
@@ -336,21 +336,21 @@ library ("envat__ss_100C_1v60") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0941433, 0.134748, 0.199452, 0.263562, 0.417036", \
-                        "0.0922972, 0.132064, 0.197744, 0.262336, 0.416338", \
-                        "0.0934795, 0.13153, 0.196712, 0.261371, 0.415625", \
-                        "0.0969416, 0.133386, 0.197357, 0.261481, 0.415298", \
-                        "0.104908, 0.13942, 0.201603, 0.264757, 0.417096");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0941433, 0.114663, 0.1608, 0.263562, 0.417036", \
+                        "0.0922972, 0.11177, 0.158577, 0.262336, 0.416338", \
+                        "0.0934795, 0.111828, 0.157677, 0.261371, 0.415625", \
+                        "0.0969416, 0.114377, 0.158941, 0.261481, 0.415298", \
+                        "0.104908, 0.121261, 0.164093, 0.264757, 0.417096");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0287365, -0.0602924, -0.12236, -0.185766, -0.338882", \
-                        "-0.0358143, -0.0673364, -0.126997, -0.189117, -0.340878", \
-                        "-0.0377035, -0.0715775, -0.131488, -0.193009, -0.34358", \
-                        "-0.0361514, -0.0725496, -0.134349, -0.196355, -0.3467", \
-                        "-0.029617, -0.0687494, -0.133256, -0.196789, -0.348626");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0287365, -0.0428753, -0.0847597, -0.185766, -0.338882", \
+                        "-0.0358143, -0.0506005, -0.0906858, -0.189117, -0.340878", \
+                        "-0.0377035, -0.0539979, -0.0952933, -0.193009, -0.34358", \
+                        "-0.0361514, -0.053878, -0.097274, -0.196355, -0.3467", \
+                        "-0.029617, -0.0488346, -0.0947675, -0.196789, -0.348626");
                 }
             }
             timing () {
@@ -359,39 +359,39 @@ library ("envat__ss_100C_1v60") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0249139, 0.0411413, 0.0663687, 0.0913863, 0.151198", \
-                        "0.0410202, 0.0580296, 0.083691, 0.108901, 0.16889", \
-                        "0.0589782, 0.0868905, 0.115548, 0.140678, 0.200737", \
-                        "0.0777455, 0.122185, 0.167073, 0.199035, 0.259833", \
-                        "0.095609, 0.163962, 0.234032, 0.283262, 0.368987");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0249139, 0.0332373, 0.0513205, 0.0913863, 0.151198", \
+                        "0.0410202, 0.0499329, 0.0684009, 0.108901, 0.16889", \
+                        "0.0589782, 0.0746372, 0.0998705, 0.140678, 0.200737", \
+                        "0.0777455, 0.102719, 0.14267, 0.199035, 0.259833", \
+                        "0.095609, 0.133643, 0.196087, 0.283262, 0.368987");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0140722, 0.035371, 0.0727579, 0.109814, 0.197716", \
-                        "0.0194915, 0.0367602, 0.0731628, 0.110126, 0.197964", \
-                        "0.0363983, 0.051773, 0.0791168, 0.111884, 0.197901", \
-                        "0.0612785, 0.0837689, 0.109452, 0.133451, 0.205258", \
-                        "0.0985504, 0.134872, 0.170818, 0.197641, 0.253667");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0140722, 0.0242202, 0.0503344, 0.109814, 0.197716", \
+                        "0.0194915, 0.026992, 0.0511051, 0.110126, 0.197964", \
+                        "0.0363983, 0.0449509, 0.0615852, 0.111884, 0.197901", \
+                        "0.0612785, 0.0736292, 0.094968, 0.133451, 0.205258", \
+                        "0.0985504, 0.11913, 0.151076, 0.197641, 0.253667");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0346438, 0.0581374, 0.0939354, 0.128773, 0.211658", \
-                        "0.0470037, 0.0703813, 0.107219, 0.142662, 0.226167", \
-                        "0.0673824, 0.0973568, 0.134173, 0.169796, 0.253841", \
-                        "0.0920724, 0.135913, 0.185376, 0.222852, 0.30667", \
-                        "0.124664, 0.187337, 0.258349, 0.312141, 0.410848");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0346438, 0.0466474, 0.0726968, 0.128773, 0.211658", \
+                        "0.0470037, 0.0586415, 0.085411, 0.142662, 0.226167", \
+                        "0.0673824, 0.0836825, 0.112463, 0.169796, 0.253841", \
+                        "0.0920724, 0.11586, 0.157908, 0.222852, 0.30667", \
+                        "0.124664, 0.158748, 0.218936, 0.312141, 0.410848");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.017029, 0.0449187, 0.0929219, 0.14068, 0.255295", \
-                        "0.0178674, 0.0448256, 0.0928858, 0.140722, 0.255202", \
-                        "0.0303554, 0.0518919, 0.0938782, 0.140606, 0.255246", \
-                        "0.0493193, 0.0781186, 0.113774, 0.151932, 0.256581", \
-                        "0.0795749, 0.119312, 0.165778, 0.202885, 0.287575");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.017029, 0.0304526, 0.0641377, 0.14068, 0.255295", \
+                        "0.0178674, 0.0303916, 0.064063, 0.140722, 0.255202", \
+                        "0.0303554, 0.041499, 0.0677649, 0.140606, 0.255246", \
+                        "0.0493193, 0.0647979, 0.0934358, 0.151932, 0.256581", \
+                        "0.0795749, 0.101195, 0.139691, 0.202885, 0.287575");
                 }
             }
             related_ground_pin : "VGND";
@@ -449,21 +449,21 @@ library ("envat__ss_100C_1v60") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.122792, 0.163584, 0.228525, 0.292689, 0.446182", \
-                        "0.118821, 0.159465, 0.225838, 0.290755, 0.445034", \
-                        "0.118474, 0.157652, 0.223725, 0.288879, 0.443781", \
-                        "0.119627, 0.157486, 0.222844, 0.287748, 0.442449", \
-                        "0.122707, 0.159164, 0.223315, 0.28779, 0.442287");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.122792, 0.143333, 0.189778, 0.292689, 0.446182", \
+                        "0.118821, 0.138781, 0.186334, 0.290755, 0.445034", \
+                        "0.118474, 0.137462, 0.184274, 0.288879, 0.443781", \
+                        "0.119627, 0.137852, 0.183679, 0.287748, 0.442449", \
+                        "0.122707, 0.14015, 0.184734, 0.28779, 0.442287");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0331946, -0.0642267, -0.125447, -0.188487, -0.341236", \
-                        "-0.0417474, -0.0735038, -0.132391, -0.193809, -0.344615", \
-                        "-0.044613, -0.0785678, -0.138349, -0.19939, -0.348895", \
-                        "-0.0448107, -0.0805351, -0.142091, -0.203938, -0.353621", \
-                        "-0.0424007, -0.0796685, -0.142922, -0.205944, -0.357134");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0331946, -0.0472089, -0.0882608, -0.188487, -0.341236", \
+                        "-0.0417474, -0.0567731, -0.0965904, -0.193809, -0.344615", \
+                        "-0.044613, -0.0609335, -0.102293, -0.19939, -0.348895", \
+                        "-0.0448107, -0.0620954, -0.105122, -0.203938, -0.353621", \
+                        "-0.0424007, -0.0605074, -0.105039, -0.205944, -0.357134");
                 }
             }
             timing () {
@@ -472,39 +472,39 @@ library ("envat__ss_100C_1v60") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0247762, 0.0353783, 0.0509707, 0.0661464, 0.102627", \
-                        "0.0414096, 0.0529983, 0.0691762, 0.084718, 0.121683", \
-                        "0.0632769, 0.0826066, 0.103548, 0.119577, 0.15683", \
-                        "0.0925348, 0.122826, 0.155622, 0.17947, 0.221977", \
-                        "0.132914, 0.179321, 0.229856, 0.266678, 0.331074");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0247762, 0.0302827, 0.0417442, 0.0661464, 0.102627", \
+                        "0.0414096, 0.0475594, 0.0596562, 0.084718, 0.121683", \
+                        "0.0632769, 0.0738927, 0.0920623, 0.119577, 0.15683", \
+                        "0.0925348, 0.109097, 0.137633, 0.17947, 0.221977", \
+                        "0.132914, 0.158165, 0.202131, 0.266678, 0.331074");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0121081, 0.0245563, 0.0468861, 0.0695129, 0.124431", \
-                        "0.0166659, 0.0266943, 0.0480286, 0.0705919, 0.125333", \
-                        "0.0309086, 0.0414973, 0.056897, 0.0755638, 0.126273", \
-                        "0.0520821, 0.0666639, 0.0852359, 0.100148, 0.1401", \
-                        "0.0852821, 0.106896, 0.132017, 0.152178, 0.190914");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0121081, 0.0180152, 0.0334065, 0.0695129, 0.124431", \
+                        "0.0166659, 0.0210822, 0.034869, 0.0705919, 0.125333", \
+                        "0.0309086, 0.0364213, 0.0471958, 0.0755638, 0.126273", \
+                        "0.0520821, 0.0597729, 0.0747063, 0.100148, 0.1401", \
+                        "0.0852821, 0.0969907, 0.118024, 0.152178, 0.190914");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0392499, 0.0605358, 0.0927969, 0.123964, 0.197852", \
-                        "0.0500272, 0.0708425, 0.103959, 0.135754, 0.210454", \
-                        "0.0685504, 0.0951776, 0.128435, 0.160302, 0.235435", \
-                        "0.0886047, 0.127043, 0.173265, 0.209159, 0.283965", \
-                        "0.110863, 0.165229, 0.231224, 0.282125, 0.377599");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0392499, 0.0500838, 0.0736967, 0.123964, 0.197852", \
+                        "0.0500272, 0.0603483, 0.0843391, 0.135754, 0.210454", \
+                        "0.0685504, 0.0827284, 0.109083, 0.160302, 0.235435", \
+                        "0.0886047, 0.109028, 0.147388, 0.209159, 0.283965", \
+                        "0.110863, 0.139724, 0.194193, 0.282125, 0.377599");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0214569, 0.0464029, 0.0897027, 0.133003, 0.237133", \
-                        "0.0222041, 0.0463323, 0.0897182, 0.13302, 0.236866", \
-                        "0.0358287, 0.055016, 0.0918252, 0.133011, 0.236664", \
-                        "0.0551757, 0.0818082, 0.115559, 0.148706, 0.240466", \
-                        "0.084015, 0.120838, 0.166352, 0.202978, 0.279829");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0214569, 0.0334236, 0.0637254, 0.133003, 0.237133", \
+                        "0.0222041, 0.0334362, 0.0636638, 0.13302, 0.236866", \
+                        "0.0358287, 0.0456861, 0.068991, 0.133011, 0.236664", \
+                        "0.0551757, 0.0691489, 0.0964941, 0.148706, 0.240466", \
+                        "0.084015, 0.10346, 0.140769, 0.202978, 0.279829");
                 }
             }
             related_ground_pin : "VGND";
@@ -562,21 +562,21 @@ library ("envat__ss_100C_1v60") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0735362, 0.114487, 0.179028, 0.243068, 0.396453", \
-                        "0.0739085, 0.112924, 0.178025, 0.242365, 0.3961", \
-                        "0.076487, 0.113496, 0.177852, 0.242077, 0.395828", \
-                        "0.0824119, 0.117286, 0.180126, 0.24354, 0.396562", \
-                        "0.0952872, 0.127312, 0.187904, 0.249926, 0.400794");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0735362, 0.094463, 0.140456, 0.243068, 0.396453", \
+                        "0.0739085, 0.092923, 0.139149, 0.242365, 0.3961", \
+                        "0.076487, 0.0942, 0.139231, 0.242077, 0.395828", \
+                        "0.0824119, 0.098847, 0.14227, 0.24354, 0.396562", \
+                        "0.0952872, 0.110024, 0.151207, 0.249926, 0.400794");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0321346, -0.0638662, -0.126295, -0.189868, -0.343134", \
-                        "-0.0378245, -0.0688338, -0.12921, -0.19188, -0.344289", \
-                        "-0.038859, -0.0723675, -0.132327, -0.194319, -0.345797", \
-                        "-0.0351997, -0.072516, -0.134246, -0.196388, -0.347431", \
-                        "-0.0240314, -0.0658149, -0.13143, -0.195271, -0.347567");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0321346, -0.0462896, -0.0885162, -0.189868, -0.343134", \
+                        "-0.0378245, -0.0521179, -0.092447, -0.19188, -0.344289", \
+                        "-0.038859, -0.055033, -0.0959828, -0.194319, -0.345797", \
+                        "-0.0351997, -0.0536752, -0.0972317, -0.196388, -0.347431", \
+                        "-0.0240314, -0.0449607, -0.0925036, -0.195271, -0.347567");
                 }
             }
             timing () {
@@ -585,39 +585,39 @@ library ("envat__ss_100C_1v60") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.029474, 0.0609255, 0.108801, 0.156058, 0.269072", \
-                        "0.0403505, 0.0720188, 0.120107, 0.16754, 0.280612", \
-                        "0.0439073, 0.0926805, 0.142479, 0.189797, 0.302904", \
-                        "0.040613, 0.110306, 0.181309, 0.232506, 0.345229", \
-                        "0.0271205, 0.118788, 0.220154, 0.294502, 0.427875");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.029474, 0.0458511, 0.0802697, 0.156058, 0.269072", \
+                        "0.0403505, 0.0569983, 0.0914374, 0.16754, 0.280612", \
+                        "0.0439073, 0.0718609, 0.11396, 0.189797, 0.302904", \
+                        "0.040613, 0.0796777, 0.142548, 0.232506, 0.345229", \
+                        "0.0271205, 0.0773758, 0.164314, 0.294502, 0.427875");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0199445, 0.0623645, 0.13607, 0.209478, 0.385711", \
-                        "0.0269894, 0.0629743, 0.136104, 0.209476, 0.385191", \
-                        "0.0437028, 0.0788928, 0.139784, 0.209655, 0.385535", \
-                        "0.0588013, 0.115833, 0.170939, 0.22845, 0.388121", \
-                        "0.083263, 0.160566, 0.241857, 0.298983, 0.430913");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0199445, 0.0402416, 0.0919205, 0.209478, 0.385711", \
+                        "0.0269894, 0.0423063, 0.0920483, 0.209476, 0.385191", \
+                        "0.0437028, 0.0648705, 0.101452, 0.209655, 0.385535", \
+                        "0.0588013, 0.0911087, 0.141086, 0.22845, 0.388121", \
+                        "0.083263, 0.125724, 0.197859, 0.298983, 0.430913");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0333979, 0.0591464, 0.0983737, 0.136902, 0.228905", \
-                        "0.0453317, 0.0716046, 0.1118, 0.150736, 0.243024", \
-                        "0.0647128, 0.0991301, 0.139751, 0.178974, 0.271681", \
-                        "0.0899142, 0.140555, 0.193729, 0.233928, 0.326644", \
-                        "0.128134, 0.199743, 0.275712, 0.331925, 0.434992");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0333979, 0.0466472, 0.075036, 0.136902, 0.228905", \
+                        "0.0453317, 0.0586825, 0.0879968, 0.150736, 0.243024", \
+                        "0.0647128, 0.084001, 0.115761, 0.178974, 0.271681", \
+                        "0.0899142, 0.118273, 0.164449, 0.233928, 0.326644", \
+                        "0.128134, 0.168188, 0.233759, 0.331925, 0.434992");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.011334, 0.0418115, 0.0948739, 0.148054, 0.275564", \
-                        "0.0119018, 0.0418023, 0.0948778, 0.147987, 0.275551", \
-                        "0.0217624, 0.0473075, 0.0952874, 0.147924, 0.275473", \
-                        "0.0375988, 0.0716145, 0.112012, 0.155999, 0.275449", \
-                        "0.0647359, 0.111453, 0.161817, 0.201979, 0.299856");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.011334, 0.0259233, 0.0629997, 0.148054, 0.275564", \
+                        "0.0119018, 0.0259584, 0.0630204, 0.147987, 0.275551", \
+                        "0.0217624, 0.0352787, 0.0655332, 0.147924, 0.275473", \
+                        "0.0375988, 0.0564825, 0.0887384, 0.155999, 0.275449", \
+                        "0.0647359, 0.0911165, 0.133597, 0.201979, 0.299856");
                 }
             }
             related_ground_pin : "VGND";
@@ -798,21 +798,21 @@ library ("envat__ss_100C_1v60") {
                 related_pin : "A0";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.106535, 0.148247, 0.213243, 0.277441, 0.431027", \
-                        "0.106939, 0.145914, 0.211483, 0.276112, 0.430215", \
-                        "0.111342, 0.147686, 0.211716, 0.275882, 0.429842", \
-                        "0.122028, 0.155372, 0.216876, 0.279615, 0.431674", \
-                        "0.14528, 0.174624, 0.232405, 0.292816, 0.44132");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.106535, 0.127847, 0.174473, 0.277441, 0.431027", \
+                        "0.106939, 0.12589, 0.172322, 0.276112, 0.430215", \
+                        "0.111342, 0.128681, 0.173263, 0.275882, 0.429842", \
+                        "0.122028, 0.137615, 0.179686, 0.279615, 0.431674", \
+                        "0.14528, 0.158628, 0.197211, 0.292816, 0.44132");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0461842, -0.077041, -0.138138, -0.201214, -0.354069", \
-                        "-0.0566119, -0.0870457, -0.145183, -0.206406, -0.357178", \
-                        "-0.0571366, -0.0913054, -0.150559, -0.211376, -0.360857", \
-                        "-0.04919, -0.0882648, -0.151402, -0.213678, -0.363837", \
-                        "-0.0277112, -0.0722897, -0.141383, -0.207207, -0.361516");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0461842, -0.0601605, -0.100978, -0.201214, -0.354069", \
+                        "-0.0566119, -0.0708898, -0.109696, -0.206406, -0.357178", \
+                        "-0.0571366, -0.0737484, -0.114806, -0.211376, -0.360857", \
+                        "-0.04919, -0.0685713, -0.113781, -0.213678, -0.363837", \
+                        "-0.0277112, -0.0500367, -0.100588, -0.207207, -0.361516");
                 }
             }
             timing () {
@@ -821,39 +821,39 @@ library ("envat__ss_100C_1v60") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.019386, 0.0375083, 0.0657332, 0.0935846, 0.159989", \
-                        "0.0294879, 0.0502034, 0.0784407, 0.106316, 0.172962", \
-                        "0.0310854, 0.0659364, 0.10195, 0.129523, 0.196029", \
-                        "0.0276126, 0.0757141, 0.129441, 0.168729, 0.239868", \
-                        "0.0161129, 0.0776828, 0.151365, 0.207892, 0.310678");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.019386, 0.0286301, 0.0489145, 0.0935846, 0.159989", \
+                        "0.0294879, 0.0416364, 0.0615527, 0.106316, 0.172962", \
+                        "0.0310854, 0.0505104, 0.0823101, 0.129523, 0.196029", \
+                        "0.0276126, 0.0536742, 0.0998762, 0.168729, 0.239868", \
+                        "0.0161129, 0.0491756, 0.110088, 0.207892, 0.310678");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.015402, 0.0397213, 0.081629, 0.123555, 0.223953", \
-                        "0.0261613, 0.0420926, 0.0816671, 0.12336, 0.22395", \
-                        "0.0381868, 0.0653398, 0.0929466, 0.128096, 0.2238", \
-                        "0.0521609, 0.0924578, 0.133135, 0.160837, 0.239628", \
-                        "0.0766675, 0.128896, 0.189081, 0.231938, 0.306816");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.015402, 0.0271495, 0.0564879, 0.123555, 0.223953", \
+                        "0.0261613, 0.0323095, 0.0570152, 0.12336, 0.22395", \
+                        "0.0381868, 0.0537364, 0.0747971, 0.128096, 0.2238", \
+                        "0.0521609, 0.0745401, 0.111112, 0.160837, 0.239628", \
+                        "0.0766675, 0.104551, 0.156093, 0.231938, 0.306816");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0254687, 0.0447466, 0.0744956, 0.10335, 0.171779", \
-                        "0.0366103, 0.0564202, 0.0872813, 0.11683, 0.18615", \
-                        "0.0514139, 0.0799207, 0.112639, 0.142237, 0.211992", \
-                        "0.0706037, 0.11091, 0.156781, 0.191792, 0.261844", \
-                        "0.0996819, 0.15494, 0.217874, 0.266211, 0.357031");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0254687, 0.0351667, 0.0568845, 0.10335, 0.171779", \
+                        "0.0366103, 0.0466516, 0.0690433, 0.11683, 0.18615", \
+                        "0.0514139, 0.0669038, 0.0942814, 0.142237, 0.211992", \
+                        "0.0706037, 0.0925466, 0.131233, 0.191792, 0.261844", \
+                        "0.0996819, 0.129833, 0.182845, 0.266211, 0.357031");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00991761, 0.0320168, 0.070153, 0.108258, 0.19975", \
-                        "0.0121573, 0.0320083, 0.0701157, 0.108231, 0.199823", \
-                        "0.02179, 0.0424578, 0.0732237, 0.108703, 0.199778", \
-                        "0.0370435, 0.0657791, 0.0980029, 0.125953, 0.204505", \
-                        "0.0637158, 0.102688, 0.145536, 0.178966, 0.245552");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.00991761, 0.020588, 0.0472498, 0.108258, 0.19975", \
+                        "0.0121573, 0.021157, 0.0472721, 0.108231, 0.199823", \
+                        "0.02179, 0.0330989, 0.0538492, 0.108703, 0.199778", \
+                        "0.0370435, 0.0529648, 0.079977, 0.125953, 0.204505", \
+                        "0.0637158, 0.0853306, 0.121676, 0.178966, 0.245552");
                 }
             }
             related_ground_pin : "VGND";
@@ -868,21 +868,21 @@ library ("envat__ss_100C_1v60") {
                 related_pin : "A1";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.10653, 0.14824, 0.213237, 0.277435, 0.43102", \
-                        "0.106933, 0.145907, 0.211477, 0.276106, 0.430209", \
-                        "0.111336, 0.147679, 0.21171, 0.275875, 0.429835", \
-                        "0.122021, 0.155365, 0.216869, 0.279609, 0.431667", \
-                        "0.145274, 0.174618, 0.232398, 0.292809, 0.441314");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.10653, 0.12784, 0.174466, 0.277435, 0.43102", \
+                        "0.106933, 0.125884, 0.172316, 0.276106, 0.430209", \
+                        "0.111336, 0.128674, 0.173256, 0.275875, 0.429835", \
+                        "0.122021, 0.137609, 0.179679, 0.279609, 0.431667", \
+                        "0.145274, 0.158622, 0.197205, 0.292809, 0.441314");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0461777, -0.0770345, -0.138132, -0.201208, -0.354062", \
-                        "-0.0566053, -0.0870393, -0.145177, -0.206399, -0.357172", \
-                        "-0.05713, -0.0912987, -0.150552, -0.211367, -0.360851", \
-                        "-0.0491824, -0.0882582, -0.151396, -0.213671, -0.363831", \
-                        "-0.0277047, -0.0722834, -0.141376, -0.2072, -0.36151");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0461777, -0.0601539, -0.100972, -0.201208, -0.354062", \
+                        "-0.0566053, -0.0708832, -0.109691, -0.206399, -0.357172", \
+                        "-0.05713, -0.0737417, -0.1148, -0.211367, -0.360851", \
+                        "-0.0491824, -0.0685648, -0.113775, -0.213671, -0.363831", \
+                        "-0.0277047, -0.0500302, -0.100584, -0.2072, -0.36151");
                 }
             }
             timing () {
@@ -891,39 +891,39 @@ library ("envat__ss_100C_1v60") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0193955, 0.0375071, 0.0657317, 0.0935846, 0.159994", \
-                        "0.0294879, 0.0502034, 0.0784407, 0.106316, 0.172962", \
-                        "0.0310854, 0.0659364, 0.10195, 0.129525, 0.196028", \
-                        "0.0276126, 0.0757141, 0.129441, 0.168729, 0.239867", \
-                        "0.0161129, 0.0776828, 0.151365, 0.207892, 0.310678");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0193955, 0.0286298, 0.0489143, 0.0935846, 0.159994", \
+                        "0.0294879, 0.0416364, 0.0615526, 0.106316, 0.172962", \
+                        "0.0310854, 0.0505104, 0.0823101, 0.129525, 0.196028", \
+                        "0.0276126, 0.0536742, 0.0998762, 0.168729, 0.239867", \
+                        "0.0161129, 0.0491756, 0.110088, 0.207892, 0.310678");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0154028, 0.0397214, 0.0816225, 0.123555, 0.22395", \
-                        "0.0261612, 0.0420926, 0.0816673, 0.123362, 0.22395", \
-                        "0.0381868, 0.0653398, 0.0929468, 0.1281, 0.2238", \
-                        "0.0521609, 0.0924578, 0.133135, 0.160836, 0.239629", \
-                        "0.0766675, 0.128896, 0.189081, 0.231938, 0.306817");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0154028, 0.0271496, 0.0564874, 0.123555, 0.22395", \
+                        "0.0261612, 0.0323096, 0.0570151, 0.123362, 0.22395", \
+                        "0.0381868, 0.0537364, 0.0747968, 0.1281, 0.2238", \
+                        "0.0521609, 0.0745401, 0.111112, 0.160836, 0.239629", \
+                        "0.0766675, 0.104551, 0.156093, 0.231938, 0.306817");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0254687, 0.0447466, 0.0744956, 0.10335, 0.171779", \
-                        "0.0366103, 0.0564351, 0.0872631, 0.116826, 0.186109", \
-                        "0.0514138, 0.079919, 0.112641, 0.142244, 0.211996", \
-                        "0.0706032, 0.110909, 0.156781, 0.191792, 0.261844", \
-                        "0.0996818, 0.154939, 0.217875, 0.266212, 0.357031");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0254687, 0.0351665, 0.0568846, 0.10335, 0.171779", \
+                        "0.0366103, 0.0466516, 0.0690162, 0.116826, 0.186109", \
+                        "0.0514138, 0.0669103, 0.094281, 0.142244, 0.211996", \
+                        "0.0706032, 0.0925466, 0.131234, 0.191792, 0.261844", \
+                        "0.0996818, 0.129834, 0.182883, 0.266212, 0.357031");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00991761, 0.0320168, 0.070153, 0.108258, 0.19975", \
-                        "0.0121575, 0.0320156, 0.0701167, 0.108229, 0.199696", \
-                        "0.0217902, 0.0424575, 0.0732426, 0.108751, 0.199752", \
-                        "0.0370436, 0.0657792, 0.0980082, 0.125944, 0.204506", \
-                        "0.063716, 0.102688, 0.145536, 0.178965, 0.245553");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.00991761, 0.020588, 0.0472498, 0.108258, 0.19975", \
+                        "0.0121575, 0.021157, 0.0472682, 0.108229, 0.199696", \
+                        "0.0217902, 0.0330922, 0.0538578, 0.108751, 0.199752", \
+                        "0.0370436, 0.0529649, 0.0799775, 0.125944, 0.204506", \
+                        "0.063716, 0.0853319, 0.121651, 0.178965, 0.245553");
                 }
             }
             related_ground_pin : "VGND";

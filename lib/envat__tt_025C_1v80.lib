@@ -51,13 +51,13 @@ library ("envat__tt_025C_1v80") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-        index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
+        index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
     }
     power_lut_template ("energy_template") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-        index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
+        index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
     }
     cell ("rep_hvt_x8") {
         leakage_power () {
@@ -110,21 +110,21 @@ library ("envat__tt_025C_1v80") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.107634, 0.159371, 0.241635, 0.322885, 0.517288", \
-                        "0.105064, 0.155142, 0.238585, 0.320614, 0.515909", \
-                        "0.105555, 0.153975, 0.236664, 0.318724, 0.514362", \
-                        "0.107581, 0.15448, 0.236351, 0.317956, 0.51319", \
-                        "0.112765, 0.157693, 0.238035, 0.319057, 0.513669");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.107634, 0.133682, 0.192564, 0.322885, 0.517288", \
+                        "0.105064, 0.129487, 0.188809, 0.320614, 0.515909", \
+                        "0.105555, 0.128938, 0.187189, 0.318724, 0.514362", \
+                        "0.107581, 0.130044, 0.187215, 0.317956, 0.51319", \
+                        "0.112765, 0.134081, 0.189632, 0.319057, 0.513669");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0332506, -0.0735856, -0.152008, -0.232189, -0.425881", \
-                        "-0.040387, -0.0820441, -0.158154, -0.236799, -0.428749", \
-                        "-0.0419786, -0.0861634, -0.163284, -0.241596, -0.432365", \
-                        "-0.0410958, -0.0872684, -0.166232, -0.245334, -0.436281", \
-                        "-0.0368844, -0.0851767, -0.166106, -0.246466, -0.438924");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0332506, -0.0515183, -0.104497, -0.232189, -0.425881", \
+                        "-0.040387, -0.0602146, -0.112008, -0.236799, -0.428749", \
+                        "-0.0419786, -0.0632908, -0.116863, -0.241596, -0.432365", \
+                        "-0.0410958, -0.0634893, -0.118871, -0.245334, -0.436281", \
+                        "-0.0368844, -0.0604995, -0.117683, -0.246466, -0.438924");
                 }
             }
             timing () {
@@ -133,39 +133,39 @@ library ("envat__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0193409, 0.0311701, 0.0490417, 0.0666761, 0.108852", \
-                        "0.0346704, 0.0486873, 0.0669405, 0.0847284, 0.127053", \
-                        "0.0526944, 0.075423, 0.0993735, 0.117501, 0.159771", \
-                        "0.0763352, 0.110906, 0.147001, 0.173307, 0.220915", \
-                        "0.109977, 0.160739, 0.21481, 0.254099, 0.323813");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0193409, 0.0254623, 0.0384028, 0.0666761, 0.108852", \
+                        "0.0346704, 0.0425426, 0.0561156, 0.0847284, 0.127053", \
+                        "0.0526944, 0.065355, 0.0862276, 0.117501, 0.159771", \
+                        "0.0763352, 0.0955046, 0.127223, 0.173307, 0.220915", \
+                        "0.109977, 0.137859, 0.185206, 0.254099, 0.323813");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0095477, 0.0241995, 0.0502664, 0.0762939, 0.138405", \
-                        "0.0161964, 0.0270285, 0.0509396, 0.0766442, 0.138523", \
-                        "0.027966, 0.0416373, 0.0598682, 0.0812413, 0.138857", \
-                        "0.0454216, 0.0646054, 0.0871281, 0.105267, 0.152065", \
-                        "0.0714819, 0.100192, 0.131422, 0.155316, 0.20137");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0095477, 0.0165003, 0.0345946, 0.0762939, 0.138405", \
+                        "0.0161964, 0.0209231, 0.0361401, 0.0766442, 0.138523", \
+                        "0.027966, 0.0351939, 0.0488653, 0.0812413, 0.138857", \
+                        "0.0454216, 0.0558613, 0.0744563, 0.105267, 0.152065", \
+                        "0.0714819, 0.0873353, 0.114243, 0.155316, 0.20137");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0236298, 0.0398827, 0.0645799, 0.0886017, 0.145691", \
-                        "0.0348798, 0.0521317, 0.0772709, 0.101645, 0.159179", \
-                        "0.0461384, 0.0726652, 0.102577, 0.12688, 0.184567", \
-                        "0.0560389, 0.0949305, 0.138622, 0.171587, 0.233088", \
-                        "0.062112, 0.117803, 0.180704, 0.228063, 0.315097");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0236298, 0.0319448, 0.0499291, 0.0886017, 0.145691", \
+                        "0.0348798, 0.0441671, 0.0623398, 0.101645, 0.159179", \
+                        "0.0461384, 0.0606072, 0.085995, 0.12688, 0.184567", \
+                        "0.0560389, 0.0772421, 0.114427, 0.171587, 0.233088", \
+                        "0.062112, 0.0923339, 0.145728, 0.228063, 0.315097");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0116944, 0.0308128, 0.0640518, 0.0971825, 0.176782", \
-                        "0.0164186, 0.0318955, 0.064022, 0.0971696, 0.1768", \
-                        "0.0279632, 0.046169, 0.0712988, 0.100064, 0.17669", \
-                        "0.044661, 0.0700264, 0.100032, 0.124501, 0.188089", \
-                        "0.069361, 0.10586, 0.146817, 0.178602, 0.240519");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0116944, 0.0208599, 0.0441111, 0.0971825, 0.176782", \
+                        "0.0164186, 0.0233224, 0.0442819, 0.0971696, 0.1768", \
+                        "0.0279632, 0.0376193, 0.0558577, 0.100064, 0.17669", \
+                        "0.044661, 0.0583976, 0.0830138, 0.124501, 0.188089", \
+                        "0.069361, 0.0893095, 0.123978, 0.178602, 0.240519");
                 }
             }
             related_ground_pin : "VGND";
@@ -223,21 +223,21 @@ library ("envat__tt_025C_1v80") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.132251, 0.185649, 0.268595, 0.349992, 0.544301", \
-                        "0.138221, 0.185466, 0.267642, 0.349256, 0.543937", \
-                        "0.152778, 0.194844, 0.273315, 0.353264, 0.54646", \
-                        "0.182881, 0.218915, 0.29217, 0.368877, 0.55758", \
-                        "0.243166, 0.272594, 0.338136, 0.409982, 0.590891");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.132251, 0.159336, 0.21924, 0.349992, 0.544301", \
+                        "0.138221, 0.160811, 0.21841, 0.349256, 0.543937", \
+                        "0.152778, 0.172276, 0.225868, 0.353264, 0.54646", \
+                        "0.182881, 0.198908, 0.247463, 0.368877, 0.55758", \
+                        "0.243166, 0.25594, 0.297554, 0.409982, 0.590891");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0663956, -0.103932, -0.180395, -0.259899, -0.453018", \
-                        "-0.0722939, -0.113424, -0.187941, -0.265645, -0.456497", \
-                        "-0.0637133, -0.112104, -0.190346, -0.268637, -0.459005", \
-                        "-0.0381801, -0.0939768, -0.179963, -0.262077, -0.45593", \
-                        "0.0185673, -0.0448917, -0.141057, -0.230454, -0.434231");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0663956, -0.0831802, -0.133755, -0.259899, -0.453018", \
+                        "-0.0722939, -0.0921029, -0.142657, -0.265645, -0.456497", \
+                        "-0.0637133, -0.0878275, -0.143573, -0.268637, -0.459005", \
+                        "-0.0381801, -0.0661685, -0.129227, -0.262077, -0.45593", \
+                        "0.0185673, -0.0133369, -0.0846291, -0.230454, -0.434231");
                 }
             }
             timing () {
@@ -246,39 +246,39 @@ library ("envat__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0203442, 0.0361052, 0.0592351, 0.0819015, 0.135928", \
-                        "0.0274749, 0.0475603, 0.0708009, 0.0934242, 0.14749", \
-                        "0.0313044, 0.0595471, 0.0916461, 0.115814, 0.169459", \
-                        "0.0359074, 0.0710765, 0.114067, 0.147862, 0.211401", \
-                        "0.0400144, 0.0848108, 0.138573, 0.182702, 0.268666");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0203442, 0.0286151, 0.0454991, 0.0819015, 0.135928", \
+                        "0.0274749, 0.0389133, 0.0570881, 0.0934242, 0.14749", \
+                        "0.0313044, 0.0465946, 0.0738384, 0.115814, 0.169459", \
+                        "0.0359074, 0.0548088, 0.0898259, 0.147862, 0.211401", \
+                        "0.0400144, 0.0643137, 0.108137, 0.182702, 0.268666");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0120799, 0.0324135, 0.0682904, 0.103991, 0.188825", \
-                        "0.0237971, 0.0375347, 0.0692108, 0.104106, 0.188748", \
-                        "0.0293303, 0.0560149, 0.083831, 0.112677, 0.190034", \
-                        "0.0438301, 0.0749122, 0.115055, 0.145408, 0.211309", \
-                        "0.070272, 0.106141, 0.15513, 0.195753, 0.273651");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0120799, 0.0216392, 0.0467898, 0.103991, 0.188825", \
+                        "0.0237971, 0.0297295, 0.0495739, 0.104106, 0.188748", \
+                        "0.0293303, 0.0437945, 0.0685409, 0.112677, 0.190034", \
+                        "0.0438301, 0.0597555, 0.092544, 0.145408, 0.211309", \
+                        "0.070272, 0.0889732, 0.126808, 0.195753, 0.273651");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0242713, 0.0384986, 0.0596742, 0.080046, 0.128273", \
-                        "0.0332107, 0.0484228, 0.0699008, 0.0906087, 0.139287", \
-                        "0.0406352, 0.0643824, 0.0913742, 0.112665, 0.16136", \
-                        "0.0478603, 0.0809127, 0.119005, 0.148484, 0.204679", \
-                        "0.0560881, 0.100395, 0.151921, 0.192217, 0.268813");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0242713, 0.0315731, 0.0471706, 0.080046, 0.128273", \
+                        "0.0332107, 0.0414762, 0.0571574, 0.0906087, 0.139287", \
+                        "0.0406352, 0.053633, 0.0762869, 0.112665, 0.16136", \
+                        "0.0478603, 0.0658569, 0.0977197, 0.148484, 0.204679", \
+                        "0.0560881, 0.0801016, 0.123066, 0.192217, 0.268813");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00721239, 0.0233953, 0.0518478, 0.0802095, 0.148461", \
-                        "0.0106532, 0.024216, 0.0518283, 0.0801819, 0.148504", \
-                        "0.020176, 0.0375697, 0.0601557, 0.0843796, 0.148679", \
-                        "0.0350795, 0.0596736, 0.0875775, 0.110955, 0.164622", \
-                        "0.0619996, 0.0953614, 0.132088, 0.160842, 0.219344");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.00721239, 0.0149297, 0.0347937, 0.0802095, 0.148461", \
+                        "0.0106532, 0.0168789, 0.0349083, 0.0801819, 0.148504", \
+                        "0.020176, 0.0296341, 0.0469948, 0.0843796, 0.148679", \
+                        "0.0350795, 0.0486712, 0.0718056, 0.110955, 0.164622", \
+                        "0.0619996, 0.0804009, 0.111688, 0.160842, 0.219344");
                 }
             }
             related_ground_pin : "VGND";
@@ -336,21 +336,21 @@ library ("envat__tt_025C_1v80") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.117138, 0.169408, 0.251924, 0.333295, 0.527698", \
-                        "0.116699, 0.166011, 0.249195, 0.331197, 0.526484", \
-                        "0.121188, 0.167723, 0.249199, 0.330731, 0.525914", \
-                        "0.13136, 0.175076, 0.254142, 0.334246, 0.527748", \
-                        "0.153217, 0.193173, 0.268741, 0.346705, 0.536858");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.117138, 0.143508, 0.202739, 0.333295, 0.527698", \
+                        "0.116699, 0.140611, 0.199508, 0.331197, 0.526484", \
+                        "0.121188, 0.143452, 0.20028, 0.330731, 0.525914", \
+                        "0.13136, 0.151992, 0.20649, 0.334246, 0.527748", \
+                        "0.153217, 0.17171, 0.222924, 0.346705, 0.536858");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0416253, -0.0810553, -0.158942, -0.238933, -0.432471", \
-                        "-0.0488806, -0.0902467, -0.165766, -0.244078, -0.435642", \
-                        "-0.047804, -0.0931641, -0.170501, -0.248717, -0.439236", \
-                        "-0.0397765, -0.089116, -0.170149, -0.250056, -0.441693", \
-                        "-0.0196788, -0.0735252, -0.159536, -0.242645, -0.438343");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0416253, -0.0593754, -0.111671, -0.238933, -0.432471", \
+                        "-0.0488806, -0.068621, -0.119932, -0.244078, -0.435642", \
+                        "-0.047804, -0.0699233, -0.124029, -0.248717, -0.439236", \
+                        "-0.0397765, -0.0640521, -0.12181, -0.250056, -0.441693", \
+                        "-0.0196788, -0.0463694, -0.108494, -0.242645, -0.438343");
                 }
             }
             timing () {
@@ -359,39 +359,39 @@ library ("envat__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0201215, 0.0328475, 0.0519733, 0.0708327, 0.11593", \
-                        "0.0335154, 0.0487436, 0.0681879, 0.0871772, 0.132462", \
-                        "0.0470686, 0.071757, 0.0978055, 0.117319, 0.162454", \
-                        "0.0631189, 0.099412, 0.138483, 0.167014, 0.218671", \
-                        "0.084368, 0.134913, 0.191796, 0.233811, 0.309252");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0201215, 0.0267162, 0.0405922, 0.0708327, 0.11593", \
+                        "0.0335154, 0.0421119, 0.0566694, 0.0871772, 0.132462", \
+                        "0.0470686, 0.0608002, 0.0834751, 0.117319, 0.162454", \
+                        "0.0631189, 0.0830663, 0.117098, 0.167014, 0.218671", \
+                        "0.084368, 0.111793, 0.160337, 0.233811, 0.309252");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0105709, 0.0265168, 0.0548844, 0.0832355, 0.150744", \
-                        "0.0185143, 0.0299307, 0.0556798, 0.0835334, 0.150866", \
-                        "0.0313056, 0.0468586, 0.0664558, 0.0892609, 0.151267", \
-                        "0.0492891, 0.072129, 0.0973172, 0.117253, 0.167191", \
-                        "0.0761419, 0.109541, 0.146117, 0.173158, 0.224153");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0105709, 0.0181181, 0.0378409, 0.0832355, 0.150744", \
+                        "0.0185143, 0.0234349, 0.0396982, 0.0835334, 0.150866", \
+                        "0.0313056, 0.0396337, 0.0547415, 0.0892609, 0.151267", \
+                        "0.0492891, 0.0618381, 0.0832789, 0.117253, 0.167191", \
+                        "0.0761419, 0.0942387, 0.126053, 0.173158, 0.224153");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0244372, 0.040064, 0.0635981, 0.0864152, 0.140567", \
-                        "0.0349146, 0.0514245, 0.0753873, 0.0985639, 0.153155", \
-                        "0.0451796, 0.070506, 0.0994619, 0.122669, 0.177372", \
-                        "0.054513, 0.090927, 0.132576, 0.164443, 0.224093", \
-                        "0.0619396, 0.112472, 0.171225, 0.216205, 0.299941");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0244372, 0.0324445, 0.0496658, 0.0864152, 0.140567", \
+                        "0.0349146, 0.0437879, 0.0611644, 0.0985639, 0.153155", \
+                        "0.0451796, 0.0589304, 0.0833282, 0.122669, 0.177372", \
+                        "0.054513, 0.0742188, 0.109423, 0.164443, 0.224093", \
+                        "0.0619396, 0.089188, 0.138509, 0.216205, 0.299941");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.010681, 0.0288881, 0.0605626, 0.0921597, 0.168005", \
-                        "0.0149354, 0.0298322, 0.0605328, 0.0921684, 0.167938", \
-                        "0.0262617, 0.0439558, 0.0681649, 0.0953878, 0.16787", \
-                        "0.043051, 0.0675291, 0.0967777, 0.12085, 0.180979", \
-                        "0.0696598, 0.103947, 0.14304, 0.173734, 0.23506");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.010681, 0.0193958, 0.0415431, 0.0921597, 0.168005", \
+                        "0.0149354, 0.0216166, 0.0416791, 0.0921684, 0.167938", \
+                        "0.0262617, 0.0356291, 0.0535593, 0.0953878, 0.16787", \
+                        "0.043051, 0.0563219, 0.0802249, 0.12085, 0.180979", \
+                        "0.0696598, 0.0883525, 0.121244, 0.173734, 0.23506");
                 }
             }
             related_ground_pin : "VGND";
@@ -449,21 +449,21 @@ library ("envat__tt_025C_1v80") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.152981, 0.205731, 0.288749, 0.370245, 0.56478", \
-                        "0.149411, 0.199884, 0.284105, 0.366679, 0.562558", \
-                        "0.151489, 0.199384, 0.282291, 0.364566, 0.56077", \
-                        "0.157512, 0.202891, 0.28382, 0.365338, 0.560569", \
-                        "0.170959, 0.213029, 0.290882, 0.3707, 0.564282");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.152981, 0.17951, 0.239346, 0.370245, 0.56478", \
+                        "0.149411, 0.173944, 0.233891, 0.366679, 0.562558", \
+                        "0.151489, 0.174484, 0.232641, 0.364566, 0.56077", \
+                        "0.157512, 0.179055, 0.235133, 0.365338, 0.560569", \
+                        "0.170959, 0.19067, 0.243752, 0.3707, 0.564282");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0494621, -0.0884821, -0.165205, -0.244645, -0.437605", \
-                        "-0.0583385, -0.100067, -0.175026, -0.252537, -0.442833", \
-                        "-0.0592114, -0.104076, -0.181275, -0.259123, -0.448499", \
-                        "-0.0551292, -0.102765, -0.182754, -0.26223, -0.453082", \
-                        "-0.0427758, -0.0941796, -0.177491, -0.259119, -0.453062");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0494621, -0.0672461, -0.118522, -0.244645, -0.437605", \
+                        "-0.0583385, -0.0783387, -0.129639, -0.252537, -0.442833", \
+                        "-0.0592114, -0.0809421, -0.134897, -0.259123, -0.448499", \
+                        "-0.0551292, -0.0783919, -0.134891, -0.26223, -0.453082", \
+                        "-0.0427758, -0.0682144, -0.127864, -0.259119, -0.453062");
                 }
             }
             timing () {
@@ -472,39 +472,39 @@ library ("envat__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0204252, 0.0291498, 0.0413951, 0.0530954, 0.080944", \
-                        "0.0347201, 0.0455299, 0.0584481, 0.0704112, 0.0986699", \
-                        "0.051876, 0.0692102, 0.088475, 0.102823, 0.131551", \
-                        "0.0759402, 0.10132, 0.130208, 0.151739, 0.19068", \
-                        "0.112974, 0.148314, 0.190317, 0.221821, 0.279113");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0204252, 0.0250075, 0.0341981, 0.0530954, 0.080944", \
+                        "0.0347201, 0.0406945, 0.0509614, 0.0704112, 0.0986699", \
+                        "0.051876, 0.061306, 0.0778283, 0.102823, 0.131551", \
+                        "0.0759402, 0.0896095, 0.114287, 0.151739, 0.19068", \
+                        "0.112974, 0.131801, 0.167003, 0.221821, 0.279113");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00949708, 0.0190509, 0.0362015, 0.0536559, 0.0961559", \
-                        "0.016008, 0.0229959, 0.037912, 0.0547662, 0.0968849", \
-                        "0.0278808, 0.0378149, 0.0508749, 0.0637741, 0.100122", \
-                        "0.0445495, 0.0591648, 0.0767966, 0.0909715, 0.121029", \
-                        "0.0693426, 0.0907318, 0.11605, 0.135407, 0.172459");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.00949708, 0.0140362, 0.0258643, 0.0536559, 0.0961559", \
+                        "0.016008, 0.0191594, 0.0286639, 0.0547662, 0.0968849", \
+                        "0.0278808, 0.0330357, 0.043501, 0.0637741, 0.100122", \
+                        "0.0445495, 0.0523403, 0.0668486, 0.0909715, 0.121029", \
+                        "0.0693426, 0.0807639, 0.102061, 0.135407, 0.172459");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0274195, 0.0416818, 0.0630528, 0.0835517, 0.132021", \
-                        "0.0365003, 0.0512853, 0.0729139, 0.0937875, 0.142771", \
-                        "0.0437899, 0.0663242, 0.0936589, 0.11518, 0.164253", \
-                        "0.0467315, 0.0785377, 0.117533, 0.148114, 0.205857", \
-                        "0.0419285, 0.0844219, 0.138378, 0.181254, 0.262268");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0274195, 0.0346931, 0.0504344, 0.0835517, 0.132021", \
+                        "0.0365003, 0.0443485, 0.0600809, 0.0937875, 0.142771", \
+                        "0.0437899, 0.0557814, 0.0783206, 0.11518, 0.164253", \
+                        "0.0467315, 0.0635548, 0.095625, 0.148114, 0.205857", \
+                        "0.0419285, 0.0642119, 0.107938, 0.181254, 0.262268");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0135841, 0.0298121, 0.0584321, 0.0870974, 0.155841", \
-                        "0.0178862, 0.0312242, 0.0584305, 0.0870021, 0.15589", \
-                        "0.0297645, 0.0461617, 0.0683765, 0.0923153, 0.15624", \
-                        "0.0454164, 0.0684094, 0.0972648, 0.120939, 0.174224", \
-                        "0.0678551, 0.0993209, 0.138969, 0.170421, 0.23145");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0135841, 0.0213387, 0.0412493, 0.0870974, 0.155841", \
+                        "0.0178862, 0.0239596, 0.0416601, 0.0870021, 0.15589", \
+                        "0.0297645, 0.0382895, 0.0554413, 0.0923153, 0.15624", \
+                        "0.0454164, 0.0576134, 0.0808525, 0.120939, 0.174224", \
+                        "0.0678551, 0.0843498, 0.116743, 0.170421, 0.23145");
                 }
             }
             related_ground_pin : "VGND";
@@ -562,21 +562,21 @@ library ("envat__tt_025C_1v80") {
                 related_pin : "A";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0923501, 0.144448, 0.226556, 0.307706, 0.501854", \
-                        "0.0950165, 0.143128, 0.225412, 0.306908, 0.501343", \
-                        "0.102101, 0.146893, 0.227165, 0.307931, 0.502034", \
-                        "0.117444, 0.158187, 0.235424, 0.314506, 0.506372", \
-                        "0.149282, 0.184498, 0.257366, 0.333731, 0.521045");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0923501, 0.118752, 0.177571, 0.307706, 0.501854", \
+                        "0.0950165, 0.118201, 0.176182, 0.306908, 0.501343", \
+                        "0.102101, 0.123228, 0.178859, 0.307931, 0.502034", \
+                        "0.117444, 0.136092, 0.188709, 0.314506, 0.506372", \
+                        "0.149282, 0.164712, 0.212871, 0.333731, 0.521045");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0439794, -0.0838546, -0.162412, -0.242695, -0.436509", \
-                        "-0.049244, -0.0902072, -0.166538, -0.245608, -0.438164", \
-                        "-0.0459228, -0.0919244, -0.169317, -0.248038, -0.439725", \
-                        "-0.0330607, -0.0850633, -0.166903, -0.247114, -0.439596", \
-                        "-0.00311064, -0.0616881, -0.150837, -0.2352, -0.432212");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0439794, -0.0618425, -0.11481, -0.242695, -0.436509", \
+                        "-0.049244, -0.0686546, -0.120144, -0.245608, -0.438164", \
+                        "-0.0459228, -0.0686648, -0.12273, -0.248038, -0.439725", \
+                        "-0.0330607, -0.0591192, -0.118271, -0.247114, -0.439596", \
+                        "-0.00311064, -0.0326605, -0.0983122, -0.2352, -0.432212");
                 }
             }
             timing () {
@@ -585,39 +585,39 @@ library ("envat__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.02311, 0.0468962, 0.0823511, 0.117195, 0.200345", \
-                        "0.0313231, 0.0579141, 0.0933724, 0.128292, 0.211567", \
-                        "0.0340342, 0.0739607, 0.115275, 0.149964, 0.233066", \
-                        "0.0347983, 0.0871989, 0.145602, 0.189386, 0.274286", \
-                        "0.0313947, 0.0975419, 0.175303, 0.235728, 0.347812");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.02311, 0.0355695, 0.0612459, 0.117195, 0.200345", \
+                        "0.0313231, 0.0464716, 0.0722366, 0.128292, 0.211567", \
+                        "0.0340342, 0.0565102, 0.0925852, 0.149964, 0.233066", \
+                        "0.0347983, 0.0634331, 0.113347, 0.189386, 0.274286", \
+                        "0.0313947, 0.0674473, 0.131621, 0.235728, 0.347812");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0145113, 0.0457851, 0.100348, 0.154706, 0.28484", \
-                        "0.0243966, 0.0481562, 0.100474, 0.154707, 0.28509", \
-                        "0.0324441, 0.0672662, 0.109115, 0.157703, 0.285062", \
-                        "0.0455574, 0.0919899, 0.143113, 0.183522, 0.294805", \
-                        "0.0693498, 0.125161, 0.1947, 0.247174, 0.348974");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0145113, 0.0293955, 0.0675912, 0.154706, 0.28484", \
+                        "0.0243966, 0.0344441, 0.0683289, 0.154707, 0.28509", \
+                        "0.0324441, 0.0523651, 0.082741, 0.157703, 0.285062", \
+                        "0.0455574, 0.0706588, 0.115137, 0.183522, 0.294805", \
+                        "0.0693498, 0.0985055, 0.155948, 0.247174, 0.348974");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0248572, 0.0423434, 0.0684585, 0.093948, 0.154685", \
-                        "0.0353519, 0.0539555, 0.0805805, 0.106373, 0.167398", \
-                        "0.0463788, 0.0751637, 0.105835, 0.131644, 0.192827", \
-                        "0.0593222, 0.100662, 0.144952, 0.178302, 0.241977", \
-                        "0.0773779, 0.134265, 0.19615, 0.24277, 0.329495");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0248572, 0.0339392, 0.0529529, 0.093948, 0.154685", \
+                        "0.0353519, 0.0454066, 0.0648032, 0.106373, 0.167398", \
+                        "0.0463788, 0.0625264, 0.0888417, 0.131644, 0.192827", \
+                        "0.0593222, 0.0823328, 0.1204, 0.178302, 0.241977", \
+                        "0.0773779, 0.108944, 0.161892, 0.24277, 0.329495");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00752583, 0.0277999, 0.0635854, 0.0995187, 0.185431", \
-                        "0.0105683, 0.0282196, 0.0636276, 0.0995146, 0.185648", \
-                        "0.0199296, 0.0402891, 0.0688849, 0.101285, 0.185667", \
-                        "0.0347375, 0.063224, 0.0952908, 0.122418, 0.194155", \
-                        "0.0611373, 0.100289, 0.141661, 0.174391, 0.241364");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.00752583, 0.0171575, 0.042099, 0.0995187, 0.185431", \
+                        "0.0105683, 0.0184857, 0.0421967, 0.0995146, 0.185648", \
+                        "0.0199296, 0.0309522, 0.0513243, 0.101285, 0.185667", \
+                        "0.0347375, 0.0507202, 0.077089, 0.122418, 0.194155", \
+                        "0.0611373, 0.0832587, 0.118638, 0.174391, 0.241364");
                 }
             }
             related_ground_pin : "VGND";
@@ -798,21 +798,21 @@ library ("envat__tt_025C_1v80") {
                 related_pin : "A0";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.133684, 0.187083, 0.270374, 0.35201, 0.546796", \
-                        "0.138536, 0.185852, 0.268035, 0.349954, 0.545323", \
-                        "0.152807, 0.195494, 0.273774, 0.353571, 0.546863", \
-                        "0.183363, 0.220599, 0.293932, 0.37044, 0.558745", \
-                        "0.245785, 0.276447, 0.342591, 0.414383, 0.594851");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.133684, 0.160659, 0.220858, 0.35201, 0.546796", \
+                        "0.138536, 0.161194, 0.218731, 0.349954, 0.545323", \
+                        "0.152807, 0.172787, 0.226488, 0.353571, 0.546863", \
+                        "0.183363, 0.200263, 0.249245, 0.37044, 0.558745", \
+                        "0.245785, 0.259226, 0.301812, 0.414383, 0.594851");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0640144, -0.102356, -0.178772, -0.258177, -0.451204", \
-                        "-0.073141, -0.114237, -0.188562, -0.265912, -0.456153", \
-                        "-0.0639976, -0.112478, -0.191259, -0.269688, -0.459868", \
-                        "-0.0362569, -0.0926763, -0.179564, -0.262381, -0.457073", \
-                        "0.0245407, -0.0400496, -0.137592, -0.228054, -0.433754");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0640144, -0.0813948, -0.132206, -0.258177, -0.451204", \
+                        "-0.073141, -0.0928873, -0.143434, -0.265912, -0.456153", \
+                        "-0.0639976, -0.088056, -0.14422, -0.269688, -0.459868", \
+                        "-0.0362569, -0.0645464, -0.128298, -0.262381, -0.457073", \
+                        "0.0245407, -0.00798075, -0.0803527, -0.228054, -0.433754");
                 }
             }
             timing () {
@@ -821,39 +821,39 @@ library ("envat__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0141394, 0.027261, 0.0477979, 0.0679065, 0.115831", \
-                        "0.021001, 0.039528, 0.0599598, 0.0800241, 0.128071", \
-                        "0.0243645, 0.0506445, 0.0805317, 0.102992, 0.150354", \
-                        "0.0282277, 0.0616789, 0.102173, 0.133829, 0.192894", \
-                        "0.0314118, 0.0746665, 0.125954, 0.167554, 0.248239");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0141394, 0.0207645, 0.0356026, 0.0679065, 0.115831", \
+                        "0.021001, 0.0312737, 0.0479159, 0.0800241, 0.128071", \
+                        "0.0243645, 0.0385766, 0.0639845, 0.102992, 0.150354", \
+                        "0.0282277, 0.0462546, 0.0793748, 0.133829, 0.192894", \
+                        "0.0314118, 0.0549191, 0.0969797, 0.167554, 0.248239");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0106603, 0.0280121, 0.0580212, 0.0879335, 0.159724", \
-                        "0.0215957, 0.0337778, 0.0590383, 0.0879302, 0.159744", \
-                        "0.0274314, 0.0512355, 0.0750447, 0.0981236, 0.161805", \
-                        "0.040566, 0.069687, 0.105395, 0.132218, 0.185827", \
-                        "0.0648706, 0.0993328, 0.144514, 0.181112, 0.249331");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0106603, 0.0190497, 0.0400586, 0.0879335, 0.159724", \
+                        "0.0215957, 0.0280191, 0.0431933, 0.0879302, 0.159744", \
+                        "0.0274314, 0.0405456, 0.0626994, 0.0981236, 0.161805", \
+                        "0.040566, 0.0558963, 0.0855806, 0.132218, 0.185827", \
+                        "0.0648706, 0.0831329, 0.118613, 0.181112, 0.249331");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0165582, 0.028994, 0.0481441, 0.0666026, 0.110318", \
-                        "0.024524, 0.0398799, 0.0594216, 0.0782811, 0.122544", \
-                        "0.0306126, 0.0539427, 0.0805216, 0.100943, 0.145072", \
-                        "0.0364504, 0.0689351, 0.105886, 0.134451, 0.18836", \
-                        "0.0434916, 0.0866764, 0.136407, 0.175115, 0.248505");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0165582, 0.0228104, 0.0368218, 0.0666026, 0.110318", \
+                        "0.024524, 0.0328441, 0.0478501, 0.0782811, 0.122544", \
+                        "0.0306126, 0.0433273, 0.0657186, 0.100943, 0.145072", \
+                        "0.0364504, 0.0541437, 0.0852589, 0.134451, 0.18836", \
+                        "0.0434916, 0.0669425, 0.108577, 0.175115, 0.248505");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00586835, 0.0197161, 0.0436025, 0.0674929, 0.124823", \
-                        "0.0101793, 0.0219764, 0.0437609, 0.0675016, 0.124841", \
-                        "0.0193104, 0.0361071, 0.0551828, 0.0739038, 0.125799", \
-                        "0.0341261, 0.0578244, 0.0831986, 0.103192, 0.145508", \
-                        "0.0609221, 0.0928376, 0.127078, 0.153243, 0.203926");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.00586835, 0.0125527, 0.0292727, 0.0674929, 0.124823", \
+                        "0.0101793, 0.0164069, 0.0302884, 0.0675016, 0.124841", \
+                        "0.0193104, 0.0286879, 0.0444245, 0.0739038, 0.125799", \
+                        "0.0341261, 0.047434, 0.0690869, 0.103192, 0.145508", \
+                        "0.0609221, 0.0786983, 0.108131, 0.153243, 0.203926");
                 }
             }
             related_ground_pin : "VGND";
@@ -868,21 +868,21 @@ library ("envat__tt_025C_1v80") {
                 related_pin : "A1";
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.133675, 0.187074, 0.270365, 0.352002, 0.546788", \
-                        "0.138527, 0.185844, 0.268027, 0.349945, 0.545314", \
-                        "0.152799, 0.195486, 0.273765, 0.353563, 0.546854", \
-                        "0.183354, 0.220591, 0.293923, 0.370432, 0.558737", \
-                        "0.245777, 0.276439, 0.342582, 0.414375, 0.594841");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.133675, 0.160651, 0.22085, 0.352002, 0.546788", \
+                        "0.138527, 0.161189, 0.218723, 0.349945, 0.545314", \
+                        "0.152799, 0.172779, 0.22648, 0.353563, 0.546854", \
+                        "0.183354, 0.200255, 0.249237, 0.370432, 0.558737", \
+                        "0.245777, 0.259217, 0.301804, 0.414375, 0.594841");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0640061, -0.102347, -0.178763, -0.258168, -0.451196", \
-                        "-0.0731327, -0.114229, -0.188553, -0.265903, -0.456145", \
-                        "-0.0639898, -0.11247, -0.191251, -0.26968, -0.459859", \
-                        "-0.0362486, -0.092668, -0.179556, -0.262373, -0.457065", \
-                        "0.0245501, -0.0400413, -0.137583, -0.228045, -0.433749");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("-0.0640061, -0.0813865, -0.132197, -0.258168, -0.451196", \
+                        "-0.0731327, -0.0928805, -0.143426, -0.265903, -0.456145", \
+                        "-0.0639898, -0.0880476, -0.144211, -0.26968, -0.459859", \
+                        "-0.0362486, -0.0645395, -0.12829, -0.262373, -0.457065", \
+                        "0.0245501, -0.00797235, -0.0803444, -0.228045, -0.433749");
                 }
             }
             timing () {
@@ -891,39 +891,39 @@ library ("envat__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0141394, 0.0272611, 0.0477979, 0.0679064, 0.115831", \
-                        "0.021001, 0.039528, 0.0599598, 0.0800234, 0.128071", \
-                        "0.0243645, 0.0506445, 0.0805317, 0.102992, 0.150353", \
-                        "0.0282277, 0.0616789, 0.102173, 0.133829, 0.192894", \
-                        "0.0314118, 0.0746665, 0.125954, 0.167554, 0.248239");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0141394, 0.0207645, 0.0356028, 0.0679064, 0.115831", \
+                        "0.021001, 0.0312737, 0.0479158, 0.0800234, 0.128071", \
+                        "0.0243645, 0.0385766, 0.0639845, 0.102992, 0.150353", \
+                        "0.0282277, 0.0462546, 0.0793748, 0.133829, 0.192894", \
+                        "0.0314118, 0.0549191, 0.0969797, 0.167554, 0.248239");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0106603, 0.0280121, 0.0580211, 0.0879335, 0.159725", \
-                        "0.0215957, 0.033778, 0.0590383, 0.087931, 0.159747", \
-                        "0.0274314, 0.0512355, 0.075045, 0.0981236, 0.161805", \
-                        "0.040566, 0.069687, 0.105395, 0.132218, 0.185826", \
-                        "0.0648706, 0.0993328, 0.144514, 0.181112, 0.249331");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0106603, 0.01905, 0.0400589, 0.0879335, 0.159725", \
+                        "0.0215957, 0.0280194, 0.0431935, 0.087931, 0.159747", \
+                        "0.0274314, 0.0405456, 0.0626994, 0.0981236, 0.161805", \
+                        "0.040566, 0.0558963, 0.0855806, 0.132218, 0.185826", \
+                        "0.0648706, 0.0831329, 0.118613, 0.181112, 0.249331");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0165582, 0.028994, 0.0481441, 0.0666026, 0.110318", \
-                        "0.024524, 0.0398799, 0.0594216, 0.0782806, 0.122544", \
-                        "0.0306143, 0.0539426, 0.0805218, 0.100943, 0.145073", \
-                        "0.0364505, 0.0689352, 0.105887, 0.134451, 0.18836", \
-                        "0.0434915, 0.086676, 0.136407, 0.175113, 0.248503");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.0165582, 0.0228104, 0.0368218, 0.0666026, 0.110318", \
+                        "0.024524, 0.0328421, 0.0478502, 0.0782806, 0.122544", \
+                        "0.0306143, 0.0433273, 0.0657187, 0.100943, 0.145073", \
+                        "0.0364505, 0.0541398, 0.0852588, 0.134451, 0.18836", \
+                        "0.0434915, 0.0669427, 0.108577, 0.175113, 0.248503");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
-                    index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00586829, 0.0197161, 0.0436025, 0.0674929, 0.124822", \
-                        "0.0101794, 0.0219765, 0.0437605, 0.0674969, 0.124846", \
-                        "0.0193113, 0.0361071, 0.0551815, 0.0739467, 0.125838", \
-                        "0.0341261, 0.0578244, 0.0831992, 0.103193, 0.145508", \
-                        "0.0609216, 0.0928376, 0.127078, 0.153248, 0.203926");
+                    index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
+                    values ("0.00586829, 0.0125526, 0.0292725, 0.0674929, 0.124822", \
+                        "0.0101794, 0.0164115, 0.0302884, 0.0674969, 0.124846", \
+                        "0.0193113, 0.0286879, 0.0444237, 0.0739467, 0.125838", \
+                        "0.0341261, 0.0474169, 0.0690868, 0.103193, 0.145508", \
+                        "0.0609216, 0.0786993, 0.108131, 0.153248, 0.203926");
                 }
             }
             related_ground_pin : "VGND";

@@ -43,6 +43,13 @@ CAPACITANCE_SHARE = 0.02
 STACK_SHARE = 0.01
 LEAKAGE_FLOOR_W = 1e-15
 
+# Between grid points, where the timer interpolates: the slowest cell at the slow corner, in the middle
+# of the cells of the grid with the sharpest bend. A 5 by 5 grid leaves the tables a few percent under
+# ngspice there, about 5 % on rep_svtdn_x8's rising edge.
+BETWEEN_CELL = "rep_svtdn_x8"
+BETWEEN_POINT = (0.35, 0.03)
+BETWEEN_SHARE = 0.06
+
 TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"\\]+')
 RESULT = re.compile(r"^figure (\S+) =\s*(\S*)$")
 
@@ -135,6 +142,31 @@ def entry(table, slew, load):
         raise FigureError(f"{table.kind}: slew {slew} ns and load {load} pF is no point of the table")
     i, j = matches[0]
     return [word.strip() for word in table.complex["values"][i].split(",")][j]
+
+
+def between(axis, value):
+    """The two indices around a value and its share of the way from the first, refusing a value
+    outside the axis."""
+    if not axis[0] <= value <= axis[-1]:
+        raise FigureError(f"{value} lies outside the index {axis[0]} to {axis[-1]}")
+    for k in range(len(axis) - 1):
+        if axis[k] <= value <= axis[k + 1]:
+            return k, (value - axis[k]) / (axis[k + 1] - axis[k])
+    raise FigureError(f"index not increasing: {axis}")
+
+
+def at_point(table, slew, load):
+    """Bilinear between the four entries around a point of input slew (ns) and load (pF), as the timer
+    interpolates."""
+    slews, loads = numbers(table.complex["index_1"][0]), numbers(table.complex["index_2"][0])
+    rows = [numbers(row) for row in table.complex["values"]]
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise FigureError(f"{table.kind}: values do not fill {len(slews)} by {len(loads)}")
+    i, u = between(slews, slew)
+    j, v = between(loads, load)
+    low = rows[i][j] * (1 - v) + rows[i][j + 1] * v
+    high = rows[i + 1][j] * (1 - v) + rows[i + 1][j + 1] * v
+    return low * (1 - u) + high * u
 
 
 def arc(cell, output):
@@ -360,6 +392,15 @@ def slow_run(library, corner="ss"):
         control += [f"meas tran r_{tag} trig v({tag}_f2) val={0.2 * vdd} rise=1 targ v({tag}_f2) val={0.8 * vdd} rise=1",
                     f"meas tran f_{tag} trig v({tag}_f2) val={0.8 * vdd} fall=1 targ v({tag}_f2) val={0.2 * vdd} fall=1",
                     f'echo "figure far_rise_{cell.name} = $&r_{tag}"', f'echo "figure far_fall_{cell.name} = $&f_{tag}"']
+    slew, load = BETWEEN_POINT
+    for edge, rising in (("r", True), ("f", False)):
+        tag = f"b{edge}"
+        cells.append(BETWEEN_CELL)
+        into, out = ("rise", "fall") if rising else ("fall", "rise")
+        body += supplies(tag, vdd) + [instance(tag, BETWEEN_CELL, f"{tag}_a", f"{tag}_y"),
+                                      ramp(f"{tag}_in", f"{tag}_a", 0.2e-9, slew, vdd, rising), f"c{tag} {tag}_y 0 {load}p"]
+        control += [f"meas tran t_{tag} trig v({tag}_a) val={vdd / 2} {into}=1 targ v({tag}_y) val={vdd / 2} {out}=1",
+                    f'echo "figure between_{tag} = $&t_{tag}"']
     text, vdd = deck("far-end slew of 2 mm of met3 at the slow corner", corner, cells + [TIE], body + tie(vdd), control + tie_control())
     return simulate(f"{corner}_far_end", text), vdd
 
@@ -486,8 +527,23 @@ def slow_figures(library, run):
     results, _ = run.result()
     worst = max(figure(results, f"far_{edge}_{cell.name}") for cell in repeaters(library) for edge in ("rise", "fall")) * 1e9
     most = max(float(cell.find("pin", "A").value("max_transition")) for cell in repeaters(library))
-    return [ratio("ss max_transition over the far-end slew of 2 mm of met3 (ns)", most, worst, *SLEW_ROOM),
-            tie_leakage(library, results, "ss")]
+    lines = [ratio("ss max_transition over the far-end slew of 2 mm of met3 (ns)", most, worst, *SLEW_ROOM),
+             tie_leakage(library, results, "ss")]
+    return lines + between_points(library, results)
+
+
+def between_points(library, results):
+    """Both delays of one cell at a point between grid points, interpolated as the timer does, against
+    a transient at that point. The input rising gives cell_fall."""
+    timing = library.find("cell", BETWEEN_CELL).find("pin", "Y").find("timing")
+    slew, load = BETWEEN_POINT
+    lines = []
+    for tag, table in (("bf", "cell_rise"), ("br", "cell_fall")):
+        listed = at_point(timing.find(table), slew, load)
+        simulated = figure(results, f"between_{tag}") * 1e9
+        lines.append(ratio(f"ss {BETWEEN_CELL} {table} between grid points at {slew} ns and {load} pF (ns)", listed, simulated,
+                           1 - BETWEEN_SHARE, 1 + BETWEEN_SHARE))
+    return lines
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from figures import FigureError, numbers, parse_liberty
+from figures import FigureError, at_point, numbers, parse_liberty
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_CELL = "sky130_fd_sc_hd__inv_8"
@@ -23,30 +23,6 @@ TABLES = (
     ("internal_power", "rise_power", "rise_power (fJ)", 1000.0),
     ("internal_power", "fall_power", "fall_power (fJ)", 1000.0),
 )
-
-
-def between(axis, value):
-    """The two indices around a value and its share of the way from the first, refusing a value
-    outside the axis."""
-    if not axis[0] <= value <= axis[-1]:
-        raise FigureError(f"{value} lies outside the index {axis[0]} to {axis[-1]}")
-    for k in range(len(axis) - 1):
-        if axis[k] <= value <= axis[k + 1]:
-            return k, (value - axis[k]) / (axis[k + 1] - axis[k])
-    raise FigureError(f"index not increasing: {axis}")
-
-
-def at_point(table, slew, load):
-    """Bilinear between the four entries around a point of input slew (ns) and load (pF)."""
-    slews, loads = numbers(table.complex["index_1"][0]), numbers(table.complex["index_2"][0])
-    rows = [numbers(row) for row in table.complex["values"]]
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise FigureError(f"{table.kind}: values do not fill {len(slews)} by {len(loads)}")
-    i, u = between(slews, slew)
-    j, v = between(loads, load)
-    low = rows[i][j] * (1 - v) + rows[i][j + 1] * v
-    high = rows[i + 1][j] * (1 - v) + rows[i + 1][j + 1] * v
-    return low * (1 - u) + high * u
 
 
 def one_group(groups, what):

@@ -107,6 +107,40 @@ class Bounds(unittest.TestCase):
                 figures.stack_leakage({"tt": figures.parse_liberty(library(stack=stack))})
 
 
+class Between(unittest.TestCase):
+    # the middle of the two by two case: cell_rise 0.105 ns and cell_fall 0.2 ns
+    tables = ((0.08, 0.1), (0.11, 0.13)), ((0.15, 0.17), (0.23, 0.25))
+
+    def check(self, rise_ns, fall_ns):
+        saved = figures.BETWEEN_CELL, figures.BETWEEN_POINT
+        figures.BETWEEN_CELL, figures.BETWEEN_POINT = "rep_lvt_x8", (0.085, 0.19)
+        try:
+            results = {"between_bf": rise_ns * 1e-9, "between_br": fall_ns * 1e-9}
+            return figures.between_points(figures.parse_liberty(library(*self.tables)), results)
+        finally:
+            figures.BETWEEN_CELL, figures.BETWEEN_POINT = saved
+
+    def test_a_delay_just_past_the_share_fails_either_way(self):
+        self.check(0.105, 0.2)
+        self.check(0.105 / (1 + figures.BETWEEN_SHARE) * (1 + 1e-6), 0.2 / (1 - figures.BETWEEN_SHARE) * (1 - 1e-6))
+        for rise, fall in ((0.105 / (1 + figures.BETWEEN_SHARE) * (1 - 1e-6), 0.2), (0.105, 0.2 / (1 - figures.BETWEEN_SHARE) * (1 + 1e-6))):
+            with self.assertRaises(figures.FigureError):
+                self.check(rise, fall)
+
+    def test_swapped_edges_fail(self):
+        with self.assertRaises(figures.FigureError):
+            self.check(0.2, 0.105)
+
+    def test_a_missing_delay_fails(self):
+        with self.assertRaises(figures.FigureError):
+            saved = figures.BETWEEN_CELL, figures.BETWEEN_POINT
+            figures.BETWEEN_CELL, figures.BETWEEN_POINT = "rep_lvt_x8", (0.085, 0.19)
+            try:
+                figures.between_points(figures.parse_liberty(library(*self.tables)), {"between_bf": 1e-10})
+            finally:
+                figures.BETWEEN_CELL, figures.BETWEEN_POINT = saved
+
+
 class Verilog(unittest.TestCase):
     def check(self, text, rise, fall):
         with tempfile.TemporaryDirectory() as folder:

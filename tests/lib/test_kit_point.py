@@ -1,5 +1,6 @@
 import unittest
 
+import figures
 import kit_point
 from figures import FigureError, parse_liberty
 
@@ -13,16 +14,16 @@ def table(index_1, index_2, rows):
 
 class Between(unittest.TestCase):
     def test_ends_and_inside(self):
-        self.assertEqual(kit_point.between([0.1, 0.2, 0.4], 0.1), (0, 0.0))
-        self.assertEqual(kit_point.between([0.1, 0.2, 0.4], 0.4), (1, 1.0))
-        index, share = kit_point.between([0.1, 0.2, 0.4], 0.3)
+        self.assertEqual(figures.between([0.1, 0.2, 0.4], 0.1), (0, 0.0))
+        self.assertEqual(figures.between([0.1, 0.2, 0.4], 0.4), (1, 1.0))
+        index, share = figures.between([0.1, 0.2, 0.4], 0.3)
         self.assertEqual(index, 1)
         self.assertAlmostEqual(share, 0.5)
 
     def test_just_past_either_end_is_refused(self):
         for value in (0.0999, 0.4001):
             with self.assertRaises(FigureError):
-                kit_point.between([0.1, 0.2, 0.4], value)
+                figures.between([0.1, 0.2, 0.4], value)
 
 
 class AtPoint(unittest.TestCase):
@@ -30,22 +31,22 @@ class AtPoint(unittest.TestCase):
     def test_a_plane_is_met_between_entries(self):
         slews, loads = (0.01, 0.05, 0.2), (0.001, 0.01, 0.1)
         rows = [[10 + 100 * s + 1000 * l for l in loads] for s in slews]
-        found = kit_point.at_point(table("0.01, 0.05, 0.2", "0.001, 0.01, 0.1", rows), 0.12, 0.08)
+        found = figures.at_point(table("0.01, 0.05, 0.2", "0.001, 0.01, 0.1", rows), 0.12, 0.08)
         self.assertAlmostEqual(found, 10 + 12 + 80)
 
     # the slew axis is the first index, so a table read the other way round gives another figure
     def test_axes_are_not_swapped(self):
         rows = [[1, 2], [3, 4]]
-        self.assertAlmostEqual(kit_point.at_point(table("0.1, 0.2", "0.01, 0.02", rows), 0.2, 0.01), 3)
-        self.assertAlmostEqual(kit_point.at_point(table("0.1, 0.2", "0.01, 0.02", rows), 0.1, 0.02), 2)
+        self.assertAlmostEqual(figures.at_point(table("0.1, 0.2", "0.01, 0.02", rows), 0.2, 0.01), 3)
+        self.assertAlmostEqual(figures.at_point(table("0.1, 0.2", "0.01, 0.02", rows), 0.1, 0.02), 2)
 
     def test_short_values_are_refused(self):
         with self.assertRaises(FigureError):
-            kit_point.at_point(table("0.1, 0.2", "0.01, 0.02", [[1, 2]]), 0.15, 0.015)
+            figures.at_point(table("0.1, 0.2", "0.01, 0.02", [[1, 2]]), 0.15, 0.015)
 
     def test_point_past_the_table_is_refused(self):
         with self.assertRaises(FigureError):
-            kit_point.at_point(table("0.1, 0.2", "0.01, 0.02", [[1, 2], [3, 4]]), 0.15, 0.021)
+            figures.at_point(table("0.1, 0.2", "0.01, 0.02", [[1, 2], [3, 4]]), 0.15, 0.021)
 
 
 class Figures(unittest.TestCase):

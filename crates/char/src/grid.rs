@@ -5,8 +5,9 @@ use crate::error::Cause;
 pub const SLEWS_NS: [f64; 5] = [0.01, 0.05, 0.12, 0.25, 0.5];
 
 /// Output loads (pF). 0.13 pF is 1 mm of met3 (0.0857 pF) and a repeater's input, and 0.25 pF is
-/// 2 mm and the heaviest receiver.
-pub const LOADS_PF: [f64; 5] = [0.001, 0.03, 0.08, 0.13, 0.25];
+/// 2 mm and the heaviest receiver. Delay bends most under 0.05 pF, where 0.015 pF keeps the tables
+/// within a few percent between points.
+pub const LOADS_PF: [f64; 5] = [0.001, 0.015, 0.05, 0.13, 0.25];
 
 /// The point whose delays the Verilog models carry: a repeater driving a 1 mm hop.
 pub const VERILOG_SLEW_NS: f64 = 0.12;

@@ -180,6 +180,63 @@ fn arc_point(stage: &Stage, run: &ArcRun, grid: &Grid, slew: usize, load: usize)
     )
 }
 
+/// Where a session that began and ended early stopped: the first point of the session's order (arcs,
+/// capacitance, leakage) that has no result line in its log.
+pub fn stopped_at(cell: &CellSpec, corner: &Corner, grid: &Grid, plan: &Plan, log: &str, path: &Path) -> Option<String> {
+    let began = format!("{PREFIX} begin {} {}", cell.name, corner.name);
+    if !log.lines().any(|line| line.trim() == began) {
+        return None;
+    }
+    let (found, _) = records(log, path, &cell.name, &corner.name).ok()?;
+    first_missing(cell, grid, plan, &found)
+}
+
+fn first_missing(cell: &CellSpec, grid: &Grid, plan: &Plan, found: &[Record]) -> Option<String> {
+    let has = |kind: &str, fields: &[(&str, String)]| {
+        found
+            .iter()
+            .any(|r| r.kind == kind && fields.iter().all(|(key, value)| r.field(key) == Some(value.as_str())))
+    };
+    let on_grid = |r: &Record, i: usize, j: usize| {
+        let number = |key: &str| r.field(key).and_then(|v| v.parse::<f64>().ok());
+        match (number("slew"), number("load")) {
+            (Some(slew), Some(load)) => grid.point(slew * 1e9, load * 1e12).ok() == Some((i, j)),
+            _ => false,
+        }
+    };
+    if let Logic::Inverting(stages) = &cell.logic {
+        for run in &plan.arcs {
+            let stage = &stages[run.stage];
+            for i in 0..grid.slews_ns.len() {
+                for j in 0..grid.loads_pf.len() {
+                    let found = found.iter().any(|r| {
+                        r.kind == "arc"
+                            && r.field("stage") == Some(stage.to_string().as_str())
+                            && r.field("side") == Some(label(&run.side).as_str())
+                            && r.field("edge") == Some(run.edge.to_string().as_str())
+                            && on_grid(r, i, j)
+                    });
+                    if !found {
+                        return Some(arc_point(stage, run, grid, i, j));
+                    }
+                }
+            }
+        }
+    }
+    for run in &plan.capacitance {
+        let fields = [("pin", run.pin.clone()), ("side", label(&run.side)), ("edge", run.edge.to_string())];
+        if !has("capacitance", &fields) {
+            return Some(format!("capacitance of {}, {}, side {}", run.pin, run.edge, label(&run.side)));
+        }
+    }
+    for state in &plan.states {
+        if !has("leakage", &[("state", label(state))]) {
+            return Some(format!("leakage, {}", label(state)));
+        }
+    }
+    None
+}
+
 /// Reads a session's log against its plan, and fails on the first point that is missing, failed or
 /// implausible.
 pub fn results(
@@ -198,13 +255,17 @@ pub fn results(
     let (found, complete) = records(log, path, &cell.name, &corner.name)
         .map_err(|cause| CharError::new(&cell.name, cause).at(&corner.name))?;
     if !complete {
-        return Err(CharError::new(
+        let stopped = CharError::new(
             &cell.name,
             Cause::Stopped {
                 log: path.to_path_buf(),
             },
         )
-        .at(&corner.name));
+        .at(&corner.name);
+        return Err(match stopped_at(cell, corner, grid, plan, log, path) {
+            Some(point) => stopped.point(point),
+            None => stopped,
+        });
     }
     let vdd = corner.vdd;
     let by_kind = |kind: &'static str| found.iter().filter(move |r| r.kind == kind);

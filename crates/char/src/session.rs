@@ -10,7 +10,7 @@ use crate::corner::Corner;
 use crate::deck::{deck, Bench};
 use crate::error::{Cause, CharError};
 use crate::grid::Grid;
-use crate::measure::{results, Characterised};
+use crate::measure::{results, stopped_at, Characterised};
 use crate::plan::Plan;
 
 pub const DECK: &str = "deck.sp";
@@ -153,7 +153,16 @@ pub fn characterise(
         ports: &ports,
     };
     let text = deck(&bench, &plan).map_err(fail)?;
-    let log = simulator.run(&folder, &text).map_err(fail)?;
+
+    // a session that fails after it began names the first point it left without a result
+    let log = simulator.run(&folder, &text).map_err(|cause| {
+        let error = fail(cause);
+        let written = std::fs::read_to_string(folder.join(LOG)).unwrap_or_default();
+        match stopped_at(cell, &job.corner, grid, &plan, &written, &folder.join(LOG)) {
+            Some(point) => error.point(point),
+            None => error,
+        }
+    })?;
     results(cell, &job.corner, grid, &plan, &log, &folder.join(LOG))
 }
 

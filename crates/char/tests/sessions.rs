@@ -199,11 +199,43 @@ fn a_garbled_log_fails() {
     assert!(error.to_string().starts_with("rep_case at tt: "), "{error}");
 }
 
+// each names the first point of the session's order that has no result line
 #[test]
 fn a_session_that_stops_early_fails() {
-    let error = error("char_stopped.out");
-    assert!(matches!(error.cause, Cause::Stopped { .. }), "{error}");
-    assert!(error.to_string().contains("stopped before its closing line"), "{error}");
+    let stopped = error("char_stopped.out");
+    assert!(matches!(stopped.cause, Cause::Stopped { .. }), "{stopped}");
+    assert!(stopped.to_string().contains("stopped before its closing line"), "{stopped}");
+    assert_eq!(stopped.point.as_deref(), Some("capacitance of A, fall, side none"));
+    let stopped = error("char_stopped_mid_arc.out");
+    assert!(matches!(stopped.cause, Cause::Stopped { .. }), "{stopped}");
+    assert_eq!(stopped.point.as_deref(), Some("arc A-Y, A rise, side none, slew 0.5 ns, load 0.13 pF"));
+}
+
+/// Leaves the case log in the session's folder, as ngspice killed partway would, and fails.
+struct Killed;
+
+impl Simulator for Killed {
+    fn run(&self, folder: &Path, _deck: &str) -> Result<String, Cause> {
+        let log = folder.join("ngspice.log");
+        std::fs::copy(cases().join("char_stopped_mid_arc.out"), &log).unwrap();
+        Err(Cause::Simulator {
+            log,
+            detail: "exited with signal: 9 (SIGKILL)".into(),
+        })
+    }
+}
+
+#[test]
+fn a_killed_session_names_the_point_it_reached() {
+    let job = Job {
+        cell: repeater("rep_case"),
+        corner: tt(),
+        netlist: cases().join("char_repeater.spice"),
+    };
+    let error = characterise(&job, &grid(), &[".param mc_mm_switch=0".into()], &scratch("killed"), &Killed).unwrap_err();
+    assert!(matches!(error.cause, Cause::Simulator { .. }), "{error}");
+    assert_eq!(error.point.as_deref(), Some("arc A-Y, A rise, side none, slew 0.5 ns, load 0.13 pF"));
+    assert!(error.to_string().starts_with("rep_case at tt, arc A-Y, A rise, side none, slew 0.5 ns, load 0.13 pF: ngspice exited with signal"), "{error}");
 }
 
 #[test]
@@ -302,7 +334,7 @@ fn a_failed_cell_leaves_no_liberty_and_the_others_are_written() {
     let failed: Vec<String> = built.failed.iter().map(|e| e.to_string()).collect();
     assert_eq!(failed.len(), 1, "{failed:?}");
     assert!(
-        failed[0].starts_with("rep_bad at tt: the session stopped"),
+        failed[0].starts_with("rep_bad at tt, capacitance of A, fall, side none: the session stopped"),
         "{failed:?}"
     );
     assert!(!stale.exists());

@@ -202,9 +202,9 @@ The second review of the plan
      - lvtn stays 0.19 um inside the top and bottom cell edges, so low-Vt pull-down gates start at
        least 0.37 um from the outer rail's centre.
      - envat_stack_lvt_x8 (tests/cases/stack_lvt_x8.toml), two rep_lvt_x8 with their taps stacked at a
-       one-site overlap, is a cell of signoff/envat.toml and passes drc, lvs, pex and lef in every
-       whole run. The fault lvtn_to_edge (tests/faults/lvtn_to_edge.patch) moves lvtn to the edges
-       and must fail it with lvtn.2.
+       one-site overlap and a met2 strap for each supply, is a cell of signoff/envat.toml and passes
+       drc, lvs, pex and lef in every whole run. The fault lvtn_to_edge
+       (tests/faults/lvtn_to_edge.patch) moves lvtn to the edges and must fail it with lvtn.2.
 
 The finger and lvtn changes
 ---------------------------

@@ -246,14 +246,12 @@ internal energy           the energy from VPWR and VPB over the run, less the le
 ========================  ==========================================================================
 
 A delay, transition or capacitance is the largest over the states of the other inputs, and an energy
-their mean. envat_stack_lvt_x8 is characterised as its two stages on its "c" netlist. Its taps join
-its three VGND rails through the substrate, so Magic extracts them as one net, and the "rc" netlist
-reaches the middle and top rails from the port only through the taps' substrate contacts (about
-18 kohm) or, with A0 high, through the lower stage's pull-downs. Y1 then falls 3 to 5.5 times slower
-into 1 fF with A0 low than with A0 high. In a copy of the "rc" netlist of commit 35ad452 whose fifteen
-far pull-down sources were tied to the port by 0.5 ohm each, as a block's power grid ties the rails,
-Y1 crossed 50 % 32 ps after a 0.0167 ns ramp on A1 began, with A0 low and with A0 high alike, against
-333 and 68 ps without the ties. envat_tie holds HI and
+their mean. envat_stack_lvt_x8 is characterised as its two stages on its "rc" netlist, as the
+repeaters are. ``envat array`` draws a vertical met2 strap for VGND and one for VPWR where the rows
+overlap in x, each joined by a via to every rail of its net, as a block's power grid joins them. The
+netlist therefore reaches the middle and top VGND rails from the port on metal, and not only through
+the taps' substrate contacts. ``envat array`` refuses an array whose rows share too little x for the
+two straps 0.14 um apart. envat_tie holds HI and
 LO with ``function`` "1" and "0", and envat_tap and the fills hold their area and supply pins only. For
 those four the bench ``no_logic`` stands in for the logic and arcs checks: each cell draws at most 1 pA
 from vdd on rails of its own.

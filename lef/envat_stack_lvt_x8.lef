@@ -141,6 +141,8 @@ MACRO envat_stack_lvt_x8
                 RECT 0 -0.24 5.52 0.24 ; 
                 RECT 0 5.2 10.12 5.68 ; 
                 RECT 4.6 10.64 10.12 11.12 ; 
+            LAYER met2 ;
+                RECT 4.6 -0.16 4.92 11.04 ; 
         END 
     END VGND 
     PIN VPWR 
@@ -150,6 +152,8 @@ MACRO envat_stack_lvt_x8
             LAYER met1 ;
                 RECT 0 2.48 5.52 2.96 ; 
                 RECT 4.6 7.92 10.12 8.4 ; 
+            LAYER met2 ;
+                RECT 5.2 2.56 5.52 8.32 ; 
         END 
     END VPWR 
     OBS 
@@ -304,6 +308,12 @@ MACRO envat_stack_lvt_x8
             RECT 6.755 8.185 7.045 8.475 ; 
             RECT 8.135 8.185 8.425 8.475 ; 
             RECT 9.515 8.185 9.805 8.475 ; 
+        LAYER via ;
+            RECT 4.685 -0.075 4.835 0.075 ; 
+            RECT 4.685 5.365 4.835 5.515 ; 
+            RECT 4.685 10.805 4.835 10.955 ; 
+            RECT 5.285 2.645 5.435 2.795 ; 
+            RECT 5.285 8.085 5.435 8.235 ; 
     END 
 END envat_stack_lvt_x8 
 END LIBRARY 

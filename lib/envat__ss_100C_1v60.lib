@@ -744,23 +744,23 @@ library ("envat__ss_100C_1v60") {
     }
     cell ("envat_stack_lvt_x8") {
         leakage_power () {
-            value : 0.272954;
+            value : 0.272945;
             when : "!A0&!A1";
         }
         leakage_power () {
-            value : 317.793;
+            value : 317.729;
             when : "!A0&A1";
         }
         leakage_power () {
-            value : 317.793;
+            value : 317.743;
             when : "A0&!A1";
         }
         leakage_power () {
-            value : 635.314;
+            value : 635.198;
             when : "A0&A1";
         }
         area : 110.106;
-        cell_leakage_power : 317.793;
+        cell_leakage_power : 317.736;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -773,18 +773,18 @@ library ("envat__ss_100C_1v60") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0445625;
-            rise_capacitance : 0.0445785;
-            fall_capacitance : 0.0445464;
+            capacitance : 0.0446437;
+            rise_capacitance : 0.0446856;
+            fall_capacitance : 0.0446017;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0445615;
-            rise_capacitance : 0.0445776;
-            fall_capacitance : 0.0445454;
+            capacitance : 0.0446149;
+            rise_capacitance : 0.0446548;
+            fall_capacitance : 0.044575;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -799,20 +799,20 @@ library ("envat__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.106535, 0.148247, 0.213243, 0.277441, 0.431027", \
-                        "0.106939, 0.145914, 0.211483, 0.276112, 0.430215", \
-                        "0.111342, 0.147686, 0.211716, 0.275882, 0.429842", \
-                        "0.122028, 0.155372, 0.216876, 0.279615, 0.431674", \
-                        "0.14528, 0.174624, 0.232405, 0.292816, 0.44132");
+                    values ("0.105104, 0.147493, 0.212499, 0.276617, 0.430042", \
+                        "0.106743, 0.145755, 0.2112, 0.275686, 0.42953", \
+                        "0.111679, 0.147811, 0.211835, 0.275952, 0.429597", \
+                        "0.122522, 0.15548, 0.216962, 0.279803, 0.431892", \
+                        "0.145474, 0.174318, 0.231981, 0.292421, 0.441159");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0461842, -0.077041, -0.138138, -0.201214, -0.354069", \
-                        "-0.0566119, -0.0870457, -0.145183, -0.206406, -0.357178", \
-                        "-0.0571366, -0.0913054, -0.150559, -0.211376, -0.360857", \
-                        "-0.04919, -0.0882648, -0.151402, -0.213678, -0.363837", \
-                        "-0.0277112, -0.0722897, -0.141383, -0.207207, -0.361516");
+                    values ("-0.0488066, -0.0783806, -0.139273, -0.202347, -0.355202", \
+                        "-0.0565662, -0.0867786, -0.14509, -0.206573, -0.357698", \
+                        "-0.0567657, -0.0909405, -0.150048, -0.210963, -0.360766", \
+                        "-0.0490644, -0.088201, -0.151043, -0.21316, -0.36328", \
+                        "-0.0285494, -0.0729453, -0.141689, -0.207204, -0.361009");
                 }
             }
             timing () {
@@ -822,38 +822,38 @@ library ("envat__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.019386, 0.0375083, 0.0657332, 0.0935846, 0.159989", \
-                        "0.0294879, 0.0502034, 0.0784407, 0.106316, 0.172962", \
-                        "0.0310854, 0.0659364, 0.10195, 0.129523, 0.196029", \
-                        "0.0276126, 0.0757141, 0.129441, 0.168729, 0.239868", \
-                        "0.0161129, 0.0776828, 0.151365, 0.207892, 0.310678");
+                    values ("0.0256353, 0.0464791, 0.0776404, 0.108325, 0.181528", \
+                        "0.0354691, 0.0582407, 0.0894376, 0.120219, 0.193569", \
+                        "0.0373482, 0.0745208, 0.112416, 0.142918, 0.216088", \
+                        "0.0346758, 0.0849738, 0.141087, 0.182443, 0.258893", \
+                        "0.0242503, 0.0876805, 0.164041, 0.222867, 0.330579");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.015402, 0.0397213, 0.081629, 0.123555, 0.223953", \
-                        "0.0261613, 0.0420926, 0.0816671, 0.12336, 0.22395", \
-                        "0.0381868, 0.0653398, 0.0929466, 0.128096, 0.2238", \
-                        "0.0521609, 0.0924578, 0.133135, 0.160837, 0.239628", \
-                        "0.0766675, 0.128896, 0.189081, 0.231938, 0.306816");
+                    values ("0.0163727, 0.0441465, 0.0927249, 0.140731, 0.254969", \
+                        "0.026481, 0.046359, 0.0929169, 0.140722, 0.254974", \
+                        "0.0405489, 0.0687953, 0.102994, 0.144531, 0.254789", \
+                        "0.0550748, 0.0976707, 0.142726, 0.174994, 0.268006", \
+                        "0.08119, 0.135077, 0.199303, 0.246312, 0.331125");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0254687, 0.0447466, 0.0744956, 0.10335, 0.171779", \
-                        "0.0366103, 0.0564202, 0.0872813, 0.11683, 0.18615", \
-                        "0.0514139, 0.0799207, 0.112639, 0.142237, 0.211992", \
-                        "0.0706037, 0.11091, 0.156781, 0.191792, 0.261844", \
-                        "0.0996819, 0.15494, 0.217874, 0.266211, 0.357031");
+                    values ("0.0332076, 0.0549462, 0.0872774, 0.118459, 0.19241", \
+                        "0.0439984, 0.0654255, 0.0987066, 0.13052, 0.205153", \
+                        "0.0602349, 0.089293, 0.123415, 0.155388, 0.230612", \
+                        "0.080797, 0.121893, 0.168831, 0.204896, 0.279937", \
+                        "0.111757, 0.167939, 0.232312, 0.282179, 0.376091");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00991761, 0.0320168, 0.070153, 0.108258, 0.19975", \
-                        "0.0121573, 0.0320083, 0.0701157, 0.108231, 0.199823", \
-                        "0.02179, 0.0424578, 0.0732237, 0.108703, 0.199778", \
-                        "0.0370435, 0.0657791, 0.0980029, 0.125953, 0.204505", \
-                        "0.0637158, 0.102688, 0.145536, 0.178966, 0.245552");
+                    values ("0.0115177, 0.0366498, 0.0799111, 0.123219, 0.226946", \
+                        "0.0122418, 0.0365197, 0.079859, 0.123165, 0.226819", \
+                        "0.0226487, 0.0443691, 0.0814592, 0.123068, 0.227009", \
+                        "0.0386392, 0.0682123, 0.103618, 0.137299, 0.230056", \
+                        "0.0658958, 0.105745, 0.151448, 0.188428, 0.266648");
                 }
             }
             related_ground_pin : "VGND";
@@ -869,20 +869,20 @@ library ("envat__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.10653, 0.14824, 0.213237, 0.277435, 0.43102", \
-                        "0.106933, 0.145907, 0.211477, 0.276106, 0.430209", \
-                        "0.111336, 0.147679, 0.21171, 0.275875, 0.429835", \
-                        "0.122021, 0.155365, 0.216869, 0.279609, 0.431667", \
-                        "0.145274, 0.174618, 0.232398, 0.292809, 0.441314");
+                    values ("0.104822, 0.147338, 0.212325, 0.276434, 0.429846", \
+                        "0.10648, 0.145523, 0.210997, 0.275486, 0.429264", \
+                        "0.111428, 0.147533, 0.211588, 0.275718, 0.429353", \
+                        "0.12235, 0.155173, 0.216655, 0.279517, 0.431564", \
+                        "0.145349, 0.173972, 0.231579, 0.292021, 0.44074");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0461777, -0.0770345, -0.138132, -0.201208, -0.354062", \
-                        "-0.0566053, -0.0870393, -0.145177, -0.206399, -0.357172", \
-                        "-0.05713, -0.0912987, -0.150552, -0.211367, -0.360851", \
-                        "-0.0491824, -0.0882582, -0.151396, -0.213671, -0.363831", \
-                        "-0.0277047, -0.0722834, -0.141376, -0.2072, -0.36151");
+                    values ("-0.0487564, -0.0780334, -0.138819, -0.201868, -0.354703", \
+                        "-0.05645, -0.0864905, -0.144672, -0.206116, -0.35721", \
+                        "-0.0567379, -0.0907728, -0.149739, -0.210578, -0.360323", \
+                        "-0.0491883, -0.088199, -0.150899, -0.212923, -0.362943", \
+                        "-0.0289045, -0.0732057, -0.141804, -0.207195, -0.360863");
                 }
             }
             timing () {
@@ -892,38 +892,38 @@ library ("envat__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0193955, 0.0375071, 0.0657317, 0.0935846, 0.159994", \
-                        "0.0294879, 0.0502034, 0.0784407, 0.106316, 0.172962", \
-                        "0.0310854, 0.0659364, 0.10195, 0.129525, 0.196028", \
-                        "0.0276126, 0.0757141, 0.129441, 0.168729, 0.239867", \
-                        "0.0161129, 0.0776828, 0.151365, 0.207892, 0.310678");
+                    values ("0.0259185, 0.0473745, 0.0792936, 0.110696, 0.185581", \
+                        "0.0357731, 0.0589831, 0.0909434, 0.12245, 0.197519", \
+                        "0.0375565, 0.0753365, 0.113769, 0.144985, 0.219861", \
+                        "0.035032, 0.0858596, 0.142687, 0.184616, 0.262385", \
+                        "0.0248898, 0.0889101, 0.165914, 0.225448, 0.334381");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0154028, 0.0397214, 0.0816225, 0.123555, 0.22395", \
-                        "0.0261612, 0.0420926, 0.0816673, 0.123362, 0.22395", \
-                        "0.0381868, 0.0653398, 0.0929468, 0.1281, 0.2238", \
-                        "0.0521609, 0.0924578, 0.133135, 0.160836, 0.239629", \
-                        "0.0766675, 0.128896, 0.189081, 0.231938, 0.306817");
+                    values ("0.0167708, 0.0452474, 0.0949165, 0.143989, 0.2608", \
+                        "0.0268829, 0.0473119, 0.0950872, 0.143991, 0.260717", \
+                        "0.0411683, 0.0696652, 0.104772, 0.147575, 0.260677", \
+                        "0.0555113, 0.0986761, 0.144414, 0.177764, 0.273185", \
+                        "0.0817797, 0.135918, 0.201123, 0.249104, 0.335774");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0254687, 0.0447466, 0.0744956, 0.10335, 0.171779", \
-                        "0.0366103, 0.0564351, 0.0872631, 0.116826, 0.186109", \
-                        "0.0514138, 0.079919, 0.112641, 0.142244, 0.211996", \
-                        "0.0706032, 0.110909, 0.156781, 0.191792, 0.261844", \
-                        "0.0996818, 0.154939, 0.217875, 0.266212, 0.357031");
+                    values ("0.033336, 0.0554733, 0.0883681, 0.120042, 0.195035", \
+                        "0.0441324, 0.0659339, 0.0997938, 0.132099, 0.207823", \
+                        "0.0604899, 0.0898878, 0.124446, 0.156901, 0.233214", \
+                        "0.0811979, 0.122748, 0.170049, 0.206403, 0.282456", \
+                        "0.112385, 0.169105, 0.233943, 0.284129, 0.378749");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00991761, 0.0320168, 0.070153, 0.108258, 0.19975", \
-                        "0.0121575, 0.0320156, 0.0701167, 0.108229, 0.199696", \
-                        "0.0217902, 0.0424575, 0.0732426, 0.108751, 0.199752", \
-                        "0.0370436, 0.0657792, 0.0980082, 0.125944, 0.204506", \
-                        "0.063716, 0.102688, 0.145536, 0.178965, 0.245553");
+                    values ("0.0114079, 0.037037, 0.0811343, 0.124942, 0.230333", \
+                        "0.0121246, 0.0369006, 0.0810878, 0.125065, 0.23044", \
+                        "0.0225601, 0.0446166, 0.0825973, 0.124978, 0.230396", \
+                        "0.0386589, 0.0685928, 0.104428, 0.138775, 0.2332", \
+                        "0.0661354, 0.106387, 0.152437, 0.189778, 0.269275");
                 }
             }
             related_ground_pin : "VGND";

@@ -744,23 +744,23 @@ library ("envat__tt_025C_1v80") {
     }
     cell ("envat_stack_lvt_x8") {
         leakage_power () {
-            value : 0.0399213;
+            value : 0.0399162;
             when : "!A0&!A1";
         }
         leakage_power () {
-            value : 103.575;
+            value : 103.567;
             when : "!A0&A1";
         }
         leakage_power () {
-            value : 103.575;
+            value : 103.569;
             when : "A0&!A1";
         }
         leakage_power () {
-            value : 207.11;
+            value : 207.096;
             when : "A0&A1";
         }
         area : 110.106;
-        cell_leakage_power : 103.575;
+        cell_leakage_power : 103.568;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -773,18 +773,18 @@ library ("envat__tt_025C_1v80") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0455537;
-            rise_capacitance : 0.0455636;
-            fall_capacitance : 0.0455439;
+            capacitance : 0.0456247;
+            rise_capacitance : 0.0456709;
+            fall_capacitance : 0.0455786;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0455528;
-            rise_capacitance : 0.0455627;
-            fall_capacitance : 0.0455429;
+            capacitance : 0.0455952;
+            rise_capacitance : 0.04564;
+            fall_capacitance : 0.0455504;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -799,20 +799,20 @@ library ("envat__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.133684, 0.187083, 0.270374, 0.35201, 0.546796", \
-                        "0.138536, 0.185852, 0.268035, 0.349954, 0.545323", \
-                        "0.152807, 0.195494, 0.273774, 0.353571, 0.546863", \
-                        "0.183363, 0.220599, 0.293932, 0.37044, 0.558745", \
-                        "0.245785, 0.276447, 0.342591, 0.414383, 0.594851");
+                    values ("0.132369, 0.186004, 0.269017, 0.350458, 0.544769", \
+                        "0.138533, 0.185779, 0.267999, 0.34963, 0.544426", \
+                        "0.153223, 0.195237, 0.273695, 0.353668, 0.546917", \
+                        "0.183252, 0.219301, 0.292505, 0.369221, 0.55807", \
+                        "0.243353, 0.272861, 0.338454, 0.410248, 0.591064");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0640144, -0.102356, -0.178772, -0.258177, -0.451204", \
-                        "-0.073141, -0.114237, -0.188562, -0.265912, -0.456153", \
-                        "-0.0639976, -0.112478, -0.191259, -0.269688, -0.459868", \
-                        "-0.0362569, -0.0926763, -0.179564, -0.262381, -0.457073", \
-                        "0.0245407, -0.0400496, -0.137592, -0.228054, -0.433754");
+                    values ("-0.0665503, -0.104003, -0.180424, -0.25992, -0.453035", \
+                        "-0.0723034, -0.113452, -0.18797, -0.265669, -0.45652", \
+                        "-0.0635498, -0.11207, -0.19036, -0.268672, -0.459049", \
+                        "-0.0379784, -0.0938664, -0.179934, -0.262107, -0.456", \
+                        "0.0185996, -0.0448623, -0.141091, -0.23053, -0.434359");
                 }
             }
             timing () {
@@ -822,38 +822,38 @@ library ("envat__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0141394, 0.027261, 0.0477979, 0.0679065, 0.115831", \
-                        "0.021001, 0.039528, 0.0599598, 0.0800241, 0.128071", \
-                        "0.0243645, 0.0506445, 0.0805317, 0.102992, 0.150354", \
-                        "0.0282277, 0.0616789, 0.102173, 0.133829, 0.192894", \
-                        "0.0314118, 0.0746665, 0.125954, 0.167554, 0.248239");
+                    values ("0.020301, 0.0361092, 0.0592042, 0.0818496, 0.135863", \
+                        "0.0274533, 0.0475569, 0.0707704, 0.0933967, 0.147491", \
+                        "0.0313206, 0.0595705, 0.0916588, 0.115817, 0.169453", \
+                        "0.0359671, 0.071132, 0.114123, 0.147886, 0.211446", \
+                        "0.0400806, 0.084826, 0.138657, 0.182734, 0.268702");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0106603, 0.0280121, 0.0580212, 0.0879335, 0.159724", \
-                        "0.0215957, 0.0337778, 0.0590383, 0.0879302, 0.159744", \
-                        "0.0274314, 0.0512355, 0.0750447, 0.0981236, 0.161805", \
-                        "0.040566, 0.069687, 0.105395, 0.132218, 0.185827", \
-                        "0.0648706, 0.0993328, 0.144514, 0.181112, 0.249331");
+                    values ("0.0120991, 0.0322626, 0.0682449, 0.10394, 0.18888", \
+                        "0.0238554, 0.0374765, 0.0691711, 0.10416, 0.188912", \
+                        "0.0294616, 0.0561275, 0.0838945, 0.112649, 0.190142", \
+                        "0.0440693, 0.075145, 0.1151, 0.145507, 0.211607", \
+                        "0.0706463, 0.106515, 0.155382, 0.195951, 0.273811");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0165582, 0.028994, 0.0481441, 0.0666026, 0.110318", \
-                        "0.024524, 0.0398799, 0.0594216, 0.0782811, 0.122544", \
-                        "0.0306126, 0.0539427, 0.0805216, 0.100943, 0.145072", \
-                        "0.0364504, 0.0689351, 0.105886, 0.134451, 0.18836", \
-                        "0.0434916, 0.0866764, 0.136407, 0.175115, 0.248505");
+                    values ("0.0243104, 0.0387323, 0.0600921, 0.0806111, 0.129166", \
+                        "0.0333234, 0.048661, 0.0703046, 0.0911573, 0.140184", \
+                        "0.0408384, 0.0647344, 0.0918164, 0.113204, 0.162255", \
+                        "0.0483138, 0.0814587, 0.119594, 0.14919, 0.205583", \
+                        "0.0569533, 0.101188, 0.152911, 0.193184, 0.26998");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00586835, 0.0197161, 0.0436025, 0.0674929, 0.124823", \
-                        "0.0101793, 0.0219764, 0.0437609, 0.0675016, 0.124841", \
-                        "0.0193104, 0.0361071, 0.0551828, 0.0739038, 0.125799", \
-                        "0.0341261, 0.0578244, 0.0831986, 0.103192, 0.145508", \
-                        "0.0609221, 0.0928376, 0.127078, 0.153243, 0.203926");
+                    values ("0.00728302, 0.0236818, 0.0523535, 0.0809983, 0.149693", \
+                        "0.0107761, 0.0244633, 0.0523052, 0.0809565, 0.149761", \
+                        "0.0204562, 0.0378789, 0.0605691, 0.0849896, 0.149957", \
+                        "0.0355718, 0.0600529, 0.0879863, 0.111465, 0.165567", \
+                        "0.0626574, 0.0958427, 0.132646, 0.161503, 0.220261");
                 }
             }
             related_ground_pin : "VGND";
@@ -869,20 +869,20 @@ library ("envat__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.133675, 0.187074, 0.270365, 0.352002, 0.546788", \
-                        "0.138527, 0.185844, 0.268027, 0.349945, 0.545314", \
-                        "0.152799, 0.195486, 0.273765, 0.353563, 0.546854", \
-                        "0.183354, 0.220591, 0.293923, 0.370432, 0.558737", \
-                        "0.245777, 0.276439, 0.342582, 0.414375, 0.594841");
+                    values ("0.132063, 0.185866, 0.268852, 0.350269, 0.544611", \
+                        "0.138139, 0.185459, 0.267739, 0.349374, 0.544156", \
+                        "0.152828, 0.194739, 0.273256, 0.353271, 0.54656", \
+                        "0.182874, 0.218638, 0.291787, 0.368521, 0.557419", \
+                        "0.242551, 0.271783, 0.337204, 0.409012, 0.589899");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("-0.0640061, -0.102347, -0.178763, -0.258168, -0.451196", \
-                        "-0.0731327, -0.114229, -0.188553, -0.265903, -0.456145", \
-                        "-0.0639898, -0.11247, -0.191251, -0.26968, -0.459859", \
-                        "-0.0362486, -0.092668, -0.179556, -0.262373, -0.457065", \
-                        "0.0245501, -0.0400413, -0.137583, -0.228045, -0.433749");
+                    values ("-0.0663135, -0.103357, -0.1796, -0.259046, -0.452136", \
+                        "-0.0720874, -0.112961, -0.187264, -0.264873, -0.455649", \
+                        "-0.0636766, -0.111923, -0.189945, -0.268112, -0.458336", \
+                        "-0.0386175, -0.0942754, -0.180049, -0.261984, -0.455607", \
+                        "0.0171259, -0.0461171, -0.142055, -0.231235, -0.434698");
                 }
             }
             timing () {
@@ -892,38 +892,38 @@ library ("envat__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0141394, 0.0272611, 0.0477979, 0.0679064, 0.115831", \
-                        "0.021001, 0.039528, 0.0599598, 0.0800234, 0.128071", \
-                        "0.0243645, 0.0506445, 0.0805317, 0.102992, 0.150353", \
-                        "0.0282277, 0.0616789, 0.102173, 0.133829, 0.192894", \
-                        "0.0314118, 0.0746665, 0.125954, 0.167554, 0.248239");
+                    values ("0.0205734, 0.0369169, 0.0607008, 0.0840013, 0.139557", \
+                        "0.0277629, 0.0482768, 0.0721385, 0.0954218, 0.151023", \
+                        "0.0316946, 0.0604454, 0.0931394, 0.117732, 0.172867", \
+                        "0.036555, 0.0721874, 0.115841, 0.150161, 0.214793", \
+                        "0.0409978, 0.0862725, 0.140722, 0.185494, 0.272825");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0106603, 0.0280121, 0.0580211, 0.0879335, 0.159725", \
-                        "0.0215957, 0.033778, 0.0590383, 0.087931, 0.159747", \
-                        "0.0274314, 0.0512355, 0.075045, 0.0981236, 0.161805", \
-                        "0.040566, 0.069687, 0.105395, 0.132218, 0.185826", \
-                        "0.0648706, 0.0993328, 0.144514, 0.181112, 0.249331");
+                    values ("0.0125326, 0.0333128, 0.0703257, 0.10705, 0.194281", \
+                        "0.0246224, 0.0383564, 0.0710829, 0.107154, 0.194317", \
+                        "0.0299901, 0.0573203, 0.085562, 0.115407, 0.195334", \
+                        "0.0447009, 0.0762097, 0.117208, 0.148052, 0.216418", \
+                        "0.0715296, 0.107553, 0.15734, 0.198895, 0.278461");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.0165582, 0.028994, 0.0481441, 0.0666026, 0.110318", \
-                        "0.024524, 0.0398799, 0.0594216, 0.0782806, 0.122544", \
-                        "0.0306143, 0.0539426, 0.0805218, 0.100943, 0.145073", \
-                        "0.0364505, 0.0689352, 0.105887, 0.134451, 0.18836", \
-                        "0.0434915, 0.086676, 0.136407, 0.175113, 0.248503");
+                    values ("0.0245197, 0.0392688, 0.061063, 0.0819743, 0.131421", \
+                        "0.0335844, 0.0491444, 0.0712358, 0.0924929, 0.142393", \
+                        "0.0412192, 0.0654078, 0.0928017, 0.114485, 0.164423", \
+                        "0.048836, 0.0823669, 0.120907, 0.150794, 0.207745", \
+                        "0.0576652, 0.102425, 0.154599, 0.195317, 0.272841");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.03, 0.08, 0.13, 0.25");
-                    values ("0.00586829, 0.0197161, 0.0436025, 0.0674929, 0.124822", \
-                        "0.0101794, 0.0219765, 0.0437605, 0.0674969, 0.124846", \
-                        "0.0193113, 0.0361071, 0.0551815, 0.0739467, 0.125838", \
-                        "0.0341261, 0.0578244, 0.0831992, 0.103193, 0.145508", \
-                        "0.0609216, 0.0928376, 0.127078, 0.153248, 0.203926");
+                    values ("0.00725096, 0.0240012, 0.0533147, 0.0825516, 0.152645", \
+                        "0.0106922, 0.0247228, 0.0532698, 0.0825217, 0.152671", \
+                        "0.0203864, 0.0380883, 0.0612266, 0.0863409, 0.152806", \
+                        "0.0355771, 0.06043, 0.0887367, 0.112571, 0.168021", \
+                        "0.062863, 0.0964553, 0.133596, 0.162824, 0.222473");
                 }
             }
             related_ground_pin : "VGND";

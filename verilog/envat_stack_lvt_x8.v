@@ -25,8 +25,8 @@ module envat_stack_lvt_x8 (
     not (Y1, A1);
 
     specify
-        (A0 -=> Y0) = (0.102992, 0.100943);
-        (A1 -=> Y1) = (0.102992, 0.100943);
+        (A0 -=> Y0) = (0.115817, 0.113204);
+        (A1 -=> Y1) = (0.117732, 0.114485);
     endspecify
 endmodule
 `endcelldefine

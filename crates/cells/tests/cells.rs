@@ -1,12 +1,12 @@
 use std::path::Path;
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 
 use cells::library::Half;
 use cells::template::{HEIGHT, LVTN_EDGE_INSET, LVTN_SIDE_INSET, MIDDLE, PULLDOWN_TOP, SITE_WIDTH};
 use cells::{CellPlan, Library};
 use layout::Layout;
-use tech::{Layer, Rect};
+use tech::{rule, Layer, Nm, Rect};
 
 fn build(case: &str) -> Layout {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases").join(case);
@@ -221,6 +221,72 @@ fn stacked_case_overlaps_by_one_site() {
         .collect();
     assert_eq!(spans.len(), 2);
     assert_eq!(spans[0].1 - spans[1].0, SITE_WIDTH.0, "{spans:?}");
+}
+
+fn stack(xs: [i64; 2]) -> Result<Layout, cells::CellError> {
+    let leaves: BTreeMap<String, Layout> =
+        ["envat_tap", "rep_lvt_x8"].into_iter().map(|name| (name.to_string(), library_cell(name))).collect();
+    let plan = cells::array::ArrayPlan {
+        file: "stack.toml".into(),
+        name: "stack".into(),
+        rows: xs
+            .iter()
+            .map(|&x| (Nm(x), vec!["envat_tap".to_string(), "rep_lvt_x8".to_string()]))
+            .collect(),
+    };
+    cells::array::build(&plan, &leaves)
+}
+
+// whichever row lies to the left, each supply's strap crosses every rail of its net within the
+// 4.60 to 5.52 um that both rows cover, with a via on each rail
+#[test]
+fn stack_straps_join_every_rail() {
+    for xs in [[0, 4600], [4600, 0]] {
+        let layout = stack(xs).unwrap();
+        let mut straps = Vec::new();
+        for (net, centres) in [("VGND", &[0, 5440, 10880][..]), ("VPWR", &[2720, 8160][..])] {
+            let pin = layout.pins.iter().find(|p| p.name == net).unwrap();
+            let on = |layer: Layer| pin.ports.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| *r);
+            let rails: Vec<Rect> = on(Layer::Met1).collect();
+            assert_eq!(rails.iter().map(|r| r.centre().y.0).collect::<Vec<_>>(), centres, "{xs:?} {net}");
+            let [strap] = on(Layer::Met2).collect::<Vec<_>>()[..] else { panic!("{xs:?} {net}: one met2 port") };
+            assert!(layout.shapes_on(Layer::Met2).any(|s| s.rect == strap && s.net.as_deref() == Some(net)));
+            assert!(layout.labels.iter().any(|l| l.layer == Layer::Met2 && l.text == net && l.rect == strap));
+            assert!(strap.x0 >= Nm(4600) && strap.x1 <= Nm(5520), "{xs:?} {net}: strap {strap}");
+
+            let vias: Vec<Rect> = layout
+                .shapes_on(Layer::Via)
+                .filter(|s| s.net.as_deref() == Some(net))
+                .map(|s| s.rect)
+                .collect();
+            assert_eq!(vias.len(), rails.len(), "{xs:?} {net}");
+            for rail in &rails {
+                let on_rail: Vec<&Rect> = vias.iter().filter(|v| v.overlaps(rail)).collect();
+                let [via] = on_rail[..] else { panic!("{xs:?} {net}: rail {rail} has {} vias", on_rail.len()) };
+                assert_eq!((via.width(), via.height()), (rule::VIA_1A, rule::VIA_1A));
+                assert!(rail.encloses(&via.inflate(rule::VIA_5A)), "{xs:?} {net}: via {via} on rail {rail}");
+                assert!(strap.encloses(&via.inflate(rule::MET2_5)), "{xs:?} {net}: via {via} in strap {strap}");
+            }
+            straps.push(strap);
+        }
+        let (gap, _) = straps[0].gaps(&straps[1]);
+        assert!(gap >= rule::MET2_2, "{xs:?}: straps {} and {} are {gap} apart", straps[0], straps[1]);
+        assert_eq!(layout.shapes_on(Layer::Met2).count(), 2);
+        assert_eq!(layout.shapes_on(Layer::Via).count(), 5);
+    }
+}
+
+// abutting rows share no x, and one site of overlap holds a single strap
+#[test]
+fn stack_without_room_for_straps_is_refused() {
+    for (xs, cause) in [
+        ([0, 5520], "the rows share no x where a met2 strap can cross every VGND rail"),
+        ([5520, 0], "the rows share no x where a met2 strap can cross every VGND rail"),
+        ([0, 5060], "the rows share too little x for a VGND and a VPWR strap 0.140 um apart on met2"),
+    ] {
+        let err = stack(xs).err().unwrap_or_else(|| panic!("{xs:?} built"));
+        assert_eq!(err.to_string(), format!("stack.toml: stack: {cause}"), "{xs:?}");
+    }
 }
 
 // a cell's met2 over VPWR would meet a power strap's via stack

@@ -39,8 +39,9 @@ area per um of gate. rep_svtup_x8 is the widest, because its pfet_01v8_hvt band 
 nfet_01v8_lvt pull-downs above and below and holds gates of 2.19 um at most. rep_mix30_x8 mixes whole
 fingers, its low-Vt ones at the left end of the strips and of the band.
 envat_stack_lvt_x8, two rep_lvt_x8 stacked in neighbouring rows at a one-site overlap, is a DRC case
-that signoff judges as a block, with its two stages characterised on its "c" netlist. The cells still
-to come, and every figure not met yet, are listed in `signoff/pending`.
+that signoff judges as a block. A met2 strap for each supply joins its rails, as a block's power grid
+would, and its two stages are characterised on its "rc" netlist. The cells still to come, and every
+figure not met yet, are listed in `signoff/pending`.
 
 ## Timing models
 

@@ -744,23 +744,23 @@ library ("envat__ss_100C_1v60") {
     }
     cell ("envat_stack_lvt_x8") {
         leakage_power () {
-            value : 0.272954;
+            value : 0.272945;
             when : "!A0&!A1";
         }
         leakage_power () {
-            value : 317.793;
+            value : 317.729;
             when : "!A0&A1";
         }
         leakage_power () {
-            value : 317.793;
+            value : 317.743;
             when : "A0&!A1";
         }
         leakage_power () {
-            value : 635.314;
+            value : 635.198;
             when : "A0&A1";
         }
         area : 110.106;
-        cell_leakage_power : 317.793;
+        cell_leakage_power : 317.736;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -773,18 +773,18 @@ library ("envat__ss_100C_1v60") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0445625;
-            rise_capacitance : 0.0445785;
-            fall_capacitance : 0.0445464;
+            capacitance : 0.0446437;
+            rise_capacitance : 0.0446856;
+            fall_capacitance : 0.0446017;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0445615;
-            rise_capacitance : 0.0445776;
-            fall_capacitance : 0.0445454;
+            capacitance : 0.0446149;
+            rise_capacitance : 0.0446548;
+            fall_capacitance : 0.044575;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -799,20 +799,20 @@ library ("envat__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.106535, 0.127847, 0.174473, 0.277441, 0.431027", \
-                        "0.106939, 0.12589, 0.172322, 0.276112, 0.430215", \
-                        "0.111342, 0.128681, 0.173263, 0.275882, 0.429842", \
-                        "0.122028, 0.137615, 0.179686, 0.279615, 0.431674", \
-                        "0.14528, 0.158628, 0.197211, 0.292816, 0.44132");
+                    values ("0.105104, 0.126973, 0.173738, 0.276617, 0.430042", \
+                        "0.106743, 0.125688, 0.172123, 0.275686, 0.42953", \
+                        "0.111679, 0.128827, 0.173399, 0.275952, 0.429597", \
+                        "0.122522, 0.137818, 0.179768, 0.279803, 0.431892", \
+                        "0.145474, 0.158464, 0.196797, 0.292421, 0.441159");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("-0.0461842, -0.0601605, -0.100978, -0.201214, -0.354069", \
-                        "-0.0566119, -0.0708898, -0.109696, -0.206406, -0.357178", \
-                        "-0.0571366, -0.0737484, -0.114806, -0.211376, -0.360857", \
-                        "-0.04919, -0.0685713, -0.113781, -0.213678, -0.363837", \
-                        "-0.0277112, -0.0500367, -0.100588, -0.207207, -0.361516");
+                    values ("-0.0488066, -0.0618767, -0.102166, -0.202347, -0.355202", \
+                        "-0.0565662, -0.0706945, -0.109452, -0.206573, -0.357698", \
+                        "-0.0567657, -0.0734664, -0.114345, -0.210963, -0.360766", \
+                        "-0.0490644, -0.0685341, -0.113596, -0.21316, -0.36328", \
+                        "-0.0285494, -0.0507701, -0.101099, -0.207204, -0.361009");
                 }
             }
             timing () {
@@ -822,38 +822,38 @@ library ("envat__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.019386, 0.0286301, 0.0489145, 0.0935846, 0.159989", \
-                        "0.0294879, 0.0416364, 0.0615527, 0.106316, 0.172962", \
-                        "0.0310854, 0.0505104, 0.0823101, 0.129523, 0.196029", \
-                        "0.0276126, 0.0536742, 0.0998762, 0.168729, 0.239868", \
-                        "0.0161129, 0.0491756, 0.110088, 0.207892, 0.310678");
+                    values ("0.0256353, 0.0365699, 0.0590766, 0.108325, 0.181528", \
+                        "0.0354691, 0.0482775, 0.0708215, 0.120219, 0.193569", \
+                        "0.0373482, 0.0581615, 0.0918728, 0.142918, 0.216088", \
+                        "0.0346758, 0.061976, 0.110146, 0.182443, 0.258893", \
+                        "0.0242503, 0.0583364, 0.121202, 0.222867, 0.330579");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.015402, 0.0271495, 0.0564879, 0.123555, 0.223953", \
-                        "0.0261613, 0.0323095, 0.0570152, 0.12336, 0.22395", \
-                        "0.0381868, 0.0537364, 0.0747971, 0.128096, 0.2238", \
-                        "0.0521609, 0.0745401, 0.111112, 0.160837, 0.239628", \
-                        "0.0766675, 0.104551, 0.156093, 0.231938, 0.306816");
+                    values ("0.0163727, 0.0294983, 0.0636187, 0.140731, 0.254969", \
+                        "0.026481, 0.0344923, 0.06442, 0.140722, 0.254974", \
+                        "0.0405489, 0.057386, 0.0809961, 0.144531, 0.254789", \
+                        "0.0550748, 0.0783341, 0.118085, 0.174994, 0.268006", \
+                        "0.08119, 0.109536, 0.163767, 0.246312, 0.331125");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0254687, 0.0351667, 0.0568845, 0.10335, 0.171779", \
-                        "0.0366103, 0.0466516, 0.0690433, 0.11683, 0.18615", \
-                        "0.0514139, 0.0669038, 0.0942814, 0.142237, 0.211992", \
-                        "0.0706037, 0.0925466, 0.131233, 0.191792, 0.261844", \
-                        "0.0996819, 0.129833, 0.182845, 0.266211, 0.357031");
+                    values ("0.0332076, 0.0443647, 0.0681834, 0.118459, 0.19241", \
+                        "0.0439984, 0.0547202, 0.0790384, 0.13052, 0.205153", \
+                        "0.0602349, 0.0760989, 0.103868, 0.155388, 0.230612", \
+                        "0.080797, 0.103235, 0.14267, 0.204896, 0.279937", \
+                        "0.111757, 0.142345, 0.196376, 0.282179, 0.376091");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.00991761, 0.020588, 0.0472498, 0.108258, 0.19975", \
-                        "0.0121573, 0.021157, 0.0472721, 0.108231, 0.199823", \
-                        "0.02179, 0.0330989, 0.0538492, 0.108703, 0.199778", \
-                        "0.0370435, 0.0529648, 0.079977, 0.125953, 0.204505", \
-                        "0.0637158, 0.0853306, 0.121676, 0.178966, 0.245552");
+                    values ("0.0115177, 0.0236198, 0.0539586, 0.123219, 0.226946", \
+                        "0.0122418, 0.0235233, 0.0538712, 0.123165, 0.226819", \
+                        "0.0226487, 0.0343329, 0.0583362, 0.123068, 0.227009", \
+                        "0.0386392, 0.0547021, 0.0835709, 0.137299, 0.230056", \
+                        "0.0658958, 0.0877942, 0.12577, 0.188428, 0.266648");
                 }
             }
             related_ground_pin : "VGND";
@@ -869,20 +869,20 @@ library ("envat__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.10653, 0.12784, 0.174466, 0.277435, 0.43102", \
-                        "0.106933, 0.125884, 0.172316, 0.276106, 0.430209", \
-                        "0.111336, 0.128674, 0.173256, 0.275875, 0.429835", \
-                        "0.122021, 0.137609, 0.179679, 0.279609, 0.431667", \
-                        "0.145274, 0.158622, 0.197205, 0.292809, 0.441314");
+                    values ("0.104822, 0.126818, 0.173573, 0.276434, 0.429846", \
+                        "0.10648, 0.12545, 0.171922, 0.275486, 0.429264", \
+                        "0.111428, 0.12854, 0.173141, 0.275718, 0.429353", \
+                        "0.12235, 0.137562, 0.179434, 0.279517, 0.431564", \
+                        "0.145349, 0.158209, 0.196425, 0.292021, 0.44074");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("-0.0461777, -0.0601539, -0.100972, -0.201208, -0.354062", \
-                        "-0.0566053, -0.0708832, -0.109691, -0.206399, -0.357172", \
-                        "-0.05713, -0.0737417, -0.1148, -0.211367, -0.360851", \
-                        "-0.0491824, -0.0685648, -0.113775, -0.213671, -0.363831", \
-                        "-0.0277047, -0.0500302, -0.100584, -0.2072, -0.36151");
+                    values ("-0.0487564, -0.0616538, -0.10175, -0.201868, -0.354703", \
+                        "-0.05645, -0.0704808, -0.109098, -0.206116, -0.35721", \
+                        "-0.0567379, -0.0733585, -0.114107, -0.210578, -0.360323", \
+                        "-0.0491883, -0.0685989, -0.113538, -0.212923, -0.362943", \
+                        "-0.0289045, -0.051063, -0.101298, -0.207195, -0.360863");
                 }
             }
             timing () {
@@ -892,38 +892,38 @@ library ("envat__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0193955, 0.0286298, 0.0489143, 0.0935846, 0.159994", \
-                        "0.0294879, 0.0416364, 0.0615526, 0.106316, 0.172962", \
-                        "0.0310854, 0.0505104, 0.0823101, 0.129525, 0.196028", \
-                        "0.0276126, 0.0536742, 0.0998762, 0.168729, 0.239867", \
-                        "0.0161129, 0.0491756, 0.110088, 0.207892, 0.310678");
+                    values ("0.0259185, 0.0371978, 0.0602817, 0.110696, 0.185581", \
+                        "0.0357731, 0.0487867, 0.0718769, 0.12245, 0.197519", \
+                        "0.0375565, 0.0587234, 0.092969, 0.144985, 0.219861", \
+                        "0.035032, 0.0626034, 0.11134, 0.184616, 0.262385", \
+                        "0.0248898, 0.0592048, 0.122667, 0.225448, 0.334381");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0154028, 0.0271496, 0.0564874, 0.123555, 0.22395", \
-                        "0.0261612, 0.0323096, 0.0570151, 0.123362, 0.22395", \
-                        "0.0381868, 0.0537364, 0.0747968, 0.1281, 0.2238", \
-                        "0.0521609, 0.0745401, 0.111112, 0.160836, 0.239629", \
-                        "0.0766675, 0.104551, 0.156093, 0.231938, 0.306817");
+                    values ("0.0167708, 0.0302072, 0.0651867, 0.143989, 0.2608", \
+                        "0.0268829, 0.0350626, 0.0658266, 0.143991, 0.260717", \
+                        "0.0411683, 0.058426, 0.0822102, 0.147575, 0.260677", \
+                        "0.0555113, 0.0791296, 0.119602, 0.177764, 0.273185", \
+                        "0.0817797, 0.110322, 0.16517, 0.249104, 0.335774");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0254687, 0.0351665, 0.0568846, 0.10335, 0.171779", \
-                        "0.0366103, 0.0466516, 0.0690162, 0.116826, 0.186109", \
-                        "0.0514138, 0.0669103, 0.094281, 0.142244, 0.211996", \
-                        "0.0706032, 0.0925466, 0.131234, 0.191792, 0.261844", \
-                        "0.0996818, 0.129834, 0.182883, 0.266212, 0.357031");
+                    values ("0.033336, 0.0447139, 0.0689482, 0.120042, 0.195035", \
+                        "0.0441324, 0.0550339, 0.0798024, 0.132099, 0.207823", \
+                        "0.0604899, 0.0765479, 0.104595, 0.156901, 0.233214", \
+                        "0.0811979, 0.103873, 0.143684, 0.206403, 0.282456", \
+                        "0.112385, 0.143301, 0.197724, 0.284129, 0.378749");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.00991761, 0.020588, 0.0472498, 0.108258, 0.19975", \
-                        "0.0121575, 0.021157, 0.0472682, 0.108229, 0.199696", \
-                        "0.0217902, 0.0330922, 0.0538578, 0.108751, 0.199752", \
-                        "0.0370436, 0.0529649, 0.0799775, 0.125944, 0.204506", \
-                        "0.063716, 0.0853319, 0.121651, 0.178965, 0.245553");
+                    values ("0.0114079, 0.0237362, 0.0547097, 0.124942, 0.230333", \
+                        "0.0121246, 0.0236592, 0.0546356, 0.125065, 0.23044", \
+                        "0.0225601, 0.0344305, 0.0589222, 0.124978, 0.230396", \
+                        "0.0386589, 0.0549608, 0.0841411, 0.138775, 0.2332", \
+                        "0.0661354, 0.0882879, 0.126569, 0.189778, 0.269275");
                 }
             }
             related_ground_pin : "VGND";

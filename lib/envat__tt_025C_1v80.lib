@@ -744,23 +744,23 @@ library ("envat__tt_025C_1v80") {
     }
     cell ("envat_stack_lvt_x8") {
         leakage_power () {
-            value : 0.0399213;
+            value : 0.0399162;
             when : "!A0&!A1";
         }
         leakage_power () {
-            value : 103.575;
+            value : 103.567;
             when : "!A0&A1";
         }
         leakage_power () {
-            value : 103.575;
+            value : 103.569;
             when : "A0&!A1";
         }
         leakage_power () {
-            value : 207.11;
+            value : 207.096;
             when : "A0&A1";
         }
         area : 110.106;
-        cell_leakage_power : 103.575;
+        cell_leakage_power : 103.568;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -773,18 +773,18 @@ library ("envat__tt_025C_1v80") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0455537;
-            rise_capacitance : 0.0455636;
-            fall_capacitance : 0.0455439;
+            capacitance : 0.0456247;
+            rise_capacitance : 0.0456709;
+            fall_capacitance : 0.0455786;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0455528;
-            rise_capacitance : 0.0455627;
-            fall_capacitance : 0.0455429;
+            capacitance : 0.0455952;
+            rise_capacitance : 0.04564;
+            fall_capacitance : 0.0455504;
             max_transition : 0.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -799,20 +799,20 @@ library ("envat__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.133684, 0.160659, 0.220858, 0.35201, 0.546796", \
-                        "0.138536, 0.161194, 0.218731, 0.349954, 0.545323", \
-                        "0.152807, 0.172787, 0.226488, 0.353571, 0.546863", \
-                        "0.183363, 0.200263, 0.249245, 0.37044, 0.558745", \
-                        "0.245785, 0.259226, 0.301812, 0.414383, 0.594851");
+                    values ("0.132369, 0.159623, 0.21964, 0.350458, 0.544769", \
+                        "0.138533, 0.161117, 0.218743, 0.34963, 0.544426", \
+                        "0.153223, 0.172676, 0.226253, 0.353668, 0.546917", \
+                        "0.183252, 0.199304, 0.247847, 0.369221, 0.55807", \
+                        "0.243353, 0.256187, 0.297828, 0.410248, 0.591064");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("-0.0640144, -0.0813948, -0.132206, -0.258177, -0.451204", \
-                        "-0.073141, -0.0928873, -0.143434, -0.265912, -0.456153", \
-                        "-0.0639976, -0.088056, -0.14422, -0.269688, -0.459868", \
-                        "-0.0362569, -0.0645464, -0.128298, -0.262381, -0.457073", \
-                        "0.0245407, -0.00798075, -0.0803527, -0.228054, -0.433754");
+                    values ("-0.0665503, -0.0832967, -0.1338, -0.25992, -0.453035", \
+                        "-0.0723034, -0.0921291, -0.14269, -0.265669, -0.45652", \
+                        "-0.0635498, -0.0877426, -0.143542, -0.268672, -0.459049", \
+                        "-0.0379784, -0.0659881, -0.129163, -0.262107, -0.456", \
+                        "0.0185996, -0.0133015, -0.0846144, -0.23053, -0.434359");
                 }
             }
             timing () {
@@ -822,38 +822,38 @@ library ("envat__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0141394, 0.0207645, 0.0356026, 0.0679065, 0.115831", \
-                        "0.021001, 0.0312737, 0.0479159, 0.0800241, 0.128071", \
-                        "0.0243645, 0.0385766, 0.0639845, 0.102992, 0.150354", \
-                        "0.0282277, 0.0462546, 0.0793748, 0.133829, 0.192894", \
-                        "0.0314118, 0.0549191, 0.0969797, 0.167554, 0.248239");
+                    values ("0.020301, 0.0286262, 0.0454833, 0.0818496, 0.135863", \
+                        "0.0274533, 0.0389118, 0.0570783, 0.0933967, 0.147491", \
+                        "0.0313206, 0.0466171, 0.0738624, 0.115817, 0.169453", \
+                        "0.0359671, 0.0548628, 0.0898812, 0.147886, 0.211446", \
+                        "0.0400806, 0.0643477, 0.108148, 0.182734, 0.268702");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0106603, 0.0190497, 0.0400586, 0.0879335, 0.159724", \
-                        "0.0215957, 0.0280191, 0.0431933, 0.0879302, 0.159744", \
-                        "0.0274314, 0.0405456, 0.0626994, 0.0981236, 0.161805", \
-                        "0.040566, 0.0558963, 0.0855806, 0.132218, 0.185827", \
-                        "0.0648706, 0.0831329, 0.118613, 0.181112, 0.249331");
+                    values ("0.0120991, 0.0215421, 0.0466287, 0.10394, 0.18888", \
+                        "0.0238554, 0.0296757, 0.0494545, 0.10416, 0.188912", \
+                        "0.0294616, 0.0438574, 0.0685541, 0.112649, 0.190142", \
+                        "0.0440693, 0.0599555, 0.0927059, 0.145507, 0.211607", \
+                        "0.0706463, 0.0892275, 0.127065, 0.195951, 0.273811");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0165582, 0.0228104, 0.0368218, 0.0666026, 0.110318", \
-                        "0.024524, 0.0328441, 0.0478501, 0.0782811, 0.122544", \
-                        "0.0306126, 0.0433273, 0.0657186, 0.100943, 0.145072", \
-                        "0.0364504, 0.0541437, 0.0852589, 0.134451, 0.18836", \
-                        "0.0434916, 0.0669425, 0.108577, 0.175115, 0.248505");
+                    values ("0.0243104, 0.0317348, 0.0474891, 0.0806111, 0.129166", \
+                        "0.0333234, 0.0416688, 0.0574687, 0.0911573, 0.140184", \
+                        "0.0408384, 0.0539259, 0.0766743, 0.113204, 0.162255", \
+                        "0.0483138, 0.0663452, 0.0983222, 0.14919, 0.205583", \
+                        "0.0569533, 0.0809077, 0.123958, 0.193184, 0.26998");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.00586835, 0.0125527, 0.0292727, 0.0674929, 0.124823", \
-                        "0.0101793, 0.0164069, 0.0302884, 0.0675016, 0.124841", \
-                        "0.0193104, 0.0286879, 0.0444245, 0.0739038, 0.125799", \
-                        "0.0341261, 0.047434, 0.0690869, 0.103192, 0.145508", \
-                        "0.0609221, 0.0786983, 0.108131, 0.153243, 0.203926");
+                    values ("0.00728302, 0.0151279, 0.0351637, 0.0809983, 0.149693", \
+                        "0.0107761, 0.0170346, 0.0352754, 0.0809565, 0.149761", \
+                        "0.0204562, 0.0299223, 0.0473404, 0.0849896, 0.149957", \
+                        "0.0355718, 0.0490926, 0.0722173, 0.111465, 0.165567", \
+                        "0.0626574, 0.0809515, 0.112171, 0.161503, 0.220261");
                 }
             }
             related_ground_pin : "VGND";
@@ -869,20 +869,20 @@ library ("envat__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.133675, 0.160651, 0.22085, 0.352002, 0.546788", \
-                        "0.138527, 0.161189, 0.218723, 0.349945, 0.545314", \
-                        "0.152799, 0.172779, 0.22648, 0.353563, 0.546854", \
-                        "0.183354, 0.200255, 0.249237, 0.370432, 0.558737", \
-                        "0.245777, 0.259217, 0.301804, 0.414375, 0.594841");
+                    values ("0.132063, 0.159454, 0.219505, 0.350269, 0.544611", \
+                        "0.138139, 0.160753, 0.218458, 0.349374, 0.544156", \
+                        "0.152828, 0.172201, 0.225795, 0.353271, 0.54656", \
+                        "0.182874, 0.198714, 0.24714, 0.368521, 0.557419", \
+                        "0.242551, 0.255234, 0.296682, 0.409012, 0.589899");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("-0.0640061, -0.0813865, -0.132197, -0.258168, -0.451196", \
-                        "-0.0731327, -0.0928805, -0.143426, -0.265903, -0.456145", \
-                        "-0.0639898, -0.0880476, -0.144211, -0.26968, -0.459859", \
-                        "-0.0362486, -0.0645395, -0.12829, -0.262373, -0.457065", \
-                        "0.0245501, -0.00797235, -0.0803444, -0.228045, -0.433749");
+                    values ("-0.0663135, -0.0828183, -0.133048, -0.259046, -0.452136", \
+                        "-0.0720874, -0.0917577, -0.142085, -0.264873, -0.455649", \
+                        "-0.0636766, -0.0877387, -0.14328, -0.268112, -0.458336", \
+                        "-0.0386175, -0.0665214, -0.129425, -0.261984, -0.455607", \
+                        "0.0171259, -0.0146601, -0.0857392, -0.231235, -0.434698");
                 }
             }
             timing () {
@@ -892,38 +892,38 @@ library ("envat__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0141394, 0.0207645, 0.0356028, 0.0679064, 0.115831", \
-                        "0.021001, 0.0312737, 0.0479158, 0.0800234, 0.128071", \
-                        "0.0243645, 0.0385766, 0.0639845, 0.102992, 0.150353", \
-                        "0.0282277, 0.0462546, 0.0793748, 0.133829, 0.192894", \
-                        "0.0314118, 0.0549191, 0.0969797, 0.167554, 0.248239");
+                    values ("0.0205734, 0.0291942, 0.0465781, 0.0840013, 0.139557", \
+                        "0.0277629, 0.0395104, 0.0580495, 0.0954218, 0.151023", \
+                        "0.0316946, 0.0472514, 0.0750075, 0.117732, 0.172867", \
+                        "0.036555, 0.0556947, 0.091225, 0.150161, 0.214793", \
+                        "0.0409978, 0.0655315, 0.109816, 0.185494, 0.272825");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0106603, 0.01905, 0.0400589, 0.0879335, 0.159725", \
-                        "0.0215957, 0.0280194, 0.0431935, 0.087931, 0.159747", \
-                        "0.0274314, 0.0405456, 0.0626994, 0.0981236, 0.161805", \
-                        "0.040566, 0.0558963, 0.0855806, 0.132218, 0.185826", \
-                        "0.0648706, 0.0831329, 0.118613, 0.181112, 0.249331");
+                    values ("0.0125326, 0.022247, 0.0480897, 0.10705, 0.194281", \
+                        "0.0246224, 0.0302872, 0.0507806, 0.107154, 0.194317", \
+                        "0.0299901, 0.0447088, 0.0697784, 0.115407, 0.195334", \
+                        "0.0447009, 0.0606876, 0.0942108, 0.148052, 0.216418", \
+                        "0.0715296, 0.0901595, 0.128593, 0.198895, 0.278461");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.0165582, 0.0228104, 0.0368218, 0.0666026, 0.110318", \
-                        "0.024524, 0.0328421, 0.0478502, 0.0782806, 0.122544", \
-                        "0.0306143, 0.0433273, 0.0657187, 0.100943, 0.145073", \
-                        "0.0364505, 0.0541398, 0.0852588, 0.134451, 0.18836", \
-                        "0.0434915, 0.0669427, 0.108577, 0.175113, 0.248503");
+                    values ("0.0245197, 0.0321201, 0.048203, 0.0819743, 0.131421", \
+                        "0.0335844, 0.0420475, 0.058132, 0.0924929, 0.142393", \
+                        "0.0412192, 0.0544769, 0.0774903, 0.114485, 0.164423", \
+                        "0.048836, 0.0670906, 0.0993942, 0.150794, 0.207745", \
+                        "0.0576652, 0.0819361, 0.125376, 0.195317, 0.272841");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.05, 0.12, 0.25, 0.5");
                     index_2 ("0.001, 0.015, 0.05, 0.13, 0.25");
-                    values ("0.00586829, 0.0125526, 0.0292725, 0.0674929, 0.124822", \
-                        "0.0101794, 0.0164115, 0.0302884, 0.0674969, 0.124846", \
-                        "0.0193113, 0.0286879, 0.0444237, 0.0739467, 0.125838", \
-                        "0.0341261, 0.0474169, 0.0690868, 0.103193, 0.145508", \
-                        "0.0609216, 0.0786993, 0.108131, 0.153248, 0.203926");
+                    values ("0.00725096, 0.0152326, 0.0357383, 0.0825516, 0.152645", \
+                        "0.0106922, 0.0170668, 0.0358338, 0.0825217, 0.152671", \
+                        "0.0203864, 0.0299892, 0.0476989, 0.0863409, 0.152806", \
+                        "0.0355771, 0.049303, 0.0727093, 0.112571, 0.168021", \
+                        "0.062863, 0.0813778, 0.11291, 0.162824, 0.222473");
                 }
             }
             related_ground_pin : "VGND";

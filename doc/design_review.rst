@@ -328,3 +328,69 @@ every cell still to come in a copy of the project, and reported five faults.
        and compares it with the drawn cell, for the library and the planned cells.
      - That test. With the mixed cells' width raised by three sites in a copy of the generator, it fails
        on rep_mix30_x8 (7.36 um drawn against 5.98 um by the rule), run once by hand.
+
+Sizing on extracted netlists and characterisation
+-------------------------------------------------
+
+A reviewer with no part in the change read the requirements, the plan and the change that re-sized the
+pull-ups on rc extractions, wrote the ``char`` crate, the Liberty at tt and ss and the Verilog delays,
+and timed the routed block. The reviewer ran fresh ngspice decks of the extracted netlists against the
+tables, a dense sweep between grid points, planted session failures and a hop deck through signoff, and
+reported four faults. Grid points, edges and senses, thresholds, the energy split, leakage by state, the
+grid's ends, the handling of failed cells, the rebuilt check and the CI time held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - #
+     - severity
+     - finding and failing case
+     - fix
+     - covered by
+   * - 25
+     - medium
+     - rep_svtdn_x8 keeps its equal-edge pull-up of 0.95 um because its speed row holds against
+       sky130_fd_sc_hd__inv_8 extracted with resistance (0.955). A hop deck run by ``signoff sim``
+       gets the kit inverter as signoff supplies it, on its "c" extraction, and gives 1.136, over the
+       row's 1.05. A ``[[cell]]`` entry of signoff/envat.toml that sets "rc" for the kit cell makes it a
+       library cell, which then fails liberty and logic for lack of a Liberty and Verilog of its own.
+     - The comparison that judges a cell is like for like, both cells extracted with resistance. The
+       hop decks take the kit inverters from the extraction configuration signoff/extract.toml, whose
+       ``[[cell]]`` entries set "rc" for them, as a netlist included under a name of its own, and
+       print the ratio over the kit's cell as signoff supplies it as well. The report *Pull-up sizing*
+       gives both ratios for rep_svtdn_x8 and the 1.27 um and 11 sites that the second would cost.
+     - Nothing yet (``library:bench:hop``, ``envat:spec:*``).
+   * - 26
+     - medium
+     - Between grid points the delay tables were up to 10 % under ngspice at light loads, where delay
+       bends sharply and the load axis stepped from 0.001 to 0.03 pF. rep_svtdn_x8 at ss, 0.35 ns and
+       0.015 pF, gave 73.1 ps by bilinear interpolation of its cell_rise against 80.1 ps from ngspice.
+       The sign-off's arcs check looks at grid points only.
+     - The loads are 0.001, 0.015, 0.05, 0.13 and 0.25 pF, which keep the Verilog point and the
+       limits. ``make lib-figures`` checks both delays of rep_svtdn_x8 at ss between grid points, at
+       0.35 ns and 0.03 pF, against a transient there within 6 %.
+     - ``make lib-figures``, run by ``make test``: 0.948 and 0.976 of the transient at commit 9d0b862.
+       Its tests ``test_a_delay_just_past_the_share_fails_either_way``, ``test_swapped_edges_fail``
+       and ``test_a_missing_delay_fails`` in tests/lib/test_figures.py.
+   * - 27
+     - medium
+     - envat_stack_lvt_x8 was characterised on its "c" netlist, so the Liberty held a second model of
+       rep_lvt_x8, its tables 0.67 to 0.98 of rep_lvt_x8's. On "rc" its taps joined the middle and top
+       VGND rails to the port only through the substrate (about 18 kohm), and Y1 fell 3 to 5.5 times
+       slower with A0 low than with A0 high.
+     - ``envat array`` joins every rail of each supply with a met2 strap and a via on each rail, as a
+       block's power grid would, and refuses an array whose rows share too little x for both straps.
+       The stack is judged with no joined rails and characterised on "rc".
+     - The cells tests ``stack_straps_join_every_rail`` and ``stack_without_room_for_straps_is_refused``,
+       and the array's unit tests of the pad and spacing limits. Signoff's lvs proves the VPWR strap in
+       every whole run. Magic joins the VGND rails through the taps' substrate whatever the straps, so
+       lvs cannot prove the VGND strap, and the cells test stands in for it.
+   * - 28
+     - low
+     - A session that stopped early, or was killed, named its cell and corner but not the point it
+       reached, although its log held 119 complete results.
+     - A session that began and ended early names the first point of its order (arcs, capacitance,
+       leakage) that has no result.
+     - The char tests ``a_session_that_stops_early_fails`` (tests/cases/char_stopped.out and
+       char_stopped_mid_arc.out) and ``a_killed_session_names_the_point_it_reached``.

@@ -2,7 +2,7 @@
 
 The Liberty files lib/envat__tt_025C_1v80.lib and lib/envat__ss_100C_1v60.lib are written by `make lib`
 from the netlists that `signoff extract signoff/envat.toml` gives each cell, with resistance ("rc") for the
-repeaters and the tie. `envat lib` runs one ngspice session for each cell and corner in
+repeaters, the tie and envat_stack_lvt_x8. `envat lib` runs one ngspice session for each cell and corner in
 build/char/CELL/CORNER, one thread each and two sessions at a time, and each session loads the kit's models
 once and steps through its points with alterparam and reset. The section *Timing models* of the manual
 *Envat library* gives the measurements and the checks of every figure that the sign-off does not simulate

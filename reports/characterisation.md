@@ -72,29 +72,29 @@ how its figures were made, so that comparison is of magnitude only.
 
 ## Time
 
-One run of `taskset -c 0,1 .ci/run` on a clean clone of commit 33847db, with every other session of the
-machine idle, took 52 s for the `make lib` stage, with `signoff extract` of the seven cells with a
-transistor. The sessions below ran two at a time.
+One run of `taskset -c 0,1 .ci/run` on a clean clone of commit b29730a, with the machine otherwise idle,
+took 51 s for the `make lib` stage, with `signoff extract` of the seven cells with a transistor. The
+sessions below ran two at a time.
 
 | cell | tt (s) | ss (s) |
 |---|---|---|
-| rep_lvt_x8 | 4.1 | 4.1 |
-| rep_hvt_x8 | 5.1 | 4.7 |
-| rep_mix30_x8 | 4.6 | 5.1 |
-| rep_svtup_x8 | 6.5 | 7.4 |
-| rep_svtdn_x8 | 3.4 | 4.3 |
+| rep_lvt_x8 | 3.5 | 3.4 |
+| rep_hvt_x8 | 4.4 | 4.3 |
+| rep_mix30_x8 | 4.3 | 4.4 |
+| rep_svtup_x8 | 6.1 | 5.8 |
+| rep_svtdn_x8 | 3.1 | 3.3 |
 | envat_tie | 0.3 | 0.3 |
-| envat_stack_lvt_x8 | 19.5 | 20.2 |
+| envat_stack_lvt_x8 | 23.8 | 23.1 |
 
 envat_stack_lvt_x8 holds two stages, and each is timed with the other input low and high, so it runs four
-times the transients of a repeater. The second computations of `make lib-figures` took 28 s, and the
-sign-off's logic, liberty and arcs checks 30, 3 and 36 s of the whole run's 55 s, with checks running side by
-side.
+times the transients of a repeater. The second computations of `make lib-figures` took 19 s, and the
+sign-off's logic, liberty and arcs checks 30, 3 and 38 s of the whole run's 60 s, with checks running side
+by side. The whole of `.ci/run` took 309 s.
 
 ## Reproduction
 
 `make cells lib` writes build/lib and build/verilog, and `make views` copies them into lib/ and verilog/.
 The tables above are printed by `python3 tests/lib/kit_point.py` from the committed Liberty and the kit's,
-which interpolates each table bilinearly between the four entries around the point and refuses a point
-outside a table. The committed files are those that `make lib` wrote at commit 35ad452, and the sign-off's
-rebuilt check of the run at 33847db found the rebuilt ones equal.
+interpolating each table bilinearly between the four entries around the point and refusing a point outside
+a table. The committed files are those that `make lib` wrote at commit 43df93c, and the sign-off's rebuilt
+check of the run at b29730a found the rebuilt ones equal.

@@ -82,16 +82,16 @@ output. The flow stops if no such path is found or if it does not pass both repe
 | a[0] | | rise | 0.0 |
 | drive_0/X | sky130_fd_sc_hd__buf_4 | rise | 182.3 |
 | first_0/A | | rise | 183.6 |
-| first_0/Y | rep_hvt_x8 | fall | 263.2 |
-| second_0/A | | fall | 265.3 |
-| second_0/Y | rep_lvt_x8 | rise | 301.8 |
-| y[0] | | rise | 302.1 |
+| first_0/Y | rep_hvt_x8 | fall | 263.9 |
+| second_0/A | | fall | 265.9 |
+| second_0/Y | rep_lvt_x8 | rise | 304.1 |
+| y[0] | | rise | 304.4 |
 
-rep_hvt_x8 falls in 79.6 ps from a 0.112 ns input transition into 0.048 pF, where the bilinear value of
-its cell_fall table at that point is 80.9 ps, and rep_lvt_x8 rises in 36.5 ps from 0.052 ns into 0.014 pF,
-against 36.7 ps in its table. The timer works with the slew at the pin and the effective capacitance of the
+rep_hvt_x8 falls in 80.3 ps from a 0.112 ns input transition into 0.048 pF, where the bilinear value of
+its cell_fall table at that point is 81.9 ps, and rep_lvt_x8 rises in 38.2 ps from 0.053 ns into 0.014 pF,
+against 38.3 ps in its table. The timer works with the slew at the pin and the effective capacitance of the
 RC load, which the tables' lumped load does not see, so a difference of a few percent is expected. These
-figures come from a run of `taskset -c 0,1 .ci/run` on a clean clone of commit 33847db.
+figures come from a run of `taskset -c 0,1 .ci/run` on a clean clone of commit b29730a.
 
 ## Sign-off
 

@@ -52,6 +52,7 @@ cargo-test:
 	$(CARGO) test --release --locked --workspace
 	python3 -m unittest discover -s benches/sizing -p 'test_*.py'
 	python3 -m unittest discover -s benches/chain -p 'test_*.py'
+	python3 -m unittest discover -s benches/pair -p 'test_*.py'
 	python3 -m unittest discover -s studies/implant_edge -p 'test_*.py'
 	python3 -m unittest discover -s tests/lib -p 'test_*.py'
 	tests/make_cells.sh

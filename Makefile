@@ -2,7 +2,7 @@ CARGO ?= cargo
 ENVAT := target/release/envat
 SIGNOFF ?= signoff
 
-.PHONY: all cells lib lib-figures blocks views studies test cargo-test mag-signoff clean
+.PHONY: all cells lib lib-figures hop-figures blocks views studies test cargo-test mag-signoff clean
 
 all: cells lib blocks
 
@@ -32,6 +32,11 @@ lib: $(ENVAT)
 lib-figures:
 	python3 tests/lib/figures.py
 
+# the hop bench's figures of rep_hvt_x8 at tt from the last whole sign-off run, each against a second
+# computation: supply energy by hand, leakage of the off devices alone, and delay from the static timer
+hop-figures:
+	python3 tests/hop/second.py
+
 # OpenROAD block of every row cell beside kit cells, from build/lef, build/gds and the kit
 blocks:
 	flow/routed/run.sh flow/routed/envat_routed.v build/flow/routed
@@ -55,6 +60,7 @@ cargo-test:
 	python3 -m unittest discover -s benches/pair -p 'test_*.py'
 	python3 -m unittest discover -s studies/implant_edge -p 'test_*.py'
 	python3 -m unittest discover -s tests/lib -p 'test_*.py'
+	python3 -m unittest discover -s tests/hop -p 'test_*.py'
 	tests/make_cells.sh
 	tests/mag_views.sh
 	tests/routed_flow.sh
@@ -81,6 +87,7 @@ test:
 	@$(call stage,$(MAKE) --no-print-directory blocks,blocks)
 	@$(call stage,$(SIGNOFF) run signoff/envat.toml,signoff); \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	@$(call stage,$(MAKE) --no-print-directory hop-figures,second computations of the hop bench)
 
 clean:
 	rm -rf build

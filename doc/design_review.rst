@@ -74,7 +74,14 @@ no test or run can cover it.
      - The pair bench could not print its ratio against LVt, because each deck runs in its own folder
        and pair.sp held only the two staggered pairs.
      - pair.sp also holds two rep_lvt_x8 stages on their own supply.
-     - Nothing yet (``library:bench:pair``).
+     - The bench ``pair`` (benches/pair.sp) runs both staggered pairs in both input orders and two
+       rep_lvt_x8 stages, each chain on a supply of its own, and its post script takes
+       ``pair_ll_over_lvt`` as the larger low state of the two orders over the mean of the rep_lvt_x8
+       stages' two states, at tt and ss in every whole run. ``signoff run signoff/envat.toml --only
+       spec`` at commit bd04fb1 gave 0.000370 at tt and 0.000191 at ss. The tests
+       ``test_the_worse_order_of_the_low_state_is_taken_either_way``,
+       ``test_the_lvt_stages_count_in_the_mean_of_both_states`` and ``test_a_missing_measure_fails`` in
+       benches/pair/test_ratios.py.
    * - 5
      - high
      - One free block cannot serve both the routed check, which needs every row cell, and the area
@@ -100,7 +107,13 @@ no test or run can cover it.
        whole C x vdd^2 of the hop.
      - The rising edge's supply energy is checked against (C_wire + C_receiver + C_drain) x vdd^2
        within 30 %, and the falling edge's must be under 10 % of it.
-     - Nothing yet (``library:bench:hop``).
+     - ``make hop-figures`` (tests/hop/second.py), run by ``make test`` after the whole sign-off run,
+       takes rep_hvt_x8's supply energy of each edge from hop_hvt_x8 at tt and compares the rising
+       edge with the capacitances of the ladder, the receiver's Liberty rise_capacitance and the
+       cell's drains worked out from its extracted netlist and the kit's junction figures. Its tests
+       ``test_a_rising_edge_just_past_the_share_fails_either_way``,
+       ``test_a_falling_edge_just_past_its_share_fails_either_sign``, ``test_swapped_edges_fail`` and
+       ``test_a_missing_figure_fails`` in tests/hop/test_second.py.
    * - 8
      - high
      - The macro's Liberty on a 7 x 7 grid cost one to two hours of transients.

@@ -292,3 +292,92 @@ grid points                      a transient there
 envat_stack_lvt_x8 leakage       rep_lvt_x8's two states, for each state with one    1 %
                                  input high
 ===============================  ==================================================  ================
+
+Staggered-pair bench
+--------------------
+
+benches/pair.sp holds rep_svtdn_x8 then rep_svtup_x8 (dnup) and rep_svtup_x8 then rep_svtdn_x8
+(updn), each twice, one copy taking its input 0 then 1 and the other 1 then 0, and two rep_lvt_x8
+stages taking 0 then 1. Each of the five chains has a supply of its own on VPWR and VPB of both
+stages, and a state's leakage is that supply's current. The low state of dnup is input 0 and that of
+updn input 1, in which every off device of the pair is nfet_01v8 or pfet_01v8_hvt.
+
+Each state is held 50 ns and its current is read at the end of the hold and halfway through it. After
+an edge the current settles with a time constant of about 70 ps at tt and at ss, so it is within
+0.1 pA of its end value 2 ns after the edge. The deck runs at gmin 1e-15 S, as the Liberty leakage
+does, because ngspice's default adds about 49 pA to the pair's 21 pA at tt. It integrates with gear,
+because the trapezoidal rule rings on the supply current for more than 100 ns after an edge.
+
+The bench's post script, benches/pair/ratios.py, refuses a current that is missing, unreadable, not
+positive or moved by more than 0.5 % between the middle and the end of its hold, and prints the ratios
+of the pair rows. ``pair_ll_over_lvt`` takes the larger of the two orders' low states over the mean of
+the rep_lvt_x8 stages' two states.
+
+With ``signoff run signoff/envat.toml --only spec`` at commit bd04fb1:
+
+===============================================  ==========  ==========
+figure                                           tt          ss
+===============================================  ==========  ==========
+dnup, input 0, applied 0 then 1 (pA)             21.30       38.02
+dnup, input 0, applied 1 then 0 (pA)             21.30       38.00
+dnup, input 1 (nA)                               36.73       126.7
+updn, input 1, applied 0 then 1 (pA)             21.28       38.01
+updn, input 1, applied 1 then 0 (pA)             21.29       38.00
+updn, input 0 (nA)                               36.73       126.7
+two rep_lvt_x8 stages, mean of both states (nA)  57.54       198.6
+``dnup_low_over_high_01``                        0.000580    0.000300
+``dnup_low_over_high_10``                        0.000580    0.000300
+``updn_low_over_high_01``                        0.000579    0.000300
+``updn_low_over_high_10``                        0.000580    0.000300
+``dnup_low_over_lvt``                            0.000370    0.000191
+===============================================  ==========  ==========
+
+The low state is the leakage of rep_svtup_x8's pfet_01v8_hvt, most of it from its drains into the
+n-well, and of rep_svtdn_x8's nfet_01v8 channel. The high state is that of rep_svtdn_x8's
+pfet_01v8_lvt channel. At tt the first leaks about 0.6 pA a micrometre of width and the last about
+3.9 nA, so the ratios lie far under the paper's 0.237. The same deck with holds of 200 ns gave every
+ratio within 0.2 %.
+
+Second computations of the hop bench
+------------------------------------
+
+``make hop-figures`` (tests/hop/second.py) runs after the whole sign-off run in ``make test``. It reads
+rep_hvt_x8's figures from the run's log of hop_hvt_x8 at tt, build/signoff/envat/spec/hop_hvt_x8/tt/run.log,
+and compares each with a computation that does not use that simulation. A missing log or figure fails,
+as does a tool that does not finish:
+
+======================  ===================================================================  ==========
+figure                  second computation                                                   bound
+======================  ===================================================================  ==========
+``energy_rise_fj``      (C_wire + C_receiver + C_drain) vdd\ :sup:`2`                        30 %
+``energy_fall_fj``      its magnitude against ``energy_rise_fj``                             under 10 %
+``leak_in0_nw``,        the cell's off device alone, per micrometre of width times the       20 %
+``leak_in1_nw``         cell's width of that device
+``tplh_ps``,            OpenSTA (``sta``) with lib/envat__tt_025C_1v80.lib and the three     20 %
+``tphl_ps``             copies with their ladders as SPEF, from x1/A to x2/A
+======================  ===================================================================  ==========
+
+C_wire is the ladder's 0.0857 pF and C_receiver the rise_capacitance of rep_hvt_x8's A in the typical
+Liberty, because the receiver's input rises with the edge. C_drain is taken from the extracted netlist
+of rep_hvt_x8: the junctions of the drains on Y from their area and perimeter and the kit's junction
+figures of the two device bins (zero-bias capacitance, grading and potential), averaged over a swing of
+vdd, the gate-drain overlap of every device twice, and the extracted capacitance of Y to every other
+net, that to A twice. The input moves against the output, which is why overlap and A count twice. On
+the falling edge the cell's supply charges nothing, and the rising input returns the charge of the
+pull-up's gate to the supply, so the figure is small and can be negative.
+
+The kit's models carry no gate current (igcmod and igbmod are 0), so a state's leakage is the off
+device's channel and the current from its drain into the bulk. With A low, rep_hvt_x8 leaks through
+the channels of its nfet_01v8 pull-downs. With A high the pfet_01v8_hvt drains leak into the n-well
+by gate-induced drain leakage, about 0.49 pA a micrometre at tt against 0.005 pA in the channel. Each
+off device is therefore simulated alone with its drain at its state's level and its gate off, and its
+current is taken from every terminal at vdd, supply and bulk alike, at gmin 1e-15 S. It is one gate of
+the cell's own width (0.50 um of nfet_01v8, 2.37 um of pfet_01v8_hvt) with the cell's drain area and
+perimeter a micrometre. A device of 1 um leaks 1.7 and 3.1 times as much a micrometre, because the
+kit's models bin by width, and such a figure could not be held to a bound that catches a factor of 2.
+rep_hvt_x8 is the cell because its high state is the drain leakage rather than the channel, and because
+the energy and delay checks are on the same deck.
+
+The timer's delay runs from 50 % at x1/A to 50 % at x2/A, the far end of the middle copy's ladder. A
+rising x2/A is tplh. The two edges are compared separately, but rep_hvt_x8 is sized for equal edges,
+so a swap of them shows only where they differ by more than the bound.

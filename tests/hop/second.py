@@ -193,24 +193,25 @@ def off_devices(text):
 
 def alone_deck(kinds, setting):
     """An nfet off with its drain at vdd (A low) and a pfet off with its drain at 0 (A high), each one gate
-    of the cell's width with its drawn diffusion per um."""
+    of the cell's width with its drawn diffusion per um, and each again 1 um wide for comparison."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SecondError("PDK_ROOT is not set")
     lines = [f"* {CELL}'s off devices alone", f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {setting['process']}",
              f".temp {setting['temp']}"]
     vdd = setting["vdd"]
-    for tag, model, drain, gate, source in (("n", NFET, "n_d", 0, 0), ("p", PFET, 0, "p_s", "p_s")):
-        width, _total, area, perimeter = kinds[model]
-        diffusion = f"ad={area * width:.6g} pd={perimeter * width:.6g} as={area * width:.6g} ps={perimeter * width:.6g}"
-        bulk = "0" if tag == "n" else "p_s"
-        lines.append(f"x{tag} {drain} {gate} {source} {bulk} {model} w={width} l={DEVICES[model]['l']} {diffusion}")
-    lines += [f"vn_d n_d 0 {vdd}", f"vp_s p_s 0 {vdd}",
-              ".control", "set num_threads=1",
+    control = []
+    for tag, model in (("n", NFET), ("p", PFET)):
+        gate, _total, area, perimeter = kinds[model]
+        for suffix, width in (("", gate), ("_unit", 1.0)):
+            name, supply = f"off_{tag}{suffix}", f"{tag}{suffix}_vdd"
+            diffusion = f"ad={area * width:.6g} pd={perimeter * width:.6g} as={area * width:.6g} ps={perimeter * width:.6g}"
+            terminals = f"{supply} 0 0 0" if tag == "n" else f"0 {supply} {supply} {supply}"
+            lines += [f"x{name} {terminals} {model} w={width:g} l={DEVICES[model]['l']} {diffusion}", f"v{name} {supply} 0 {vdd}"]
+            control += [f"let {name} = -i(v{name})", f'echo "{name} = $&{name}"']
+    lines += [".control", "set num_threads=1",
               "* the default gmin of 1e-12 S across each junction is far over an HVt device's pA",
-              "option gmin=1e-15", "op",
-              "let off_n = -i(vn_d)", "let off_p = -i(vp_s)",
-              'echo "off_n = $&off_n"', 'echo "off_p = $&off_p"', f'echo "{SENTINEL}"', "quit", ".endc", ".end"]
+              "option gmin=1e-15", "op", *control, f'echo "{SENTINEL}"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -234,7 +235,7 @@ def run_alone(kinds, setting):
     text = (folder / "ngspice.log").read_text()
     if status != 0 or SENTINEL not in text.splitlines():
         raise SecondError(f"the devices alone did not finish (exit {status}), see {folder / 'ngspice.log'}")
-    return hop_figures(text, ("off_n", "off_p"))
+    return hop_figures(text, ("off_n", "off_p", "off_n_unit", "off_p_unit"))
 
 
 # static timer
@@ -389,7 +390,11 @@ def main():
 
     def leakage_check():
         kinds = off_devices(netlist)
-        return leakage(figures, alone_leakage(kinds, run_alone(kinds, setting), vdd))
+        currents = run_alone(kinds, setting)
+        unit = [f"{model} {currents[f'off_{tag}_unit'] / (currents[f'off_{tag}'] / kinds[model][0]):.2f} times"
+                for tag, model in (("n", NFET), ("p", PFET))]
+        return [*leakage(figures, alone_leakage(kinds, currents, vdd)),
+                f"off devices of 1 um leak a micrometre: {', '.join(unit)} as much as at the cell's width"]
 
     def delay_check():
         return delays(figures, run_timer())

@@ -65,7 +65,7 @@ the report *Routed block*.
 ## Commands
 
     make          # builds the layout, Liberty and Verilog of every cell, and the routed block, into build/
-    make test     # unit and integration tests, the build, and a whole sign-off run
+    make test     # unit and integration tests, the build, a whole sign-off run and second computations
 
 `make views` copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change
 that moves a cell; CI never runs it, so a stale committed view fails the sign-off's rebuilt check.
@@ -89,6 +89,6 @@ section *Magic view* of the manual *Envat library* says how each Magic type is c
 ## Tools
 
 The build needs Rust (cargo), and the tests need ngspice, Magic, Netgen, KLayout's Python module, OpenROAD
-and the sky130A PDK under `$PDK_ROOT`. Sign-off is the machine's `signoff` command, run as
+with its static timer `sta`, and the sky130A PDK under `$PDK_ROOT`. Sign-off is the machine's `signoff` command, run as
 `signoff run signoff/envat.toml`; the project needs it and does not replace it. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

@@ -94,7 +94,7 @@ def net_of(node):
 
 
 def devices(text):
-    """Each transistor as its model, width, length and the area and perimeter of its side on Y."""
+    """Each transistor as its model, width and the area and perimeter of its side on Y."""
     found = []
     for line in text.splitlines():
         fields = line.split()
@@ -176,7 +176,7 @@ def leakage(figures, alone_nw):
 
 
 def delays(figures, timer_ps):
-    return [within(f"{name} (ps) against the static timer", timer_ps[name], figures[f"{name}_ps"], DELAY_SHARE)
+    return [within(f"static timer's {name} (ps) against the hop bench's", timer_ps[name], figures[f"{name}_ps"], DELAY_SHARE)
             for name in ("tplh", "tphl")]
 
 

@@ -2,9 +2,9 @@ CARGO ?= cargo
 ENVAT := target/release/envat
 SIGNOFF ?= signoff
 
-.PHONY: all cells lib lib-figures blocks views studies test cargo-test mag-signoff clean
+.PHONY: all cells lib wire lib-figures blocks views studies test cargo-test mag-signoff clean
 
-all: cells lib blocks
+all: cells lib wire blocks
 
 $(ENVAT): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 	$(CARGO) build --release --locked -p envat
@@ -17,16 +17,30 @@ cells: $(ENVAT)
 	$(ENVAT) cells --library library/cells.toml --out build
 	for array in $(ARRAYS); do $(ENVAT) array $$array --library library/cells.toml --out build || exit 1; done
 
+KIT_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__inv_16
+
 # extraction, then Liberty at every corner and Verilog models into build/. A cell that fails keeps no
 # Verilog and its corner no Liberty, the other cells' files are still written, and the target fails at
-# the end. No planted fault calls it.
+# the end. No planted fault calls it. The kit inverters are extracted with resistance too, and written
+# to build/kit under names of their own for the hop decks.
 lib: $(ENVAT)
 	@cells="$$($(ENVAT) lib --list $(LIB_ARRAYS))" || exit 2; \
 	mkdir -p build/extracted; \
-	for cell in $$cells; do rm -f build/extracted/$$cell.spice; done; \
+	for cell in $$cells $(KIT_CELLS); do rm -f build/extracted/$$cell.spice; done; \
 	$(SIGNOFF) extract signoff/envat.toml $$cells; extracted=$$?; \
+	$(SIGNOFF) extract signoff/extract.toml $(KIT_CELLS) -D parasitics=rc; \
+	python3 benches/hop/kit_rc.py build/extracted build/kit $(KIT_CELLS); kit=$$?; \
 	$(ENVAT) lib $(LIB_ARRAYS) --out build; characterised=$$?; \
-	[ $$extracted -eq 0 ] && [ $$characterised -eq 0 ]
+	[ $$extracted -eq 0 ] && [ $$kit -eq 0 ] && [ $$characterised -eq 0 ]
+
+# 1 mm of met3 from the kit's technology LEF into build/benches, copied into benches/ by make views
+WIRE_LOG := build/benches/wire_rc.log
+
+wire:
+	@mkdir -p build/benches
+	@WIRE_OUT=build/benches/wire_met3_1mm.sp openroad -no_init -no_splash -exit flow/wire_rc.tcl > $(WIRE_LOG) 2>&1; \
+	status=$$?; grep '^wire_rc: ' $(WIRE_LOG); \
+	[ $$status -eq 0 ] && tail -n 1 $(WIRE_LOG) | grep -q '^wire_rc: done$$'
 
 # the Liberty figures that signoff does not simulate again, each against a second computation
 lib-figures:
@@ -42,6 +56,7 @@ views:
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/benches/wire_met3_1mm.sp benches/
 
 # studies write build/ and print the figures of reports/, never run by CI
 studies: cells
@@ -54,6 +69,8 @@ cargo-test:
 	python3 -m unittest discover -s benches/chain -p 'test_*.py'
 	python3 -m unittest discover -s studies/implant_edge -p 'test_*.py'
 	python3 -m unittest discover -s tests/lib -p 'test_*.py'
+	python3 -m unittest discover -s benches/hop -p 'test_*.py'
+	python3 -m unittest discover -s tests/wire -p 'test_*.py'
 	tests/make_cells.sh
 	tests/mag_views.sh
 	tests/routed_flow.sh
@@ -73,7 +90,7 @@ stage = start=$$(date +%s); $(1); status=$$?; echo "== $(2): $$(( $$(date +%s) -
 
 test:
 	@$(call stage,$(MAKE) --no-print-directory cargo-test,unit tests)
-	@$(call stage,$(MAKE) --no-print-directory cells,build)
+	@$(call stage,$(MAKE) --no-print-directory cells wire,build)
 	@$(call stage,$(MAKE) --no-print-directory lib,lib)
 	@$(call stage,$(MAKE) --no-print-directory lib-figures,second computations of the Liberty)
 	@$(call stage,$(MAKE) --no-print-directory mag-signoff,signoff of the .mag view)

@@ -193,7 +193,8 @@ def off_devices(text):
 
 def alone_deck(kinds, setting):
     """An nfet off with its drain at vdd (A low) and a pfet off with its drain at 0 (A high), each one gate
-    of the cell's width with its drawn diffusion per um, and each again 1 um wide for comparison."""
+    of the cell's width with its drawn diffusion per um, and each again 1 um wide for comparison. The bulk
+    has a source of its own, so that its share is seen."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SecondError("PDK_ROOT is not set")
@@ -206,9 +207,15 @@ def alone_deck(kinds, setting):
         for suffix, width in (("", gate), ("_unit", 1.0)):
             name, supply = f"off_{tag}{suffix}", f"{tag}{suffix}_vdd"
             diffusion = f"ad={area * width:.6g} pd={perimeter * width:.6g} as={area * width:.6g} ps={perimeter * width:.6g}"
-            terminals = f"{supply} 0 0 0" if tag == "n" else f"0 {supply} {supply} {supply}"
-            lines += [f"x{name} {terminals} {model} w={width:g} l={DEVICES[model]['l']} {diffusion}", f"v{name} {supply} 0 {vdd}"]
-            control += [f"let {name} = -i(v{name})", f'echo "{name} = $&{name}"']
+            bulk = f"{tag}{suffix}_bulk"
+            terminals = f"{supply} 0 0 {bulk}" if tag == "n" else f"0 {supply} {supply} {bulk}"
+            lines += [f"x{name} {terminals} {model} w={width:g} l={DEVICES[model]['l']} {diffusion}", f"v{name} {supply} 0 {vdd}",
+                      f"v{name}_bulk {bulk} 0 {0 if tag == 'n' else vdd}"]
+            if tag == "n":
+                control += [f"let {name} = -i(v{name})", f"let {name}_bulk = i(v{name}_bulk)"]
+            else:
+                control += [f"let {name} = -i(v{name}) - i(v{name}_bulk)", f"let {name}_bulk = -i(v{name}_bulk)"]
+            control += [f'echo "{name} = $&{name}"', f'echo "{name}_bulk = $&{name}_bulk"']
     lines += [".control", "set num_threads=1",
               "* the default gmin of 1e-12 S across each junction is far over an HVt device's pA",
               "option gmin=1e-15", "op", *control, f'echo "{SENTINEL}"', "quit", ".endc", ".end"]
@@ -235,7 +242,7 @@ def run_alone(kinds, setting):
     text = (folder / "ngspice.log").read_text()
     if status != 0 or SENTINEL not in text.splitlines():
         raise SecondError(f"the devices alone did not finish (exit {status}), see {folder / 'ngspice.log'}")
-    return hop_figures(text, ("off_n", "off_p", "off_n_unit", "off_p_unit"))
+    return hop_figures(text, ("off_n", "off_p", "off_n_bulk", "off_p_bulk", "off_n_unit", "off_p_unit"))
 
 
 # static timer
@@ -393,7 +400,9 @@ def main():
         currents = run_alone(kinds, setting)
         unit = [f"{model} {currents[f'off_{tag}_unit'] / (currents[f'off_{tag}'] / kinds[model][0]):.2f} times"
                 for tag, model in (("n", NFET), ("p", PFET))]
+        bulk = [f"{model} {currents[f'off_{tag}_bulk'] / currents[f'off_{tag}']:.1%}" for tag, model in (("n", NFET), ("p", PFET))]
         return [*leakage(figures, alone_leakage(kinds, currents, vdd)),
+                f"off devices' current from drain into bulk: {', '.join(bulk)}",
                 f"off devices of 1 um leak a micrometre: {', '.join(unit)} as much as at the cell's width"]
 
     def delay_check():

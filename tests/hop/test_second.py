@@ -161,9 +161,11 @@ class Leakage(unittest.TestCase):
     def test_the_deck_holds_each_off_device_at_its_drawn_width(self):
         with mock.patch.dict("os.environ", {"PDK_ROOT": "/pdk"}):
             deck = second.alone_deck(second.off_devices(NETLIST), {"process": "tt", "temp": 25, "vdd": VDD})
-        self.assertIn("xoff_n n_vdd 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.08", deck)
-        self.assertIn("xoff_p 0 p_vdd p_vdd p_vdd sky130_fd_pr__pfet_01v8_hvt w=2.37 l=0.15 ad=0.4 pd=2.7", deck)
-        self.assertIn("xoff_n_unit n_unit_vdd 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.16", deck)
+        self.assertIn("xoff_n n_vdd 0 0 n_bulk sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.08", deck)
+        self.assertIn("xoff_p 0 p_vdd p_vdd p_bulk sky130_fd_pr__pfet_01v8_hvt w=2.37 l=0.15 ad=0.4 pd=2.7", deck)
+        self.assertIn("xoff_n_unit n_unit_vdd 0 0 n_unit_bulk sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.16", deck)
+        self.assertIn("voff_p_bulk p_bulk 0 1.8", deck)
+        self.assertIn("let off_p = -i(voff_p) - i(voff_p_bulk)", deck)
         self.assertIn("option gmin=1e-15", deck)
 
     def test_the_devices_alone_need_the_kit(self):

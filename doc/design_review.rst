@@ -110,7 +110,9 @@ no test or run can cover it.
      - ``make hop-figures`` (tests/hop/second.py), run by ``make test`` after the whole sign-off run,
        takes rep_hvt_x8's supply energy of each edge from hop_hvt_x8 at tt and compares the rising
        edge with the capacitances of the ladder, the receiver's Liberty rise_capacitance and the
-       cell's drains worked out from its extracted netlist and the kit's junction figures. Its tests
+       cell's drains worked out from its extracted netlist and the kit's junction figures. In ``make
+       test`` at commit b6529fb the rising edge took 507.2 fJ against 461.8 fJ by hand (1.098), and
+       the falling edge -29.8 fJ, 5.9 % of it. Its tests
        ``test_a_rising_edge_just_past_the_share_fails_either_way``,
        ``test_a_falling_edge_just_past_its_share_fails_either_sign``, ``test_swapped_edges_fail`` and
        ``test_a_missing_figure_fails`` in tests/hop/test_second.py.

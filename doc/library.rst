@@ -302,11 +302,13 @@ stages taking 0 then 1. Each of the five chains has a supply of its own on VPWR 
 stages, and a state's leakage is that supply's current. The low state of dnup is input 0 and that of
 updn input 1, in which every off device of the pair is nfet_01v8 or pfet_01v8_hvt.
 
-Each state is held 50 ns and its current is read at the end of the hold and halfway through it. After
-an edge the current settles with a time constant of about 70 ps at tt and at ss, so it is within
-0.1 pA of its end value 2 ns after the edge. The deck runs at gmin 1e-15 S, as the Liberty leakage
-does, because ngspice's default adds about 49 pA to the pair's 21 pA at tt. It integrates with gear,
-because the trapezoidal rule rings on the supply current for more than 100 ns after an edge.
+Each state is held 50 ns and its current is read at the end of the hold and halfway through it. The
+deck runs at gmin 1e-15 S, as the Liberty leakage does, because ngspice's default of 1e-12 S across
+every junction adds more than the pair's low state. It integrates with gear, because the trapezoidal
+rule rings on the supply current long after an edge. Rerun by ngspice with a step of 5 ps, the deck
+of commit 4fe081e settles after an edge with a time constant of about 70 ps at tt and at ss, and its
+currents come within 0.1 pA of their end values 2 ns after the edge. Run with every time four times
+as long (holds of 200 ns), it gave every ratio within 0.2 % of the table below.
 
 The bench's post script, benches/pair/ratios.py, refuses a current that is missing, unreadable, not
 positive or moved by more than 0.5 % between the middle and the end of its hold, and prints the ratios
@@ -335,8 +337,7 @@ two rep_lvt_x8 stages, mean of both states (nA)  57.54       198.6
 The low state is the leakage of rep_svtup_x8's pfet_01v8_hvt, most of it from its drains into the
 n-well, and of rep_svtdn_x8's nfet_01v8 channel. The high state is that of rep_svtdn_x8's
 pfet_01v8_lvt channel. At tt the first leaks about 0.6 pA a micrometre of width and the last about
-3.9 nA, so the ratios lie far under the paper's 0.237. The same deck with holds of 200 ns gave every
-ratio within 0.2 %.
+3.9 nA, so the ratios lie far under the paper's 0.237.
 
 Second computations of the hop bench
 ------------------------------------
@@ -367,17 +368,34 @@ the falling edge the cell's supply charges nothing, and the rising input returns
 pull-up's gate to the supply, so the figure is small and can be negative.
 
 The kit's models carry no gate current (igcmod and igbmod are 0), so a state's leakage is the off
-device's channel and the current from its drain into the bulk. With A low, rep_hvt_x8 leaks through
-the channels of its nfet_01v8 pull-downs. With A high the pfet_01v8_hvt drains leak into the n-well
-by gate-induced drain leakage, about 0.49 pA a micrometre at tt against 0.005 pA in the channel. Each
-off device is therefore simulated alone with its drain at its state's level and its gate off, and its
-current is taken from every terminal at vdd, supply and bulk alike, at gmin 1e-15 S. It is one gate of
-the cell's own width (0.50 um of nfet_01v8, 2.37 um of pfet_01v8_hvt) with the cell's drain area and
-perimeter a micrometre. A device of 1 um leaks 1.7 and 3.1 times as much a micrometre, because the
-kit's models bin by width, and such a figure could not be held to a bound that catches a factor of 2.
-rep_hvt_x8 is the cell because its high state is the drain leakage rather than the channel, and because
-the energy and delay checks are on the same deck.
+device's channel and the current from its drain into the bulk. Each off device is simulated alone
+with its drain at its state's level and its gate off, and its current is taken from every terminal at
+vdd, supply and bulk alike, at gmin 1e-15 S. It is one gate of the cell's own width (0.50 um of
+nfet_01v8, 2.37 um of pfet_01v8_hvt) with the cell's drain area and perimeter a micrometre, because
+the kit's models bin by width: a device of 1 um leaks more a micrometre, by too much for a bound that
+catches a factor of 2. rep_hvt_x8 is the cell because its high state is drain leakage rather than
+channel, and because the energy and delay checks are on the same deck. With A low it leaks through the
+channels of its nfet_01v8 pull-downs, and with A high its pfet_01v8_hvt drains leak into the n-well by
+gate-induced drain leakage.
 
 The timer's delay runs from 50 % at x1/A to 50 % at x2/A, the far end of the middle copy's ladder. A
 rising x2/A is tplh. The two edges are compared separately, but rep_hvt_x8 is sized for equal edges,
 so a swap of them shows only where they differ by more than the bound.
+
+With ``make test`` at commit b6529fb, C_wire was 85.7 fF, C_receiver 37.3 fF and C_drain 19.6 fF (9.0
+of junctions, 5.3 of overlap and 5.3 of wiring), and:
+
+==================  ==========  ====================  ==========
+figure              hop bench   second computation    ratio
+==================  ==========  ====================  ==========
+``energy_rise_fj``  507.2       461.8                 1.098
+``energy_fall_fj``  -29.8       5.9 % of the rise
+``leak_in0_nw``     0.00110     0.001097              1.003
+``leak_in1_nw``     0.02082     0.02081               1.000
+``tplh_ps``         124.4       110.4                 0.888
+``tphl_ps``         119.2       113.9                 0.956
+==================  ==========  ====================  ==========
+
+The off pfet_01v8_hvt's current was 99.5 % from its drain into the n-well, and devices of 1 um leaked
+1.71 (nfet_01v8) and 3.09 (pfet_01v8_hvt) times as much a micrometre. The timer's edges lie in the
+opposite order to ngspice's, 3 % apart against 4 %.

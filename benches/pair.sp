@@ -33,8 +33,8 @@ xlvt_2 lvt_m lvt_y 0 0 lvt_vdd lvt_vdd rep_lvt_x8
 .control
 set num_threads=1
 
-* The default gmin of 1e-12 S across every junction adds about 49 pA at tt, more than twice the low state. The
-* trapezoidal default rings on the supply current for over 100 ns after an edge, so gear is used.
+* The default gmin of 1e-12 S across every junction adds more than the low state leaks, and the
+* trapezoidal default rings on the supply current long after an edge, so gear is used.
 option gmin=1e-15 method=gear
 
 * Each state is held 50 ns. The slowest tail after an edge has a time constant of about 70 ps, so the

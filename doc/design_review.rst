@@ -360,7 +360,10 @@ grid's ends, the handling of failed cells, the rebuilt check and the CI time hel
        ``[[cell]]`` entries set "rc" for them, as a netlist included under a name of its own, and
        print the ratio over the kit's cell as signoff supplies it as well. The report *Pull-up sizing*
        gives both ratios for rep_svtdn_x8 and the 1.27 um and 11 sites that the second would cost.
-     - Nothing yet (``library:bench:hop``, ``envat:spec:*``).
+     - The hop decks benches/hop_CELL.sp, whose tpd_over_kit, which the speed rows judge, is over
+       kit_inv_8_rc from ``make lib``, and whose tpd_over_kit_c is over the kit's cell as signoff
+       supplies it. In ``signoff run signoff/envat.toml`` at commit 5a0ea61 rep_svtdn_x8 gives 0.955
+       and 1.135 at tt, and 0.947 and 1.088 at ss.
    * - 26
      - medium
      - Between grid points the delay tables were up to 10 % under ngspice at light loads, where delay

@@ -292,3 +292,79 @@ grid points                      a transient there
 envat_stack_lvt_x8 leakage       rep_lvt_x8's two states, for each state with one    1 %
                                  input high
 ===============================  ==================================================  ================
+
+Hop benches
+-----------
+
+The reference hop is 1 mm of minimum-width met3 (0.3 um), drawn as ten pi sections in
+benches/wire_met3_1mm.sp. ``make wire`` writes it into build/benches with flow/wire_rc.tcl, which reads
+met3's WIDTH, RPERSQ, CPERSQDIST and EDGECAPACITANCE from the kit's technology LEF
+sky130_fd_sc_hd__nom.tlef through OpenROAD's odb, and ``make views`` copies it into benches/. The
+sign-off's rebuilt check compares the two. The ladder holds 156.7 ohm and 0.0857 pF, and the tests in
+tests/wire compare its totals with those figures and refuse a LEF whose met3 lacks any of the three
+lines.
+
+Each drawn repeater has a deck benches/hop_CELL.sp, the ``[[bench]]`` of the same name in
+``signoff/envat.toml``. A deck holds five chains, each on supplies of its own and driven by one ramp
+(100 ps from 10 to 90 %). In each chain a driving copy feeds the middle cell through a hop, the middle
+cell feeds a receiving copy through a second hop, and a third hop loads the receiving copy. The middle
+cell of each chain has a supply that feeds it alone, its VPWR and VPB.
+
+=========  ===========================================================  ===============
+prefix     middle cell                                                  netlist
+=========  ===========================================================  ===============
+(none)     the cell under test                                          "rc"
+lvt\_      rep_lvt_x8                                                   "rc"
+hvt\_      rep_hvt_x8                                                   "rc"
+kit\_      sky130_fd_sc_hd__inv_8 as kit_inv_8_rc                       "rc"
+kit_c\_    sky130_fd_sc_hd__inv_8 as signoff supplies it                "c"
+=========  ===========================================================  ===============
+
+``make lib`` extracts sky130_fd_sc_hd__inv_8 and __inv_16 through signoff/extract.toml with
+``-D parasitics=rc`` and writes them to build/kit as kit_inv_8_rc and kit_inv_16_rc, which the
+``[spice]`` include of ``signoff/envat.toml`` gives every simulation. A kit cell named in a ``[[cell]]``
+entry of that file would become a library cell, which fails liberty and logic for lack of views of its
+own.
+
+=======================  ==================================================================================
+figure                   measurement
+=======================  ==================================================================================
+tplh_ps, tphl_ps         50 % at the middle cell's input to 50 % at the far end of its hop, for a rising
+                         and a falling output
+energy_rise_fj,          the charge from the middle cell's supply times vdd, from the ramp's edge to the
+energy_fall_fj           next edge (1.5 ns), for the rising and the falling output
+leak_in0_nw,             the middle cell's supply current times vdd at the DC operating point of each
+leak_in1_nw              input state, with gmin at 1e-15 S
+=======================  ==================================================================================
+
+The falling edge's energy is negative in every cell, the kit inverter's too, because the rising input
+pushes the charge of the pull-up gates' channels and overlaps back into VPWR. A window includes the
+cell's leakage over it, 0.5 fJ at most (rep_lvt_x8 at ss).
+
+The operating points give the current that the cell settles to. A copy of hop_lvt_x8.sp of commit
+5a0ea61 with its edges 20 ns apart and gmin at 1e-15 S in the transient too, run once at ss, gave the
+currents of the operating points within 0.1 % as the mean over the last 5 ns before each edge. Read
+1.5 ns after an edge, the same transient was up to three thousand times the settled current of the kit
+inverter, and of the wrong sign for rep_hvt_x8, because the capacitor currents of the integration
+outlast an HVt cell's leakage. Each state's leakage agrees with the Liberty's leakage_power of that
+state to 0.1 %, which adds the current of the input.
+
+benches/hop/figures.py runs after each deck, reads its run.log and prints, for every chain, tpd_ps (the
+mean of the two delays), skew_pct (100 |tplh - tphl| / tpd), leak_nw and energy_fj (the means of the two
+states and of the two edges), and then the ratios of the cell under test.
+
+=================  =============================================================================
+ratio              over
+=================  =============================================================================
+tpd_over_kit       kit_tpd_ps, the kit inverter extracted with resistance, which the spec judges
+tpd_over_kit_c     kit_c_tpd_ps
+tpd_over_lvt       lvt_tpd_ps
+tpd_over_midway    the mean of lvt_tpd_ps and hvt_tpd_ps
+leak_over_lvt      lvt_leak_nw
+energy_over_kit    kit_energy_fj
+=================  =============================================================================
+
+The script fails, naming the bench, the corner and the measure, when a measure is missing, printed
+twice or unreadable, when a delay, a leakage or a rising edge's energy is not positive, and when the deck
+stopped before its closing line. Its tests are in benches/hop. The five decks differ only in the cell
+under test, which a test holds them to.

@@ -53,6 +53,15 @@ grid, the measurements and the checks of the figures that sign-off does not simu
 section *Timing models* of the manual *Envat library*, and each repeater's figures beside
 sky130_fd_sc_hd__inv_8's are in the report *Characterisation*.
 
+## Hop benches
+
+Each drawn repeater has a deck benches/hop_CELL.sp that the sign-off runs at tt and ss. The cell
+drives 1 mm of minimum-width met3 into a copy of itself, beside the same chains of rep_lvt_x8,
+rep_hvt_x8 and sky130_fd_sc_hd__inv_8, and its delay, leakage in both input states and energy per
+transition are judged by the specification's rows. `make wire` writes the ladder
+benches/wire_met3_1mm.sp from the kit's technology LEF. The section *Hop benches* of the manual *Envat
+library* gives the measurements.
+
 ## Routed block
 
 flow/routed is a small block in which every row cell works beside sky130_fd_sc_hd cells. Six bus bits

@@ -347,7 +347,7 @@ currents of the operating points within 0.1 % as the mean over the last 5 ns bef
 1.5 ns after an edge, the same transient was up to three thousand times the settled current of the kit
 inverter, and of the wrong sign for rep_hvt_x8, because the capacitor currents of the integration
 outlast an HVt cell's leakage. Each state's leakage agrees with the Liberty's leakage_power of that
-state to 0.1 %, which adds the current of the input.
+state within 0.2 %, although the Liberty adds the current of the input.
 
 benches/hop/figures.py runs after each deck, reads its run.log and prints, for every chain, tpd_ps (the
 mean of the two delays), skew_pct (100 |tplh - tphl| / tpd), leak_nw and energy_fj (the means of the two

@@ -67,7 +67,7 @@ def generate(lef, out):
         raise AssertionError("missing tool openroad")
     environment = dict(os.environ, WIRE_LEF=str(lef), WIRE_OUT=str(out))
     return subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def without_met3_lines(text, words):

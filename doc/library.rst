@@ -350,7 +350,7 @@ outlast an HVt cell's leakage. Each state's leakage agrees with the Liberty's le
 state within 0.2 %, although the Liberty adds the current of the input.
 
 benches/hop/figures.py runs after each deck, reads its run.log and prints, for every chain, tpd_ps (the
-mean of the two delays), skew_pct (100 |tplh - tphl| / tpd), leak_nw and energy_fj (the means of the two
+mean of the two delays), skew_pct (100 x the difference of tplh and tphl over tpd), leak_nw and energy_fj (the means of the two
 states and of the two edges), and then the ratios of the cell under test.
 
 =================  =============================================================================

@@ -58,16 +58,19 @@ views:
 	cp build/verilog/*.v verilog/
 	cp build/benches/wire_met3_1mm.sp benches/
 
-# studies write build/ and print the figures of reports/, never run by CI
-studies: cells
+# studies write build/ and print the figures of reports/, never run by CI. The kit comparison
+# simulates the kit inverters on the rc netlists that make lib writes.
+studies: cells lib
 	python3 studies/implant_edge/run.py
 	python3 benches/sizing/extracted.py
+	python3 studies/kit_compare/run.py
 
 cargo-test:
 	$(CARGO) test --release --locked --workspace
 	python3 -m unittest discover -s benches/sizing -p 'test_*.py'
 	python3 -m unittest discover -s benches/chain -p 'test_*.py'
 	python3 -m unittest discover -s studies/implant_edge -p 'test_*.py'
+	python3 -m unittest discover -s studies/kit_compare -p 'test_*.py'
 	python3 -m unittest discover -s tests/lib -p 'test_*.py'
 	python3 -m unittest discover -s benches/hop -p 'test_*.py'
 	python3 -m unittest discover -s tests/wire -p 'test_*.py'

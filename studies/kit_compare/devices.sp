@@ -104,7 +104,8 @@ foreach chain lvt hvt kit
   let {$chain}_receiver_rise_ff = 1e15 * receiver_rise_$chain / vdd
   let {$chain}_receiver_fall_ff = -1e15 * receiver_fall_$chain / vdd
   print {$chain}_tplh_ps {$chain}_tphl_ps {$chain}_input_fall_ps {$chain}_input_rise_ps
-  print {$chain}_switched_ff {$chain}_input_fall_ff {$chain}_input_rise_ff {$chain}_receiver_rise_ff {$chain}_receiver_fall_ff
+  print {$chain}_switched_ff {$chain}_input_fall_ff {$chain}_input_rise_ff
+  print {$chain}_receiver_rise_ff {$chain}_receiver_fall_ff
 end
 
 op

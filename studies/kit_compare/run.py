@@ -19,7 +19,8 @@ CONFIG = "signoff/study.toml"
 LIMITS = "signoff/envat.limits.toml"
 RUNS = Path("build") / "kit_compare"
 KIT_LEF = Path("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
-KIT_RC = {"sky130_fd_sc_hd__inv_8": Path("build/kit/kit_inv_8_rc.spice")}
+KIT_RC = {"sky130_fd_sc_hd__inv_8": Path("build/kit/kit_inv_8_rc.spice"),
+          "sky130_fd_sc_hd__inv_16": Path("build/kit/kit_inv_16_rc.spice")}
 CORNERS = ("tt", "ss")
 JOBS = 3
 
@@ -356,8 +357,8 @@ def gather():
         result["corners"][corner] = {"rows": rows, "stretch": stretch, "devices": devices,
                                      "agreement": agreement}
 
-    netlist = read(spec / "devices" / CORNERS[0] / "cells.spice")
-    sizes = {cell: devices_of(netlist, cell) for _, cell, _, _ in DEVICE_CHAINS if cell.startswith("rep_")}
+    sizes = {cell: devices_of(read(spec / hop / CORNERS[0] / "cells.spice"), cell)
+             for cell, hop in zip(REPEATERS, HOPS)}
     for cell, path in KIT_RC.items():
         sizes[cell] = devices_of(read(ROOT / path), "kit_" + cell.split("__")[1] + "_rc")
     result["sizes"] = sizes

@@ -60,7 +60,8 @@ drives 1 mm of minimum-width met3 into a copy of itself, beside the same chains 
 rep_hvt_x8 and sky130_fd_sc_hd__inv_8, and its delay, leakage in both input states and energy per
 transition are judged by the specification's rows. `make wire` writes the ladder
 benches/wire_met3_1mm.sp from the kit's technology LEF. The section *Hop benches* of the manual *Envat
-library* gives the measurements.
+library* gives the measurements. The report *Kit comparison* sets each repeater's area, delay, energy and
+leakage in the same hop beside sky130_fd_sc_hd__inv_8 and __inv_16, from `make studies`.
 
 ## Routed block
 

@@ -150,6 +150,18 @@ impl Reader<'_> {
         )
     }
 
+    /// A result line that cannot be read, or that no point of the plan takes.
+    fn garbled(&self, record: &Record) -> CharError {
+        CharError::new(
+            &self.cell.name,
+            Cause::Garbled {
+                log: self.log.clone(),
+                line: record.line.clone(),
+            },
+        )
+        .at(&self.corner.name)
+    }
+
     /// A finite number from a field that ngspice filled.
     fn value(&self, record: &Record, point: &str, key: &str) -> Result<f64, CharError> {
         let text = record.field(key).ok_or_else(|| self.missing(point, key))?;
@@ -158,13 +170,7 @@ impl Reader<'_> {
         }
         match text.parse::<f64>() {
             Ok(value) if value.is_finite() => Ok(value),
-            _ => Err(self.error(
-                point,
-                Cause::Garbled {
-                    log: self.log.clone(),
-                    line: record.line.clone(),
-                },
-            )),
+            _ => Err(self.garbled(record).point(point)),
         }
     }
 }
@@ -280,15 +286,7 @@ pub fn results(
         let record = match matching.as_slice() {
             [] => return Err(reader.missing(&point, "leakage")),
             [one] => *one,
-            [_, second, ..] => {
-                return Err(reader.error(
-                    &point,
-                    Cause::Garbled {
-                        log: path.to_path_buf(),
-                        line: second.line.clone(),
-                    },
-                ))
-            }
+            [_, second, ..] => return Err(reader.garbled(second).point(point)),
         };
         let power = reader.value(record, &point, "power")?;
         if power < -LEAKAGE_FLOOR {
@@ -352,16 +350,8 @@ pub fn results(
 
     // the arcs, point by point
     let Logic::Inverting(stages) = &cell.logic else {
-        let stray = by_kind("arc").next();
-        if let Some(record) = stray {
-            return Err(CharError::new(
-                &cell.name,
-                Cause::Garbled {
-                    log: path.to_path_buf(),
-                    line: record.line.clone(),
-                },
-            )
-            .at(&corner.name));
+        if let Some(record) = by_kind("arc").next() {
+            return Err(reader.garbled(record));
         }
         return Ok(Characterised {
             cell: cell.name.clone(),
@@ -374,16 +364,7 @@ pub fn results(
     let mut points: BTreeMap<(String, String, String, usize, usize), &Record> = BTreeMap::new();
     for record in by_kind("arc") {
         let key = |name: &str| record.field(name).unwrap_or_default().to_string();
-        let garbled = || {
-            CharError::new(
-                &cell.name,
-                Cause::Garbled {
-                    log: path.to_path_buf(),
-                    line: record.line.clone(),
-                },
-            )
-            .at(&corner.name)
-        };
+        let garbled = || reader.garbled(record);
         let slew: f64 = key("slew").parse().map_err(|_| garbled())?;
         let load: f64 = key("load").parse().map_err(|_| garbled())?;
         let (i, j) = grid.point(slew * 1e9, load * 1e12).map_err(|cause| {
@@ -463,14 +444,7 @@ pub fn results(
         });
     }
     if let Some(record) = points.values().next() {
-        return Err(CharError::new(
-            &cell.name,
-            Cause::Garbled {
-                log: path.to_path_buf(),
-                line: record.line.clone(),
-            },
-        )
-        .at(&corner.name));
+        return Err(reader.garbled(record));
     }
     Ok(Characterised {
         cell: cell.name.clone(),
